@@ -19,13 +19,15 @@ XCm1a OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1b OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1c OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1d OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
-* Cm2, inner Miller capacitor across stage 2, 1.0 pF, with Rz in series: Rz of about 1/gm2 cancels the
-* feedforward through Cm2, whose right-half-plane zero would otherwise undamp the non-dominant pole pair
-* (the damping term Cm2 (C_out/(gm_out Cm1) - 1/gm2) is negative at gm2 = 0.2 mS; with Rz it becomes
-* Cm2 (C_out/(gm_out Cm1) - 1/gm2 + Rz) > 0)
-XCm2 NZ N1 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
-* Rz: 10 squares of res_high_po at 0.69 um, about 3.6 kOhm; substrate terminal on AVSS
-XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=6.9 mult=1 m=1
+* Cm2, inner Miller capacitor across stage 2: 0.5 pF (one 15.81 um square MIM), in series with Rz.
+* Rz cancels the feedforward through Cm2. Without it the non-dominant pole pair of the RNMC loop has the
+* damping term Cm2 (C_out/(gm_out Cm1) - 1/gm2), negative here (gm2 = 0.14 mS, gm_out = 1.07 mS,
+* Cm1 = 3 pF, C_out about 9 pF); with Rz it is Cm2 (C_out/(gm_out Cm1) - 1/gm2 + Rz). Rz is about
+* 2/gm2 at tt so that it holds at the corners where gm2 is lowest (hot) and Rz lowest (res low).
+* (docs/failures.md: with Rz of about 0.5/gm2 the closed loop oscillated while the Tian probe read 68 deg.)
+XCm2 NZ N1 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1 m=1
+* Rz: 40 squares of res_high_po at 0.69 um (27.6 um long), about 13.5 kOhm; substrate terminal on AVSS
+XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=27.6 mult=1 m=1
 * estimated wire loads (until drawn): long nets between blocks
 Cw_n1 N1 AVSS 10f
 Cw_n2 N2 AVSS 10f
