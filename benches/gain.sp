@@ -1,0 +1,50 @@
+* Susmon gain bench: open-loop DC gain, the loop closed at DC only.
+* A 1 TH bench inductor from OUT to FB closes the loop for the operating point and opens it for AC;
+* the AC drive enters FB through a 1 kF bench capacitor, so it reaches IN through the feedback
+* resistor while OUT is free. At 1 mHz (well below the dominant pole; post.py checks that the gain is
+* flat over the first decade) the leak of OUT into FB, Z(C)/Z(L) = 2.5e-11, times a gain of 1e6 to
+* 1e7, moves the gain by under 0.01%.
+* post.py prints dc_db = 20 log10 |V(OUT)/V(IN)|: row dc_gain (Susmon specification, section 5).
+.param vdd=1.8 iph=0
+.include ../netlist/susmon_core.spice
+
+* Common bench (Susmon architecture, section 4). AVSS is node 0.
+* AVDD from {vdd} through 1 Ohm.
+vavdd avdd_src 0 dc {vdd}
+ravdd avdd_src avdd 1
+* REF = 0.35 V through 1 kOhm.
+vref ref_src 0 dc 0.35
+rref ref_src ref 1k
+* IBIAS: 10 uA from AVDD into the pin, 10 MOhm across the source.
+ibias avdd ibias dc 10u
+ribias avdd ibias 10meg
+* Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its
+* junction, which clamps IN near -0.5 V as a real photodiode does while AVDD is low.
+vpd in pd_i dc 0
+ipd pd_i 0 dc {iph}
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in pd_junction
+.model pd_junction d(is=1e-12 n=1)
+* Load: 5 pF and 100 kOhm.
+cload out 0 5p
+rload out 0 100k
+
+xdut avdd 0 in ref ibias out fb susmon_core
+lbig out fb 1e12
+cbig fb ac_in 1e3
+vac ac_in 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(in)
+ac dec 10 1m 10
+let vout_re = real(v(out))
+let vout_im = imag(v(out))
+let vin_re = real(v(in))
+let vin_im = imag(v(in))
+wrdata gain.dat vout_re vout_im vin_re vin_im
+.endc
+.end

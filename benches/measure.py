@@ -1,0 +1,462 @@
+"""Measurements of the Susmon benches (Susmon architecture, section 4), numpy only.
+
+Each function takes plain arrays written by an ngspice deck and returns numbers in SI units unless its
+name says otherwise. Anything that cannot be measured (a missing or garbled file, a sweep that does not
+cover the span asked for, a loop that never crosses unity gain) raises MeasureError: a figure comes from
+a measurement that ran, never from a default.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(Exception):
+    """A measurement could not be made from the data given."""
+
+
+# ----------------------------------------------------------------------------------------------------
+# Reading ngspice wrdata output
+# ----------------------------------------------------------------------------------------------------
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names, min_rows=1):
+    """Read a file written by ngspice `wrdata` with `wr_vecnames` and `wr_singlescale` set.
+
+    The first line holds the vector names, every other line one number per name. Returns a dict of
+    float arrays for the names asked for. Raises MeasureError on a missing or empty file, a missing
+    name, a short or non-numeric row, a non-finite value, fewer than min_rows rows, or a name written
+    twice with different data (wrdata repeats the scale; identical repeats are accepted).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    text = path.read_text(errors="replace")
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+    header = lines[0].split()
+    if any(_is_number(h) for h in header):
+        raise MeasureError(f"{path}: first line is not a header of vector names")
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {k} has {len(fields)} fields, the header {len(header)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError as exc:
+            raise MeasureError(f"{path}: line {k} is not numeric ({exc})") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value in the data")
+    out = {}
+    for name in names:
+        cols = [i for i, h in enumerate(header) if h == name]
+        if not cols:
+            raise MeasureError(f"{path}: vector {name!r} is not in the file")
+        for c in cols[1:]:
+            if not np.array_equal(data[:, c], data[:, cols[0]]):
+                raise MeasureError(f"{path}: vector {name!r} is written twice with different data")
+        out[name] = data[:, cols[0]].copy()
+    return out
+
+
+def wrdata_names(path):
+    """The vector names in the header of a wrdata file (MeasureError if missing or empty)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file is missing")
+    with path.open(errors="replace") as fh:
+        for ln in fh:
+            if ln.strip():
+                return ln.split()
+    raise MeasureError(f"{path}: file is empty")
+
+
+# ----------------------------------------------------------------------------------------------------
+# Small helpers
+# ----------------------------------------------------------------------------------------------------
+
+def _check_increasing(x, what):
+    x = np.asarray(x, dtype=float)
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what} is not strictly increasing")
+    return x
+
+
+def value_at(x, y, xq):
+    """y linearly interpolated at xq; xq must lie within x (MeasureError otherwise)."""
+    x = _check_increasing(x, "abscissa")
+    if xq < x[0] or xq > x[-1]:
+        raise MeasureError(f"{xq:g} is outside the data ({x[0]:g} to {x[-1]:g})")
+    return float(np.interp(xq, x, y))
+
+
+def lsq_slope(x, y):
+    """Least-squares straight-line slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3:
+        raise MeasureError(f"a line fit needs at least 3 points, got {x.size}")
+    xm = x - x.mean()
+    den = float(np.sum(xm * xm))
+    if den == 0.0:
+        raise MeasureError("a line fit needs more than one abscissa value")
+    return float(np.sum(xm * (y - y.mean())) / den)
+
+
+def mean_over(t, y, t_from, t_to):
+    """Time average of y over [t_from, t_to] (trapezoid rule, ends interpolated).
+
+    A transient's time steps are uneven, so a plain mean of the samples would weigh the busy parts.
+    """
+    t = _check_increasing(t, "time")
+    y = np.asarray(y, dtype=float)
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise MeasureError(f"averaging window {t_from:g} to {t_to:g} s is not inside the record "
+                           f"({t[0]:g} to {t[-1]:g} s)")
+    inner = (t > t_from) & (t < t_to)
+    tt = np.concatenate(([t_from], t[inner], [t_to]))
+    yy = np.concatenate(([np.interp(t_from, t, y)], y[inner], [np.interp(t_to, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t_to - t_from))
+
+
+# ----------------------------------------------------------------------------------------------------
+# transfer: DC sweep of the photocurrent
+# ----------------------------------------------------------------------------------------------------
+
+def transfer_figures(iph, vout, vfb, vin, ifb, ref=0.35, r_nominal=20e3,
+                     span=(5e-6, 35e-6), full=(0.0, 40e-6)):
+    """Figures of the transfer bench.
+
+    Rf is the least-squares slope of V(FB) - V(IN) against the feedback current I(FB) over the span,
+    the resistor's own value in the circuit. slope_error_pct compares the least-squares slope of
+    V(OUT) against Iph over the same span with it; abs_error_mv is the worst distance from
+    0.35 V + Iph x 20 kOhm over the full sweep, rel_error_mv from 0.35 V + Iph x Rf.
+    """
+    iph, vout, vfb, vin, ifb = (np.asarray(a, dtype=float) for a in (iph, vout, vfb, vin, ifb))
+    tol = 1e-9
+    if iph.min() > full[0] + tol or iph.max() < full[1] - tol:
+        raise MeasureError(f"the sweep covers {iph.min():g} to {iph.max():g} A, "
+                           f"not {full[0]:g} to {full[1]:g} A")
+    fit = (iph >= span[0] - tol) & (iph <= span[1] + tol)
+    if fit.sum() < 5:
+        raise MeasureError(f"only {fit.sum()} sweep points between {span[0]:g} and {span[1]:g} A")
+    rf = lsq_slope(ifb[fit], (vfb - vin)[fit])
+    if not rf > 0:
+        raise MeasureError(f"the feedback resistor measures {rf:g} Ohm")
+    slope = lsq_slope(iph[fit], vout[fit])
+    inside = (iph >= full[0] - tol) & (iph <= full[1] + tol)
+    abs_err = np.max(np.abs(vout[inside] - (ref + iph[inside] * r_nominal)))
+    rel_err = np.max(np.abs(vout[inside] - (ref + iph[inside] * rf)))
+    return {
+        "slope_error_pct": 100.0 * (slope / rf - 1.0),
+        "abs_error_mv": 1e3 * float(abs_err),
+        "rel_error_mv": 1e3 * float(rel_err),
+        "rf_kohm": rf / 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------------------------------
+# settle: photocurrent steps
+# ----------------------------------------------------------------------------------------------------
+
+def edge_starts(t, x, rest=1e-3):
+    """Start times and directions (+1 rising, -1 falling) of the edges of a two-level waveform.
+
+    An edge is found where x crosses the middle of its range; its start is the last sample before
+    that crossing still within rest x (full step) of the level it leaves (a PWL source puts a time
+    point on each of its corners, so this is the corner).
+    """
+    t = _check_increasing(t, "time")
+    x = np.asarray(x, dtype=float)
+    lo, hi = float(x.min()), float(x.max())
+    step = hi - lo
+    if step <= 0:
+        raise MeasureError("the input waveform has no edge")
+    mid = 0.5 * (lo + hi)
+    above = x > mid
+    edges = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        direction = 1 if above[k + 1] else -1
+        level = lo if direction > 0 else hi
+        j = k
+        while j > 0 and abs(x[j] - level) > rest * step:
+            j -= 1
+        edges.append((float(t[j]), direction))
+    return edges
+
+
+def last_entry(t, y, t0, t1, centre, half_band):
+    """Time after t0 of the last entry of y into centre +- half_band within [t0, t1].
+
+    The crossing of the band edge is interpolated between the last sample outside the band and the
+    next one. Returns 0 if y is inside the band at every sample of the window.
+    """
+    t = _check_increasing(t, "time")
+    y = np.asarray(y, dtype=float)
+    if half_band <= 0:
+        raise MeasureError("the settling band is empty")
+    w = np.nonzero((t >= t0) & (t <= t1))[0]
+    if w.size < 2:
+        raise MeasureError(f"fewer than 2 samples between {t0:g} and {t1:g} s")
+    err = np.abs(y[w] - centre)
+    out = np.nonzero(err > half_band)[0]
+    if out.size == 0:
+        return 0.0
+    i = out[-1]
+    if i == w.size - 1:
+        return float(t[w[-1]] - t0)
+    a, b = w[i], w[i + 1]
+    ea, eb = err[i], err[i + 1]
+    frac = (ea - half_band) / (ea - eb) if ea != eb else 0.0
+    return float(t[a] + frac * (t[b] - t[a]) - t0)
+
+
+def settle_figures(t, iph, vout, band=0.01, min_step=1e-3):
+    """rise_us and fall_us of a low-high-low photocurrent record.
+
+    From the start of each edge to the last entry of V(OUT) into a band of +- band x the output step,
+    centred on the value settled at the end of that level (the next edge's start, or the record's
+    end). The step is the difference of the values settled at the ends of the two levels.
+    """
+    t = _check_increasing(t, "time")
+    edges = edge_starts(t, iph)
+    if [d for _, d in edges] != [1, -1]:
+        raise MeasureError(f"expected one rising then one falling edge, found {edges}")
+    (t_rise, _), (t_fall, _) = edges
+    t_end = float(t[-1])
+    v_low0 = value_at(t, vout, t_rise)
+    v_high = value_at(t, vout, t_fall)
+    v_low1 = float(vout[-1])
+    up = v_high - v_low0
+    down = v_low1 - v_high
+    for name, step in (("rising", up), ("falling", down)):
+        if abs(step) < min_step:
+            raise MeasureError(f"the {name} output step is {1e3 * step:g} mV: nothing to settle")
+    rise = last_entry(t, vout, t_rise, t_fall, v_high, band * abs(up))
+    fall = last_entry(t, vout, t_fall, t_end, v_low1, band * abs(down))
+    return {"rise_us": 1e6 * rise, "fall_us": 1e6 * fall}
+
+
+# ----------------------------------------------------------------------------------------------------
+# loop: Tian probe
+# ----------------------------------------------------------------------------------------------------
+
+def tian_loop_gain(va1, vb1, ix2):
+    """Loop gain T from the two runs of a Tian probe (T positive at DC for negative feedback).
+
+    The probe sits between node a (the amplifier output) and node b (the feedback network): a
+    voltage source with V(b) - V(a) = vt, and a current source injecting it into node a.
+    Run 1, vt = 1 and it = 0: va1 = V(a), vb1 = V(b). Run 2, vt = 0 and it = 1: ix2 is the current
+    through the voltage source from a to b. With Tv = -V(a)/V(b) from run 1 and Ti = I(into a's
+    side)/I(into b's side) = (1 - ix2)/ix2 from run 2, T = (Tv Ti - 1)/(Tv + Ti + 2), the return
+    ratio of a single-loop circuit whatever the impedances on either side of the break
+    (Middlebrook's double injection in the form Tian et al. use).
+    """
+    va1, vb1, ix2 = (np.asarray(a, dtype=complex) for a in (va1, vb1, ix2))
+    if np.any(vb1 == 0) or np.any(ix2 == 0):
+        raise MeasureError("the Tian probe's runs give a zero voltage or current at the break")
+    tv = -va1 / vb1
+    ti = (1.0 - ix2) / ix2
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def _log_interp(x0, x1, y0, y1, level):
+    """Abscissa where y crosses level between (x0, y0) and (x1, y1), x interpolated in log."""
+    frac = (level - y0) / (y1 - y0)
+    return float(np.exp(np.log(x0) + frac * (np.log(x1) - np.log(x0))))
+
+
+def unwrapped_phase_deg(h):
+    """Phase of h in degrees, unwrapped along the sweep, its first point in (-180, 180]."""
+    ph = np.degrees(np.unwrap(np.angle(np.asarray(h, dtype=complex))))
+    shift = 360.0 * math.floor((180.0 - ph[0]) / 360.0)
+    return ph + shift
+
+
+def loop_margins(f, t_loop):
+    """Phase margin, unity-gain frequency and gain margin of a loop gain T(f).
+
+    pm_deg: 180 + phase of T where |T| crosses 1 (where it crosses more than once, the smallest
+    margin, and ugf_mhz is that crossing). gm_db: -20 log10 |T| where the phase crosses -180 deg
+    (the smallest, if more than once); None when the phase never reaches -180 deg in the sweep.
+    The phase must start within 120 deg of zero: a loop gain near -1 at DC is positive feedback,
+    or a probe wired the wrong way round.
+    """
+    f = _check_increasing(f, "frequency")
+    if f[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    t_loop = np.asarray(t_loop, dtype=complex)
+    mag_db = 20.0 * np.log10(np.abs(t_loop))
+    ph = unwrapped_phase_deg(t_loop)
+    if abs(ph[0]) > 120.0:
+        raise MeasureError(f"the loop gain's phase is {ph[0]:.1f} deg at {f[0]:g} Hz: not negative "
+                           "feedback, or the probe is reversed")
+    if mag_db[0] <= 0:
+        raise MeasureError(f"the loop gain is {mag_db[0]:.1f} dB at {f[0]:g} Hz, the sweep's start")
+    margins = []
+    for i in np.nonzero(np.sign(mag_db[1:]) != np.sign(mag_db[:-1]))[0]:
+        fc = _log_interp(f[i], f[i + 1], mag_db[i], mag_db[i + 1], 0.0)
+        frac = (np.log(fc) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
+        margins.append((180.0 + ph[i] + frac * (ph[i + 1] - ph[i]), fc))
+    if not margins:
+        raise MeasureError(f"the loop gain does not fall to 0 dB by {f[-1]:g} Hz, the sweep's end")
+    pm, fc = min(margins)
+    gains = []
+    for i in np.nonzero(np.sign(ph[1:] + 180.0) != np.sign(ph[:-1] + 180.0))[0]:
+        f180 = _log_interp(f[i], f[i + 1], ph[i], ph[i + 1], -180.0)
+        frac = (np.log(f180) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
+        gains.append(-(mag_db[i] + frac * (mag_db[i + 1] - mag_db[i])))
+    return {"pm_deg": float(pm), "ugf_mhz": fc / 1e6,
+            "gm_db": float(min(gains)) if gains else None}
+
+
+# ----------------------------------------------------------------------------------------------------
+# psrr, olpsrr, gain: AC ratios
+# ----------------------------------------------------------------------------------------------------
+
+def gain_db_at(f, num, den, fq):
+    """20 log10 |num/den| at fq, interpolated linearly in dB against log frequency."""
+    f = _check_increasing(f, "frequency")
+    if not (f[0] <= fq <= f[-1]):
+        raise MeasureError(f"{fq:g} Hz is outside the sweep ({f[0]:g} to {f[-1]:g} Hz)")
+    num = np.asarray(num, dtype=complex)
+    den = np.asarray(den, dtype=complex)
+    if np.any(den == 0):
+        raise MeasureError("zero reference signal in the sweep")
+    g = 20.0 * np.log10(np.abs(num / den))
+    return float(np.interp(np.log(fq), np.log(f), g))
+
+
+def rejection_db(f, vout, vdd, fq):
+    """Supply rejection -20 log10 |V(OUT)/V(AVDD)| at fq."""
+    return -gain_db_at(f, vout, vdd, fq)
+
+
+def dc_gain_db(f, vout, vin, flat_db=0.05):
+    """Open-loop DC gain |V(OUT)/V(IN)| in dB at the lowest frequency of the sweep.
+
+    The gain must be inverting there (the amplifier's input IN is its inverting input), and the
+    lowest two decades' first points must agree within flat_db, so that the lowest frequency lies
+    well below the dominant pole.
+    """
+    f = _check_increasing(f, "frequency")
+    h = np.asarray(vout, dtype=complex) / np.asarray(vin, dtype=complex)
+    if not h[0].real < 0:
+        raise MeasureError(f"V(OUT)/V(IN) is {h[0]:g} at {f[0]:g} Hz: not inverting")
+    g = 20.0 * np.log10(np.abs(h))
+    k = int(np.searchsorted(f, 10.0 * f[0] * (1 - 1e-9)))
+    if k >= f.size:
+        raise MeasureError("the sweep spans less than a decade")
+    if abs(g[k] - g[0]) > flat_db:
+        raise MeasureError(f"the gain falls by {g[0] - g[k]:.3f} dB in the sweep's first decade: "
+                           "its start is not well below the dominant pole")
+    return float(g[0])
+
+
+# ----------------------------------------------------------------------------------------------------
+# noise
+# ----------------------------------------------------------------------------------------------------
+
+def integrate_density(f, density, f1, f2):
+    """sqrt of the integral of density**2 from f1 to f2 (density in units/sqrt(Hz)).
+
+    Each interval between sweep points is taken as a power law (a straight line in log-log), which
+    is exact for white, 1/f and f-squared spectra; the band's ends are interpolated the same way.
+    """
+    f = _check_increasing(f, "frequency")
+    p = np.asarray(density, dtype=float) ** 2
+    if f[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    if not (f[0] * (1 - 1e-9) <= f1 < f2 <= f[-1] * (1 + 1e-9)):
+        raise MeasureError(f"band {f1:g} to {f2:g} Hz is outside the sweep ({f[0]:g} to {f[-1]:g} Hz)")
+    if np.any(p <= 0):
+        raise MeasureError("zero noise density in the sweep")
+    lf, lp = np.log(f), np.log(p)
+
+    def at(fq):
+        return float(np.exp(np.interp(np.log(fq), lf, lp)))
+
+    inner = (f > f1) & (f < f2)
+    ff = np.concatenate(([f1], f[inner], [f2]))
+    pp = np.concatenate(([at(f1)], p[inner], [at(f2)]))
+    total = 0.0
+    for fa, fb, pa, pb in zip(ff[:-1], ff[1:], pp[:-1], pp[1:]):
+        k = math.log(pb / pa) / math.log(fb / fa)
+        if abs(k + 1.0) < 1e-9:
+            total += pa * fa * math.log(fb / fa)
+        else:
+            total += pa * fa / (k + 1.0) * ((fb / fa) ** (k + 1.0) - 1.0)
+    return math.sqrt(total)
+
+
+def device_totals(names):
+    """Of ngspice's per-device noise vectors (onoise_DEVICE, onoise_DEVICE_PART), the DEVICE ones.
+
+    A name is a part when the name with its last _suffix removed is also in the list.
+    """
+    dev = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    have = set(dev)
+    return [n for n in dev if not ("_" in n[7:] and n.rsplit("_", 1)[0] in have)]
+
+
+def share_density(f, parts, onoise, inoise, fq):
+    """Input-referred density at fq of the output noise densities in parts (a list of arrays).
+
+    Their output powers add; the input referral divides by the gain onoise/inoise at fq.
+    """
+    f = _check_increasing(f, "frequency")
+    if not parts:
+        raise MeasureError("no noise vectors to sum")
+    out_p = np.sum([np.asarray(p, dtype=float) ** 2 for p in parts], axis=0)
+    gain = np.asarray(onoise, dtype=float) / np.asarray(inoise, dtype=float)
+    if not (f[0] <= fq <= f[-1]):
+        raise MeasureError(f"{fq:g} Hz is outside the sweep")
+    lf = np.log(f)
+    return float(math.sqrt(np.exp(np.interp(math.log(fq), lf, np.log(out_p))))
+                 / np.exp(np.interp(math.log(fq), lf, np.log(gain))))
+
+
+def in_path(name, instance):
+    """True when the device path of a noise vector name runs through instance (e.g. 'xfb')."""
+    return instance.lower() in name.lower()[7:].split(".")
+
+
+# ----------------------------------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------------------------------
+
+def startup_settle(t, vout, target, tol=8e-3):
+    """Time from the record's start after which |vout - target| <= tol to the record's end.
+
+    The crossing into the band is interpolated. MeasureError if the output is outside the band at
+    the record's end (it has not settled, and no time can be given).
+    """
+    t = _check_increasing(t, "time")
+    vout = np.asarray(vout, dtype=float)
+    err = np.abs(vout - target)
+    if err[-1] > tol:
+        raise MeasureError(f"V(OUT) is {1e3 * (vout[-1] - target):.2f} mV from its target "
+                           f"{target:.4f} V at the record's end ({t[-1]:g} s): not settled")
+    out = np.nonzero(err > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = out[-1]
+    frac = (err[i] - tol) / (err[i] - err[i + 1])
+    return float(t[i] + frac * (t[i + 1] - t[i]) - t[0])

@@ -1,0 +1,45 @@
+* Susmon noise bench: .noise at V(OUT) with the photocurrent source as the input.
+* post.py prints in_rms_na, the input-referred current noise integrated from 1 kHz to 2 MHz (row
+* noise, Susmon specification, section 5), and rf_noise_pa, the feedback resistor's (instance xfb)
+* share at 10 kHz referred to the input (4kT/R of 20 kOhm is about 0.91 pA/rtHz), which shows that
+* the poly resistor makes noise. The sweep runs past 2 MHz; post.py integrates the band alone.
+* Sparse is forced: KLU breaks .noise in ngspice. The photocurrent source carries AC 1, which
+* .noise needs of its input source.
+.param vdd=1.8 iph=0
+.include ../netlist/susmon.spice
+
+* Common bench (Susmon architecture, section 4). AVSS is node 0.
+* AVDD from {vdd} through 1 Ohm.
+vavdd avdd_src 0 dc {vdd}
+ravdd avdd_src avdd 1
+* REF = 0.35 V through 1 kOhm.
+vref ref_src 0 dc 0.35
+rref ref_src ref 1k
+* IBIAS: 10 uA from AVDD into the pin, 10 MOhm across the source.
+ibias avdd ibias dc 10u
+ribias avdd ibias 10meg
+* Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its
+* junction, which clamps IN near -0.5 V as a real photodiode does while AVDD is low.
+vpd in pd_i dc 0
+ipd pd_i 0 dc {iph} ac 1
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in pd_junction
+.model pd_junction d(is=1e-12 n=1)
+* Load: 5 pF and 100 kOhm.
+cload out 0 5p
+rload out 0 100k
+
+xdut avdd 0 in ref ibias out susmon
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option sparse
+* The last argument asks for each device's contribution at every point (vectors onoise_DEVICE).
+noise v(out) ipd dec 50 1k 3meg 1
+setplot noise1
+wrdata noise.dat all
+.endc
+.end

@@ -1,0 +1,47 @@
+* Susmon olpsrr design bench (no row): the open-loop gain from AVDD to OUT, the loop closed at DC
+* only as in the gain bench (1 TH from OUT to FB, FB held at AC ground through 1 kF), AC of 1 V on
+* the AVDD source. post.py prints gain_10k_db and gain_1m_db = 20 log10 |V(OUT)/V(AVDD)|, for the
+* budget of the Susmon architecture, section 3 (at most -10 dB at 1 MHz).
+.param vdd=1.8 iph=0
+.include ../netlist/susmon_core.spice
+
+* Common bench (Susmon architecture, section 4). AVSS is node 0.
+* AVDD from {vdd} through 1 Ohm.
+vavdd avdd_src 0 dc {vdd} ac 1
+ravdd avdd_src avdd 1
+* REF = 0.35 V through 1 kOhm.
+vref ref_src 0 dc 0.35
+rref ref_src ref 1k
+* IBIAS: 10 uA from AVDD into the pin, 10 MOhm across the source.
+ibias avdd ibias dc 10u
+ribias avdd ibias 10meg
+* Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its
+* junction, which clamps IN near -0.5 V as a real photodiode does while AVDD is low.
+vpd in pd_i dc 0
+ipd pd_i 0 dc {iph}
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in pd_junction
+.model pd_junction d(is=1e-12 n=1)
+* Load: 5 pF and 100 kOhm.
+cload out 0 5p
+rload out 0 100k
+
+xdut avdd 0 in ref ibias out fb susmon_core
+lbig out fb 1e12
+cbig fb ac_in 1e3
+vac ac_in 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(avdd)
+ac dec 20 1k 10meg
+let vout_re = real(v(out))
+let vout_im = imag(v(out))
+let vdd_re = real(v(avdd))
+let vdd_im = imag(v(avdd))
+wrdata olpsrr.dat vout_re vout_im vdd_re vdd_im
+.endc
+.end

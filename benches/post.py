@@ -1,0 +1,179 @@
+"""Figures of the Susmon benches from the vectors their decks write.
+
+    python benches/post.py BENCH [--dir DIR]
+
+Each deck benches/BENCH.sp writes BENCH.dat with ngspice `wrdata` into the folder it runs in; this
+script reads it from DIR (default: $SIGNOFF_DIR), prints one `name = number` line a figure, and exits
+non-zero when the file is missing, empty, garbled or too short, or the measurement cannot be made.
+Lines without '=' are remarks for the reader. The measurements are in measure.py.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import measure as m  # noqa: E402
+
+REF = 0.35          # V, the bench reference (Susmon specification, section 2)
+R_NOMINAL = 20e3    # Ohm, the nominal transimpedance (Susmon specification, section 1)
+GM_NONE_DB = 999.0  # printed as gm_db when the loop's phase never reaches -180 deg in the sweep
+
+
+def _complex(d, stem):
+    return d[stem + "_re"] + 1j * d[stem + "_im"]
+
+
+def transfer(folder):
+    d = m.read_wrdata(folder / "transfer.dat", ["iph", "vout", "vfb", "vin", "ifb"], min_rows=21)
+    fig = m.transfer_figures(d["iph"], d["vout"], d["vfb"], d["vin"], d["ifb"],
+                             ref=REF, r_nominal=R_NOMINAL)
+    return list(fig.items()), []
+
+
+def settle(folder):
+    d = m.read_wrdata(folder / "settle.dat", ["time", "iph", "vout"], min_rows=500)
+    return list(m.settle_figures(d["time"], d["iph"], d["vout"]).items()), []
+
+
+def loop(folder):
+    names = ["frequency", "va1_re", "va1_im", "vb1_re", "vb1_im", "ix2_re", "ix2_im"]
+    d = m.read_wrdata(folder / "loop.dat", names, min_rows=50)
+    t_loop = m.tian_loop_gain(_complex(d, "va1"), _complex(d, "vb1"), _complex(d, "ix2"))
+    fig = m.loop_margins(d["frequency"], t_loop)
+    notes = []
+    if fig["gm_db"] is None:
+        # No phase crossing of -180 deg up to the sweep's end: the gain margin is unbounded within
+        # what was simulated, and a large number stands for it.
+        fig["gm_db"] = GM_NONE_DB
+        notes.append(f"loop: the phase stays above -180 deg up to {d['frequency'][-1]:.3g} Hz, "
+                     f"the sweep's end; gm_db {GM_NONE_DB:g} stands for no crossing")
+    return [(k, fig[k]) for k in ("pm_deg", "ugf_mhz", "gm_db")], notes
+
+
+def psrr(folder):
+    names = ["frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"]
+    d = m.read_wrdata(folder / "psrr.dat", names, min_rows=20)
+    f, vo, vd = d["frequency"], _complex(d, "vout"), _complex(d, "vdd")
+    return [("at_10k_db", m.rejection_db(f, vo, vd, 1e4)),
+            ("at_1m_db", m.rejection_db(f, vo, vd, 1e6))], []
+
+
+def olpsrr(folder):
+    names = ["frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"]
+    d = m.read_wrdata(folder / "olpsrr.dat", names, min_rows=20)
+    f, vo, vd = d["frequency"], _complex(d, "vout"), _complex(d, "vdd")
+    return [("gain_10k_db", m.gain_db_at(f, vo, vd, 1e4)),
+            ("gain_1m_db", m.gain_db_at(f, vo, vd, 1e6))], []
+
+
+def offset(folder):
+    d = m.read_wrdata(folder / "offset.dat", ["vout"], min_rows=1)
+    return [("out_mv", 1e3 * (float(d["vout"][-1]) - REF))], []
+
+
+def supply(folder):
+    d = m.read_wrdata(folder / "supply.dat", ["time", "idd"], min_rows=100)
+    t = d["time"]
+    if t[-1] < 10e-6:
+        raise m.MeasureError(f"the record ends at {t[-1]:g} s; at least 10 us are needed")
+    idd = m.mean_over(t, d["idd"], t[-1] - 5e-6, t[-1])
+    return [("idd_ua", 1e6 * idd)], []
+
+
+def noise(folder):
+    path = folder / "noise.dat"
+    header = m.wrdata_names(path)
+    rf_names = [n for n in m.device_totals(header) if m.in_path(n, "xfb")]
+    d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + rf_names,
+                      min_rows=20)
+    f = d["frequency"]
+    figs = [("in_rms_na", 1e9 * m.integrate_density(f, d["inoise_spectrum"], 1e3, 2e6))]
+    notes = []
+    if rf_names:
+        rf = m.share_density(f, [d[n] for n in rf_names], d["onoise_spectrum"],
+                             d["inoise_spectrum"], 1e4)
+        figs.append(("rf_noise_pa", 1e12 * rf))
+    else:
+        notes.append("noise: no noise vector of the feedback resistor (instance xfb) in the output; "
+                     "rf_noise_pa is not printed")
+    return figs, notes
+
+
+def gain(folder):
+    names = ["frequency", "vout_re", "vout_im", "vin_re", "vin_im"]
+    d = m.read_wrdata(folder / "gain.dat", names, min_rows=10)
+    return [("dc_db", m.dc_gain_db(d["frequency"], _complex(d, "vout"), _complex(d, "vin")))], []
+
+
+def startup(folder):
+    d = m.read_wrdata(folder / "startup.dat", ["time", "iph", "vout", "vfb", "vin", "ifb"],
+                      min_rows=200)
+    t = d["time"]
+    if t[-1] < 50e-6:
+        raise m.MeasureError(f"the record ends at {t[-1]:g} s; at least 50 us are needed")
+    iph = float(d["iph"][-1])
+    # Rf in the same circuit: (V(FB) - V(IN)) / I(FB) at the record's end, through the 0 V sense
+    # source from OUT to FB. At zero photocurrent Iph x Rf is zero and Rf is not needed.
+    if abs(iph) > 10e-9:
+        rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1])
+        if not rf > 0:
+            raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
+    else:
+        rf = 0.0
+    target = REF + iph * rf
+    figs = [("settle_us", 1e6 * m.startup_settle(t, d["vout"], target, tol=8e-3))]
+    notes = [f"startup: target {target:.4f} V (Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm)"]
+    return figs, notes
+
+
+def tail(folder):
+    d = m.read_wrdata(folder / "tail.dat", ["vdd_dut", "vtail"], min_rows=1)
+    return [("tail_vsd_mv", 1e3 * float(d["vdd_dut"][-1] - d["vtail"][-1]))], []
+
+
+def ceiling(folder):
+    d = m.read_wrdata(folder / "ceiling.dat", ["vdd_dut", "vout"], min_rows=1)
+    return [("out_vsd_mv", 1e3 * float(d["vdd_dut"][-1] - d["vout"][-1]))], []
+
+
+BENCHES = {
+    "transfer": transfer, "settle": settle, "loop": loop, "psrr": psrr, "offset": offset,
+    "supply": supply, "noise": noise, "gain": gain, "startup": startup, "tail": tail,
+    "ceiling": ceiling, "olpsrr": olpsrr,
+}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--dir", help="folder holding BENCH.dat (default: $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{args.bench}: no folder given (--dir) and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figs, notes = BENCHES[args.bench](Path(folder))
+    except m.MeasureError as exc:
+        print(f"{args.bench}: cannot measure: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs:
+        if not np.isfinite(value):
+            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for note in notes:
+        print(note)
+    for name, value in figs:
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

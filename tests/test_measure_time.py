@@ -1,0 +1,57 @@
+"""Time averages (supply current) and start-up settling, on records with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure as m  # noqa: E402
+
+
+def test_mean_over_weighs_time_not_samples():
+    # 150 uA for the first half of the window and 50 uA for the second, but ten times as many samples
+    # in the first half: the time mean is 100 uA, the sample mean about 141 uA
+    t = np.concatenate((np.linspace(0, 1e-6, 1001), np.linspace(1.0001e-6, 2e-6, 100)))
+    i = np.where(t <= 1e-6, 150e-6, 50e-6)
+    assert np.mean(i) > 135e-6
+    assert m.mean_over(t, i, 0.0, 2e-6) == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_mean_over_a_window_of_a_sine():
+    uneven = np.random.default_rng(1).uniform(0, 20e-6, 500)
+    t = np.unique(np.concatenate((np.linspace(0, 20e-6, 2001), uneven)))
+    y = 180e-6 + 20e-6 * np.sin(2 * math.pi * 1e6 * t)
+    assert m.mean_over(t, y, 15e-6, 20e-6) == pytest.approx(180e-6, rel=1e-4)
+
+
+def test_mean_over_window_outside_record_fails():
+    t = np.linspace(0, 5e-6, 101)
+    with pytest.raises(m.MeasureError, match="window"):
+        m.mean_over(t, np.ones_like(t), 0.0, 10e-6)
+
+
+def test_startup_settle_first_order():
+    # V(OUT) = 0.75 (1 - exp(-(t - 10 us)/2 us)) after 10 us: within 8 mV from 10 + 2 ln(750/8) us
+    t = np.linspace(0, 60e-6, 60001)
+    v = np.where(t > 10e-6, 0.75 * (1 - np.exp(-(t - 10e-6) / 2e-6)), 0.0)
+    got = m.startup_settle(t, v, 0.75, tol=8e-3)
+    assert got * 1e6 == pytest.approx(10 + 2 * math.log(750 / 8), abs=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_settle_takes_the_last_entry(sign):
+    # in the band from 12 us, then out by 20 mV (above or below) from 25 to 26 us: settles at 26 us
+    t = np.linspace(0, 60e-6, 60001)
+    v = np.where(t > 12e-6, 0.35, 0.0) + np.where((t >= 25e-6) & (t < 26e-6), sign * 20e-3, 0.0)
+    assert m.startup_settle(t, v, 0.35) * 1e6 == pytest.approx(26.0, abs=2e-3)
+
+
+def test_startup_not_settled_at_the_end_fails():
+    t = np.linspace(0, 60e-6, 601)
+    v = np.full_like(t, 0.30)
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.startup_settle(t, v, 0.35)
