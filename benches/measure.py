@@ -13,9 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-
-
 class MeasureError(Exception):
     """A measurement could not be made from the data given."""
 
@@ -37,8 +34,9 @@ def read_wrdata(path, names, min_rows=1):
 
     The first line holds the vector names, every other line one number per name. Returns a dict of
     float arrays for the names asked for. Raises MeasureError on a missing or empty file, a missing
-    name, a short or non-numeric row, a non-finite value, fewer than min_rows rows, or a name written
-    twice with different data (wrdata repeats the scale; identical repeats are accepted).
+    name, a short or non-numeric row, fewer than min_rows rows, a non-finite value in a vector asked
+    for, or a name written twice with different data (wrdata repeats the scale; identical repeats
+    are accepted).
     """
     path = Path(path)
     if not path.is_file():
@@ -62,8 +60,6 @@ def read_wrdata(path, names, min_rows=1):
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
     data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value in the data")
     out = {}
     for name in names:
         cols = [i for i, h in enumerate(header) if h == name]
@@ -72,6 +68,8 @@ def read_wrdata(path, names, min_rows=1):
         for c in cols[1:]:
             if not np.array_equal(data[:, c], data[:, cols[0]]):
                 raise MeasureError(f"{path}: vector {name!r} is written twice with different data")
+        if not np.all(np.isfinite(data[:, cols[0]])):
+            raise MeasureError(f"{path}: non-finite value in vector {name!r}")
         out[name] = data[:, cols[0]].copy()
     return out
 

@@ -44,7 +44,12 @@ def test_repeated_scale_with_equal_data_is_accepted(tmp_path):
 ])
 def test_bad_files_fail(name, why):
     with pytest.raises(m.MeasureError, match=why):
-        m.read_wrdata(CASES / name, ["frequency"] if name == "twice.dat" else ["time"], min_rows=1)
+        m.read_wrdata(CASES / name, ["frequency"] if name == "twice.dat" else ["time", "iph"],
+                      min_rows=1)
+
+
+def test_non_finite_value_outside_the_vectors_asked_for_is_ignored():
+    assert list(m.read_wrdata(CASES / "nan.dat", ["time"])["time"]) == [0.0, 1.0]
 
 
 def test_missing_file_fails(tmp_path):
