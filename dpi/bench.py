@@ -1,0 +1,119 @@
+"""The `dpi` bench of the sign-off configuration: the open-loop unity-gain frequency of
+susmon_core by the DPI tool against ngspice .ac, at the corner that signoff sets.
+
+Bench circuit (Susmon architecture, section 4, common bench): photodiode 2 pF and 50 MOhm from
+IN to AVSS with its junction (a bench diode, cathode IN), REF = 0.35 V through 1 kOhm, IBIAS =
+10 uA from AVDD into the IBIAS pin with 10 MOhm across it, AVDD = vdd through 1 Ohm, load 5 pF and
+100 kOhm on OUT. The loop is closed at DC only: 1e9 H from OUT to FB, and the AC stimulus enters
+FB through 1 F, so that IN follows FB through Rf and the photodiode. The open-loop gain is
+V(OUT)/V(IN).
+
+ngspice runs twice in $SIGNOFF_DIR: `listing expand` (the flattened netlist), then .op (the
+operating-point file) and .ac in one run. The tool reads both and evaluates V(OUT)/V(IN) by DPI
+and Mason's rule on ngspice's frequency grid, refines its crossing by Brent's method, and prints
+
+    ugf_error_pct = 100 (DPI UGF - ngspice UGF) / ngspice UGF
+    dpi_ugf_mhz = ...
+    spice_ugf_mhz = ...
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import DpiError
+from .analysis import Options, refine_crossing, transfer, unity_crossing, voltage
+from .network import from_netlist
+from .spice import run_circuit
+
+CORE = Path("netlist") / "susmon_core.spice"
+AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
+
+BENCH = """\
+* DPI bench elements: common bench of the Susmon architecture, loop closed at DC only
+xdut avdd 0 in ref ibias out fb susmon_core
+vdd vsup 0 {{vdd}}
+rdd vsup avdd 1
+* photodiode: 2 pF, 50 MOhm and its junction (cathode IN), no photocurrent
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in dpd_bench
+.model dpd_bench d(is=1e-15 cj0=0)
+vref vref_src 0 0.35
+rref vref_src ref 1k
+ibias avdd ibias 10u
+rib avdd ibias 10meg
+cload out 0 5p
+rload out 0 100k
+* DC-only loop closure and the AC stimulus into FB
+lfb out fb 1e9
+cfb stim fb 1
+vstim stim 0 dc 0 ac 1
+"""
+
+
+def _env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise DpiError(f"${name} is not set (the bench runs under signoff, which sets it)")
+    return v
+
+
+def circuit(header: str, leaves: str, core: str, title: str) -> str:
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {leaves}",
+        f".include {core}",
+        BENCH.format(),
+    ])
+
+
+def run(out=sys.stdout) -> dict:
+    header = Path(_env("SIGNOFF_HEADER")).resolve()
+    leaves = Path(_env("SIGNOFF_NETLIST")).resolve()
+    workdir = Path(_env("SIGNOFF_DIR")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    for p in (header, leaves):
+        if not p.is_file():
+            raise DpiError(f"{p} does not exist")
+    core = (Path.cwd() / CORE).resolve()
+    if not core.is_file():
+        raise DpiError(f"{CORE} does not exist (the command starts in the repository root)")
+    title = f"dpi bench: susmon_core open loop, corner {corner}"
+    ckt = circuit(str(header), str(leaves), str(core), title)
+    netl, op, (f, vec) = run_circuit(ckt, workdir, cwd=Path.cwd(),
+                                     ac=(AC[0], AC[1], AC[2], ["v(out)", "v(in)"]))
+    h_spice = vec["v(out)"] / vec["v(in)"]
+    f_spice = unity_crossing(f, h_spice)
+    if f_spice is None:
+        raise DpiError("ngspice: |V(OUT)/V(IN)| never falls through 1 between "
+                       f"{AC[1]:g} and {AC[2]:g} Hz")
+    net = from_netlist(netl, op)
+    opts = Options()
+    outs = {"out": voltage("out"), "in": voltage("in")}
+
+    def h_dpi(freq):
+        t = transfer(net, "vstim", outs, freq, opts)
+        return t.values["out"] / t.values["in"], t
+
+    h, info = h_dpi(f)
+    f0 = unity_crossing(f, h)
+    if f0 is None:
+        raise DpiError("DPI: |V(OUT)/V(IN)| never falls through 1 in the frequency range")
+    i = int(np.searchsorted(f, f0))
+    f_dpi = refine_crossing(lambda x: h_dpi(x)[0], f[max(i - 1, 0)], f[min(i, len(f) - 1)])
+    err = 100.0 * (f_dpi - f_spice) / f_spice
+    dc_spice = 20 * np.log10(abs(h_spice[0]))
+    dc_dpi = 20 * np.log10(abs(h[0]))
+    print(f"* corner {corner}: SFG of {info.nodes} nodes, {info.loops} loops, "
+          f"{info.states} partial sums; open-loop gain at {f[0]:g} Hz: "
+          f"DPI {dc_dpi:.2f} dB, ngspice {dc_spice:.2f} dB", file=out)
+    print(f"ugf_error_pct = {err:.4f}", file=out)
+    print(f"dpi_ugf_mhz = {f_dpi / 1e6:.6f}", file=out)
+    print(f"spice_ugf_mhz = {f_spice / 1e6:.6f}", file=out)
+    return {"ugf_error_pct": err, "dpi_ugf_mhz": f_dpi / 1e6, "spice_ugf_mhz": f_spice / 1e6}

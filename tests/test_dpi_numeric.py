@@ -1,0 +1,255 @@
+"""The numeric path (s = j omega, numpy) on small networks with known answers: unity-gain frequency,
+loop gain and margins, natural frequencies and right-half-plane poles. No simulator needed."""
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from dpi import DpiError
+from dpi.analysis import (Options, least_damped, loop_gain, margins, natural_frequencies,
+                          pair_damping, refine_crossing, symbolic_transfer, transfer,
+                          unity_crossing, voltage)
+from dpi.network import Network
+
+TWO_PI = 2 * np.pi
+
+
+def two_pole(A0=1e4, f1=1e3, f2=5e6):
+    """gm1 into R1 || C1, gm2 into R2 || C2: A0 / ((1 + s/p1)(1 + s/p2))."""
+    R1, R2 = 1e6, 1e4
+    gm2 = 1e-3
+    gm1 = A0 / (gm2 * R1 * R2)
+    n = Network()
+    n.vsource("vin", "in", "0")
+    n.transadmittance("1", "0", "in", "0", g=gm1)
+    n.conductance("1", "0", 1 / R1)
+    n.capacitance("1", "0", 1 / (TWO_PI * f1 * R1))
+    n.transadmittance("o", "0", "1", "0", g=gm2)
+    n.conductance("o", "0", 1 / R2)
+    n.capacitance("o", "0", 1 / (TWO_PI * f2 * R2))
+    return n
+
+
+def analytic_ugf(A0, f1, f2):
+    # A0^2 = (1 + (f/f1)^2)(1 + (f/f2)^2): a quadratic in x = f^2
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - A0 ** 2
+    return np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+@pytest.mark.parametrize("A0,f1,f2", [(1e4, 1e3, 5e6), (300.0, 2e4, 1e6)])
+def test_ugf_of_a_known_two_pole_transfer(A0, f1, f2):
+    n = two_pole(A0, f1, f2)
+    f = np.logspace(0, 9, 91)
+    h = transfer(n, "vin", {"o": voltage("o")}, f).values["o"]
+    assert abs(h[0]) == pytest.approx(A0, rel=1e-6)
+    fc = unity_crossing(f, h)
+    exact = analytic_ugf(A0, f1, f2)
+    assert fc == pytest.approx(exact, rel=2e-2)          # 10 points a decade, log-log interpolation
+    i = int(np.searchsorted(f, fc))
+    fr = refine_crossing(lambda x: transfer(n, "vin", {"o": voltage("o")}, x).values["o"],
+                         f[i - 1], f[i])
+    assert fr == pytest.approx(exact, rel=1e-6)
+    # a factor of 2 in A0 moves it well outside
+    assert analytic_ugf(2 * A0, f1, f2) / exact > 1.2
+
+
+def test_numeric_path_equals_symbolic_path():
+    n = two_pole()
+    H, s = symbolic_transfer(n, "vin", "o")
+    f = np.array([10.0, 1e5, 3e7])
+    h = transfer(n, "vin", {"o": voltage("o")}, f).values["o"]
+    hs = np.array([complex(H.subs(s, 1j * TWO_PI * x)) for x in f])
+    assert np.allclose(h, hs, rtol=1e-9)
+
+
+def test_unity_crossing_first_of_two_and_bad_grids():
+    f = np.array([1.0, 10, 100, 1000, 1e4])
+    # falls through 1 between 10 and 100, rises, falls again between 1000 and 1e4
+    h = np.array([10.0, 2.0, 0.5, 3.0, 0.1])
+    assert 10 < unity_crossing(f, h) < 100
+    h2 = np.array([10.0, 20.0, 30.0, 3.0, 0.1])
+    assert 1000 < unity_crossing(f, h2) < 1e4
+    assert unity_crossing(f, np.full(5, 2.0)) is None
+    with pytest.raises(DpiError, match="must rise"):
+        unity_crossing(f[::-1], h)
+    with pytest.raises(DpiError, match="non-finite"):
+        unity_crossing(f, np.array([1.0, np.nan, 1, 1, 1]))
+
+
+def single_loop(gm=2e-3, Ro=50e3, Co=2e-12, Rf=20e3, Rin=40e3, Cin=3e-12):
+    """An inverting transconductor (gm from y into x) closed by Rf from the probe to y; the probe is a
+    0 V source from x (driving side) to xf (loaded side)."""
+    n = Network()
+    n.transadmittance("x", "0", "y", "0", g=gm)   # gm V(y) drawn out of x: inverting
+    n.conductance("x", "0", 1 / Ro)
+    n.capacitance("x", "0", Co)
+    n.vsource("vprobe", "x", "xf")
+    n.conductance("xf", "y", 1 / Rf)
+    n.conductance("y", "0", 1 / Rin)
+    n.capacitance("y", "0", Cin)
+    return n
+
+
+def test_loop_gain_equals_the_return_ratio_of_a_single_loop():
+    gm, Ro, Co, Rf, Rin, Cin = 2e-3, 50e3, 2e-12, 20e3, 40e3, 3e-12
+    f = np.logspace(2, 9, 36)
+    s = 1j * TWO_PI * f
+    T, _ = loop_gain(single_loop(gm, Ro, Co, Rf, Rin, Cin), "vprobe", f)
+    zin = 1 / (1 / Rin + s * Cin)
+    zo = 1 / (1 / Ro + s * Co + 1 / (Rf + zin))
+    expected = gm * zo * zin / (Rf + zin)            # Bode's return ratio of gm, loading included
+    assert np.allclose(T, expected, rtol=1e-9)
+    # without the loading of Rf + Zin on x, the DC value is off by more than 10%
+    assert abs(gm * Ro * Rin / (Rf + Rin) / expected[0] - 1) > 0.1
+
+
+def test_loop_gain_probe_must_be_a_floating_source():
+    n = single_loop()
+    with pytest.raises(DpiError, match="no voltage source"):
+        loop_gain(n, "vnone", np.array([1.0, 2.0]))
+    n.vsource("vg", "y2", "0")
+    with pytest.raises(DpiError, match="between two nodes"):
+        loop_gain(n, "vg", np.array([1.0, 2.0]))
+
+
+def test_margins_of_a_known_loop():
+    # T = A0 / ((1 + s/p1)(1 + s/p2)) with p2 at the crossover: PM = 45 deg (A0 large)
+    f = np.logspace(0, 10, 2001)
+    A0, f1 = 1e5, 10.0
+    f2 = A0 * f1 / np.sqrt(2)                          # |T(f2)| = 1 with f1 << f2
+    T = A0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+    fc, pm, gm_db = margins(f, T)
+    assert fc == pytest.approx(f2, rel=1e-3)
+    assert pm == pytest.approx(45.0 + np.degrees(np.arctan(f1 / f2)), abs=0.05)
+    assert gm_db is None                              # two poles never reach -180 deg
+    T3 = T / (1 + 1j * f / (3 * f2))
+    fc3, pm3, gm3 = margins(f, T3)
+    assert pm3 < pm - 15 and gm3 is not None and gm3 > 0
+    with pytest.raises(DpiError, match="never falls through 0 dB"):
+        margins(f, np.full(len(f), 10.0 + 0j))
+
+
+def rc_ladder(R1, C1, R2, C2):
+    n = Network()
+    n.vsource("vin", "in", "0")
+    n.conductance("in", "1", 1 / R1)
+    n.capacitance("1", "0", C1)
+    n.conductance("1", "2", 1 / R2)
+    n.capacitance("2", "0", C2)
+    return n
+
+
+def test_poles_of_an_rc_ladder():
+    R1, C1, R2, C2 = 1e3, 1e-9, 5e3, 0.3e-9
+    p = natural_frequencies(rc_ladder(R1, C1, R2, C2))
+    G1, G2 = 1 / R1, 1 / R2
+    # s^2 + s ((G1 + G2)/C1 + G2/C2) + G1 G2/(C1 C2) = 0
+    exact = np.sort(np.roots([1, (G1 + G2) / C1 + G2 / C2, G1 * G2 / (C1 * C2)]).real)
+    assert np.allclose(np.sort(p.poles.real), exact, rtol=1e-9)
+    assert p.rhp == 0 and p.dropped == 0
+    # with the source open (an I source) the ladder keeps its two poles, at other places
+    n = rc_ladder(R1, C1, R2, C2)
+    n.vsources.clear()
+    n.isource("iin", "0", "in")
+    n.capacitance("in", "0", 1e-12)
+    assert len(natural_frequencies(n).poles) == 3
+
+
+def test_a_known_right_half_plane_pole_is_counted_once():
+    g, C = 1e-4, 1e-12
+    n = Network()
+    n.conductance("a", "0", g)
+    n.capacitance("a", "0", C)
+    n.transadmittance("a", "0", "a", "0", g=-2 * g)     # a negative conductance of -2g: net -g
+    n.conductance("a", "b", 1e-3)                       # and a stable node beside it
+    n.capacitance("b", "0", 2e-12)
+    p = natural_frequencies(n)
+    assert p.rhp == 1
+    assert np.max(p.poles.real) > 0
+    n2 = Network(stamps=dict(n.stamps))
+    n2.transadmittance("a", "0", "a", "0", g=1.5 * g)   # now +0.5g net: stable
+    assert natural_frequencies(n2).rhp == 0
+
+
+def rnmc_numeric(gm2):
+    """Ideal RNMC: the non-dominant pair goes to the right half plane when
+    C_out/(gm_out Cm1) < 1/gm2 (b1 < 0), C_out = C_L + Cm1."""
+    n = Network()
+    n.vsource("vin", "in", "0")
+    n.transadmittance("1", "0", "in", "0", g=-1e-4)
+    n.conductance("1", "0", 1e-7)
+    n.transadmittance("2", "0", "1", "0", g=gm2)
+    n.conductance("2", "0", 1e-6)
+    n.transadmittance("o", "0", "2", "0", g=-1e-3)
+    n.conductance("o", "0", 1e-5)
+    n.capacitance("o", "0", 5e-12)
+    n.capacitance("1", "o", 3e-12)
+    n.capacitance("1", "2", 1e-12)
+    return n
+
+
+def test_rnmc_pair_in_the_right_half_plane():
+    # C_out/(gm_out Cm1) = 8p/(1m x 3p) = 2667 s/F: gm2 = 0.2 mS (1/gm2 = 5000) is unstable,
+    # gm2 = 1 mS (1000) is stable
+    bad = natural_frequencies(rnmc_numeric(0.2e-3))
+    assert bad.rhp == 2
+    zeta, fn = pair_damping(bad.poles)
+    assert zeta < 0
+    good = natural_frequencies(rnmc_numeric(1e-3))
+    assert good.rhp == 0
+    zeta, fn = pair_damping(good.poles)
+    assert 0 < zeta < 1
+    # the damping follows b1 / (2 sqrt(b2)): b1 = Cm2 (C_out/(gm_out Cm1) - 1/gm2), b2 = C_L Cm2/(gm2 gm_out)
+    b1 = 1e-12 * (8e-12 / (1e-3 * 3e-12) - 1 / 1e-3)
+    b2 = 5e-12 * 1e-12 / (1e-3 * 1e-3)
+    assert zeta == pytest.approx(b1 / (2 * np.sqrt(b2)), rel=0.1)
+
+
+def test_pair_choice_does_not_depend_on_order():
+    pa = np.array([-1e6 + 2e6j, -1e6 - 2e6j])           # zeta 0.447, |p| 2.24e6
+    pb = np.array([-1e5 + 5e6j, -1e5 - 5e6j])           # zeta 0.02, |p| 5e6
+    real = np.array([-10.0])
+    for order in (np.concatenate([real, pa, pb]), np.concatenate([real, pb, pa])):
+        poles = order[np.argsort(np.abs(order))]
+        low = pair_damping(poles)
+        worst = least_damped(poles)
+        assert low[0] == pytest.approx(1 / np.sqrt(5), rel=1e-9)
+        assert worst[0] == pytest.approx(1e5 / abs(pb[0]), rel=1e-9)
+
+
+def test_elimination_is_exact():
+    n = rc_ladder(1e3, 1e-9, 5e3, 0.3e-9)
+    n.conductance("2", "3", 1e-4)
+    n.capacitance("3", "0", 1e-12)
+    f = np.logspace(3, 8, 11)
+    full = transfer(n, "vin", {"o": voltage("3")}, f)
+    red = transfer(n, "vin", {"o": voltage("3")}, f, Options(eliminate=("1", "2")))
+    assert red.nodes == 1 and red.eliminated == ["1", "2"]
+    assert np.allclose(full.values["o"], red.values["o"], rtol=1e-10)
+    with pytest.raises(DpiError, match="cannot eliminate output"):
+        transfer(n, "vin", {"o": voltage("3")}, f, Options(eliminate=("3",)))
+
+
+def test_floating_voltage_source_and_current_input():
+    # V(b) - V(a) = 0 through a 0 V source: the supernode carries both rows
+    n = Network()
+    n.isource("iin", "0", "a")
+    n.vsource("vmeter", "a", "b")
+    n.conductance("a", "0", 1e-3)
+    n.conductance("b", "0", 3e-3)
+    z = transfer(n, "iin", {"a": voltage("a")}, np.array([1.0])).values["a"][0]
+    assert z == pytest.approx(1 / 4e-3, rel=1e-12)
+    n.vsources.append(("vloop", "a", "b"))
+    with pytest.raises(DpiError, match="closes a loop of ideal voltage sources"):
+        transfer(n, "iin", {"a": voltage("a")}, np.array([1.0]))
+
+
+def test_symbolic_and_numeric_transfers_refuse_bad_inputs():
+    n = two_pole()
+    with pytest.raises(DpiError, match="no independent V or I source"):
+        transfer(n, "vnone", {"o": voltage("o")}, np.array([1.0]))
+    with pytest.raises(DpiError, match="no node 'nowhere'"):
+        transfer(n, "vin", {"o": voltage("nowhere")}, np.array([1.0]))
+    with pytest.raises(DpiError, match="positive"):
+        transfer(n, "vin", {"o": voltage("o")}, np.array([0.0, 1.0]))
+    assert sp.Symbol("s")  # sympy stays importable for the symbolic path
