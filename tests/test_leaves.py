@@ -237,8 +237,10 @@ def test_feedback_netlist_is_a_series_chain_with_dummies_and_mim_units(feedback_
 
 
 def test_feedback_rf_and_cf_at_tt_27c(feedback_netlist, tmp_path):
-    """Rf = 20.00 kOhm +-0.1% and Cf about 2.69 pF (nine 0.300 pF units less the strips'
-    capacitance to the substrate) at tt 27 C, in ngspice with the kit's models."""
+    """Rf = 20.00 kOhm +-0.1% and Cf = CF_UNITS x 0.300 pF less about 10 fF (the strips'
+    capacitance to the substrate, seen from IN) within 1% at tt 27 C, in ngspice with the kit's
+    models."""
+    from leaf_tables import CF_UNITS
     deck = tmp_path / "rf.sp"
     deck.write_text(f"""* susmon_feedback at tt 27 C
 .lib {KIT_LIB} tt
@@ -266,4 +268,21 @@ print cf
     cf = re.search(r"^cf = (\S+)", log, re.M)
     assert rf and cf, log
     assert abs(float(rf.group(1)) / 20e3 - 1) <= 1e-3
-    assert abs(float(cf.group(1)) / 2.69e-12 - 1) <= 0.01
+    assert abs(float(cf.group(1)) / (CF_UNITS * 0.300e-12 - 10e-15) - 1) <= 0.01
+
+
+def test_all_five_leaves_netlist_with_their_ports(tmp_path):
+    """The committed schematics, netlisted as the Makefile does (CELL... DIR)."""
+    for sch in XSCHEM_DIR.glob("susmon_*.sch"):
+        shutil.copy(sch, tmp_path)
+    out = netlist(tmp_path, f"{tmp_path}/five")
+    assert out.returncode == 0, out.stdout + out.stderr
+    heads = {p.stem: p.read_text().split(".subckt ", 1)[1].split("\n", 1)[0]
+             for p in (tmp_path / "five").glob("*.spice")}
+    assert heads == {
+        "susmon_bias": "susmon_bias AVDD AVSS IBIAS VBP VBN VBNC",
+        "susmon_stage1": "susmon_stage1 AVDD AVSS INP INN VBP N1",
+        "susmon_stage2": "susmon_stage2 AVDD AVSS N1 VBP N2",
+        "susmon_stage3": "susmon_stage3 AVDD AVSS N2 VBN VBNC OUT",
+        "susmon_feedback": "susmon_feedback IN FB AVSS",
+    }

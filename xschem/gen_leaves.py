@@ -192,7 +192,7 @@ def render(cell: Cell) -> str:
                 elif px < 0:
                     sx, sy, flip = px - 20, py, 0
                 else:
-                    sx, sy, flip = px + 30, py, 1
+                    sx, sy, flip = px + 45, py, 1
                 out.append(f"N {x + px} {y + py} {x + sx} {y + sy} {{lab={net}}}")
                 nlab += 1
                 out.append(f"C {{lab_pin.sym}} {x + sx} {y + sy} 0 {flip} "

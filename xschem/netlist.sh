@@ -6,6 +6,7 @@
 #   xschem/netlist.sh                 the five leaves, ports as in Susmon architecture, section 2
 #   xschem/netlist.sh CELL...         some of them
 #   xschem/netlist.sh NAME:P1,P2,...  any schematic in SCH_DIR, with the ports it must have
+#   xschem/netlist.sh CELL... DIR/    an argument with a slash in it is the netlists' folder
 #
 # SCH_DIR (default xschem/) and NETLIST_DIR (default build/netlist/) may be set. xschem runs with a
 # HOME of its own under build/ (an empty HOME, or none, leaves some runs without a netlist), with
@@ -33,13 +34,22 @@ RCFILE="$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc"
 [ -f "$RCFILE" ] || die "no xschemrc at $RCFILE"
 command -v xschem >/dev/null 2>&1 || die "xschem is not installed"
 
-mkdir -p "$NETLIST_DIR" "$ROOT/build/xschem_home/.xschem" || die "can't make $NETLIST_DIR"
+mkdir -p "$ROOT/build/xschem_home/.xschem" || die "can't make $ROOT/build/xschem_home"
 LOGDIR="$ROOT/build/netlist_logs"
 mkdir -p "$LOGDIR"
 
-[ "$#" -gt 0 ] || set -- "${LEAVES[@]}"
-failed=()
+cells=()
 for arg in "$@"; do
+  if [[ "$arg" == */* && "$arg" != *:* ]]; then
+    NETLIST_DIR="$arg"
+  else
+    cells+=("$arg")
+  fi
+done
+[ "${#cells[@]}" -gt 0 ] || cells=("${LEAVES[@]}")
+mkdir -p "$NETLIST_DIR" || die "can't make $NETLIST_DIR"
+failed=()
+for arg in "${cells[@]}"; do
   if [[ "$arg" == *:* ]]; then
     cell="${arg%%:*}"
     ports="${arg#*:}"
@@ -74,4 +84,4 @@ if [ "${#failed[@]}" -gt 0 ]; then
   echo "netlist.sh: FAILED: ${failed[*]}" >&2
   exit 1
 fi
-echo "netlist.sh: wrote $# netlist(s) in $NETLIST_DIR"
+echo "netlist.sh: wrote ${#cells[@]} netlist(s) in $NETLIST_DIR"
