@@ -27,7 +27,7 @@ XCm1d OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 * (docs/failures.md: with Rz of about 0.5/gm2 the closed loop oscillated while the Tian probe read 68 deg.)
 XCm2 NZ N1 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1 m=1
 * Rz: 40 squares of res_high_po at 0.69 um (27.6 um long), about 13.5 kOhm; substrate terminal on AVSS
-XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=27.6 mult=1 m=1
+XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=27.6 mult=1
 * estimated wire loads (until drawn): long nets between blocks
 Cw_n1 N1 AVSS 10f
 Cw_n2 N2 AVSS 10f

@@ -181,9 +181,8 @@ def stage3_cell() -> Cell:
         nfet("M5", "G6", "N2", "AVSS", "AVSS", W=4, L=1, nf=1,
              why="transconductor, about 15 uA at Iph = 0 and 24 uA at 40 uA: N2 to the PMOS mirror"),
         pfet("M6", "G6", "G6", "AVDD", "AVDD", W=10, L=0.5, nf=2,
-             why="mirror load diode; W/L 2/4 keeps its gm well under the pair's (its noise, the "
-                 "largest after Rf, is referred to the input by gm3/gm1), matches, and gives stage 1 "
-                 "its output resistance"),
+             why="diode of the 1:6 output mirror; L = 0.5 um keeps the mirror pole near 100 MHz, "
+                 "over 15 x the crossover"),
         pfet("M7", "OUT", "G6", "AVDD", "AVDD", W=60, L=0.5, nf=12,
              why="output device, 6 x M6: 90 uA at Iph = 0 (gm about 1 mS, output pole over 6 x the "
                  "crossover) and 140 uA at 40 uA; Vdsat about 0.12 V so OUT reaches 1.29 V at ss_hot "

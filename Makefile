@@ -1,0 +1,48 @@
+# Susmon: `make` sets up the tools, netlists the leaf cells and prints the typical-corner table;
+# `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
+TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
+
+.PHONY: all setup netlists table test pytest signoff pending clean
+all: setup netlists table
+
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip==25.2
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch xschem/netlist.sh
+	bash xschem/netlist.sh $* build/netlist
+
+# One bench at the typical corner each, as signoff simulates it; the figures only, not a verdict.
+table: setup netlists
+	@for bench in $(TABLE_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 | grep -E '^\s*[a-z_0-9]+ *= ' || { echo "bench $$bench failed"; exit 1; }; \
+	done
+
+test: pytest signoff pending
+
+pytest: setup netlists
+	$(PY) -m pytest -q
+
+signoff: setup netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec $(VENV)
