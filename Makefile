@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
 
-.PHONY: all setup netlists table test pytest signoff pending clean
+.PHONY: all setup netlists table design-benches test pytest signoff pending clean
 all: setup netlists table
 
 setup: $(VENV)/.done
@@ -31,6 +31,13 @@ table: setup netlists
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 | grep -E '^\s*[a-z_0-9]+ *= ' || { echo "bench $$bench failed"; exit 1; }; \
 	done
+
+# The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
+design-benches: setup netlists
+	signoff sim signoff/susmon.toml tail --corner ss_cold --samples 0
+	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
 
 test: pytest signoff pending
 
