@@ -56,6 +56,35 @@ vstim stim 0 dc 0 ac 1
 """
 
 
+LOOP = """\
+* DPI sizing circuit: common bench of the Susmon architecture, loop closed through a 0 V probe
+xdut avdd 0 in ref ibias out fb susmon_core
+vdd vsup 0 {{vdd}}
+rdd vsup avdd 1
+* photodiode: 2 pF, 50 MOhm, its junction (cathode IN) and the photocurrent leaving IN
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in dpd_bench
+.model dpd_bench d(is=1e-15 cj0=0)
+ipd in 0 dc {iph}
+vref vref_src 0 0.35
+rref vref_src ref 1k
+ibias avdd ibias 10u
+rib avdd ibias 10meg
+cload out 0 5p
+rload out 0 100k
+* the loop's probe: from OUT (the amplifier drives it) to FB (the feedback network)
+vprobe out fb dc 0
+"""
+
+
+def loop_circuit(header: str, leaves, core: str, iph: float) -> str:
+    """The closed loop at a photocurrent, for `python -m dpi size`."""
+    return "\n".join([f"* DPI sizing: susmon_core closed loop, Iph = {iph:g} A", f".include {header}",
+                       *[f".include {x}" for x in leaves], f".include {core}",
+                       LOOP.format(iph=f"{iph:g}")])
+
+
 def _env(name):
     v = os.environ.get(name)
     if not v:

@@ -55,6 +55,8 @@ def _common(p):
     p.add_argument("--op", required=True, help="operating-point file (from `python -m dpi run`)")
     p.add_argument("--set", type=_assign, action="append", default=[], metavar="ELEMENT=VALUE",
                    help="override an R, C, L or G value (sizing sweeps), e.g. c.xdut.xcm1.c1=4p")
+    p.add_argument("--scale", type=_assign, action="append", default=[], metavar="GLOB=FACTOR",
+                   help="multiply every R, C, L or G element matching GLOB by FACTOR")
     p.add_argument("--eliminate", action="append", default=[], metavar="GLOB",
                    help="eliminate matching nodes before the SFG (exact, frequency by frequency)")
     p.add_argument("--short", type=_pair, action="append", default=[], metavar="A,B",
@@ -67,10 +69,24 @@ def _common(p):
     p.add_argument("--points", type=int, default=50, help="points per decade")
 
 
+def _values(netl, op, sets, scales):
+    """Element overrides: --set NAME=VALUE, and --scale GLOB=FACTOR on the evaluated values."""
+    import fnmatch
+    from .network import element_value
+    values = dict(sets)
+    for pattern, factor in scales:
+        hits = [e for e in netl.elements if e.kind in "rclg" and fnmatch.fnmatchcase(e.name, pattern)]
+        if not hits:
+            raise DpiError(f"--scale {pattern}: no R, C, L or G element matches")
+        for e in hits:
+            values[e.name] = values.get(e.name, element_value(e, op)) * factor
+    return values
+
+
 def _load(a):
     netl = read_netlist(a.netlist)
     op = read_opfile(a.op)
-    net = from_netlist(netl, op, dict(a.set))
+    net = from_netlist(netl, op, _values(netl, op, a.set, a.scale))
     opts = Options(tuple(a.eliminate), a.max_loops, a.max_states, tuple(a.short), tuple(a.ground))
     n = int(round(np.log10(a.fmax / a.fmin) * a.points)) + 1
     if a.fmin <= 0 or a.fmax <= a.fmin or n < 2:
@@ -174,6 +190,67 @@ def _pairs(p, f_min):
     print(f"least_damped_fn_mhz = {worst[1] / 1e6:.4f}")
 
 
+def _vary(text: str):
+    """LABEL=GLOB:F1,F2,..."""
+    try:
+        label, rest = text.split("=", 1)
+        pattern, factors = rest.rsplit(":", 1)
+        return label.strip(), pattern.strip().lower(), [float(x) for x in factors.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected LABEL=GLOB:F1,F2,..., got {text!r}") from None
+
+
+def cmd_size(a):
+    """Closed loop at each photocurrent (ngspice operating point), then the loop gain by DPI for
+    every combination of the varied element groups; prints a Markdown table."""
+    import fnmatch
+    import itertools
+    from .bench import loop_circuit
+    from .network import element_value
+    from .spice import run_circuit
+    header = Path(a.header).resolve()
+    leaves = [str(Path(x).resolve()) for x in a.leaves]
+    core = Path(a.core).resolve()
+    for p in [header, core, *map(Path, leaves)]:
+        if not Path(p).is_file():
+            raise DpiError(f"{p} does not exist")
+    n = int(round(np.log10(a.fmax / a.fmin) * a.points)) + 1
+    f = np.logspace(np.log10(a.fmin), np.log10(a.fmax), n)
+    groups = a.vary or [("none", "", [1.0])]
+    print("* python -m dpi " + " ".join(sys.argv[1:]))
+    cols = ["Iph (uA)"] + [f"{g[0]} (pF)" for g in groups] + \
+        ["fc (MHz)", "PM (deg)", "GM (dB)", "RHP poles", "least-damped pair zeta", "at (MHz)"]
+    print("| " + " | ".join(cols) + " |")
+    print("|" + "---|" * len(cols))
+    for iph in a.iph:
+        d = Path(a.dir) / f"iph_{iph * 1e6:g}u"
+        netl, op, _ = run_circuit(loop_circuit(str(header), leaves, str(core), iph), d, cwd=Path.cwd())
+        base = {}
+        for label, pattern, _ in groups:
+            if not pattern:
+                continue
+            hits = [e for e in netl.elements if e.kind in "rclg" and fnmatch.fnmatchcase(e.name, pattern)]
+            if not hits:
+                raise DpiError(f"--vary {label}: no element matches {pattern}")
+            base[label] = {e.name: element_value(e, op) for e in hits}
+        for combo in itertools.product(*[g[2] for g in groups]):
+            values, shown = {}, []
+            for (label, pattern, _), k in zip(groups, combo):
+                if pattern:
+                    values.update({nm: v * k for nm, v in base[label].items()})
+                    shown.append(f"{sum(base[label].values()) * k * 1e12:.3f}")
+            net = from_netlist(netl, op, values)
+            opts = Options(max_loops=a.max_loops, max_states=a.max_states)
+            T, _ = loop_gain(net, "vprobe", f, opts)
+            fc, pm, gm_db = margins(f, T)
+            p = natural_frequencies(net, opts)
+            worst = least_damped(p.poles)
+            row = [f"{iph * 1e6:g}", *shown, f"{fc / 1e6:.3f}", f"{pm:.1f}",
+                   f"{gm_db:.1f}" if gm_db is not None else "none", str(p.rhp),
+                   f"{worst[0]:.3f}" if worst else "none", f"{worst[1] / 1e6:.1f}" if worst else "-"]
+            print("| " + " | ".join(row) + " |", flush=True)
+
+
 def cmd_bench(a):
     from .bench import run
     run()
@@ -211,6 +288,21 @@ def main(argv=None) -> int:
     p.add_argument("--show", type=int, default=12, help="print this many lowest poles")
     p.add_argument("--pair-fmin", type=_si, default=0.0, help="skip poles below this for the pair")
     p.set_defaults(func=cmd_poles)
+
+    p = sub.add_parser("size", help="loop gain table of the closed loop over photocurrents and element values")
+    p.add_argument("--header", required=True, help="model library lines, .temp, .param vdd")
+    p.add_argument("--leaves", action="append", required=True, help="leaf subcircuit file(s)")
+    p.add_argument("--core", default="netlist/susmon_core.spice")
+    p.add_argument("--dir", required=True, help="run folder")
+    p.add_argument("--iph", type=lambda t: [_si(x) for x in t.split(",")], default=[0.0, 20e-6, 40e-6])
+    p.add_argument("--vary", type=_vary, action="append", default=[], metavar="LABEL=GLOB:F1,F2",
+                   help="scale the matching elements (their evaluated values) by each factor")
+    p.add_argument("--fmin", type=_si, default=1.0)
+    p.add_argument("--fmax", type=_si, default=1e10)
+    p.add_argument("--points", type=int, default=25, help="points per decade")
+    p.add_argument("--max-loops", type=int, default=DEFAULT_MAX_LOOPS)
+    p.add_argument("--max-states", type=int, default=DEFAULT_MAX_STATES)
+    p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("bench", help="the sign-off bench: DPI UGF against ngspice .ac (signoff's environment)")
     p.set_defaults(func=cmd_bench)

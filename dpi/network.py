@@ -126,6 +126,19 @@ def _resistor_value(e, op: OperatingPoint) -> float:
     return r
 
 
+def element_value(e, op: OperatingPoint) -> float:
+    """The value the tool uses for an R (Ohm), C (F), L (H) or G (S) element."""
+    if e.kind == "r":
+        return _resistor_value(e, op)
+    if e.kind == "c":
+        return op.get(e.name, "capacitance")
+    if e.kind == "l":
+        return op.get(e.name, "inductance") / (op.get(e.name, "m") or 1.0)
+    if e.kind == "g":
+        return op.get(e.name, "gain")
+    raise DpiError(f"element {e.name} has no single value")
+
+
 def mos_stamp(net: Network, d, g, s, b, p: dict, name=""):
     """Stamp one BSIM4 MOS from its operating-point values (ngspice's AC model of BSIM4).
 
@@ -180,13 +193,13 @@ def from_netlist(netl: Netlist, op: OperatingPoint, values: dict | None = None) 
     for e in netl.elements:
         k = e.kind
         if k == "r":
-            r = val(e, lambda: _resistor_value(e, op))
+            r = val(e, lambda: element_value(e, op))
             net.conductance(e.nodes[0], e.nodes[1], 1.0 / r, name=e.name)
         elif k == "c":
-            c = val(e, lambda: op.get(e.name, "capacitance"))
+            c = val(e, lambda: element_value(e, op))
             net.capacitance(e.nodes[0], e.nodes[1], c, name=e.name)
         elif k == "l":
-            L = val(e, lambda: op.get(e.name, "inductance") / (op.get(e.name, "m") or 1.0))
+            L = val(e, lambda: element_value(e, op))
             net.inductance(e.nodes[0], e.nodes[1], L, name=e.name)
         elif k == "d":
             if op.get(e.name, "m") not in (0.0, 1.0):
@@ -195,7 +208,7 @@ def from_netlist(netl: Netlist, op: OperatingPoint, values: dict | None = None) 
             net.conductance(e.nodes[0], e.nodes[1], op.get(e.name, "gd"), name=e.name)
             net.capacitance(e.nodes[0], e.nodes[1], op.get(e.name, "cd"))
         elif k == "g":
-            gm = val(e, lambda: op.get(e.name, "gain"))
+            gm = val(e, lambda: element_value(e, op))
             net.transadmittance(*e.nodes, g=gm)
         elif k == "m":
             netl.mos_type(e)   # BSIM4 only

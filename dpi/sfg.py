@@ -17,6 +17,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import networkx as nx
+import numpy as np
 
 from . import DpiError
 
@@ -117,14 +118,22 @@ def mason(sfg: SFG, source, outputs, one=1, max_loops=DEFAULT_MAX_LOOPS,
             f_loops[last].append((mask, gain_of(cyc)))
         else:
             regular.append((mask, gain_of(cyc)))
-    by_low = {}
+    # file each loop under each of its nodes; the recursion picks the lowest remaining node and
+    # selects, with one vectorised test, the loops under it that fit in the remaining set
+    nbits = len(index)
+    wide = nbits > 63
+    under = {}
     for mask, gain in regular:
-        # file each loop under each of its nodes; the recursion picks the lowest remaining node
         m = mask
         while m:
             low = m & -m
-            by_low.setdefault(low, []).append((mask, gain))
+            under.setdefault(low, ([], []))
+            under[low][0].append(mask)
+            under[low][1].append(gain)
             m ^= low
+    by_low = {low: (np.array(ms, dtype=object if wide else np.uint64), gs)
+              for low, (ms, gs) in under.items()}
+    full_mask = (1 << nbits) - 1
     memo = {}
 
     def delta(avail):
@@ -136,9 +145,13 @@ def mason(sfg: SFG, source, outputs, one=1, max_loops=DEFAULT_MAX_LOOPS,
             return hit
         low = avail & -avail
         total = delta(avail ^ low)                    # no loop covers the lowest node
-        for mask, gain in by_low.get(low, ()):
-            if mask & avail == mask:                  # the one loop that covers it
-                total = total - gain * delta(avail ^ mask)
+        entry = by_low.get(low)
+        if entry is not None:
+            masks, gains = entry
+            outside = full_mask & ~avail
+            fits = np.nonzero((masks & (outside if wide else np.uint64(outside))) == 0)[0]
+            for k in fits:                            # the one loop that covers it
+                total = total - gains[k] * delta(avail ^ int(masks[k]))
         memo[avail] = total
         if len(memo) > max_states:
             raise DpiError(f"more than {max_states} partial sums of disjoint loop products: reduce the "

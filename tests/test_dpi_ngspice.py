@@ -148,3 +148,17 @@ def test_command_line_run_loop_poles_ugf(tmp_path, capsys):
     assert float(slow["ugf_mhz"]) < 0.8 * float(loop["ugf_mhz"])
     assert main(["loop", *common, "--probe", "vprobe", "--set", "c.nothere=1p"]) == 1
     assert "no R, C, L or G" in capsys.readouterr().err
+
+
+def test_size_table(tmp_path, capsys):
+    from dpi.cli import main
+    argv = ["size", "--header", str(CASES / "ideal_header.spice"), "--leaves", str(CASES / "ideal_leaves.spice"),
+            "--core", str(CASES / "ideal_core.spice"), "--dir", str(tmp_path), "--iph", "0,20u",
+            "--vary", "Cm1=c.xdut.cm1:1,2", "--points", "10"]
+    assert main(argv) == 0
+    out = capsys.readouterr().out.splitlines()
+    rows = [ln.strip("|").split("|") for ln in out if ln.startswith("| ") and "Iph" not in ln]
+    assert len(rows) == 4
+    table = {(float(r[0]), float(r[1])): float(r[2]) for r in rows}
+    assert table[(0.0, 6.0)] < 0.8 * table[(0.0, 3.0)]      # doubling Cm1 lowers the crossover
+    assert table[(20.0, 3.0)] == pytest.approx(table[(0.0, 3.0)], rel=1e-3)   # a linear core

@@ -253,3 +253,34 @@ def test_symbolic_and_numeric_transfers_refuse_bad_inputs():
     with pytest.raises(DpiError, match="positive"):
         transfer(n, "vin", {"o": voltage("o")}, np.array([0.0, 1.0]))
     assert sp.Symbol("s")  # sympy stays importable for the symbolic path
+
+
+@pytest.mark.parametrize("sections", [10, 70])
+def test_long_ladder_against_nodal_solution(sections):
+    """Mason's sum over disjoint loops against a direct solve of the nodal equations; 70 sections
+    take the path for more than 63 SFG nodes."""
+    rng = np.random.default_rng(7)
+    R = rng.uniform(1e3, 1e4, sections)
+    C = rng.uniform(1e-13, 1e-12, sections)
+    n = Network()
+    n.vsource("vin", "n0", "0")
+    for k in range(sections):
+        n.conductance(f"n{k}", f"n{k + 1}", 1 / R[k])
+        n.capacitance(f"n{k + 1}", "0", C[k])
+    f = np.array([1e3, 1e6, 3e7])
+    h = transfer(n, "vin", {"o": voltage(f"n{sections}")}, f).values["o"]
+    for i, fx in enumerate(f):
+        s = 2j * np.pi * fx
+        Y = np.zeros((sections, sections), complex)
+        b = np.zeros(sections, complex)
+        for k in range(sections):
+            g = 1 / R[k]
+            if k > 0:
+                Y[k - 1, k - 1] += g
+                Y[k - 1, k] -= g
+                Y[k, k - 1] -= g
+            else:
+                b[0] += g               # from the source node n0 = 1 V
+            Y[k, k] += g + s * C[k]
+        v = np.linalg.solve(Y, b)
+        assert h[i] == pytest.approx(v[-1], rel=1e-9, abs=1e-300)
