@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
 
-.PHONY: all setup netlists table design-benches test pytest signoff pending clean
+.PHONY: all setup netlists table design-benches sizing test pytest signoff pending clean
 all: setup netlists table
 
 setup: $(VENV)/.done
@@ -38,6 +38,15 @@ design-benches: setup netlists
 	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
+
+# The DPI tool's loop-gain table over Cm1, Cm2 and Cf at tt (docs/sizing.md quotes it).
+sizing: setup netlists
+	mkdir -p build/sizing
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' "$$PDK_ROOT" > build/sizing/header.spice
+	$(PY) -m dpi size --header build/sizing/header.spice $(LEAVES:%=--leaves build/netlist/%.spice) \
+	  --core netlist/susmon_core.spice --dir build/sizing --iph 0 40e-6 \
+	  --vary 'Cm1=c.xdut.xcm1*:0.75,1,1.25' --vary 'Cm2=c.xdut.xcm2*:0.5,1,2' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
+	  | tee build/sizing/table.md
 
 test: pytest signoff pending
 

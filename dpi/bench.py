@@ -146,3 +146,39 @@ def run(out=sys.stdout) -> dict:
     print(f"dpi_ugf_mhz = {f_dpi / 1e6:.6f}", file=out)
     print(f"spice_ugf_mhz = {f_spice / 1e6:.6f}", file=out)
     return {"ugf_error_pct": err, "dpi_ugf_mhz": f_dpi / 1e6, "spice_ugf_mhz": f_spice / 1e6}
+
+
+def run_stability(out=sys.stdout) -> dict:
+    """The `stability` bench: the closed loop's natural frequencies at the photocurrent that signoff
+    sets ($SIGNOFF_IPH), from the same operating point and admittances as the DPI analysis.
+
+    A Tian probe at OUT-FB opens only the outer loop; the RNMC inner loops stay closed, and a
+    right-half-plane pole pair of theirs reads as phase lead, so a phase margin alone does not show
+    stability. This bench counts the closed loop's right-half-plane poles (rhp_poles, which must be
+    0) and prints the damping and frequency of its least-damped complex pair."""
+    header = Path(_env("SIGNOFF_HEADER")).resolve()
+    leaves = Path(_env("SIGNOFF_NETLIST")).resolve()
+    workdir = Path(_env("SIGNOFF_DIR")).resolve()
+    iph_text = _env("SIGNOFF_IPH")
+    try:
+        iph = float(iph_text.lower().replace("u", "e-6").replace("n", "e-9"))
+    except ValueError:
+        raise DpiError(f"$SIGNOFF_IPH is {iph_text!r}, not a photocurrent") from None
+    for p in (header, leaves):
+        if not p.is_file():
+            raise DpiError(f"{p} does not exist")
+    core = (Path.cwd() / CORE).resolve()
+    if not core.is_file():
+        raise DpiError(f"{CORE} does not exist (the command starts in the repository root)")
+    netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core), iph), workdir, cwd=Path.cwd())
+    from .analysis import least_damped, natural_frequencies
+    poles = natural_frequencies(from_netlist(netl, op), Options())
+    worst = least_damped(poles.poles)
+    print(f"* corner {os.environ.get('SIGNOFF_CORNER', '?')}, Iph = {iph:g} A: {len(poles.poles)} finite "
+          f"natural frequencies, {poles.dropped} infinite ones dropped", file=out)
+    print(f"rhp_poles = {poles.rhp}", file=out)
+    if worst is None:
+        raise DpiError("the closed loop has no complex pole pair: the circuit is not the RNMC loop expected")
+    print(f"least_damped_zeta = {worst[0]:.4f}", file=out)
+    print(f"least_damped_fn_mhz = {worst[1] / 1e6:.4f}", file=out)
+    return {"rhp_poles": poles.rhp, "least_damped_zeta": worst[0], "least_damped_fn_mhz": worst[1] / 1e6}

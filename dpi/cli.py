@@ -252,8 +252,8 @@ def cmd_size(a):
 
 
 def cmd_bench(a):
-    from .bench import run
-    run()
+    from .bench import run, run_stability
+    (run_stability if a.stability else run)()
 
 
 def main(argv=None) -> int:
@@ -305,6 +305,8 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("bench", help="the sign-off bench: DPI UGF against ngspice .ac (signoff's environment)")
+    p.add_argument("--stability", action="store_true",
+                   help="instead: the closed loop's right-half-plane poles and least-damped pair at $SIGNOFF_IPH")
     p.set_defaults(func=cmd_bench)
 
     a = ap.parse_args(argv)
