@@ -39,14 +39,25 @@ design-benches: setup netlists
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
 
-# The DPI tool's loop-gain table over Cm1, Cm2 and Cf at tt (docs/sizing.md quotes it).
+# The DPI tool's loop-gain tables (docs/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
+# ff_hot, where the RNMC pole pair is least damped. The headers load the models as signoff does.
+KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
+DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice --iph 0,40u
 sizing: setup netlists
-	mkdir -p build/sizing
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' "$$PDK_ROOT" > build/sizing/header.spice
-	$(PY) -m dpi size --header build/sizing/header.spice $(LEAVES:%=--leaves build/netlist/%.spice) \
-	  --core netlist/susmon_core.spice --dir build/sizing --iph 0 40e-6 \
-	  --vary 'Cm1=c.xdut.xcm1*:0.75,1,1.25' --vary 'Cm2=c.xdut.xcm2*:0.5,1,2' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
-	  | tee build/sizing/table.md
+	mkdir -p build/sizing/tt build/sizing/ff_hot
+	printf '.lib %s/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' "$(KIT)" > build/sizing/tt/header.spice
+	{ printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
+	  for f in continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
+	    rescap/res_low__cap_low rescap/res_low__cap_low__lin; do printf '.include %s/%s.spice\n' "$(KIT)" $$f; done; \
+	  printf '.temp 85\n.param vdd=1.98\n'; } > build/sizing/ff_hot/header.spice
+	$(DPI_SIZE) --header build/sizing/tt/header.spice --dir build/sizing/tt \
+	  --vary 'Cm1=c.xdut.xcm1*:0.75,1,1.25' --vary 'Cm2=c.xdut.xcm2*:0.67,1,1.33' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
+	  | tee build/sizing/tt/table.md
+	$(DPI_SIZE) --header build/sizing/ff_hot/header.spice --dir build/sizing/ff_hot \
+	  --vary 'Cm2=c.xdut.xcm2*:0.67,1,1.33' --vary 'Rz=r.xdut.xrz*:0.67,1,1.5' \
+	  | tee build/sizing/ff_hot/table.md
 
 test: pytest signoff pending
 

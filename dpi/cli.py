@@ -217,8 +217,14 @@ def cmd_size(a):
     n = int(round(np.log10(a.fmax / a.fmin) * a.points)) + 1
     f = np.logspace(np.log10(a.fmin), np.log10(a.fmax), n)
     groups = a.vary or [("none", "", [1.0])]
+    # Each group is shown as the sum of its elements' values (parallel capacitors, series resistors),
+    # in the unit of the element letter that its pattern starts with.
+    units = {"c": ("pF", 1e12), "r": ("kOhm", 1e-3), "l": ("nH", 1e9), "g": ("mS", 1e3)}
+    for label, pattern, _ in groups:
+        if pattern and pattern[0] not in units:
+            raise DpiError(f"--vary {label}: the pattern {pattern!r} must start with an element letter (r, c, l or g)")
     print("* python -m dpi " + " ".join(sys.argv[1:]))
-    cols = ["Iph (uA)"] + [f"{g[0]} (pF)" for g in groups] + \
+    cols = ["Iph (uA)"] + [f"{g[0]} ({units[g[1][0]][0]})" if g[1] else g[0] for g in groups] + \
         ["fc (MHz)", "PM (deg)", "GM (dB)", "RHP poles", "least-damped pair zeta", "at (MHz)"]
     print("| " + " | ".join(cols) + " |")
     print("|" + "---|" * len(cols))
@@ -238,7 +244,7 @@ def cmd_size(a):
             for (label, pattern, _), k in zip(groups, combo):
                 if pattern:
                     values.update({nm: v * k for nm, v in base[label].items()})
-                    shown.append(f"{sum(base[label].values()) * k * 1e12:.3f}")
+                    shown.append(f"{sum(base[label].values()) * k * units[pattern[0]][1]:.3f}")
             net = from_netlist(netl, op, values)
             opts = Options(max_loops=a.max_loops, max_states=a.max_states)
             T, _ = loop_gain(net, "vprobe", f, opts)

@@ -19,15 +19,18 @@ XCm1a OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1b OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1c OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
 XCm1d OUT N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
-* Cm2, inner Miller capacitor across stage 2: 0.5 pF (one 15.81 um square MIM), in series with Rz.
-* Rz cancels the feedforward through Cm2. Without it the non-dominant pole pair of the RNMC loop has the
-* damping term Cm2 (C_out/(gm_out Cm1) - 1/gm2), negative here (gm2 = 0.14 mS, gm_out = 1.07 mS,
-* Cm1 = 3 pF, C_out about 9 pF); with Rz it is Cm2 (C_out/(gm_out Cm1) - 1/gm2 + Rz). Rz is about
-* 2/gm2 at tt so that it holds at the corners where gm2 is lowest (hot) and Rz lowest (res low).
+* Cm2, inner Miller capacitor across stage 2: 0.75 pF, one MIM unit equal to Cm1's (19.37 um square), in
+* series with Rz. Rz cancels the feedforward through Cm2. Without it the non-dominant pole pair of the RNMC
+* loop has the damping term Cm2 (C_out/(gm_out Cm1) - 1/gm2), negative here (gm2 = 0.14 mS, gm_out =
+* 1.07 mS, Cm1 = 3 pF, C_out about 9 pF); with Rz it is Cm2 (C_out/(gm_out Cm1) - 1/gm2 + Rz).
+* Cm2 and Rz are sized for the pair's damping at ff_hot, where gm_out is highest and gm2 low: with 0.5 pF
+* and 40 squares the pair's zeta was 0.10 there; with 0.75 pF and 60 squares it is 0.56, and the least
+* damped pair anywhere is 0.30 (ss_cold, near 80 MHz), for 1 to 2 deg of phase margin (docs/sizing.md).
 * (docs/failures.md: with Rz of about 0.5/gm2 the closed loop oscillated while the Tian probe read 68 deg.)
-XCm2 NZ N1 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1 m=1
-* Rz: 40 squares of res_high_po at 0.69 um (27.6 um long), about 13.5 kOhm; substrate terminal on AVSS
-XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=27.6 mult=1
+XCm2 NZ N1 sky130_fd_pr__cap_mim_m3_1 W=19.37 L=19.37 MF=1 m=1
+* Rz: 60 squares of res_high_po at 0.69 um (41.4 um long), about 20 kOhm (about 3/gm2 at tt); substrate
+* terminal on AVSS
+XRz N2 NZ AVSS sky130_fd_pr__res_high_po W=0.69 L=41.4 mult=1
 * estimated wire loads (until drawn): long nets between blocks
 Cw_n1 N1 AVSS 10f
 Cw_n2 N2 AVSS 10f

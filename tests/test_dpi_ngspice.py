@@ -162,3 +162,21 @@ def test_size_table(tmp_path, capsys):
     table = {(float(r[0]), float(r[1])): float(r[2]) for r in rows}
     assert table[(0.0, 6.0)] < 0.8 * table[(0.0, 3.0)]      # doubling Cm1 lowers the crossover
     assert table[(20.0, 3.0)] == pytest.approx(table[(0.0, 3.0)], rel=1e-3)   # a linear core
+
+
+def test_size_table_units(tmp_path, capsys):
+    """A resistor group is shown in kOhm, a capacitor group in pF; a pattern that names no element
+    letter is refused."""
+    from dpi.cli import main
+    argv = ["size", "--header", str(CASES / "ideal_header.spice"), "--leaves", str(CASES / "ideal_leaves.spice"),
+            "--core", str(CASES / "ideal_core.spice"), "--dir", str(tmp_path), "--iph", "0",
+            "--vary", "Rf=r.xdut.rf:1,2", "--vary", "Cf=c.xdut.cf:1", "--points", "10"]
+    assert main(argv) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert any("| Rf (kOhm) | Cf (pF) |" in ln for ln in out)
+    rows = [ln.strip("|").split("|") for ln in out if ln.startswith("| ") and "Iph" not in ln]
+    assert [float(r[1]) for r in rows] == pytest.approx([20.0, 40.0])
+    assert [float(r[2]) for r in rows] == pytest.approx([2.5, 2.5])
+    bad = argv[:-6] + ["--vary", "Rf=*rf:1", "--points", "10"]
+    assert main(bad) == 1
+    assert "element letter" in capsys.readouterr().err
