@@ -1,0 +1,93 @@
+# Susmon
+
+Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a laser power loop: 0 to
+40 uA of photocurrent in, 0.35 V + Iph x 20 kOhm out (0.35 to 1.15 V) into 5 pF and 100 kOhm, from a
+1.62 to 1.98 V AVDD that serializer logic shakes. Its amplifier has three stages with reversed nested
+Miller compensation (RNMC), sized with the project's driving-point-impedance (DPI) signal-flow-graph tool.
+This is the first cut: every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1),
+judged on the schematic with junction areas and estimated wire loads. The core is not drawn yet and the
+behavioural model is not built yet (signoff/pending).
+
+## Block diagram
+
+```
+                 AVDD
+                  |
+ IBIAS 10 uA --> [susmon_bias] --VBP, VBN, VBNC--> (stages 1, 2 and 3)
+
+                                     Cm2 0.75 pF   Rz 60 squares
+                                 +------||---------/\/\/\-------+
+                                 |                              |
+                 +-----------+   |   +-----------+              |   +-----------+
+ REF 0.35 V -INN>| stage 1   |   |   | stage 2   |              |   | stage 3   |
+                 | PMOS pair |---+---| NMOS CS,  |--------------+---| NMOS gm,  |---+---> OUT (force)
+ IN --------INP->| NMOS load | N1|   | PMOS load |  N2              | PMOS 1:K, |   |
+  |              +-----------+   |   +-----------+                  | NMOS sink |   |
+  |                              |                                  +-----------+   |
+  |                              +------------------ Cm1 3 pF ------------------||--+
+  |                                                                                 |
+  +---- susmon_feedback: Rf 20 kOhm (8 x res_high_po) || Cf 3.3 pF ---------------- FB (sense)
+  |                                                          (FB is tied to OUT in susmon)
+ photodiode, cathode IN, anode AVSS: the photocurrent leaves IN, so OUT = REF + Iph x Rf
+```
+
+Signs, ports and budgets: Susmon architecture, sections 1 to 3. The leaf cells are xschem schematics in
+`xschem/` (typed out from `xschem/leaf_tables.py` by `xschem/gen_leaves.py`); `netlist/susmon_core.spice`
+and `netlist/susmon.spice` are the hand-written top levels.
+
+## Results
+
+Figures from the local run: `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
+
+| row | limit | figure at tt | worst over the corners (as signoff prints it) | verdict |
+|---|---|---|---|---|
+| slope | -0.2 to 0.2 % | -0.000315 | -0.000507 % at ff_hot; 4 values from -0.000507 to -0.000196 | met |
+| settle_rise | <= 1.5 us | 0.433955 | 0.554741 us at ss_hot; 4 values from 0.37229 to 0.55474 | met |
+| settle_fall | <= 1.5 us | 0.441263 | 0.555837 us at ss_hot; 4 values from 0.37387 to 0.55584 | met |
+| phase_margin | >= 55 deg | 67.2771 (Iph 0), 67.5997 (Iph 20u), 67.8024 (Iph 40u) | 63.77695 deg at ff_hot iph=0; 12 values from 63.777 to 70.853 | met |
+| psrr_10k | >= 46 dB | 85.6963 (Iph 0), 85.4507 (Iph 20u), 85.0243 (Iph 40u) | 78.67358 dB at ss_cold iph=40u; 12 values from 78.674 to 86.676 | met |
+| psrr_1m | >= 20 dB | 44.0673 (Iph 0), 43.7884 (Iph 20u), 43.3221 (Iph 40u) | 38.11653 dB at ss_hot iph=40u; 12 values from 38.117 to 45.224 | met |
+| offset | -15 to 15 mV | 2.905424 mV (mean and 3 sigma of the samples) | 2.905424 mV at tt, 3sigma of 30 samples; 2 values from -2.1947 to 2.9054 | met |
+| supply_current | <= 220 uA | 168.82 | 168.8197 uA at tt | met |
+| noise (stretch) | <= 4 nA rms | 3.60294 | 3.602944 nA rms at tt | met |
+| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.1709 dB at ss_cold | met |
+| transfer_typical | <= 8 mV | 0.101305 | 0.101305 mV at tt | met |
+| transfer | <= 8 mV | 0.101305 | 0.137494 mV at ss_hot; 4 values from 0.10131 to 0.13749 | met |
+| startup | <= 30 us | 9.74306 (Iph 0), 9.7427 (Iph 20u), 9.74234 (Iph 40u) | 9.743594 us at ff_hot iph=0; 12 values from 9.734 to 9.7436 | met |
+| dpi_ugf | -15 to 15 % | -0.0083 | -0.0234 % at ff_hot; 4 values from -0.0234 to 0.0035 | met |
+| model_bw | -10 to 10 % | none | there is no [[bench]] named model yet | not met (pending) |
+| rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | met |
+
+Every figure is from ngspice at the corner it is printed for, on the schematic. "Pending" rows and the
+parts not built yet are in `signoff/pending`, which `make test` prints. The table is typed out from the
+run's report by `docs/results.py`.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (installed on the machine, not part of this repository). It
+  runs every bench at the corners of the specification and holds each figure to the locked limits. Its
+  last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+  that failed is on the pending list.
+- ngspice 45, xschem, Python 3.11 with `venv`, GNU make, patch, and the SKY130 kit at `$PDK_ROOT/sky130A`
+  (default `/opt/pdk`). `.ci/run` installs the Debian packages for any of these commands that is missing.
+
+## Commands
+
+- `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
+  five leaf cells into `build/netlist/`, and prints every row bench's figures at the typical corner.
+- `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
+  pending list. CI (`.ci/run`) calls it.
+
+## Where things are
+
+| folder | contents |
+|---|---|
+| `xschem/` | the five leaf cells, their source tables and generator, the netlisting script |
+| `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz, wire loads) and susmon |
+| `benches/` | plain ngspice decks, one a figure group, and their measurements (`benches/measure.py`) |
+| `dpi/` | the DPI tool: operating point in, signal flow graph and Mason's rule out (`python -m dpi --help`) |
+| `signoff/` | the configuration, the equal copy of the locked limits, the pending list |
+| `tests/` | pytest cases; `tests/cases/` test inputs; `tests/faults/` planted faults (patches) |
+| `docs/` | review table (`review.md`), design failures (`failures.md`), sizing (`sizing.md`) |
+| `doc/` | the cases of a second review of the plan (`design_review.rst`) |
+| `model/`, `layout/` | descriptions of the behavioural model and of the layout, not built yet |
