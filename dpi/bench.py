@@ -33,35 +33,13 @@ from .spice import run_circuit
 CORE = Path("netlist") / "susmon_core.spice"
 AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
 
-BENCH = """\
-* DPI bench elements: common bench of the Susmon architecture, loop closed at DC only
+# The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
+# photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through
+# 1 kOhm, IBIAS 10 uA with 10 MOhm, 5 pF and 100 kOhm load.
+COMMON = """\
 xdut avdd 0 in ref ibias out fb susmon_core
 vdd vsup 0 {{vdd}}
 rdd vsup avdd 1
-* photodiode: 2 pF, 50 MOhm and its junction (cathode IN), no photocurrent
-cpd in 0 2p
-rpd in 0 50meg
-dpd 0 in dpd_bench
-.model dpd_bench d(is=1e-15 cj0=0)
-vref vref_src 0 0.35
-rref vref_src ref 1k
-ibias avdd ibias 10u
-rib avdd ibias 10meg
-cload out 0 5p
-rload out 0 100k
-* DC-only loop closure and the AC stimulus into FB
-lfb out fb 1e9
-cfb stim fb 1
-vstim stim 0 dc 0 ac 1
-"""
-
-
-LOOP = """\
-* DPI sizing circuit: common bench of the Susmon architecture, loop closed through a 0 V probe
-xdut avdd 0 in ref ibias out fb susmon_core
-vdd vsup 0 {{vdd}}
-rdd vsup avdd 1
-* photodiode: 2 pF, 50 MOhm, its junction (cathode IN) and the photocurrent leaving IN
 cpd in 0 2p
 rpd in 0 50meg
 dpd 0 in dpd_bench
@@ -73,7 +51,18 @@ ibias avdd ibias 10u
 rib avdd ibias 10meg
 cload out 0 5p
 rload out 0 100k
-* the loop's probe: from OUT (the amplifier drives it) to FB (the feedback network)
+"""
+
+# The dpi bench: no photocurrent, the loop closed at DC only, the AC stimulus into FB.
+BENCH = "* DPI bench: the common bench, loop closed at DC only\n" + COMMON.format(iph=0) + """\
+lfb out fb 1e9
+cfb stim fb 1
+vstim stim 0 dc 0 ac 1
+"""
+
+# The sizing and stability circuit: the loop closed through a 0 V probe from OUT (the amplifier
+# drives it) to FB (the feedback network).
+LOOP = "* DPI sizing circuit: the common bench, loop closed through a 0 V probe\n" + COMMON + """\
 vprobe out fb dc 0
 """
 
@@ -98,7 +87,7 @@ def circuit(header: str, leaves: str, core: str, title: str) -> str:
         f".include {header}",
         f".include {leaves}",
         f".include {core}",
-        BENCH.format(),
+        BENCH,
     ])
 
 
