@@ -57,18 +57,20 @@ def loop(folder):
     return [(k, fig[k]) for k in ("pm_deg", "ugf_mhz", "gm_db")], notes
 
 
+def _supply_sweep(path):
+    """Frequency, V(out) and V(avdd) of a supply-path .ac sweep (wrdata of both complex vectors)."""
+    d = m.read_wrdata(path, ["frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"], min_rows=20)
+    return d["frequency"], _complex(d, "vout"), _complex(d, "vdd")
+
+
 def psrr(folder):
-    names = ["frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"]
-    d = m.read_wrdata(folder / "psrr.dat", names, min_rows=20)
-    f, vo, vd = d["frequency"], _complex(d, "vout"), _complex(d, "vdd")
+    f, vo, vd = _supply_sweep(folder / "psrr.dat")
     return [("at_10k_db", m.rejection_db(f, vo, vd, 1e4)),
             ("at_1m_db", m.rejection_db(f, vo, vd, 1e6))], []
 
 
 def olpsrr(folder):
-    names = ["frequency", "vout_re", "vout_im", "vdd_re", "vdd_im"]
-    d = m.read_wrdata(folder / "olpsrr.dat", names, min_rows=20)
-    f, vo, vd = d["frequency"], _complex(d, "vout"), _complex(d, "vdd")
+    f, vo, vd = _supply_sweep(folder / "olpsrr.dat")
     return [("gain_10k_db", m.gain_db_at(f, vo, vd, 1e4)),
             ("gain_1m_db", m.gain_db_at(f, vo, vd, 1e6))], []
 
