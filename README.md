@@ -37,7 +37,7 @@ and `netlist/susmon.spice` are the hand-written top levels.
 
 ## Results
 
-Figures from the local run: `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
+Figures from the CI run on a clean clone of commit c11b87b, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`, ending SIGNOFF OPEN): `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | verdict |
 |---|---|---|---|---|
@@ -58,7 +58,9 @@ Figures from the local run: `signoff run signoff/susmon.toml`, on the schematic 
 | model_bw | -10 to 10 % | none | there is no [[bench]] named model yet | not met (pending) |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | met |
 
-Every figure is from ngspice at the corner it is printed for, on the schematic. "Pending" rows and the
+That run ended SIGNOFF OPEN: not signed off. Of its two planted faults, tests/faults/rz_too_small.patch
+was caught (row rhp_poles) and tests/faults/cm2_across_stage3.patch was not (a listed miss, with its
+reason in signoff/pending). Every figure is from ngspice at the corner it is printed for, on the schematic. "Pending" rows and the
 parts not built yet are in `signoff/pending`, which `make test` prints. The table is typed out from the
 run's report by `docs/results.py`.
 
