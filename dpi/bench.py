@@ -91,17 +91,24 @@ def circuit(header: str, leaves: str, core: str, title: str) -> str:
     ])
 
 
-def run(out=sys.stdout) -> dict:
+def _signoff_inputs():
+    """The model header, the leaves' netlist and the run folder that signoff names, and the core
+    netlist; each must exist."""
     header = Path(_env("SIGNOFF_HEADER")).resolve()
     leaves = Path(_env("SIGNOFF_NETLIST")).resolve()
     workdir = Path(_env("SIGNOFF_DIR")).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
     for p in (header, leaves):
         if not p.is_file():
             raise DpiError(f"{p} does not exist")
     core = (Path.cwd() / CORE).resolve()
     if not core.is_file():
         raise DpiError(f"{CORE} does not exist (the command starts in the repository root)")
+    return header, leaves, workdir, core
+
+
+def run(out=sys.stdout) -> dict:
+    header, leaves, workdir, core = _signoff_inputs()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     title = f"dpi bench: susmon_core open loop, corner {corner}"
     ckt = circuit(str(header), str(leaves), str(core), title)
     netl, op, (f, vec) = run_circuit(ckt, workdir, cwd=Path.cwd(),
@@ -145,20 +152,12 @@ def run_stability(out=sys.stdout) -> dict:
     right-half-plane pole pair of theirs reads as phase lead, so a phase margin alone does not show
     stability. This bench counts the closed loop's right-half-plane poles (rhp_poles, which must be
     0) and prints the damping and frequency of its least-damped complex pair."""
-    header = Path(_env("SIGNOFF_HEADER")).resolve()
-    leaves = Path(_env("SIGNOFF_NETLIST")).resolve()
-    workdir = Path(_env("SIGNOFF_DIR")).resolve()
+    header, leaves, workdir, core = _signoff_inputs()
     iph_text = _env("SIGNOFF_IPH")
     try:
         iph = float(iph_text.lower().replace("u", "e-6").replace("n", "e-9"))
     except ValueError:
         raise DpiError(f"$SIGNOFF_IPH is {iph_text!r}, not a photocurrent") from None
-    for p in (header, leaves):
-        if not p.is_file():
-            raise DpiError(f"{p} does not exist")
-    core = (Path.cwd() / CORE).resolve()
-    if not core.is_file():
-        raise DpiError(f"{CORE} does not exist (the command starts in the repository root)")
     netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core), iph), workdir, cwd=Path.cwd())
     from .analysis import least_damped, natural_frequencies
     poles = natural_frequencies(from_netlist(netl, op), Options())
