@@ -16,8 +16,18 @@ Modules:
     bench     the `dpi` bench of the sign-off configuration
 """
 
+from pathlib import Path
+
 __version__ = "0.1.0"
 
 
 class DpiError(Exception):
     """Any failure of the tool: a bad file, a missing value, a network it refuses to analyse."""
+
+
+def read_text(path, what: str) -> str:
+    """The text of the file `path`; `what` names it in the error ("the netlist", ...)."""
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise DpiError(f"cannot read {what} {path}: {exc}") from exc

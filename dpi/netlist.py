@@ -10,9 +10,8 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from . import DpiError
+from . import DpiError, read_text
 
 GROUND = "0"
 
@@ -178,9 +177,4 @@ def parse_netlist(text: str, source: str = "<netlist>") -> Netlist:
 
 
 def read_netlist(path) -> Netlist:
-    p = Path(path)
-    try:
-        text = p.read_text()
-    except OSError as exc:
-        raise DpiError(f"cannot read the netlist {p}: {exc}") from exc
-    return parse_netlist(text, source=str(p))
+    return parse_netlist(read_text(path, "the netlist"), source=str(path))

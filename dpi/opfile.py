@@ -33,9 +33,8 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from . import DpiError
+from . import DpiError, read_text
 from .netlist import Netlist
 
 VERSION = 1
@@ -180,9 +179,4 @@ def parse_opfile(text: str, source: str = "<op>") -> OperatingPoint:
 
 
 def read_opfile(path) -> OperatingPoint:
-    p = Path(path)
-    try:
-        text = p.read_text()
-    except OSError as exc:
-        raise DpiError(f"cannot read the operating-point file {p}: {exc}") from exc
-    return parse_opfile(text, source=str(p))
+    return parse_opfile(read_text(path, "the operating-point file"), source=str(path))

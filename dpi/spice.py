@@ -51,6 +51,12 @@ def run_deck(deck: str, workdir, stem: str, cwd=None) -> str:
     return proc.stdout
 
 
+def _remove_stale(*paths) -> None:
+    """Delete what an earlier run left, so that a file this run fails to write is missed, not reused."""
+    for p in paths:
+        p.unlink(missing_ok=True)
+
+
 def _control(lines) -> str:
     return "\n".join([".control", "set num_threads=1", *lines, ".endc", ".end", ""])
 
@@ -92,9 +98,7 @@ def flatten(circuit: str, workdir, cwd=None, note: str = "") -> Netlist:
     wd = Path(workdir).resolve()
     listing = wd / "listing.txt"
     flat = wd / "flat.spice"
-    for p in (listing, flat):
-        if p.exists():
-            p.unlink()
+    _remove_stale(listing, flat)
     # batch mode wants an analysis; the op here is not read
     run_deck(circuit.rstrip("\n") + "\n" + _control([f"listing expand > {listing}", "op"]), wd,
              "flatten", cwd)
@@ -113,9 +117,7 @@ def operating_point(circuit: str, net: Netlist, workdir, cwd=None, ac=None, note
     wd = Path(workdir).resolve()
     opf = wd / "op.txt"
     acf = wd / "ac.txt"
-    for p in (opf, acf):
-        if p.exists():
-            p.unlink()
+    _remove_stale(opf, acf)
     lines = ["op", *control_code(net, str(opf))]
     if ac:
         ppd, f1, f2, vectors = ac
