@@ -37,7 +37,7 @@ and `netlist/susmon.spice` are the hand-written top levels.
 
 ## Results
 
-Figures from the CI run on a clean clone of commit 0b827b6, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`, ending SIGNOFF OPEN): `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
+Figures from the CI run on a clean clone of commit 10b9b4c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`, ending SIGNOFF OPEN): `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | verdict |
 |---|---|---|---|---|
