@@ -1,7 +1,9 @@
-"""The xschem leaves: their tables, the netlisting command and its netlist check, and the
-feedback network's Rf and Cf in ngspice at tt 27 C.
+"""The xschem leaves: the netlisting command and its netlist check, and the feedback network's
+Rf and Cf in ngspice at tt 27 C.
 
-xschem, ngspice and the SKY130 kit must be present: where one is missing these tests fail.
+The leaves (xschem/susmon_*.sch) are drawn in xschem; the small schematics below are test inputs
+written by the tests themselves. xschem, ngspice and the SKY130 kit must be present: where one is
+missing these tests fail.
 """
 import os
 import re
@@ -17,13 +19,15 @@ XSCHEM_DIR = ROOT / "xschem"
 sys.path.insert(0, str(XSCHEM_DIR))
 
 import check_netlist  # noqa: E402
-import gen_leaves  # noqa: E402
-from gen_leaves import Cell, nfet, pfet, res, wire  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 MOS_J = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
          "pd='2*int((nf+1)/2) * (W/nf + 0.29)'\n+ ps='2*int((nf+2)/2) * (W/nf + 0.29)'")
+
+# The feedback leaf as drawn (xschem/susmon_feedback.sch).
+RF_UNITS, RF_W, RF_L, RF_DUMMIES = 8, 2.85, 20.69, 2
+CF_UNITS = 11
 
 GOOD = f"""** a hand-written netlist in xschem's form
 .subckt cell A B AVSS
@@ -32,7 +36,6 @@ XM1 A B mid AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 {MOS_J} sa=0 sb=0 sd=0 mul
 XM2 mid B AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 {MOS_J} sa=0 sb=0 sd=0 mult=1 m=1
 XR1 A B AVSS sky130_fd_pr__res_high_po W=2.85 L=20 mult=1
 XC1 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-CW1 mid AVSS 2f m=1
 .ends
 """
 PORTS = ["A", "B", "AVSS"]
@@ -76,8 +79,17 @@ def test_check_fails_a_net_on_one_pin_only(tmp_path):
     text = GOOD.replace("XM2 mid B", "XM2 mdi B")
     errs = run_check(tmp_path, text)
     assert any(e.startswith("net mdi reaches only XM2.d") for e in errs)
-    # a wire load is no connection: mid now has XM1.s and the load only
-    assert any(e.startswith("net mid reaches only XM1.s, CW1") for e in errs)
+    assert any(e.startswith("net mid reaches only XM1.s:") for e in errs)
+
+
+def test_check_refuses_an_ideal_capacitor(tmp_path):
+    """Wire loads come from the extracted core: an estimated one in a leaf is refused, and it
+    does not count as a connection either."""
+    text = GOOD.replace(".ends\n", "CW1 mid AVSS 2f m=1\n.ends\n")
+    errs = run_check(tmp_path, text)
+    assert any(e.startswith("CW1: an ideal capacitor is not allowed in a leaf") for e in errs)
+    text = text.replace("XM2 mid B", "XM2 mdi B")
+    assert any(e.startswith("net mid reaches only XM1.s:") for e in run_check(tmp_path, text))
 
 
 def test_check_fails_a_port_that_reaches_nothing(tmp_path):
@@ -110,15 +122,15 @@ def test_check_fails_a_mos_without_junctions_or_a_cap_without_size(tmp_path):
 
 
 def test_check_fails_other_elements_and_devices(tmp_path):
-    errs = run_check(tmp_path, GOOD.replace("CW1 mid AVSS 2f m=1", "RW1 mid AVSS 10"))
+    errs = run_check(tmp_path, GOOD.replace(".ends\n", "RW1 mid AVSS 10\n.ends\n"))
     assert any("element kind R" in e for e in errs)
     errs = run_check(tmp_path, GOOD.replace("sky130_fd_pr__nfet_01v8 L=1", "sky130_fd_pr__nfet_01v8_lvt L=1", 1))
     assert any("not one of the IP's kit devices" in e for e in errs)
 
 
 def test_check_fails_a_missing_symbol_and_garbled_lines(tmp_path):
-    errs = run_check(tmp_path, GOOD.replace("CW1 mid AVSS 2f m=1",
-                                            "CW1 mid AVSS 2f m=1\n*  X9 -  nosuch  IS MISSING !!!!"))
+    errs = run_check(tmp_path, GOOD.replace(".ends\n",
+                                            "*  X9 -  nosuch  IS MISSING !!!!\n.ends\n"))
     assert any("found no symbol" in e for e in errs)
     errs = run_check(tmp_path, GOOD.replace("W/nf * 0.29' as=", "W/nf * 0.29 as=", 1))
     assert any("unbalanced quote" in e for e in errs)
@@ -129,26 +141,6 @@ def test_check_fails_a_missing_symbol_and_garbled_lines(tmp_path):
 def test_check_fails_a_nonzero_exit_that_the_netlist_does_not_explain(tmp_path):
     errs = run_check(tmp_path, GOOD, rc=10)
     assert errs and "exited with code 10" in errs[0]
-
-
-# ---- the generator ----------------------------------------------------------------------------
-
-def test_committed_schematics_equal_their_tables():
-    out = subprocess.run([sys.executable, str(XSCHEM_DIR / "gen_leaves.py"), "--check"],
-                         capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout + out.stderr
-
-
-def test_generator_refuses_a_device_without_a_reason_or_a_wrong_pin_count():
-    cell = Cell("c", [("A", "inout")], [], [nfet("M1", "A", "A", "A", "A", 1, 1, why="")])
-    with pytest.raises(ValueError, match="no reason"):
-        gen_leaves.render(cell)
-    dev = res("R1", "A", "A", "A", 1, 1, why="x")
-    dev.nets = ("A", "A")
-    with pytest.raises(ValueError, match="2 nets for a res"):
-        gen_leaves.render(Cell("c", [("A", "inout")], [], [dev]))
-    with pytest.raises(ValueError, match="estimated wire load"):
-        gen_leaves.render(Cell("c", [("A", "inout")], [], [wire("C1", "A", "A", "1f", why="load")]))
 
 
 # ---- xschem, end to end ----------------------------------------------------------------------
@@ -162,26 +154,49 @@ def netlist(tmp_path, *args, home=None):
                           text=True, env=env)
 
 
-def small_cell(name, ports, tail_drain="tail"):
-    c = Cell(name, ports, ["a cell built for the test"])
-    c.devices += [
-        pfet("MP1", "n1", "n1", "AVDD", "AVDD", 4, 1, why="mirror diode"),
-        pfet("MP2", "OUT", "n1", "AVDD", "AVDD", 4, 1, why="mirror output"),
-        nfet("MN1", "n1", "INA", "tail", "AVSS", 4, 0.5, nf=2, why="pair"),
-        nfet("MN2", "OUT", "INB", "tail", "AVSS", 4, 0.5, nf=2, why="pair"),
-        nfet("MN3", tail_drain, "VBN", "AVSS", "AVSS", 2, 1, why="tail"),
-        wire("CW1", "n1", "AVSS", "2f"),
-    ]
-    return c
+MOS_ATTRS = """mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0"""
+# Pin offsets of the kit's MOS symbols at rotation 0 (D, G, S, B).
+MOS_PINS = {"nfet": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+            "pfet": ((20, 30), (-20, 0), (20, -30), (20, 0))}
 
 
-PORTS6 = [("AVDD", "inout"), ("AVSS", "inout"), ("INA", "in"), ("INB", "in"), ("VBN", "in"),
-          ("OUT", "out")]
+def small_sch(tail_drain="tail", extra=""):
+    """A five-transistor amplifier as a test input: each device pin joined to its net by a short
+    wire and a label; ports AVDD AVSS INA INB VBN OUT."""
+    devices = [("MP1", "pfet", ("n1", "n1", "AVDD", "AVDD"), 4, 1, 1),
+               ("MP2", "pfet", ("OUT", "n1", "AVDD", "AVDD"), 4, 1, 1),
+               ("MN1", "nfet", ("n1", "INA", "tail", "AVSS"), 4, 0.5, 2),
+               ("MN2", "nfet", ("OUT", "INB", "tail", "AVSS"), 4, 0.5, 2),
+               ("MN3", "nfet", (tail_drain, "VBN", "AVSS", "AVSS"), 2, 1, 1)]
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    for i, (port, kind) in enumerate([("AVDD", "iopin"), ("AVSS", "iopin"), ("INA", "ipin"),
+                                      ("INB", "ipin"), ("VBN", "ipin"), ("OUT", "opin")]):
+        out.append(f"C {{{kind}.sym}} -300 {30 * i} 0 0 {{name=p{i + 1} lab={port}}}")
+    n = 0
+    for k, (name, kind, nets, w, l, nf) in enumerate(devices):
+        x = 200 * k
+        out.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} 0 0 0 {{name={name}\nL={l}\nW={w}\n"
+                   f"nf={nf}\n{MOS_ATTRS}\nmodel={kind}_01v8\nspiceprefix=X}}")
+        for (px, py), net in zip(MOS_PINS[kind], nets):
+            dx, dy = (0, 20 if py > 0 else -20) if py else (-20 if px < 0 else 40, 0)
+            n += 1
+            out.append(f"N {x + px} {py} {x + px + dx} {py + dy} {{lab={net}}}")
+            out.append(f"C {{lab_pin.sym}} {x + px + dx} {py + dy} 0 0 {{name=l{n} lab={net}}}")
+    return "\n".join(out) + "\n" + extra
+
+
+PORTS6 = "AVDD,AVSS,INA,INB,VBN,OUT"
 
 
 def test_netlisting_a_small_cell_with_an_empty_home(tmp_path):
-    gen_leaves.write_cell(small_cell("t5", PORTS6), tmp_path)
-    out = netlist(tmp_path, "t5:AVDD,AVSS,INA,INB,VBN,OUT")
+    (tmp_path / "t5.sch").write_text(small_sch())
+    out = netlist(tmp_path, f"t5:{PORTS6}")
     assert out.returncode == 0, out.stdout + out.stderr
     text = (tmp_path / "net" / "t5.spice").read_text()
     assert ".subckt t5 AVDD AVSS INA INB VBN OUT\n" in text
@@ -190,23 +205,32 @@ def test_netlisting_a_small_cell_with_an_empty_home(tmp_path):
 
 
 def test_netlisting_fails_on_port_order_open_pin_and_missing_schematic(tmp_path):
-    gen_leaves.write_cell(small_cell("t5", PORTS6), tmp_path)
+    (tmp_path / "t5.sch").write_text(small_sch())
     out = netlist(tmp_path, "t5:AVDD,AVSS,INB,INA,VBN,OUT")
     assert out.returncode != 0 and "expected AVDD AVSS INB INA VBN OUT" in out.stderr
     assert not (tmp_path / "net" / "t5.spice").exists()
-    gen_leaves.write_cell(small_cell("t5o", PORTS6, tail_drain="tial"), tmp_path)
-    out = netlist(tmp_path, "t5o:AVDD,AVSS,INA,INB,VBN,OUT")
+    (tmp_path / "t5o.sch").write_text(small_sch(tail_drain="tial"))
+    out = netlist(tmp_path, f"t5o:{PORTS6}")
     assert out.returncode != 0 and "net tial reaches only XMN3.d" in out.stderr
     out = netlist(tmp_path, "absent:A")
     assert out.returncode != 0 and "no schematic" in out.stderr
 
 
 def test_netlisting_fails_on_a_symbol_that_is_not_found(tmp_path):
-    text = gen_leaves.render(small_cell("t5m", PORTS6))
-    text = text.replace("sky130_fd_pr/nfet_01v8.sym}", "sky130_fd_pr/nfet_01v8_nokit.sym}", 1)
+    text = small_sch().replace("sky130_fd_pr/nfet_01v8.sym}", "sky130_fd_pr/nfet_01v8_nokit.sym}", 1)
     (tmp_path / "t5m.sch").write_text(text)
-    out = netlist(tmp_path, "t5m:AVDD,AVSS,INA,INB,VBN,OUT")
+    out = netlist(tmp_path, f"t5m:{PORTS6}")
     assert out.returncode != 0 and "found no symbol" in out.stderr
+
+
+def test_netlisting_fails_on_an_ideal_capacitor(tmp_path):
+    cap = ("C {capa.sym} 0 200 0 0 {name=CW1 m=1 value=2f}\n"
+           "N 0 170 0 150 {lab=n1}\nC {lab_pin.sym} 0 150 0 0 {name=lc1 lab=n1}\n"
+           "N 0 230 0 250 {lab=AVSS}\nC {lab_pin.sym} 0 250 0 0 {name=lc2 lab=AVSS}\n")
+    (tmp_path / "t5c.sch").write_text(small_sch(extra=cap))
+    out = netlist(tmp_path, f"t5c:{PORTS6}")
+    assert out.returncode != 0 and "CW1: an ideal capacitor is not allowed" in out.stderr
+    assert not (tmp_path / "net" / "t5c.spice").exists()
 
 
 @pytest.fixture(scope="module")
@@ -219,7 +243,6 @@ def feedback_netlist(tmp_path_factory):
 
 
 def test_feedback_netlist_is_a_series_chain_with_dummies_and_mim_units(feedback_netlist):
-    from leaf_tables import CF_UNITS, RF_DUMMIES, RF_L, RF_UNITS, RF_W
     text = feedback_netlist.read_text()
     assert ".subckt susmon_feedback IN FB AVSS\n" in text
     units = re.findall(r"^XRF\d+ (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po W=(\S+) L=(\S+) mult=1$",
@@ -240,7 +263,6 @@ def test_feedback_rf_and_cf_at_tt_27c(feedback_netlist, tmp_path):
     """Rf = 20.00 kOhm +-0.1% and Cf = CF_UNITS x 0.300 pF less about 10 fF (the strips'
     capacitance to the substrate, seen from IN) within 1% at tt 27 C, in ngspice with the kit's
     models."""
-    from leaf_tables import CF_UNITS
     deck = tmp_path / "rf.sp"
     deck.write_text(f"""* susmon_feedback at tt 27 C
 .lib {KIT_LIB} tt

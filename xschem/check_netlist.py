@@ -9,11 +9,12 @@ It passes only when, in the netlist itself (xschem's exit code is not trusted ei
   the schematic (labels and pins aside);
 - every element is one of the kit's sky130_fd_pr__nfet_01v8 / pfet_01v8 (4 pins, L, W, nf and
   ad, as, pd, ps), sky130_fd_pr__res_high_po (3 pins, W and L; not a fixed-width variant),
-  sky130_fd_pr__cap_mim_m3_1 (2 pins, W and L), or an ideal capacitor (an estimated wire load),
-  with no multiplier other than 1 (and no m at all on res_high_po: ngspice lets it replace the
-  m=0.5 of the kit's two substrate capacitors inside, doubling them);
+  sky130_fd_pr__cap_mim_m3_1 (2 pins, W and L), with no multiplier other than 1 (and no m at
+  all on res_high_po: ngspice lets it replace the m=0.5 of the kit's two substrate capacitors
+  inside, doubling them); an ideal capacitor is refused: wire loads come from the drawn and
+  extracted core, not from estimates in a leaf;
 - no pin is left open: no net carries xschem's automatic name (netN), every port reaches a kit
-  device, and every inner net reaches at least two kit-device pins (wire loads do not count);
+  device, and every inner net reaches at least two kit-device pins;
 - and, where xschem exited non-zero, something above explains it (otherwise that fails too).
 """
 from __future__ import annotations
@@ -100,7 +101,6 @@ def check(cell: str, netlist: Path, sch: Path | None, rc: int, ports: list[str])
         errors.append("no .ends after the .subckt line")
         return errors
     pins: dict[str, list[str]] = {}     # net -> kit-device pins on it
-    loads: dict[str, list[str]] = {}    # net -> wire loads on it
     elements = []
     for ln in lines[heads[0] + 1:ends[0]]:
         s = ln.strip()
@@ -150,19 +150,16 @@ def check(cell: str, netlist: Path, sch: Path | None, rc: int, ports: list[str])
             for pin, net in zip(PIN_NAMES[npins], nodes):
                 pins.setdefault(net, []).append(f"{name}.{pin}")
         elif first == "C":
-            if len(pos) != 3:
-                errors.append(f"{name}: a wire load needs two nets and a value: {s}")
-                continue
-            for net in pos[:2]:
-                loads.setdefault(net, []).append(name)
+            errors.append(f"{name}: an ideal capacitor is not allowed in a leaf (wire loads come "
+                          f"from the extracted core): {s}")
         else:
             errors.append(f"{name}: element kind {first} is not allowed in a leaf: {s}")
-    for net in sorted(set(pins) | set(loads)):
-        where = pins.get(net, []) + loads.get(net, [])
+    for net in sorted(pins):
+        where = pins[net]
         if re.fullmatch(r"net\d+", net):
             errors.append(f"unconnected pin: {', '.join(where)} on xschem's unnamed net {net}")
-        elif net not in ports and len(pins.get(net, [])) < 2:
-            errors.append(f"net {net} reaches only {', '.join(where) or 'nothing'}: "
+        elif net not in ports and len(where) < 2:
+            errors.append(f"net {net} reaches only {', '.join(where)}: "
                           "an open pin or a mistyped label")
     for p in ports:
         if not pins.get(p):
