@@ -289,11 +289,15 @@ def unwrapped_phase_deg(h):
 
 
 def loop_margins(f, t_loop):
-    """Phase margin, unity-gain frequency and gain margin of a loop gain T(f).
+    """Phase margin, crossover frequency and gain margins of a loop gain T(f).
 
-    pm_deg: 180 + phase of T where |T| crosses 1 (where it crosses more than once, the smallest
-    margin, and ugf_mhz is that crossing). gm_db: -20 log10 |T| where the phase crosses -180 deg
-    (the smallest, if more than once); None when the phase never reaches -180 deg in the sweep.
+    pm_deg: 180 + phase of T where |T| crosses 1; where it crosses more than once, the smallest
+    margin, and ugf_mhz is that crossing (the crossover fc).
+    gm_upper_db: -20 log10 |T| at the first crossing of -180 deg by the phase above fc (how much
+    the gain may rise before the loop oscillates); None when the phase does not reach -180 deg
+    between fc and the sweep's end.
+    gm_lower_db: -20 log10 |T| at the last crossing of -180 deg below fc, a conditionally stable
+    loop (negative: how much the gain may fall); None when there is no such crossing in the sweep.
     The phase must start within 120 deg of zero: a loop gain near -1 at DC is positive feedback,
     or a probe wired the wrong way round.
     """
@@ -301,6 +305,10 @@ def loop_margins(f, t_loop):
     if f[0] <= 0:
         raise MeasureError("frequencies must be positive")
     t_loop = np.asarray(t_loop, dtype=complex)
+    if t_loop.shape != f.shape:
+        raise MeasureError(f"{t_loop.size} loop-gain values for {f.size} frequencies")
+    if np.any(t_loop == 0) or not np.all(np.isfinite(t_loop)):
+        raise MeasureError("the loop gain is zero or not finite somewhere in the sweep")
     mag_db = 20.0 * np.log10(np.abs(t_loop))
     ph = unwrapped_phase_deg(t_loop)
     if abs(ph[0]) > 120.0:
@@ -316,13 +324,16 @@ def loop_margins(f, t_loop):
     if not margins:
         raise MeasureError(f"the loop gain does not fall to 0 dB by {f[-1]:g} Hz, the sweep's end")
     pm, fc = min(margins)
-    gains = []
+    crossings = []                      # (frequency, -20 log10 |T|) where the phase crosses -180 deg
     for i in np.nonzero(np.sign(ph[1:] + 180.0) != np.sign(ph[:-1] + 180.0))[0]:
         f180 = _log_interp(f[i], f[i + 1], ph[i], ph[i + 1], -180.0)
         frac = (np.log(f180) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
-        gains.append(-(mag_db[i] + frac * (mag_db[i + 1] - mag_db[i])))
+        crossings.append((f180, -float(mag_db[i] + frac * (mag_db[i + 1] - mag_db[i]))))
+    upper = [g for fx, g in crossings if fx > fc]
+    lower = [g for fx, g in crossings if fx < fc]
     return {"pm_deg": float(pm), "ugf_mhz": fc / 1e6,
-            "gm_db": float(min(gains)) if gains else None}
+            "gm_upper_db": upper[0] if upper else None,
+            "gm_lower_db": lower[-1] if lower else None}
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -345,6 +356,31 @@ def gain_db_at(f, num, den, fq):
 def rejection_db(f, vout, vdd, fq):
     """Supply rejection -20 log10 |V(OUT)/V(AVDD)| at fq."""
     return -gain_db_at(f, vout, vdd, fq)
+
+
+def least_rejection(f, vout, vdd, f1, f2):
+    """The least supply rejection -20 log10 |V(OUT)/V(AVDD)| from f1 to f2 and where it is.
+
+    Taken over the sweep's points inside the band and the band's two ends, which are interpolated
+    linearly in dB against log frequency. The sweep must cover the band. Returns (dB, Hz).
+    """
+    f = _check_increasing(f, "frequency")
+    if not 0 < f1 < f2:
+        raise MeasureError(f"the band {f1:g} to {f2:g} Hz is empty")
+    if f1 < f[0] or f2 > f[-1]:
+        raise MeasureError(f"the band {f1:g} to {f2:g} Hz is not inside the sweep "
+                           f"({f[0]:g} to {f[-1]:g} Hz)")
+    vout = np.asarray(vout, dtype=complex)
+    vdd = np.asarray(vdd, dtype=complex)
+    if np.any(vdd == 0) or np.any(vout == 0):
+        raise MeasureError("zero signal in the sweep")
+    rej = -20.0 * np.log10(np.abs(vout / vdd))
+    inner = (f > f1) & (f < f2)
+    ff = np.concatenate(([f1], f[inner], [f2]))
+    rr = np.concatenate(([np.interp(np.log(f1), np.log(f), rej)], rej[inner],
+                         [np.interp(np.log(f2), np.log(f), rej)]))
+    k = int(np.argmin(rr))
+    return float(rr[k]), float(ff[k])
 
 
 def dc_gain_db(f, vout, vin, flat_db=0.05):
@@ -458,3 +494,15 @@ def startup_settle(t, vout, target, tol=8e-3):
     i = out[-1]
     frac = (err[i] - tol) / (err[i] - err[i + 1])
     return float(t[i] + frac * (t[i + 1] - t[i]) - t[0])
+
+
+def bias_pin_figures(t, vibias, vavdd):
+    """ibias_peak_v, the highest V(IBIAS) of a record, and ibias_over_avdd_mv, the largest
+    V(IBIAS) - V(AVDD) in mV, both over the record's samples."""
+    t = _check_increasing(t, "time")
+    vibias = np.asarray(vibias, dtype=float)
+    vavdd = np.asarray(vavdd, dtype=float)
+    if not (vibias.shape == vavdd.shape == t.shape):
+        raise MeasureError("the bias-pin and supply records do not match the time record")
+    return {"ibias_peak_v": float(np.max(vibias)),
+            "ibias_over_avdd_mv": 1e3 * float(np.max(vibias - vavdd))}

@@ -23,7 +23,7 @@ import measure as m  # noqa: E402
 
 REF = 0.35          # V, the bench reference (Susmon specification, section 2)
 R_NOMINAL = 20e3    # Ohm, the nominal transimpedance (Susmon specification, section 1)
-GM_NONE_DB = 999.0  # printed as gm_db when the loop's phase never reaches -180 deg in the sweep
+PSRR_HF_BAND = (1e6, 200e6)   # Hz, the band of worst_db (the project's row psrr_hf)
 
 
 def _complex(d, stem):
@@ -42,19 +42,33 @@ def settle(folder):
     return list(m.settle_figures(d["time"], d["iph"], d["vout"]).items()), []
 
 
+def _margins(f, t_loop, prefix, what, notes):
+    """The figures of one probe, each named with prefix; a gain margin with no phase crossing of
+    -180 deg on its side of the crossover is a remark, not a number."""
+    fig = m.loop_margins(f, t_loop)
+    figs = [(prefix + "pm_deg", fig["pm_deg"]), (prefix + "ugf_mhz", fig["ugf_mhz"])]
+    for key, side in (("gm_upper_db", "above"), ("gm_lower_db", "below")):
+        if fig[key] is None:
+            notes.append(f"loop: {what}: the phase does not cross -180 deg {side} the crossover "
+                         f"({fig['ugf_mhz']:.4g} MHz) within the sweep ({f[0]:.3g} to {f[-1]:.3g} "
+                         f"Hz); {prefix}{key} is not printed")
+        else:
+            figs.append((prefix + key, fig[key]))
+    return figs
+
+
 def loop(folder):
-    names = ["frequency", "va1_re", "va1_im", "vb1_re", "vb1_im", "ix2_re", "ix2_im"]
+    stems = ["va1", "vb1", "ix2", "ova1", "ovb1", "oix2"]
+    names = ["frequency"] + [s + part for s in stems for part in ("_re", "_im")]
     d = m.read_wrdata(folder / "loop.dat", names, min_rows=50)
-    t_loop = m.tian_loop_gain(_complex(d, "va1"), _complex(d, "vb1"), _complex(d, "ix2"))
-    fig = m.loop_margins(d["frequency"], t_loop)
+    f = d["frequency"]
     notes = []
-    if fig["gm_db"] is None:
-        # No phase crossing of -180 deg up to the sweep's end: the gain margin is unbounded within
-        # what was simulated, and a large number stands for it.
-        fig["gm_db"] = GM_NONE_DB
-        notes.append(f"loop: the phase stays above -180 deg up to {d['frequency'][-1]:.3g} Hz, "
-                     f"the sweep's end; gm_db {GM_NONE_DB:g} stands for no crossing")
-    return [(k, fig[k]) for k in ("pm_deg", "ugf_mhz", "gm_db")], notes
+    # probe 1 (OUT | CM, FB): every loop through the output; probe 2 (OUT, CM | FB): the outer loop
+    t1 = m.tian_loop_gain(_complex(d, "va1"), _complex(d, "vb1"), _complex(d, "ix2"))
+    t2 = m.tian_loop_gain(_complex(d, "ova1"), _complex(d, "ovb1"), _complex(d, "oix2"))
+    figs = _margins(f, t1, "", "probe 1 (OUT to CM and FB)", notes)
+    figs += _margins(f, t2, "outer_", "probe 2 (OUT and CM to FB)", notes)
+    return figs, notes
 
 
 def _supply_sweep(path):
@@ -65,8 +79,10 @@ def _supply_sweep(path):
 
 def psrr(folder):
     f, vo, vd = _supply_sweep(folder / "psrr.dat")
+    worst_db, worst_hz = m.least_rejection(f, vo, vd, *PSRR_HF_BAND)
     return [("at_10k_db", m.rejection_db(f, vo, vd, 1e4)),
-            ("at_1m_db", m.rejection_db(f, vo, vd, 1e6))], []
+            ("at_1m_db", m.rejection_db(f, vo, vd, 1e6)),
+            ("worst_db", worst_db), ("worst_mhz", worst_hz / 1e6)], []
 
 
 def olpsrr(folder):
@@ -115,23 +131,27 @@ def gain(folder):
 
 
 def startup(folder):
-    d = m.read_wrdata(folder / "startup.dat", ["time", "iph", "vout", "vfb", "vin", "ifb"],
-                      min_rows=200)
+    d = m.read_wrdata(folder / "startup.dat",
+                      ["time", "iph", "vout", "vfb", "vin", "ifb", "vibias", "vavdd"], min_rows=200)
     t = d["time"]
     if t[-1] < 50e-6:
         raise m.MeasureError(f"the record ends at {t[-1]:g} s; at least 50 us are needed")
     iph = float(d["iph"][-1])
     # Rf in the same circuit: (V(FB) - V(IN)) / I(FB) at the record's end, through the 0 V sense
-    # source from OUT to FB. At zero photocurrent Iph x Rf is zero and Rf is not needed.
+    # source from OUT to FB. Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
+    # 30 kOhm, and the target is REF alone.
     if abs(iph) > 10e-9:
         rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1])
         if not rf > 0:
             raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
+        target = REF + iph * rf
+        note = f"Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm as measured"
     else:
-        rf = 0.0
-    target = REF + iph * rf
+        target = REF
+        note = f"Iph {1e6 * iph:.3f} uA: Rf is not needed and not measured"
     figs = [("settle_us", 1e6 * m.startup_settle(t, d["vout"], target, tol=8e-3))]
-    notes = [f"startup: target {target:.4f} V (Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm)"]
+    figs += list(m.bias_pin_figures(t, d["vibias"], d["vavdd"]).items())
+    notes = [f"startup: target {target:.4f} V ({note})"]
     return figs, notes
 
 

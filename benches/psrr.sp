@@ -1,30 +1,18 @@
-* Susmon psrr bench: AC of 1 V on the AVDD source, Iph = {iph}.
+* Susmon psrr bench: AC of 1 V on the AVDD source, Iph = {iph}, 10 Hz to 1 GHz.
 * post.py prints at_10k_db and at_1m_db = -20 log10 |V(OUT)/V(AVDD)|, AVDD taken at the device's
-* pin: rows psrr_10k and psrr_1m (Susmon specification, section 5), at 0, 20 and 40 uA.
+* pin: rows psrr_10k and psrr_1m (Susmon specification, section 5), at 0, 20 and 40 uA; and
+* worst_db with worst_mhz, the least rejection from 1 MHz to 200 MHz, where the serializer's ripple
+* sits (the project's stretch row psrr_hf).
 .param vdd=1.8 iph=0
 .include ../netlist/susmon.spice
 
-* Common bench (Susmon architecture, section 4). AVSS is node 0.
-* AVDD from {vdd} through 1 Ohm.
+.include common.inc
+
+* AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd} ac 1
 ravdd avdd_src avdd 1
-* REF = 0.35 V through 1 kOhm.
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
-* IBIAS: 10 uA from AVDD into the pin, 10 MOhm across the source.
-ibias avdd ibias dc 10u
-ribias avdd ibias 10meg
-* Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its
-* junction, which clamps IN near -0.5 V as a real photodiode does while AVDD is low.
-vpd in pd_i dc 0
-ipd pd_i 0 dc {iph}
-cpd in 0 2p
-rpd in 0 50meg
-dpd 0 in pd_junction
-.model pd_junction d(is=1e-12 n=1)
-* Load: 5 pF and 100 kOhm.
-cload out 0 5p
-rload out 0 100k
 
 xdut avdd 0 in ref ibias out susmon
 
@@ -33,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(avdd)
-ac dec 20 100 10meg
+ac dec 20 10 1g
 let vout_re = real(v(out))
 let vout_im = imag(v(out))
 let vdd_re = real(v(avdd))

@@ -75,6 +75,63 @@ def symbolic_transfer(net: Network, source, output_node, ref=None, short=(), gro
     return sympy.cancel(sympy.together(res.transfers[_out("out")])), s
 
 
+# -- DC --------------------------------------------------------------------------------------
+
+def _dc_network(net: Network) -> Network:
+    """The network at s = 0: capacitors open (their c parts drop out) and each inductor a short,
+    written as a 0 V tie between its nodes in place of its 1/(sL) stamp."""
+    stamps = {k: (t[0], 0, 0) for k, t in net.stamps.items()}
+    ties = [(f"inductor {nm} (a short at DC)", a, b) for (nm, a, b, _) in net.inductors]
+    return Network(stamps=stamps, vsources=list(net.vsources) + ties, isources=list(net.isources),
+                   branches=net.branches)
+
+
+def dc_transfer(net: Network, source, outputs: dict, opts: Options = Options()) -> dict:
+    """Transfers from `source` to each output at DC (s = 0), by solving the DC admittance matrix.
+
+    Capacitors are open and inductors shorts. The DPI form divides by each node's driving-point
+    admittance, which is zero at DC for a node held by capacitors alone, so the nodal equations
+    G V = -B u are solved directly. Refused with DpiError: a node or group of nodes with no DC path
+    (G singular), and an output that is an inductor's current (its 1/(sL) term has no value at
+    s = 0).
+    """
+    for label, coefs in outputs.items():
+        if any(t[2] for t in coefs.values()):
+            raise DpiError(f"output {label} includes an inductor's current, which has no value "
+                           "at DC in the admittance matrix")
+    system = build(_dc_network(net), inputs=[source], outputs=outputs, short=opts.short,
+                   ground=opts.ground)
+    names = system.unknowns
+    N = len(names)
+    G = np.zeros((N, N))
+    for (i, j), t in system.A.items():
+        G[i, j] += float(t[0])
+    b = np.zeros(N)
+    for (i, _), t in system.B.items():
+        b[i] += float(t[0])
+    dead = [names[i] for i in range(N) if not np.any(G[i])]
+    if dead:
+        raise DpiError(f"no DC path at node(s) {', '.join(dead)} (capacitors or current sources "
+                       "alone): the transfer at DC is not defined")
+    # Equilibrate rows and columns before judging the rank: admittances span many decades.
+    r = 1 / np.max(np.abs(G), axis=1)
+    Gr = G * r[:, None]
+    c = 1 / np.max(np.abs(Gr), axis=0)
+    Gs = Gr * c[None, :]
+    u, sv, vh = np.linalg.svd(Gs)
+    if sv[-1] < 1e-12 * sv[0]:
+        null = np.abs(vh[-1] * c)
+        group = [names[i] for i in np.nonzero(null > 0.1 * null.max())[0]]
+        raise DpiError(f"the DC admittance matrix is singular: node(s) {', '.join(group)} have no "
+                       "DC path to ground (joined to the rest by capacitors alone)")
+    v = np.linalg.solve(G, -b)
+    out = {}
+    for label, (cx, cu) in system.outputs.items():
+        out[label] = complex(sum(float(t[0]) * v[j] for j, t in cx.items())
+                             + sum(float(t[0]) for t in cu.values()))
+    return out
+
+
 # -- unity-gain frequency --------------------------------------------------------------------
 
 def unity_crossing(f, h):
@@ -111,6 +168,34 @@ def phase_at(f, h, f0):
 
 # -- loop gain -------------------------------------------------------------------------------
 
+def _probe(net: Network, probe):
+    """The probe's nodes, the network with the shunt-injection source, and the rows of the
+    currents leaving x into the x side and y into the y side."""
+    name = probe.lower()
+    src = [v for v in net.vsources if v[0] == name]
+    if not src:
+        raise DpiError(f"the probe {probe} is no voltage source of the netlist")
+    _, x, y = src[0]
+    if x == GROUND or y == GROUND:
+        raise DpiError(f"the probe {probe} must sit between two nodes, not at ground")
+    # Shunt injection: the probe becomes a 0 V tie and a test current enters the joined node.
+    inj = Network(stamps=net.stamps, vsources=list(net.vsources),
+                  isources=net.isources + [("itest_dpi", GROUND, x)],
+                  inductors=net.inductors, branches=net.branches)
+    rows = {"ix": {k: v for k, v in node_row(net, x).items()},
+            "iy": {k: v for k, v in node_row(net, y).items()}}
+    return name, x, y, inj, rows
+
+
+def _double_injection(vx, vy, ix, iy):
+    """T from the voltage-injection node voltages and the shunt-injection row currents."""
+    Tv = -vx / vy
+    # rows give the currents leaving x into the x side and leaving y into the y side:
+    # i_x (from the x side into the node) = -row_x . V, i_y = row_y . V
+    Ti = ix / iy
+    return (Tv * Ti - 1) / (Tv + Ti + 2)
+
+
 def loop_gain(net: Network, probe, f, opts: Options = Options()):
     """Loop gain T at a probe: a 0 V source `probe` from x (its + node, the driving side, e.g. the
     amplifier output) to y (its - node, the loaded side, e.g. the feedback network).
@@ -122,28 +207,23 @@ def loop_gain(net: Network, probe, f, opts: Options = Options()):
       T = (T_v T_i - 1) / (T_v + T_i + 2).
     Returns (T, info) with the loop and product counts.
     """
-    name = probe.lower()
-    src = [v for v in net.vsources if v[0] == name]
-    if not src:
-        raise DpiError(f"the probe {probe} is no voltage source of the netlist")
-    _, x, y = src[0]
-    if x == GROUND or y == GROUND:
-        raise DpiError(f"the probe {probe} must sit between two nodes, not at ground")
+    name, x, y, inj, rows = _probe(net, probe)
     tv = transfer(net, name, {"x": voltage(x), "y": voltage(y)}, f, opts)
-    Tv = -tv.values["x"] / tv.values["y"]
-    # Shunt injection: the probe becomes a 0 V tie and a test current enters the joined node.
-    inj = Network(stamps=net.stamps, vsources=list(net.vsources),
-                  isources=net.isources + [("itest_dpi", GROUND, x)],
-                  inductors=net.inductors, branches=net.branches)
-    rows = {"ix": {k: v for k, v in node_row(net, x).items()},
-            "iy": {k: v for k, v in node_row(net, y).items()}}
     ti = transfer(inj, "itest_dpi", rows, f, opts)
-    # rows give the currents leaving x into the x side and leaving y into the y side:
-    # i_x (from the x side into the node) = -row_x . V, i_y = row_y . V
-    Ti = ti.values["ix"] / ti.values["iy"]
-    T = (Tv * Ti - 1) / (Tv + Ti + 2)
+    T = _double_injection(tv.values["x"], tv.values["y"], ti.values["ix"], ti.values["iy"])
     return T, {"loops": max(tv.loops, ti.loops), "states": max(tv.states, ti.states),
                "nodes": tv.nodes, "eliminated": tv.eliminated}
+
+
+def dc_loop_gain(net: Network, probe, opts: Options = Options()) -> complex:
+    """The loop gain at the probe at DC (s = 0): the same double injection, each run by
+    dc_transfer (and refused where it refuses)."""
+    name, x, y, inj, rows = _probe(net, probe)
+    tv = dc_transfer(net, name, {"x": voltage(x), "y": voltage(y)}, opts)
+    ti = dc_transfer(inj, "itest_dpi", rows, opts)
+    if tv["y"] == 0 or ti["iy"] == 0:
+        raise DpiError(f"the probe {probe} carries no DC signal into its loaded side: no DC loop gain")
+    return complex(_double_injection(tv["x"], tv["y"], ti["ix"], ti["iy"]))
 
 
 def margins(f, T):
@@ -154,11 +234,14 @@ def margins(f, T):
         raise DpiError("the loop gain never falls through 0 dB in the frequency range")
     ph = np.degrees(np.unwrap(np.angle(T)))
     pm = 180.0 + float(np.interp(np.log10(fc), np.log10(f), ph))
-    # gain margin: |T| where the phase first reaches -180 deg above the crossover
+    # gain margin: |T| where the phase first reaches -180 deg above the crossover (a conditionally
+    # stable loop's crossings below it do not count here)
     gm_db = None
     for i in range(len(f) - 1):
         if ph[i] > -180 >= ph[i + 1]:
             lf = np.interp(-180, [ph[i + 1], ph[i]], [np.log10(f[i + 1]), np.log10(f[i])])
+            if lf <= np.log10(fc):
+                continue
             mag = np.interp(lf, np.log10(f), np.log10(np.abs(T)))
             gm_db = -20 * mag
             break

@@ -4,9 +4,9 @@ susmon_core by the DPI tool against ngspice .ac, at the corner that signoff sets
 Bench circuit (Susmon architecture, section 4, common bench): photodiode 2 pF and 50 MOhm from
 IN to AVSS with its junction (a bench diode, cathode IN), REF = 0.35 V through 1 kOhm, IBIAS =
 10 uA from AVDD into the IBIAS pin with 10 MOhm across it, AVDD = vdd through 1 Ohm, load 5 pF and
-100 kOhm on OUT. The loop is closed at DC only: 1e9 H from OUT to FB, and the AC stimulus enters
-FB through 1 F, so that IN follows FB through Rf and the photodiode. The open-loop gain is
-V(OUT)/V(IN).
+100 kOhm on OUT. The core's CM pin (Cm1's top plate) is tied to OUT. The loop is closed at DC
+only: 1e9 H from OUT to FB, and the AC stimulus enters FB through 1 F, so that IN follows FB
+through Rf and the photodiode. The open-loop gain is V(OUT)/V(IN).
 
 ngspice runs twice in $SIGNOFF_DIR: `listing expand` (the flattened netlist), then .op (the
 operating-point file) and .ac in one run. The tool reads both and evaluates V(OUT)/V(IN) by DPI
@@ -35,15 +35,20 @@ AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
 
 # The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
 # photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through
-# 1 kOhm, IBIAS 10 uA with 10 MOhm, 5 pF and 100 kOhm load.
+# 1 kOhm, IBIAS 10 uA with 10 MOhm, 5 pF and 100 kOhm load. CM is tied to OUT, so that Cm1 closes
+# around the amplifier as in susmon; each circuit below says how it joins OUT and FB.
+# IBIAS is an ideal 10 uA source here, not the benches' compliant B-source (benches/common.inc): the
+# tool's netlist reader refuses behavioural sources, which have no small-signal stamp it can read
+# from the operating point. The two give the same 10 uA (within 0.5%) wherever the pin sits more than
+# 0.15 V below AVDD, and a current source is open in the small-signal network either way.
 COMMON = """\
-xdut avdd 0 in ref ibias out fb susmon_core
+xdut avdd 0 in ref ibias out out fb susmon_core
 vdd vsup 0 {{vdd}}
 rdd vsup avdd 1
 cpd in 0 2p
 rpd in 0 50meg
 dpd 0 in dpd_bench
-.model dpd_bench d(is=1e-15 cj0=0)
+.model dpd_bench d(is=1e-12 n=1)
 ipd in 0 dc {iph}
 vref vref_src 0 0.35
 rref vref_src ref 1k
@@ -60,8 +65,8 @@ cfb stim fb 1
 vstim stim 0 dc 0 ac 1
 """
 
-# The sizing and stability circuit: the loop closed through a 0 V probe from OUT (the amplifier
-# drives it) to FB (the feedback network).
+# The sizing and stability circuit: OUT, CM and FB joined as in susmon, CM on OUT and the loop
+# closed through a 0 V probe from OUT (the amplifier and Cm1 drive it) to FB (Rf and Cf).
 LOOP = "* DPI sizing circuit: the common bench, loop closed through a 0 V probe\n" + COMMON + """\
 vprobe out fb dc 0
 """

@@ -1,6 +1,8 @@
 """Command line: python -m dpi {run,opcode,ugf,loop,poles,bench} ...
 
-Every command prints its figures as `name = value` lines and exits non-zero on any failure.
+Every command prints its figures as `name = value` lines and exits non-zero on any failure. Lines
+that start with `*` are remarks; a figure that does not exist (no gain margin in the sweep, no
+complex pole pair) is a remark, never a number. dc_gain_db and dc_loop_gain_db are taken at s = 0.
 """
 
 from __future__ import annotations
@@ -12,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from . import DpiError
-from .analysis import (Options, least_damped, loop_gain, margins, natural_frequencies, pair_damping,
-                       refine_crossing, transfer, unity_crossing, voltage)
+from .analysis import (Options, dc_loop_gain, dc_transfer, least_damped, loop_gain, margins,
+                       natural_frequencies, pair_damping, refine_crossing, transfer, unity_crossing,
+                       voltage)
 from .netlist import read_netlist
 from .network import from_netlist
 from .opfile import control_code, read_opfile
@@ -138,7 +141,7 @@ def cmd_ugf(a):
     fc = unity_crossing(f, h)
     print(f"* SFG: {t.nodes} nodes ({len(t.eliminated)} eliminated), {t.loops} loops, "
           f"{t.states} partial sums")
-    print(f"dc_gain_db = {20 * np.log10(abs(h[0])):.4f}")
+    print(f"dc_gain_db = {_db(_dc_ratio(dc_transfer(net, a.input, outs, opts), a.ref)):.4f}")
     if fc is None:
         raise DpiError("the gain never falls through 1 in the frequency range")
     i = int(np.searchsorted(f, fc))
@@ -148,15 +151,34 @@ def cmd_ugf(a):
     print(f"phase_at_ugf_deg = {ph:.3f}")
 
 
+def _dc_ratio(values, ref):
+    """V(out) at DC, over V(ref) where a reference node is given."""
+    if not ref:
+        return values["out"]
+    if values["ref"] == 0:
+        raise DpiError(f"V({ref}) is zero at DC: the gain V(out)/V(ref) has no DC value")
+    return values["out"] / values["ref"]
+
+
+def _db(h):
+    if h == 0:
+        raise DpiError("the transfer is zero at DC: no DC gain in dB")
+    return 20 * np.log10(abs(h))
+
+
 def cmd_loop(a):
     net, opts, f = _load(a)
     T, info = loop_gain(net, a.probe, f, opts)
     fc, pm, gm_db = margins(f, T)
     print(f"* SFG: {info['nodes']} nodes, {info['loops']} loops, {info['states']} partial sums")
-    print(f"dc_loop_gain_db = {20 * np.log10(abs(T[0])):.3f}")
+    print(f"dc_loop_gain_db = {_db(dc_loop_gain(net, a.probe, opts)):.3f}")
     print(f"ugf_mhz = {fc / 1e6:.6f}")
     print(f"pm_deg = {pm:.3f}")
-    print(f"gm_db = {gm_db:.3f}" if gm_db is not None else "gm_db = none (phase stays above -180 deg)")
+    if gm_db is None:
+        print(f"* gm_db: the phase does not reach -180 deg above the crossover up to {f[-1]:g} Hz; "
+              "no gain margin is printed")
+    else:
+        print(f"gm_db = {gm_db:.3f}")
     # A loop gain alone cannot show a right-half-plane pole: count them on the closed loop.
     p = natural_frequencies(net, opts)
     print(f"rhp_poles = {p.rhp}")
@@ -182,7 +204,7 @@ def _pairs(p, f_min):
     low = pair_damping(p.poles, f_min)
     worst = least_damped(p.poles, f_min)
     if low is None:
-        print("pair_zeta = none (no complex pole pair)")
+        print("* pair_zeta: no complex pole pair; no damping is printed")
         return
     print(f"pair_zeta = {low[0]:.4f}")
     print(f"pair_fn_mhz = {low[1] / 1e6:.4f}")

@@ -122,6 +122,82 @@ def test_bench_fails_loudly(tmp_path, case):
     assert "dpi: error:" in p.stderr
 
 
+# Independent answers for the ideal cases (tests/cases/dpi): nodal equations written by hand and
+# solved by numpy, frequency by frequency, with no part of the tool.
+G1, R1, C1, G2, R2, C2, G3, R3, C3 = 0.2e-3, 10e6, 50e-15, 1e-3, 1e6, 100e-15, 1.2e-3, 200e3, 0.5e-12
+CM2, RF, CF, CPD, RPD, CLOAD, RLOAD = 0.5e-12, 20e3, 2.5e-12, 2e-12, 50e6, 5e-12, 100e3
+
+
+def ideal_loop_gain(f, cm1=3e-12):
+    """Loop gain at a probe from OUT to FB of ideal_core.spice in its feedback loop (ideal_loop.cir,
+    and the sizing circuit, whose REF resistor, supply and bias parts carry no signal; its bench
+    diode, reverse-biased, is left out). Unknowns V(N1), V(N2), V(OUT), V(FB), V(IN) and the probe's
+    current from OUT to FB; two runs: V(FB) - V(OUT) = 1 (voltage injection), then 1 A into OUT
+    with the probe at 0 V (current injection); T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -V(OUT)/V(FB),
+    Ti = (1 - i)/i (Middlebrook's double injection as Tian et al. write it)."""
+    out = []
+    for fx in np.atleast_1d(f):
+        s = 2j * np.pi * fx
+        n1, n2, o, fb, x, ip = range(6)
+        y = np.zeros((6, 6), complex)
+
+        def adm(a, b, v):
+            y[a, a] += v
+            if b is not None:
+                y[b, b] += v
+                y[a, b] -= v
+                y[b, a] -= v
+
+        adm(n1, None, 1 / R1 + s * C1)
+        adm(n2, None, 1 / R2 + s * C2)
+        adm(o, None, 1 / R3 + s * C3 + s * CLOAD + 1 / RLOAD)
+        adm(o, n1, s * cm1)
+        adm(n2, n1, s * CM2)
+        adm(fb, x, 1 / RF + s * CF)
+        adm(x, None, s * CPD + 1 / RPD)
+        y[n1, x] -= G1          # g1 puts G1 V(IN) into N1 (REF at AC ground)
+        y[n2, n1] += G2         # g2 draws G2 V(N1) out of N2
+        y[o, n2] -= G3          # g3 puts G3 V(N2) into OUT
+        y[o, ip] += 1           # the probe's current leaves OUT and enters FB
+        y[fb, ip] -= 1
+        y[ip, fb], y[ip, o] = 1, -1
+        v1 = np.linalg.solve(y, np.array([0, 0, 0, 0, 0, 1], complex))
+        v2 = np.linalg.solve(y, np.array([0, 0, 1, 0, 0, 0], complex))
+        tv = -v1[o] / v1[fb]
+        ti = (1 - v2[ip]) / v2[ip]
+        out.append((tv * ti - 1) / (tv + ti + 2))
+    return np.array(out)
+
+
+def three_stage_gain(f):
+    """V(OUT)/V(IN) of three_stage.cir from its three nodal equations."""
+    out = []
+    for fx in np.atleast_1d(f):
+        s = 2j * np.pi * fx
+        cm1 = 3e-12
+        y = np.array([[1 / R1 + s * (C1 + cm1 + CM2), -s * CM2, -s * cm1],
+                      [G2 - s * CM2, 1 / R2 + s * (C2 + CM2), 0],
+                      [-s * cm1, -G3, 1 / R3 + s * (CLOAD + cm1)]], complex)
+        out.append(np.linalg.solve(y, np.array([G1, 0, 0], complex))[2])
+    return np.array(out)
+
+
+def crossover(t_of_f, f_lo=1e3, f_hi=1e9):
+    """Unity crossing and phase margin of a closed form, by Brent's method on log|T| and the phase
+    unwrapped on a grid of 400 points a decade up to it."""
+    from scipy.optimize import brentq
+    fc = brentq(lambda x: np.log(abs(t_of_f(x)[0])), f_lo, f_hi, xtol=1e-6)
+    grid = np.logspace(-2, np.log10(fc), 400 * int(np.log10(fc) + 3))
+    ph = np.degrees(np.unwrap(np.angle(t_of_f(grid))))
+    return fc, 180 + ph[-1]
+
+
+# The DC loop gain of the ideal loop by hand: the product of each stage's gm and resistance, OUT
+# loaded by r3, the load and Rf + Rpd in series, times the divider Rpd/(Rf + Rpd) from FB to IN.
+R_OUT = 1 / (1 / R3 + 1 / RLOAD + 1 / (RF + RPD))
+DC_LOOP_GAIN = (G1 * R1) * (G2 * R2) * (G3 * R_OUT) * RPD / (RF + RPD)
+
+
 def test_command_line_run_loop_poles_ugf(tmp_path, capsys):
     from dpi.cli import main
     ckt = tmp_path / "loop.cir"
@@ -137,31 +213,59 @@ def test_command_line_run_loop_poles_ugf(tmp_path, capsys):
         return dict(ln.split(" = ", 1) for ln in out.splitlines() if " = " in ln and not ln.startswith("*"))
 
     loop = figures(["loop", *common, "--probe", "vprobe"])
-    assert 20 < float(loop["pm_deg"]) < 90 and loop["rhp_poles"] == "0"
+    # at DC, not at --fmin: the dominant pole of this loop is near 0.07 Hz, and |T(1 Hz)| is
+    # 140.5 dB where the DC loop gain is 164.07 dB
+    assert float(loop["dc_loop_gain_db"]) == pytest.approx(20 * np.log10(DC_LOOP_GAIN), abs=2e-3)
+    fc, pm = crossover(ideal_loop_gain)
+    assert float(loop["ugf_mhz"]) == pytest.approx(fc / 1e6, rel=2e-3)
+    assert float(loop["pm_deg"]) == pytest.approx(pm, abs=0.1)
+    assert loop["rhp_poles"] == "0"
     poles = figures(["poles", *common])
     assert poles["rhp_poles"] == "0"
-    # open loop: the probe driven, V(out)/V(fb) from the probe's source
-    ugf = figures(["ugf", *common, "--input", "vprobe", "--out", "out", "--ref", "fb"])
-    assert float(ugf["ugf_mhz"]) > 0.1
-    # Cm1 doubled by --set: the amplifier's crossover drops
+    # Cm1 doubled by --set: the crossover and margin of the loop with 6 pF
     slow = figures(["loop", *common, "--probe", "vprobe", "--set", "c.xdut.cm1=6p"])
-    assert float(slow["ugf_mhz"]) < 0.8 * float(loop["ugf_mhz"])
+    fc6, pm6 = crossover(lambda x: ideal_loop_gain(x, cm1=6e-12))
+    assert float(slow["ugf_mhz"]) == pytest.approx(fc6 / 1e6, rel=2e-3)
+    assert float(slow["pm_deg"]) == pytest.approx(pm6, abs=0.1)
     assert main(["loop", *common, "--probe", "vprobe", "--set", "c.nothere=1p"]) == 1
     assert "no R, C, L or G" in capsys.readouterr().err
+
+
+def test_command_line_ugf_prints_the_gain_at_dc(tmp_path, capsys):
+    from dpi.cli import main
+    d = tmp_path / "run"
+    assert main(["run", str(CASES / "three_stage.cir"), "--dir", str(d)]) == 0
+    capsys.readouterr()
+    assert main(["ugf", "--netlist", str(d / "flat.spice"), "--op", str(d / "op.txt"),
+                 "--input", "vin", "--out", "out"]) == 0
+    out = capsys.readouterr().out
+    figs = dict(ln.split(" = ", 1) for ln in out.splitlines() if " = " in ln and not ln.startswith("*"))
+    # (g1 r1)(g2 r2)(g3 r3) = 2000 x 1000 x 240 = 4.8e8, 173.62 dB; at 1 Hz, far above the
+    # dominant pole (near 20 uHz), |H| is about 140.5 dB
+    assert float(figs["dc_gain_db"]) == pytest.approx(20 * np.log10(G1 * R1 * G2 * R2 * G3 * R3),
+                                                      abs=1e-4)
+    fc, _ = crossover(three_stage_gain)
+    assert float(figs["ugf_mhz"]) == pytest.approx(fc / 1e6, rel=1e-5)
 
 
 def test_size_table(tmp_path, capsys):
     from dpi.cli import main
     argv = ["size", "--header", str(CASES / "ideal_header.spice"), "--leaves", str(CASES / "ideal_leaves.spice"),
             "--core", str(CASES / "ideal_core.spice"), "--dir", str(tmp_path), "--iph", "0,20u",
-            "--vary", "Cm1=c.xdut.cm1:1,2", "--points", "10"]
+            "--vary", "Cm1=c.xdut.cm1:1,2", "--points", "40"]
     assert main(argv) == 0
     out = capsys.readouterr().out.splitlines()
     rows = [ln.strip("|").split("|") for ln in out if ln.startswith("| ") and "Iph" not in ln]
     assert len(rows) == 4
-    table = {(float(r[0]), float(r[1])): float(r[2]) for r in rows}
-    assert table[(0.0, 6.0)] < 0.8 * table[(0.0, 3.0)]      # doubling Cm1 lowers the crossover
-    assert table[(20.0, 3.0)] == pytest.approx(table[(0.0, 3.0)], rel=1e-3)   # a linear core
+    # each row against the loop gain of the same circuit by its nodal equations (the core is
+    # linear: the photocurrent changes nothing)
+    want = {3.0: crossover(ideal_loop_gain), 6.0: crossover(lambda x: ideal_loop_gain(x, cm1=6e-12))}
+    for r in rows:
+        iph, cm1, fc, pm = (float(x) for x in r[:4])
+        assert iph in (0.0, 20.0)
+        assert fc == pytest.approx(want[cm1][0] / 1e6, rel=3e-3)
+        assert pm == pytest.approx(want[cm1][1], abs=0.15)
+        assert r[5].strip() == "0"
 
 
 def test_size_table_units(tmp_path, capsys):

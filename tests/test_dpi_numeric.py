@@ -3,12 +3,11 @@ loop gain and margins, natural frequencies and right-half-plane poles. No simula
 
 import numpy as np
 import pytest
-import sympy as sp
 
 from dpi import DpiError
-from dpi.analysis import (Options, least_damped, loop_gain, margins, natural_frequencies,
-                          pair_damping, refine_crossing, symbolic_transfer, transfer,
-                          unity_crossing, voltage)
+from dpi.analysis import (Options, dc_loop_gain, dc_transfer, least_damped, loop_gain, margins,
+                          natural_frequencies, pair_damping, refine_crossing, symbolic_transfer,
+                          transfer, unity_crossing, voltage)
 from dpi.network import Network
 
 TWO_PI = 2 * np.pi
@@ -49,17 +48,34 @@ def test_ugf_of_a_known_two_pole_transfer(A0, f1, f2):
     fr = refine_crossing(lambda x: transfer(n, "vin", {"o": voltage("o")}, x).values["o"],
                          f[i - 1], f[i])
     assert fr == pytest.approx(exact, rel=1e-6)
-    # a factor of 2 in A0 moves it well outside
-    assert analytic_ugf(2 * A0, f1, f2) / exact > 1.2
+    # the closed form at the crossing has unit magnitude (the quadratic's root is the crossing)
+    assert abs(A0 / ((1 + 1j * exact / f1) * (1 + 1j * exact / f2))) == pytest.approx(1.0, rel=1e-9)
+    # and the whole transfer is A0 / ((1 + jf/f1)(1 + jf/f2)), point by point
+    assert np.allclose(h, A0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2)), rtol=1e-9)
 
 
-def test_numeric_path_equals_symbolic_path():
-    n = two_pole()
-    H, s = symbolic_transfer(n, "vin", "o")
+def test_numeric_path_against_a_nodal_solution():
+    # two_pole's nodal equations, solved by numpy: (G1 + sC1) V1 = -gm1 Vin, (G2 + sC2) Vo = -gm2 V1
+    A0, f1, f2 = 1e4, 1e3, 5e6
+    R1, R2, gm2 = 1e6, 1e4, 1e-3
+    gm1 = A0 / (gm2 * R1 * R2)
+    C1, C2 = 1 / (TWO_PI * f1 * R1), 1 / (TWO_PI * f2 * R2)
     f = np.array([10.0, 1e5, 3e7])
-    h = transfer(n, "vin", {"o": voltage("o")}, f).values["o"]
-    hs = np.array([complex(H.subs(s, 1j * TWO_PI * x)) for x in f])
-    assert np.allclose(h, hs, rtol=1e-9)
+    h = transfer(two_pole(A0, f1, f2), "vin", {"o": voltage("o")}, f).values["o"]
+    for k, x in enumerate(f):
+        s = 1j * TWO_PI * x
+        y = np.array([[1 / R1 + s * C1, 0], [gm2, 1 / R2 + s * C2]])
+        v = np.linalg.solve(y, np.array([-gm1, 0.0]))
+        assert h[k] == pytest.approx(v[1], rel=1e-9)
+
+
+def test_symbolic_path_against_the_closed_form():
+    # the same two stages: gm1 gm2 R1 R2 / ((1 + s R1 C1)(1 + s R2 C2)), evaluated at three points
+    A0, f1, f2 = 1e4, 1e3, 5e6
+    H, s = symbolic_transfer(two_pole(A0, f1, f2), "vin", "o")
+    for x in (10.0, 1e5, 3e7):
+        want = A0 / ((1 + 1j * x / f1) * (1 + 1j * x / f2))
+        assert complex(H.subs(s, 1j * TWO_PI * x)) == pytest.approx(want, rel=1e-9)
 
 
 def test_unity_crossing_first_of_two_and_bad_grids():
@@ -99,8 +115,14 @@ def test_loop_gain_equals_the_return_ratio_of_a_single_loop():
     zo = 1 / (1 / Ro + s * Co + 1 / (Rf + zin))
     expected = gm * zo * zin / (Rf + zin)            # Bode's return ratio of gm, loading included
     assert np.allclose(T, expected, rtol=1e-9)
-    # without the loading of Rf + Zin on x, the DC value is off by more than 10%
-    assert abs(gm * Ro * Rin / (Rf + Rin) / expected[0] - 1) > 0.1
+    # Bode's return ratio again, from the nodal equations by numpy: gm's control replaced by an
+    # independent 1 V, gm x 1 drawn out of x, the probe a short; T = -V(y)
+    for k, x in enumerate(f):
+        sk = 1j * TWO_PI * x
+        y = np.array([[1 / Ro + sk * Co + 1 / Rf, -1 / Rf],
+                      [-1 / Rf, 1 / Rf + 1 / Rin + sk * Cin]])
+        v = np.linalg.solve(y, np.array([-gm, 0.0]))
+        assert T[k] == pytest.approx(-v[1], rel=1e-9)
 
 
 def test_loop_gain_probe_must_be_a_floating_source():
@@ -252,7 +274,10 @@ def test_symbolic_and_numeric_transfers_refuse_bad_inputs():
         transfer(n, "vin", {"o": voltage("nowhere")}, np.array([1.0]))
     with pytest.raises(DpiError, match="positive"):
         transfer(n, "vin", {"o": voltage("o")}, np.array([0.0, 1.0]))
-    assert sp.Symbol("s")  # sympy stays importable for the symbolic path
+    with pytest.raises(DpiError, match="no independent V or I source"):
+        symbolic_transfer(n, "vnone", "o")
+    with pytest.raises(DpiError, match="no node 'nowhere'"):
+        symbolic_transfer(n, "vin", "nowhere")
 
 
 @pytest.mark.parametrize("sections", [10, 70])
@@ -284,3 +309,103 @@ def test_long_ladder_against_nodal_solution(sections):
             Y[k, k] += g + s * C[k]
         v = np.linalg.solve(Y, b)
         assert h[i] == pytest.approx(v[-1], rel=1e-9, abs=1e-300)
+
+
+# -- DC (s = 0) ---------------------------------------------------------------------------------
+
+def three_stage(cm1=3e-12, cm2=0.5e-12):
+    """Ideal RNMC three-stage: +g1 Vin into N1, g2 V(N1) drawn out of N2, +g3 V(N2) into OUT, each
+    stage into a resistor to ground; Cm1 from OUT to N1, Cm2 across stage 2, 5 pF on OUT."""
+    n = Network()
+    n.vsource("vin", "in", "0")
+    n.transadmittance("0", "n1", "in", "0", g=0.2e-3)
+    n.conductance("n1", "0", 1 / 10e6)
+    n.transadmittance("n2", "0", "n1", "0", g=1e-3)
+    n.conductance("n2", "0", 1 / 1e6)
+    n.transadmittance("0", "o", "n2", "0", g=1.2e-3)
+    n.conductance("o", "0", 1 / 200e3)
+    n.capacitance("o", "0", 5e-12)
+    n.capacitance("o", "n1", cm1)
+    n.capacitance("n2", "n1", cm2)
+    return n
+
+
+def test_dc_gain_of_an_ideal_three_stage_is_the_product_of_its_stages():
+    # (g1 r1)(g2 r2)(g3 r3) = (0.2 mS x 10 MOhm)(1 mS x 1 MOhm)(1.2 mS x 200 kOhm) = 4.8e8, inverting
+    h0 = dc_transfer(three_stage(), "vin", {"o": voltage("o")})["o"]
+    assert h0 == pytest.approx(-4.8e8, rel=1e-12)
+    # 1 Hz is far above the dominant pole (near 22 uHz): |H| there is some 33 dB lower
+    h1 = transfer(three_stage(), "vin", {"o": voltage("o")}, np.array([1.0])).values["o"][0]
+    assert 20 * np.log10(4.8e8 / abs(h1)) > 30
+
+
+def test_dc_inductor_is_a_short():
+    # vin - 1 kOhm - a - L - b - 3 kOhm - ground, 1 pF on a: at DC V(b) = 3/4, V(a) = 3/4
+    n = Network()
+    n.vsource("vin", "in", "0")
+    n.conductance("in", "a", 1e-3)
+    n.capacitance("a", "0", 1e-12)
+    n.inductance("a", "b", 1e-6, name="l1")
+    n.conductance("b", "0", 1 / 3e3)
+    v = dc_transfer(n, "vin", {"a": voltage("a"), "b": voltage("b")})
+    assert v["a"] == pytest.approx(0.75, rel=1e-12) and v["b"] == pytest.approx(0.75, rel=1e-12)
+    # an inductor's current is no DC value of the admittance matrix: refused
+    from dpi.system import node_row
+    with pytest.raises(DpiError, match="inductor's current"):
+        dc_transfer(n, "vin", {"i": node_row(n, "b")})
+
+
+def test_dc_refuses_a_node_without_a_dc_path():
+    # z held by a capacitor alone: its DC voltage is undefined
+    m = Network()
+    m.vsource("vin", "in", "0")
+    m.capacitance("in", "x", 1e-12)
+    m.capacitance("x", "0", 1e-12)
+    m.conductance("x", "y", 1e-3)
+    m.conductance("y", "0", 1e-3)
+    m.capacitance("in", "z", 1e-12)
+    with pytest.raises(DpiError, match="no DC path at node.*z"):
+        dc_transfer(m, "vin", {"y": voltage("y")})
+    # x and w joined by a resistor, held by capacitors alone: G is singular, no row is zero
+    k = Network()
+    k.vsource("vin", "in", "0")
+    k.conductance("in", "a", 1e-3)
+    k.conductance("a", "0", 1e-3)
+    k.capacitance("a", "x", 1e-12)
+    k.conductance("x", "w", 1e-4)
+    k.capacitance("w", "0", 1e-12)
+    with pytest.raises(DpiError, match="singular: node.*x, w"):
+        dc_transfer(k, "vin", {"a": voltage("a")})
+
+
+def test_dc_loop_gain_of_a_single_loop():
+    # single_loop at DC: gm (Ro || (Rf + Rin)) Rin / (Rf + Rin), by hand
+    gm, Ro, Rf, Rin = 2e-3, 50e3, 20e3, 40e3
+    t0 = dc_loop_gain(single_loop(gm, Ro, 2e-12, Rf, Rin, 3e-12), "vprobe")
+    ro_eff = 1 / (1 / Ro + 1 / (Rf + Rin))
+    assert t0 == pytest.approx(gm * ro_eff * Rin / (Rf + Rin), rel=1e-12)
+
+
+def lag_loop(f):
+    """T = 1e7 ((1 + jf/1e4) / (1 + jf/100))^3 / ((1 + jf/1e6)(1 + jf/5e7)(1 + jf/2e8)): a
+    conditionally stable loop, its phase below -180 deg between about 300 Hz and 3 kHz."""
+    s = 1j * np.asarray(f)
+    return 1e7 * ((1 + s / 1e4) / (1 + s / 100.0)) ** 3 / ((1 + s / 1e6) * (1 + s / 5e7)
+                                                          * (1 + s / 2e8))
+
+
+def test_gain_margin_is_taken_above_the_crossover():
+    # the phase crosses -180 deg near 300 Hz and 3 kHz, where |T| is above 1, and again above the
+    # crossover; the gain margin is at that last one: -20 log10 |T| where the phase, the sum of
+    # the factors' arctangents, is -180 deg (Brent's method)
+    from scipy.optimize import brentq
+    f = np.logspace(0, 10, 2001)
+    fc, pm, gm_db = margins(f, lag_loop(f))
+
+    def phase(x):
+        return (3 * (np.arctan(x / 1e4) - np.arctan(x / 100.0)) - np.arctan(x / 1e6)
+                - np.arctan(x / 5e7) - np.arctan(x / 2e8))
+
+    f180 = brentq(lambda x: phase(x) + np.pi, fc, 1e10)
+    assert gm_db == pytest.approx(-20 * np.log10(abs(lag_loop(f180))), abs=0.01)
+    assert pm == pytest.approx(180 + np.degrees(phase(fc)), abs=0.01)

@@ -2,6 +2,7 @@
 (DPI) Method": basic steps, two-stage opamp, RNMC opamp, appendix Example A1)."""
 
 import networkx as nx
+import numpy as np
 import pytest
 import sympy as sp
 
@@ -27,9 +28,12 @@ def test_ladder_v3_over_v1():
     H, _ = symbolic_transfer(ladder(G1, G2, G3, G4), "v1", "3")
     expected = G1 * G3 / ((G1 + G2 + G3) * (G3 + G4) - G3 ** 2)
     assert sp.simplify(H - expected) == 0
-    # a factor of 2 or a swapped conductance is caught
-    assert sp.simplify(H - 2 * expected) != 0
-    assert sp.simplify(H - expected.subs({G1: G2, G2: G1}, simultaneous=True)) != 0
+    # with numbers, against the two nodal equations solved by numpy:
+    # (G1 + G2 + G3) V2 - G3 V3 = G1 V1, -G3 V2 + (G3 + G4) V3 = 0
+    g = {G1: 1e-3, G2: 2e-3, G3: 0.5e-3, G4: 4e-3}
+    y = np.array([[g[G1] + g[G2] + g[G3], -g[G3]], [-g[G3], g[G3] + g[G4]]])
+    v = np.linalg.solve(y, np.array([g[G1], 0.0]))
+    assert float(H.subs(g)) == pytest.approx(v[1], rel=1e-12)
 
 
 def test_ladder_sfg_has_one_loop_and_one_path():
@@ -89,7 +93,13 @@ def test_cascode_output_resistance():
     n.conductance("out", "1", 1 / ro2)
     Z, _ = symbolic_transfer(n, "itest", "out")
     assert sp.simplify(Z - (ro1 + ro2 + gm2 * ro1 * ro2)) == 0
-    assert sp.simplify(Z - (ro1 + ro2 - gm2 * ro1 * ro2)) != 0
+    # with numbers, against the nodal equations solved by numpy (1 A into out; M2's current
+    # gm2 (0 - V1) from out to node 1):
+    #   out: (Vout - V1)/ro2 - gm2 V1 = 1;  node 1: V1/ro1 + (V1 - Vout)/ro2 + gm2 V1 = 0
+    val = {gm2: 1e-3, ro1: 20e3, ro2: 50e3}
+    y = np.array([[1 / 50e3, -1 / 50e3 - 1e-3], [-1 / 50e3, 1 / 20e3 + 1 / 50e3 + 1e-3]])
+    v = np.linalg.solve(y, np.array([1.0, 0.0]))
+    assert float(Z.subs(val)) == pytest.approx(v[0], rel=1e-12)
 
 
 def rnmc():

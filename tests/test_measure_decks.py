@@ -11,7 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -34,6 +36,7 @@ def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
         # as the sign-off run does: later .param lines override the deck's defaults
         deck = re.sub(r"^\.end\s*$", params + "\n.end", deck, flags=re.M)
     (tmp_path / "benches" / f"{bench}.sp").write_text(deck)
+    shutil.copy(ROOT / "benches" / "common.inc", tmp_path / "benches" / "common.inc")
     text = (CASES / standin).read_text()
     for old, new in subst:
         assert old in text
@@ -96,28 +99,139 @@ def test_settle(tmp_path, tau_up, tau_dn):
     assert figs["fall_us"] == pytest.approx(1e6 * settle_time(tau_dn), abs=3e-3)
 
 
-def test_loop_two_poles(tmp_path):
+def bench_load(f):
+    """Admittance of the common bench's load on OUT: 5 pF and 100 kOhm."""
+    return 1 / 100e3 + 2j * math.pi * f * 5e-12
+
+
+def poles(f, *fp):
+    out = 1.0
+    for p in fp:
+        out = out / (1 + 1j * f / p)
+    return out
+
+
+def exact_margins(t_of_f):
+    """Crossover, phase margin and gain margins of a loop gain given in closed form, by Brent's
+    method on a grid of 2000 points a decade from 1 Hz to 10 GHz (the loop deck's sweep). One unity
+    crossing is expected; the gain margins are taken at the first -180 deg crossing above it and
+    the last below it (None where there is none)."""
+    f = np.logspace(0, 10, 20001)
+    t = t_of_f(f)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+
+    def phase(x):
+        i = min(int(np.searchsorted(f, x)) - 1, f.size - 2)
+        return ph[i] + math.degrees(np.angle(t_of_f(x) / t[i]))
+
+    lm = np.log(np.abs(t))
+    ups = np.nonzero(np.sign(lm[1:]) != np.sign(lm[:-1]))[0]
+    assert len(ups) == 1, "the case should cross unity once"
+    i = ups[0]
+    fc = brentq(lambda x: math.log(abs(t_of_f(x))), f[i], f[i + 1], xtol=1e-9 * f[i])
+    pm = 180 + phase(fc)
+    gms = []
+    for i in np.nonzero(np.sign(ph[1:] + 180) != np.sign(ph[:-1] + 180))[0]:
+        x = brentq(lambda y: phase(y) + 180, f[i], f[i + 1], xtol=1e-9 * f[i])
+        gms.append((x, -20 * math.log10(abs(t_of_f(x)))))
+    upper = [g for x, g in gms if x > fc]
+    lower = [g for x, g in gms if x < fc]
+    return {"pm_deg": pm, "ugf_mhz": fc / 1e6, "gm_upper_db": upper[0] if upper else None,
+            "gm_lower_db": lower[-1] if lower else None}
+
+
+def standin_loops(a0, f1, f2, f3, kcm=0.5, fcm=1e6, rout=2e3):
+    """Probe 1's and probe 2's loop gains of standin_loop_core.spice in the loop bench, written
+    down from its circuit: the amplifier -H (V(FB) + kcm V(hp)) behind rout drives the joined
+    OUT, CM and FB, loaded by the bench, the CM path (10 kOhm and the high-pass capacitor) and the
+    10 kOhm on FB. Probe 1 opens both paths: (1 + beta) H k. Probe 2 opens the FB path with the CM
+    path closed around the amplifier: H k / (1 + beta H k)."""
+    rcm = 10e3
+    ccm = 1 / (2 * math.pi * fcm * rcm)
+
+    def parts(f):
+        s = 2j * math.pi * f
+        ycm = 1 / (rcm + 1 / (s * ccm))
+        y = bench_load(f) + ycm + 1 / 10e3
+        k = (1 / y) / (rout + 1 / y)
+        beta = kcm * rcm * ycm
+        return a0 * poles(f, f1, f2, f3), k, beta
+
+    def t1(f):
+        h, k, beta = parts(f)
+        return (1 + beta) * h * k
+
+    def t2(f):
+        h, k, beta = parts(f)
+        return h * k / (1 + beta * h * k)
+
+    return t1, t2
+
+
+def check_loop(figs, want, prefix=""):
+    assert figs[prefix + "pm_deg"] == pytest.approx(want["pm_deg"], abs=0.05)
+    assert figs[prefix + "ugf_mhz"] == pytest.approx(want["ugf_mhz"], rel=3e-3)
+    for key in ("gm_upper_db", "gm_lower_db"):
+        if want[key] is None:
+            assert prefix + key not in figs
+        else:
+            assert figs[prefix + key] == pytest.approx(want[key], abs=0.02)
+
+
+def test_loop_two_probes(tmp_path):
+    # a0 = 1e4 with poles at 100 Hz and 2 MHz, 2 kOhm out; the CM path closes a second loop above
+    # 1 MHz, which probe 1 opens and probe 2 does not: the two margins differ
     figs, notes = run_bench(tmp_path, "loop", "standin_loop_core.spice", "susmon_core.spice")
-    a0, f1, f2 = 1e4, 100.0, 2e6
-    qa, qb, qc = 1 / (f1 * f1 * f2 * f2), 1 / f1 ** 2 + 1 / f2 ** 2, 1 - a0 ** 2
-    fc = math.sqrt((-qb + math.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa))
-    pm = 180 - math.degrees(math.atan(fc / f1)) - math.degrees(math.atan(fc / f2))
-    assert figs["pm_deg"] == pytest.approx(pm, abs=0.05)
-    assert figs["ugf_mhz"] == pytest.approx(fc / 1e6, rel=3e-3)
-    # two poles: the phase never reaches -180 deg, and the output says so
-    assert figs["gm_db"] == 999.0
-    assert any("-180" in n for n in notes)
+    t1, t2 = standin_loops(1e4, 100.0, 2e6, 1e15)
+    w1, w2 = exact_margins(t1), exact_margins(t2)
+    assert abs(w1["pm_deg"] - w2["pm_deg"]) > 5
+    check_loop(figs, w1)
+    check_loop(figs, w2, "outer_")
+    # no conditional stability here: each probe says so in a remark, with no number
+    assert w1["gm_lower_db"] is None and w2["gm_lower_db"] is None
+    assert sum("-180" in n and "below" in n for n in notes) == 2
 
 
 def test_loop_three_poles(tmp_path):
-    # T = 2/(1 + s/p)^3 with p = 1 MHz: PM 67.60 deg, GM 20 log10 4 = 12.04 dB
+    # a0 = 2 with three poles at 1 MHz, behind 2 kOhm and the CM path
     figs, _ = run_bench(tmp_path, "loop", "standin_loop_core.spice", "susmon_core.spice",
                         subst=[(".param a0=1e4 f1=100 f2=2meg f3=1e15",
                                 ".param a0=2 f1=1meg f2=1meg f3=1meg")])
-    x = math.sqrt(2 ** (2 / 3) - 1)
-    assert figs["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.05)
-    assert figs["ugf_mhz"] == pytest.approx(x, rel=3e-3)
-    assert figs["gm_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+    t1, t2 = standin_loops(2.0, 1e6, 1e6, 1e6)
+    w1, w2 = exact_margins(t1), exact_margins(t2)
+    assert w1["gm_upper_db"] is not None and w2["gm_upper_db"] is not None
+    check_loop(figs, w1)
+    check_loop(figs, w2, "outer_")
+
+
+def test_loop_without_the_cm_path_reads_the_same_at_both_probes(tmp_path):
+    # kcm = 0: the CM path only loads the output, and both probes see one loop, H k
+    figs, _ = run_bench(tmp_path, "loop", "standin_loop_core.spice", "susmon_core.spice",
+                        subst=[("rout=2k kcm=0.5", "rout=2k kcm=0")])
+    t1, t2 = standin_loops(1e4, 100.0, 2e6, 1e15, kcm=0.0)
+    want = exact_margins(t1)
+    check_loop(figs, want)
+    check_loop(figs, want, "outer_")
+
+
+def test_loop_conditionally_stable(tmp_path):
+    # three lag sections take the phase below -180 deg while |T| is large, then back: a lower and
+    # an upper gain margin
+    figs, notes = run_bench(tmp_path, "loop", "standin_loop_conditional_core.spice",
+                            "susmon_core.spice")
+
+    def t(f):
+        s = 2j * math.pi * f
+        h = 1e7 * ((1 + s / (2 * math.pi * 1e4)) / (1 + s / (2 * math.pi * 100.0))) ** 3 \
+            * poles(f, 1e6, 50e6)
+        y = bench_load(f) + 1 / 10e3
+        return h * (1 / y) / (2e3 + 1 / y)
+
+    want = exact_margins(t)
+    assert want["gm_lower_db"] < -20 and want["gm_upper_db"] > 10
+    check_loop(figs, want)
+    check_loop(figs, want, "outer_")
+    assert not notes
 
 
 def test_psrr(tmp_path):
@@ -125,6 +239,9 @@ def test_psrr(tmp_path):
                         params=".param iph=20u")
     assert figs["at_10k_db"] == pytest.approx(40 + 10 * math.log10(1.01), abs=2e-3)
     assert figs["at_1m_db"] == pytest.approx(40 + 10 * math.log10(101), abs=2e-3)
+    # the rejection of a first-order supply path rises with frequency: least at 1 MHz
+    assert figs["worst_db"] == pytest.approx(40 + 10 * math.log10(101), abs=2e-3)
+    assert figs["worst_mhz"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_offset(tmp_path):
@@ -171,7 +288,10 @@ def test_olpsrr(tmp_path):
     assert figs["gain_1m_db"] == pytest.approx(g - 10 * math.log10(101), abs=2e-3)
 
 
-def startup_time(iph, a=1e4, rf=20e3):
+RF_STARTUP = 23e3   # the startup stand-in's feedback resistor
+
+
+def startup_time(iph, a=1e4, rf=RF_STARTUP):
     """When the stand-in's output, following its reference's 10 us ramp to 0.35 V, comes within
     8 mV of 0.35 V + Iph Rf: V(OUT) = V(IN) (1 + Rf/Rsh) + Rf Iph + Rf Cpd dV(IN)/dt, with
     V(IN) = ref - V(OUT)/a."""
@@ -181,12 +301,23 @@ def startup_time(iph, a=1e4, rf=20e3):
     return ref / slope
 
 
+def ibias_over_avdd_mv():
+    """The stand-in holds IBIAS at 1.2 V at 4 us, when the supply source has ramped to 0.72 V;
+    V(AVDD) is that less 1 Ohm x (the 100 kOhm from tail, 250 mV below AVDD, to AVSS, and the
+    10 MOhm from AVDD to the pin); the bench's bias source gives no current with its pin above
+    AVDD. Solved for V(AVDD)."""
+    v = (0.72 + 0.25 / 100e3 + 1.2 / 10e6) / (1 + 1 / 100e3 + 1 / 10e6)
+    return 1e3 * (1.2 - v)
+
+
 @pytest.mark.parametrize("iph", [0.0, 20e-6])
 def test_startup(tmp_path, iph):
     figs, notes = run_bench(tmp_path, "startup", "standin_startup_core.spice", "susmon_core.spice",
                             params=f".param iph={iph}" if iph else "")
     assert figs["settle_us"] == pytest.approx(1e6 * startup_time(iph), abs=5e-3)
     assert any("target" in n for n in notes)
+    assert figs["ibias_peak_v"] == pytest.approx(1.2, abs=1e-9)
+    assert figs["ibias_over_avdd_mv"] == pytest.approx(ibias_over_avdd_mv(), abs=1e-4)
 
 
 def test_startup_takes_the_last_entry(tmp_path):

@@ -69,7 +69,7 @@ def test_two_pole_phase_margin():
     r = m.loop_margins(f, two_pole(f, a0, f1, f2))
     assert r["pm_deg"] == pytest.approx(pm, abs=0.02)
     assert r["ugf_mhz"] == pytest.approx(fc / 1e6, rel=2e-3)
-    assert r["gm_db"] is None
+    assert r["gm_upper_db"] is None and r["gm_lower_db"] is None
 
 
 def test_integrator_with_pole_at_crossover_has_45_degrees():
@@ -87,7 +87,8 @@ def test_three_pole_gain_margin():
     t = 2.0 / (1 + 1j * f / 1e6) ** 3
     r = m.loop_margins(f, t)
     x = math.sqrt(2 ** (2 / 3) - 1)
-    assert r["gm_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+    assert r["gm_upper_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+    assert r["gm_lower_db"] is None
     # (linear interpolation between points 40 a decade apart is within 0.05 deg here)
     assert r["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.05)
     assert r["ugf_mhz"] == pytest.approx(x, rel=2e-3)
@@ -108,6 +109,80 @@ def test_worst_of_three_crossings(order):
     r = m.loop_margins(f, t)
     assert r["pm_deg"] == pytest.approx(30.0, abs=0.5)
     assert r["ugf_mhz"] == pytest.approx(1e-3 if order == "worse_first" else 1e-2, rel=0.02)
+
+
+# A conditionally stable loop drawn straight in the Bode plane: on a grid of 10 points a decade
+# from 1 Hz to 1 GHz, the phase and the magnitude in dB are straight lines in log f between knots at
+# each decade (grid points), so that the measurement's linear interpolation is exact and every
+# answer below follows by hand. The phase crosses -180 deg at 1.5 and 2.5 decades (below the
+# crossover) and at 5.75, 6.5 and 7.33 decades (above it).
+PHASE_KNOTS = [-90, -150, -210, -150, -120, -120, -200, -160, -220, -230]
+MAG_KNOTS = {
+    # |T| falls steadily, 101 - 20 x decade in dB: crossover at 5.05 decades, where the phase is
+    # -124 deg; below, the last crossing (2.5) has the smaller |T| (GM -51, the first -71); above,
+    # the first (5.75) the larger (GM 14, later 29 and 45.7)
+    "falling": [101 - 20 * k for k in range(10)],
+    # |T| bumps between the crossings: crossover at 5.25 decades, phase -140 deg; below, the last
+    # crossing (2.5, GM -70) has the larger |T| (the first -60); above, the first (5.75) the
+    # smaller (GM 20, later 16 and 14.67)
+    "bumped": [120, 80, 40, 100, 50, 10, -30, -2, -40, -60],
+}
+CONDITIONAL_ANSWERS = {
+    "falling": {"pm_deg": 56.0, "ugf_mhz": 10 ** 5.05 / 1e6, "gm_lower_db": -51.0,
+                "gm_upper_db": 14.0},
+    "bumped": {"pm_deg": 40.0, "ugf_mhz": 10 ** 5.25 / 1e6, "gm_lower_db": -70.0,
+               "gm_upper_db": 20.0},
+}
+
+
+@pytest.mark.parametrize("shape", ["falling", "bumped"])
+def test_conditionally_stable_loop_has_both_gain_margins(shape):
+    f = np.logspace(0, 9, 91)
+    lf = np.log10(f)
+    ph = np.interp(lf, np.arange(10), PHASE_KNOTS)
+    mag_db = np.interp(lf, np.arange(10), MAG_KNOTS[shape])
+    t = 10 ** (mag_db / 20) * np.exp(1j * np.radians(ph))
+    r = m.loop_margins(f, t)
+    want = CONDITIONAL_ANSWERS[shape]
+    assert r["pm_deg"] == pytest.approx(want["pm_deg"], abs=1e-6)
+    assert r["ugf_mhz"] == pytest.approx(want["ugf_mhz"], rel=1e-6)
+    assert r["gm_lower_db"] == pytest.approx(want["gm_lower_db"], abs=1e-6)
+    assert r["gm_upper_db"] == pytest.approx(want["gm_upper_db"], abs=1e-6)
+
+
+def lag_loop(f):
+    """T = 1e7 ((1 + s/(2 pi 10 kHz)) / (1 + s/(2 pi 100 Hz)))^3 / ((1 + s/(2 pi 1 MHz))
+    (1 + s/(2 pi 50 MHz)) (1 + s/(2 pi 200 MHz)))."""
+    s = 1j * np.asarray(f)
+    return 1e7 * ((1 + s / 1e4) / (1 + s / 100.0)) ** 3 / ((1 + s / 1e6) * (1 + s / 50e6)
+                                                          * (1 + s / 200e6))
+
+
+def lag_loop_phase(f):
+    """The phase of lag_loop in radians, written as the sum of its factors' arctangents."""
+    return (3 * (math.atan(f / 1e4) - math.atan(f / 100.0)) - math.atan(f / 1e6)
+            - math.atan(f / 50e6) - math.atan(f / 200e6))
+
+
+def test_conditionally_stable_rational_loop():
+    # Three lag sections of 100:1 take the phase to about -3 (atan 10 - atan 0.1) = -236 deg at
+    # 1 kHz, where |T| is near 1e7/1000: it crosses -180 deg down between 100 Hz and 1 kHz and up
+    # between 1 and 10 kHz; the three poles take it down again above the crossover (near 10 MHz).
+    # Each crossing by Brent's method on the phase written above, each gain margin from |T| there.
+    from scipy.optimize import brentq
+    f = np.logspace(0, 10, 200 * 10 + 1)
+    r = m.loop_margins(f, lag_loop(f))
+    fc = brentq(lambda x: math.log(abs(lag_loop(x))), 1e6, 1e8)
+    pm = 180 + math.degrees(lag_loop_phase(fc))
+    f_down = brentq(lambda x: lag_loop_phase(x) + math.pi, 100.0, 1e3)
+    f_up = brentq(lambda x: lag_loop_phase(x) + math.pi, 1e3, 1e4)
+    f_upper = brentq(lambda x: lag_loop_phase(x) + math.pi, fc, 1e10)
+    assert r["ugf_mhz"] == pytest.approx(fc / 1e6, rel=1e-4)
+    assert r["pm_deg"] == pytest.approx(pm, abs=0.01)
+    # below the crossover the last crossing (the upward one) counts, not the first
+    assert r["gm_lower_db"] == pytest.approx(-20 * math.log10(abs(lag_loop(f_up))), abs=0.01)
+    assert abs(20 * math.log10(abs(lag_loop(f_down) / lag_loop(f_up)))) > 10
+    assert r["gm_upper_db"] == pytest.approx(-20 * math.log10(abs(lag_loop(f_upper))), abs=0.01)
 
 
 def test_reversed_probe_fails():

@@ -116,3 +116,17 @@ def test_post_reads_signoff_dir(tmp_path):
     r = run_post("offset", env=env)
     assert r.returncode == 0, r.stderr
     assert r.stdout.strip() == "out_mv = 12.100000"
+
+
+@pytest.mark.parametrize("bench, case, missing", [
+    # a loop.dat with probe 1's columns alone (the single-probe deck's file): probe 2's are missing
+    ("loop", "loop_one_probe.dat", "ova1_re"),
+    # a startup.dat without the bias pin's and the supply's records
+    ("startup", "startup_no_bias.dat", "vibias"),
+])
+def test_post_fails_on_a_file_without_the_new_columns(tmp_path, bench, case, missing):
+    (tmp_path / f"{bench}.dat").write_text((CASES / case).read_text())
+    r = run_post(bench, "--dir", str(tmp_path))
+    assert r.returncode != 0
+    assert missing in r.stderr
+    assert " = " not in r.stdout

@@ -14,10 +14,10 @@ import measure as m  # noqa: E402
 
 def test_mean_over_weighs_time_not_samples():
     # 150 uA for the first half of the window and 50 uA for the second, but ten times as many samples
-    # in the first half: the time mean is 100 uA, the sample mean about 141 uA
+    # in the first half: the time mean is (150 + 50)/2 = 100 uA by hand (the plain mean of the
+    # samples, about 141 uA, is what a sample-weighted average would give)
     t = np.concatenate((np.linspace(0, 1e-6, 1001), np.linspace(1.0001e-6, 2e-6, 100)))
     i = np.where(t <= 1e-6, 150e-6, 50e-6)
-    assert np.mean(i) > 135e-6
     assert m.mean_over(t, i, 0.0, 2e-6) == pytest.approx(100e-6, rel=1e-3)
 
 
@@ -55,3 +55,38 @@ def test_startup_not_settled_at_the_end_fails():
     v = np.full_like(t, 0.30)
     with pytest.raises(m.MeasureError, match="not settled"):
         m.startup_settle(t, v, 0.35)
+
+
+# The start-up bench's bias-pin figures
+
+def bias_record():
+    """AVDD ramps 0 to 1.8 V in 10 us; the pin rises to 1.0 V at 2 us (0.64 V above AVDD, which
+    is at 0.36 V then), falls to 0.5 V at 3 us and climbs to its highest, 1.3 V, at 20 us, when it
+    is 0.5 V below AVDD. The largest excess is at 2 us, the peak at 20 us: the two differ."""
+    t = np.linspace(0, 30e-6, 3001)
+    vavdd = np.minimum(t / 10e-6, 1.0) * 1.8
+    vib = np.interp(t, [0, 2e-6, 3e-6, 20e-6, 30e-6], [0.0, 1.0, 0.5, 1.3, 1.2])
+    return t, vib, vavdd
+
+
+def test_bias_pin_peak_and_excess_over_avdd():
+    t, vib, vavdd = bias_record()
+    r = m.bias_pin_figures(t, vib, vavdd)
+    assert r["ibias_peak_v"] == pytest.approx(1.3, abs=1e-12)
+    assert r["ibias_over_avdd_mv"] == pytest.approx(1e3 * (1.0 - 0.36), abs=1e-9)
+
+
+def test_bias_pin_below_avdd_gives_a_negative_excess():
+    # the pin 0.4 V under AVDD throughout (AVDD steady at 1.8 V): the excess is -400 mV, not +400
+    t = np.linspace(0, 10e-6, 101)
+    vavdd = np.full(t.shape, 1.8)
+    vib = vavdd - 0.4 - 0.1 * (t / 10e-6)
+    r = m.bias_pin_figures(t, vib, vavdd)
+    assert r["ibias_over_avdd_mv"] == pytest.approx(-400.0, abs=1e-9)
+    assert r["ibias_peak_v"] == pytest.approx(1.4, abs=1e-12)
+
+
+def test_bias_pin_records_must_match():
+    t, vib, vavdd = bias_record()
+    with pytest.raises(m.MeasureError, match="do not match"):
+        m.bias_pin_figures(t, vib[:-1], vavdd[:-1])

@@ -1,7 +1,8 @@
 * DPI test case: an ideal stand-in for susmon_core (same ports), for the bench's own test.
-* Three transconductors in the architecture's signs (IN->N1 +, N1->N2 -, N2->OUT +), RNMC capacitors,
-* Rf || Cf from FB to IN. Ideal elements: it is a test fixture, not the IP.
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT FB
+* Three transconductors in the architecture's signs (IN->N1 +, N1->N2 -, N2->OUT +), RNMC capacitors
+* (Cm1 from CM to N1, Cm2 across stage 2), Rf || Cf from FB to IN. Ideal elements: it is a test
+* fixture, not the IP.
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
 g1 AVSS N1 IN REF 0.2m
 r1 N1 AVSS 10meg
 c1 N1 AVSS 50f
@@ -11,7 +12,7 @@ c2 N2 AVSS 100f
 g3 AVSS OUT N2 AVSS 1.2m
 r3 OUT AVSS 200k
 c3 OUT AVSS 0.5p
-cm1 OUT N1 3p
+cm1 CM N1 3p
 cm2 N2 N1 0.5p
 rf IN FB 20k
 cf IN FB 2.5p

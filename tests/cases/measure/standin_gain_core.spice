@@ -1,7 +1,7 @@
 * Test stand-in for susmon_core (ideal elements, not the IP) for the gain and olpsrr benches:
 * OUT = -a0 (V(IN) - V(REF)) through a 10 Hz pole, plus 0.3 x AVDD through a 100 kHz low-pass;
-* an ideal 20 kOhm feedback resistor from FB to IN.
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT FB
+* an ideal 20 kOhm feedback resistor from FB to IN. CM (tied to OUT by the benches) carries nothing.
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
 .param a0=3e5
 rib IBIAS AVSS 70k
 e1 n1 AVSS REF IN {a0}

@@ -1,0 +1,23 @@
+* Common bench of Susmon (Susmon architecture, section 4), included by every deck. AVSS is node 0.
+* The deck itself sets AVDD (its source avdd_src through 1 Ohm into node avdd), REF and the
+* parameters vdd, iph and, where they differ from the defaults below, iph_ac and bias_ramp.
+*
+* IBIAS: 10 uA from AVDD into the pin, with 10 MOhm across the source, and the compliance of a real
+* reference: its current falls to zero as the pin rises to AVDD (tanh over 50 mV), so no bias state
+* can lift the pin above the supply. Where bias_ramp > 0 the current rises with time over bias_ramp
+* (the start-up bench); in DC and AC analyses time is 0 and bias_ramp is 0, so the full 10 uA flows.
+.param iph_ac=0 bias_ramp=0
+bibias avdd ibias i = {10u} * (bias_ramp > 0 ? min(time / max(bias_ramp, 1e-12), 1) : 1)
++ * tanh(max(v(avdd) - v(ibias), 0) / 0.05)
+ribias avdd ibias 10meg
+* Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its
+* junction, which clamps IN near -0.5 V as a real photodiode does while AVDD is low.
+vpd in pd_i dc 0
+ipd pd_i 0 dc {iph} ac {iph_ac}
+cpd in 0 2p
+rpd in 0 50meg
+dpd 0 in pd_junction
+.model pd_junction d(is=1e-12 n=1)
+* Load: 5 pF and 100 kOhm.
+cload out 0 5p
+rload out 0 100k
