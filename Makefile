@@ -1,6 +1,7 @@
 # Susmon: `make` sets up the tools, netlists the leaf cells and prints the typical-corner table;
 # `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
 SHELL := bash
+export PDK_ROOT ?= /opt/pdk
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
 VENV := .venv
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
 
-.PHONY: all setup netlists table design-benches sizing test pytest signoff pending clean
+.PHONY: all setup netlists layout table design-benches crossings sizing test pytest signoff pending clean
 all: setup netlists table
 
 setup: $(VENV)/.done
@@ -21,15 +22,35 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/susmon_core.spice
 build/netlist/%.spice: xschem/%.sch xschem/netlist.sh
 	bash xschem/netlist.sh $* build/netlist
 
-# One bench at the typical corner each, as signoff simulates it; the figures only, not a verdict.
+# The schematic of the drawn core, for LVS and for the rows' benches: the five leaf netlists that xschem
+# writes and the hand-written top level netlist/susmon_core.spice, one after the other (assembled here,
+# not edited).
+build/netlist/susmon_core.spice: netlist/susmon_core.spice $(NETLISTS)
+	{ echo "* susmon_core and its five leaves, assembled by make from build/netlist/susmon_*.spice and netlist/susmon_core.spice"; \
+	  cat $(NETLISTS) netlist/susmon_core.spice; } > $@
+
+# The drawn core: layout/susmon_core.tcl, run by Magic in batch, writes build/gds/susmon_core.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/gds/susmon_core.gds
+build/gds/susmon_core.gds: layout/susmon_core.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/susmon_core.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
+	test -s $@
+
+# One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
+# ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
+# stops make.
 table: setup netlists
 	@for bench in $(TABLE_BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 | grep -E '^\s*[a-z_0-9]+ *= ' || { echo "bench $$bench failed"; exit 1; }; \
+	  out=$$(signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 2>&1) || true; \
+	  if ! grep -qE "^$$bench tt[ :]" <<<"$$out" || grep -qE "not measured|gave no value|SIGNOFF ERROR" <<<"$$out"; then \
+	    echo "$$out"; echo "bench $$bench failed at tt"; exit 1; fi; \
+	  grep -E "^($$bench tt[ :]|row )" <<<"$$out"; \
 	done
 
 # The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
@@ -39,7 +60,12 @@ design-benches: setup netlists
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
 
-# The DPI tool's loop-gain tables (docs/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI), recorded in
+# doc/crossings.md with the date.
+crossings: setup netlists layout
+	$(PY) crossings/record.py --jobs 3
+
+# The DPI tool's loop-gain tables (doc/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
 # ff_hot, where the RNMC pole pair is least damped. The headers load the models as signoff does.
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice --iph 0,40u

@@ -1,34 +1,166 @@
-Second review of the plan: cases that held
+Susmon design review: the project's table
 ==========================================
 
-Two cases came from reading the Susmon plan and specification, with nothing simulated. Both held for
-the plan. This file says what each case was, in brief; the project's review table (docs/review.md, rows
-S1 and S2) names the run or test that answers it, and signoff/pending lists what is not built yet.
+Every finding of the Susmon design review (R1 to R10, held on the architecture before any circuit existed;
+D1 to D11, its second round on the first cut) and of the project's own second reading of the plan (S1, S2),
+with its severity, the fix or the reason for none, and the test or run that covers it. Row names are the
+rows of ``signoff/susmon.toml`` (the locked ones and the project's own) and ``signoff/susmon_core.toml``;
+bench names are ``benches/NAME.sp`` or the command benches named there. Where a part is not built yet the
+table says so, and ``signoff/pending`` lists it. Severity: *high*, a row or a sign-off check could pass on a
+circuit that does not work; *medium*, a limit is met with less margin than the plan or by an unsound
+measure; *low*, a document or build defect.
 
-S1. The RNMC pole pair was undamped at the budgeted currents
-------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
 
-With Cm1 from OUT to N1 and Cm2 across stage 2 alone, the amplifier's non-dominant pole pair has the
-damping term Cm2 (C_out/(gm_out Cm1) - 1/gm2). The budgeted stage-2 current gives too little gm2 for
-that term to be positive, so the pair sits in the right half plane, more so as stage 3's current rises
-with the photocurrent. A Tian probe between OUT and FB opens only the outer loop and reads such a pair
-as phase lead, so the phase-margin row alone can pass an oscillating amplifier.
-
-Held: a first cut at tt rang at 0.9 V peak to peak while the probe read 63 to 68 degrees (design
-failure F1). The answer is a res_high_po Rz in series with Cm2, sized so that the pair stays damped at
-the corner where the term is smallest (F4), and a count of the closed loop's right-half-plane
-natural frequencies at 0, 20 and 40 uA at every corner (the project's row rhp_poles), with a planted
-fault that cuts Rz.
-
-S2. The model's supply path had no stated photocurrent and no printed figure
-----------------------------------------------------------------------------
-
-Stage 3 is class A, so its output device's gds, and with it the supply path to OUT, moves strongly
-over 0 to 40 uA; supply rejection is worst at 40 uA and ss_hot. The plan fitted the behavioural
-model's one supply path at no stated photocurrent and compared the model with the transistors on
-bandwidth alone. A fit at 0 uA would pass the bandwidth row and understate the ripple at 40 uA, and
-the planted model fault, which touches only the supply path, would move no printed figure.
-
-Held, for the plan; the model is not built yet. Its rules are in the model's description: fit and run
-at 0, 20 and 40 uA, print the 1 MHz supply-rejection error against the transistors next to the
-bandwidth error, and aim the planted model fault at that printed figure.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - ss, -40 C, 1.62 V: a cascoded PMOS tail leaves the input pair no headroom
+     - high
+     - one weak-inversion tail device (MT 20/1), the pair 200/1 a side in weak inversion with its n-well on
+       its common source TAIL
+     - design bench ``tail`` at ss_cold (``make design-benches``); rows transfer, dc_gain, settle_rise,
+       settle_fall at ss_cold in ``signoff run``; doc/crossings.md at the low-supply crossings
+   * - R2
+     - phase margin budgeted pole by pole came out under 55 deg
+     - high
+     - margin as one sum at the crossover; Cm1, Cm2, Rz and Cf sized on the loop gain with photodiode and
+       load (doc/sizing.md)
+     - rows phase_margin and outer_phase_margin at every corner and at 0, 20, 40 uA; ``make sizing``
+   * - R3
+     - 44 uA in the output branch put the output pole at 2 to 7 x crossover
+     - high
+     - output branch of nine reference units (about 90 uA at Iph = 0)
+     - rows phase_margin and outer_phase_margin at 0 uA; row supply_current
+   * - R4
+     - loop gain at 1 MHz is only 12 to 15 dB, so the open-loop supply path must be under -10 dB
+     - high
+     - PMOS gates on VBP decoupled to AVDD, output mirror gate on its diode, NMOS gates filtered and
+       decoupled to AVSS, Cm1 and Cm2 on AVSS-referenced nodes only
+     - rows psrr_10k and psrr_1m at every corner and photocurrent; design bench ``olpsrr``
+       (``make design-benches``)
+   * - R5
+     - res_high_po rises with temperature: at ss_hot OUT must reach 1.29 V
+     - high
+     - output PMOS 60/0.5; Rf sized for 20.0 kOhm at tt 27 C, heads included
+     - row transfer at ss_hot; row startup at 40 uA; design bench ``ceiling`` at ss_hot, 40 uA
+   * - R6
+     - class-A stage 3 moves gm and poles about 2x over the photocurrent range
+     - medium
+     - the loop, supply and start-up benches take ``{iph}``
+     - rows phase_margin, outer_phase_margin, psrr_10k, psrr_1m, psrr_hf, startup, rhp_poles at 0, 20 and
+       40 uA at every corner
+   * - R7
+     - res_high_po's substrate terminal would float
+     - high
+     - susmon_feedback has an AVSS port; every unit's and dummy's b on AVSS; every resistor's b on AVSS in the
+       layout
+     - every bench's DC solution; tests/test_leaves.py; LVS of the drawn core (``signoff run
+       signoff/susmon_core.toml``)
+   * - R8
+     - element values taken from the netlist text miss the res and cap corners
+     - medium
+     - the DPI tool reads every R and C as ngspice evaluated it at the run's corner and temperature
+     - row dpi_ugf at every corner; tests/test_dpi_files.py (a cap-high operating point gives other values)
+   * - R9
+     - an ideal photocurrent pulls IN to -1.4 V while AVDD is 0
+     - medium
+     - the bench photodiode has its junction, cathode IN (benches/common.inc)
+     - row startup at 40 uA at every corner
+   * - R10
+     - second range: a transmission gate at OUT has a dead band at ss_cold
+     - medium
+     - none yet: the second range is later work (Susmon specification, section 8); the plan puts its
+       switches at the input, Kelvin style
+     - not built (pending ``second_range``)
+   * - S1
+     - the RNMC pole pair's damping term was negative at the budgeted currents, and a probe that leaves a
+       loop closed reads its right-half-plane pair as phase lead
+     - high
+     - Rz in series with Cm2, sized where the damping term is smallest (doc/failures.md, F1, F4, F5); the
+       closed loop's poles counted as well as the margins
+     - row rhp_poles (command bench ``stability``) at every corner and photocurrent; planted fault
+       tests/faults/rz_too_small.patch, caught by rows phase_margin and rhp_poles
+   * - S2
+     - the model's supply path had no stated photocurrent and no printed figure
+     - medium
+     - none yet: the model is not built; its rules are in model/README.md (fit and run at 0, 20 and 40 uA,
+       print the 1 MHz supply-rejection error, aim the planted model fault at it)
+     - not built (pending ``model``, ``fault_model``, ``susmon:spec:model_bw``)
+   * - D1
+     - ``make``, the README's first command, stopped on a clean clone: its table grepped for
+       "name = value" lines, and ``signoff sim`` prints "BENCH tt: name=value, ..."
+     - low
+     - the table target keeps signoff's figure and row lines and stops on a bench that prints none or a run
+       that gave no value; .ci/run runs ``make`` and then ``make test``
+     - .ci/run on a clean clone
+   * - D2
+     - the phase-margin probe between OUT and FB left Cm1's loop closed: 63 to 68 deg there while the
+       stage-3 drains read 35 to 45 deg
+     - high
+     - susmon_core has three pins OUT (the stage-3 drains), CM (Cm1's top plate) and FB; the loop bench's
+       first probe breaks OUT from CM+FB; the RNMC pair damped at its cause: Cm1 4.5 pF, Cm2 3.75 pF,
+       Rz 45 squares (doc/failures.md, F5; doc/sizing.md)
+     - row phase_margin (loop.pm_deg) at every corner and photocurrent, and phase_margin_core on the drawn
+       core; planted fault rz_too_small aimed at it as well as at rhp_poles; the bench prints the upper and
+       lower gain margins apart
+   * - D3
+     - with every loop open the probe crosses over in the Cm1 loop, so a weak outer loop would pass
+     - high
+     - the loop bench's second probe breaks OUT+CM from FB: the transimpedance loop alone
+     - the project's row outer_phase_margin (loop.outer_pm_deg, at least 55 deg) at every corner and
+       photocurrent
+   * - D4
+     - benches that open the loop at FB would also drive Cm1 if it hung on FB
+     - medium
+     - Cm1 on its own pin CM, tied to OUT in the gain, olpsrr, tail and transfer decks and in the dpi bench
+     - rows dpi_ugf, dc_gain; design bench ``olpsrr``
+   * - D5
+     - supply rejection fell to 13.9 to 18.1 dB between 27 and 79 MHz, where the serializer's ripple sits
+     - medium
+     - the psrr bench sweeps 10 Hz to 1 GHz and prints the worst rejection from 1 MHz to 200 MHz; the path
+       found (AVDD through the stage-2 load's drain junction and overlap into N2, then M5 and the output
+       mirror) and three attempts recorded in doc/failures.md, F8; not mended where it is still under 20 dB
+     - the project's stretch row psrr_hf at every corner and photocurrent (printed, gates nothing)
+   * - D6
+     - the bias started only through an impossible voltage on its pin; MB3 uncascoded
+     - high
+     - a self-biased low-voltage cascode in the input branch, which conducts as its pin rises; every NMOS
+       mirror branch cascoded; the benches' IBIAS source cannot lift its pin above AVDD (doc/failures.md,
+       F6, F7)
+     - row startup at every corner and photocurrent, with ibias_peak_v and ibias_over_avdd_mv printed
+   * - D7
+     - once drawn, a circuit fault that patches only the schematic moves nothing or breaks LVS
+     - high
+     - each circuit fault patches the layout script and netlist/susmon_core.spice together, and its build
+       remakes the netlists and the GDS
+     - signoff's faults check on tests/faults/rz_too_small.patch and cm2_across_stage3.patch
+   * - D8
+     - the leaves were typed out by a schematic writer: devices with net labels and no wires
+     - medium
+     - the five leaves drawn and wired in xschem, reasons beside the devices; the writer and its tables
+       removed
+     - reading the schematics; tests/test_leaves.py netlists them and checks every pin
+   * - D9
+     - the DPI tool's dc_gain_db printed the gain at --fmin (128.5 dB where the DC gain is 174.0 dB)
+     - medium
+     - the DC gains are computed at s = 0
+     - tests/test_dpi_numeric.py, an ideal three-stage case whose DC gain is the product of each stage's
+       gm x R
+   * - D10
+     - six tests could not fail or compared the code with itself; three wrong versions passed the tests
+     - medium
+     - each test given an independent answer; cases that catch a flipped probe-current sign (a stand-in
+       with a real output impedance), the largest gain margin in place of the smallest (a loop with two
+       -180 deg crossings) and a start-up target that ignores the measured Rf (an Rf that is not 20 kOhm)
+     - pytest (tests/test_dpi_*.py, tests/test_measure_*.py)
+   * - D11
+     - two documents folders with two review tables
+     - low
+     - doc/ alone; this table is the one review table
+     - reading

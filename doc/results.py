@@ -3,7 +3,7 @@
 
 Reads build/signoff/susmon/report.json (each row's verdict and its worst figure over the corners) and,
 for the figure at the typical corner, the post.log or command.log of each tt run under
-build/signoff/susmon/spec/BENCH/. Prints a Markdown table; `python3 docs/results.py RUN-NAME`.
+build/signoff/susmon/spec/BENCH/. Prints a Markdown table; `python3 doc/results.py RUN-NAME`.
 A row whose tt figure can't be found is printed as 'none', never as a number.
 """
 import json
@@ -46,7 +46,7 @@ def limit_text(row):
 
 def main(argv):
     if len(argv) != 2:
-        sys.exit("usage: python3 docs/results.py RUN-NAME (the run that made the report, named in the table)")
+        sys.exit("usage: python3 doc/results.py RUN-NAME (the run that made the report, named in the table)")
     report = json.loads((RUN / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     # A stretch row gates nothing, and signoff reports it in a note: "stretch row NAME, met on ...: TEXT".

@@ -48,8 +48,62 @@ exist yet).
   bench then gave zeta 0.56 at ff_hot, 0 uA (the pair is real at 20 and 40 uA), 0.49 to 0.56 at tt and
   ss_hot, and 0.30 at worst (ss_cold, 40 uA, a pair near 83 MHz); phase margin 63.8 deg at ff_hot (was
   65.0), 67.3 at tt; settling and supply rejection moved by under 0.01 us and 1.5 dB (same session, tt,
-  ss_cold, ss_hot, ff_hot). docs/sizing.md holds the DPI tool's tables for both sizes.
+  ss_cold, ss_hot, ff_hot). doc/sizing.md holds the DPI tool's tables for both sizes.
 - Side effect: the planted fault tests/faults/cm2_across_stage3.patch (Cm2 moved across stage 3), which
   the phase_margin row caught at ff_hot with the old sizes, leaves a stable amplifier with the new ones
   (phase margin 74 to 80 deg at the four corners in signoff's fault run; no right-half-plane pole at tt, ss_cold, ss_hot, ff_hot by the stability bench): it stays in as a
   listed miss (signoff/pending).
+
+## F5. Phase margin 35 to 47 degrees at the stage-3 drains, behind 63 to 68 at the feedback pin
+
+- Seen: with OUT, CM and FB made separate pins of the core, the loop bench's first probe (OUT against
+  CM+FB, every loop through the output open) read 46.6 deg at tt, 0 uA, crossing over at 33.5 MHz, and
+  39.3 deg at ss_cold, 40 uA (63 MHz, gain margin 6.6 dB), on Cm1 3 pF, Cm2 0.75 pF, Rz 60 squares; the
+  OUT-FB probe of the first cut read 67.8 and 71.1 deg on the same circuit (scratch runs of
+  benches/loop.sp, this session).
+- Cause: the first cut's probe left Cm1's loop closed (Cm1 hung on OUT and FB alike). With every loop open
+  the probe crosses over in the Cm1 loop, at (gm2 Rz - 1) gm_out / (2 pi C_out) roughly: Rz sets stage 2's
+  gain above the Cm2 Rz zero. Large Rz raises that crossover into the mirror and N2 poles at ss_cold (res
+  high, gm2 high when cold); small Rz leaves the RNMC pair underdamped at ff_hot, where the damping term
+  Cm2 (C_out/(gm_out Cm1) - 1/gm2 + Rz) is smallest (F4). No one Rz held both with Cm2 at 0.75 pF.
+- Fix: Cm2 raised to 3.75 pF (five units) so the pair is damped with a smaller Rz, Rz 31 um (45 squares),
+  Cm1 4.5 pF (six units; fewer units lower C_out/(gm_out Cm1)'s loss and keep the outer crossover near
+  2 MHz). The sweep over Cm1, Cm2, Rz and stage 3's mirror ratio is in doc/sizing.md; a lower mirror ratio
+  (more transconductor current) moved nothing, so the mirror pole was not the cause.
+
+## F6. The bias started only through an impossible bench voltage
+
+- Seen (design review D6): in the startup bench the IBIAS pin rose to 16.5 V at ss_cold before the bias
+  conducted; the uncascoded VBP feed MB3 ran the tail and stage-2 currents 6.6 to 7.0% high.
+- Cause: the reference's cascode gate VBNC came from the branches that the reference feeds (MB3, MP1,
+  MP2, MB2), so the input branch could not conduct until they did, and the ideal 10 uA source lifted the
+  pin without limit meanwhile.
+- Fix: a self-biased low-voltage cascode (RC from the pin to the reference's gate node, the cascode's gate
+  on the pin), which conducts as soon as the pin rises; MB3 cascoded; the VBNC branch (MP2, MB2) removed.
+  The benches' IBIAS source got a real reference's compliance (benches/common.inc), and the startup bench
+  prints the pin's peak (ibias_peak_v) and its excess over AVDD (ibias_over_avdd_mv).
+
+## F7. Reference and sink within 33 mV of saturation at ff_hot
+
+- Seen: with the self-biased cascode of F6 and the old 8/1 reference unit, RC at 40 um left the stage-3
+  sink M8 33 mV above its saturation voltage at ff_hot (Vds 156 mV against Vdsat 123 mV), and larger RC
+  took the margin from its cascode M8c at ss_hot (scratch operating points at the four corners).
+- Cause: RC's drop (res low) and the Vgs difference between reference and cascode (hot) shrink together at
+  ff_hot, while an 8/1 unit at 10 uA needs about 0.12 V when hot.
+- Fix: reference unit 16/1 (MB1, MB3; M8 nine such units, 144/1), cascodes kept at 8/0.5, RC 50 um: at
+  least 51 mV over saturation on MB1, M8 and M8c at the four corners (same scratch runs).
+
+## F8. Supply rejection under 20 dB between 30 and 80 MHz (open: the stretch row psrr_hf)
+
+- Seen (design review D5): 13.9 to 18.1 dB between 27 and 79 MHz on the first cut. After F5's sizing,
+  19.1 dB at 71 MHz at ss_cold, 40 uA, and 20.3 dB at ss_hot, 40 uA (psrr bench, 10 Hz to 1 GHz).
+- Path, read from the node voltages of the psrr bench at ss_cold, 40 uA: N2 carries the ripple at
+  -13 dB at 71 MHz (N1 -19 dB, OUT -19 dB, G6 and VBP follow AVDD). AVDD reaches N2 through the stage-2
+  load M10's drain junction and gate-drain overlap (its gate follows AVDD through VBP); at those
+  frequencies N2's impedance is Rz's, so the ripple is about 2 pi f Rz C(M10), and M5 and the output
+  mirror carry it to OUT, where the inner loop has no gain left to cancel it.
+- Tried: (1) damping the RNMC pair (F5's sizing): 13.9 to 19.1 dB worst; (2) M10 at L 0.5 um and half the
+  width (half the coupling capacitance): 20.1 dB at ss_cold, but the 1 MHz rejection fell 3.5 dB and the
+  10 kHz one 2 dB (M10's gds), not kept; (3) 60 and 150 fF from N2 to AVSS to divide the coupling: worse,
+  17.3 and 15.7 dB, and the drain phase margin fell to 40 deg at ss_cold, so N2 must stay lightly loaded in
+  the layout too. Not mended: the row is a stretch row and stays printed as missed where it is.
