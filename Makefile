@@ -79,10 +79,10 @@ sizing: setup netlists
 	    rescap/res_low__cap_low rescap/res_low__cap_low__lin; do printf '.include %s/%s.spice\n' "$(KIT)" $$f; done; \
 	  printf '.temp 85\n.param vdd=1.98\n'; } > build/sizing/ff_hot/header.spice
 	$(DPI_SIZE) --header build/sizing/tt/header.spice --dir build/sizing/tt \
-	  --vary 'Cm1=c.xdut.xcm1*:0.75,1,1.25' --vary 'Cm2=c.xdut.xcm2*:0.67,1,1.33' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
+	  --vary 'Cm1=c.xdut.xcm1*:0.83,1,1.17' --vary 'Cm2=c.xdut.xcm2*:0.8,1,1.2' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
 	  | tee build/sizing/tt/table.md
 	$(DPI_SIZE) --header build/sizing/ff_hot/header.spice --dir build/sizing/ff_hot \
-	  --vary 'Cm2=c.xdut.xcm2*:0.67,1,1.33' --vary 'Rz=r.xdut.xrz*:0.67,1,1.5' \
+	  --vary 'Cm2=c.xdut.xcm2*:0.8,1,1.2' --vary 'Rz=r.xdut.xrz*:0.8,1,1.2' \
 	  | tee build/sizing/ff_hot/table.md
 
 test: pytest signoff pending

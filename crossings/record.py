@@ -15,6 +15,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +30,20 @@ BENCHES = {"transfer": None, "settle": None, "loop": "0,40u", "psrr": "0,40u", "
 def crossings() -> list[str]:
     text = (ROOT / CONFIG).read_text()
     return re.findall(r'^name = "(x_[a-z0-9_]+)"', text, flags=re.M)
+
+
+def corner_bound_rows() -> set[str]:
+    """Rows that the specification sets at named corners only (a `corners` key): `signoff sim` judges
+    them at any corner it is given, so their verdicts at a crossing are printed but not counted."""
+    rows = []
+    for name in ("signoff/susmon.limits.toml", "signoff/susmon.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return {row["name"] for row in rows if "corners" in row}
+
+
+def run_group(jobs):
+    """Runs one bench's jobs one after another: `signoff sim` empties the bench's run folder first."""
+    return [run(*job) for job in jobs]
 
 
 def run(config, bench, corner, at, samples):
@@ -49,10 +64,20 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     jobs = [(CONFIG, b, c, at, 0) for c in crossings() for b, at in BENCHES.items()]
     jobs += [("signoff/susmon.toml", "offset", c, None, 30) for c in ("ss_cold", "ff_hot")]
+    groups: dict[tuple[str, str], list] = {}
+    for job in jobs:
+        groups.setdefault(job[:2], []).append(job)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda j: run(*j), jobs))
+        results = [r for group in pool.map(run_group, groups.values()) for r in group]
+    bound = corner_bound_rows()
+
+    def counted(line):
+        match = re.match(r"row (\w+), ", line)
+        return bool(match) and match[1] not in bound
+
     failed = [r for r in results if not r[2]]
-    missed = [r for r in results if any(" missed " in ln or "not measured" in ln for ln in r[3])]
+    missed = [r for r in results
+              if any(counted(ln) and (" missed " in ln or "not measured" in ln) for ln in r[3])]
     date = datetime.date.today().isoformat()
     out = [
         "# Susmon at the crossings",
@@ -63,7 +88,11 @@ def main(argv=None) -> int:
         "30 samples at ss_cold and ff_hot in `signoff/susmon.toml`. The lines are signoff's, as printed.",
         "",
         f"Runs: {len(results)}; runs that printed no figures: {len(failed)}; runs with a row missed or not "
-        f"measured: {len(missed)}.",
+        f"measured: {len(missed)} (stretch rows included; not counted: the rows that the specification sets "
+        f"at named corners only, {', '.join(sorted(bound))}, which `signoff sim` judges at a crossing too).",
+        "",
+        "Runs with a row missed or not measured: "
+        + ("; ".join(f"{corner} {bench}" for bench, corner, *_ in missed) or "none") + ".",
         "",
         "| crossing | bench | what signoff printed |",
         "|---|---|---|",

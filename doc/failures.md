@@ -107,3 +107,20 @@ exist yet).
   10 kHz one 2 dB (M10's gds), not kept; (3) 60 and 150 fF from N2 to AVSS to divide the coupling: worse,
   17.3 and 15.7 dB, and the drain phase margin fell to 40 deg at ss_cold, so N2 must stay lightly loaded in
   the layout too. Not mended: the row is a stretch row and stays printed as missed where it is.
+
+## F9. Input-referred noise 5.8 nA rms, over the 4 nA stretch limit (open: the stretch row noise)
+
+- Seen: `signoff run signoff/susmon.toml --only spec` on the schematic after F5's sizing: 5.87 nA rms at
+  tt (the first cut read 3.60 nA). Half of it lies between 1 and 2 MHz (7.4 pA/rtHz at 2 MHz).
+- Cause, from the noise bench's per-device vectors: the bias's VBP branch (MB3 31%, MP1 7% of the power)
+  and the reference (MB1 15%, RB 10%), then stage 2 (M9, M10) and the stage-1 mirror load. VBP's noise
+  reaches N2 through the stage-2 load M10, and noise injected at N2 is referred to the input through
+  stage 1's gain at that frequency, which falls as Cm1 + Cm2 rises: 3.76 nA with the first cut's Cm1 and
+  Cm2 (and the new bias), 5.77 nA with F5's (scratch runs of benches/noise.sp at tt). An ideal filter on
+  M10's gate alone (1 GOhm, 1 nF) took it to 3.82 nA, which names the path.
+- Tried: (1) smaller compensation, Cm1 3 pF, Cm2 2.25 pF, Rz 33 um: 4.31 nA, but 56.5 deg at the drains at
+  ff_hot before any layout parasitics, too thin; (2) stage 2 doubled (40 uA) with Rz halved: 4.30 nA at
+  the same margins, no gain for 20 uA more; (3) an on-chip RC filter for M10's gate was weighed and not
+  built: its resistor's own noise, kT/C over 2.4 pF (41 uV rms), exceeds VBP's noise in the band (about
+  14 uV rms by a hand estimate). Not mended: the row is a stretch row, the locked phase_margin row binds, and the noise
+  stays printed as missed.

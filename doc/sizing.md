@@ -1,112 +1,158 @@
-# Sizing of Cm1, Cm2, Rz and Cf by the DPI tool
+# Sizing of Cm1, Cm2, Rz and Cf
 
-The compensation (Cm1, Cm2 with Rz) and the feedback capacitor Cf are sized on the loop gain A x beta that
-the project's driving-point-impedance tool (`dpi/`, after "Lecture 4: Driving Point Impedance (DPI)
-Method", the sections on the new algorithm for Mason's rule) takes from the closed circuit: the five leaf
-cells and netlist/susmon_core.spice in the common bench of the Susmon architecture, section 4
-(photodiode 2 pF with its junction, Rf and Cf, 5 pF and 100 kOhm load), the loop opened at a 0 V probe
-between OUT and FB. Every MOS's gm, gds, gmbs and capacitances and every R and C are ngspice's own at the
-corner's operating point. For each combination the tool prints the crossover fc, the phase and gain
-margins, the closed loop's right-half-plane natural frequencies and its least-damped complex pair.
+The compensation (Cm1, Cm2 with Rz) and the feedback capacitor Cf are sized on two loop gains, as the
+Susmon architecture, sections 2 and 3, asks:
 
-Command: `make sizing` (two runs of `python -m dpi size`, at tt and at ff_hot; headers as signoff loads
-the models). Each group's value is the sum of the matching elements as ngspice evaluated them at that
-corner: MIM capacitance is about 2 % over nominal at tt and 10 % under at ff_hot (cap low); Rz is 60
-squares at res low and 85 C there. Varying Rz scales its resistance only, not its substrate capacitance.
+- at the stage-3 drains, with every loop through the output open (OUT against CM+FB): the loop bench's
+  first Tian probe, `pm_deg`, the locked row phase_margin. It crosses over in the Cm1 loop at tens of MHz,
+  and its margin is the damping of the RNMC pole pair;
+- the transimpedance loop alone (OUT+CM against FB): the loop bench's second probe, `outer_pm_deg` (the
+  project's row outer_phase_margin), and the project's driving-point-impedance tool (`dpi/`, after
+  "Lecture 4: Driving Point Impedance (DPI) Method", the sections on the new algorithm for Mason's rule),
+  which takes A x beta from the closed circuit with photodiode, Rf, Cf and load, and counts the closed
+  loop's right-half-plane natural frequencies and its least-damped pair.
+
+Both hold at every corner and at 0 and 40 uA: the first sets Cm2 and Rz (the pair's damping), the second
+Cm1 (the outer crossover). The two trade: the inner loop's crossover is about (gm2 Rz - 1) gm_out /
+(2 pi C_out), so a large Rz takes it into the mirror and N2 poles at ss_cold (res high, gm2 high), while a
+small Rz leaves the pair underdamped at ff_hot, where Cm2 (C_out / (gm_out Cm1) - 1/gm2 + Rz) is smallest
+(doc/failures.md, F4 and F5). A larger Cm2 damps the pair with a smaller Rz; a smaller Cm1 raises
+C_out / (gm_out Cm1) and helps the same term, at the cost of a higher outer crossover.
 
 ## Chosen values
 
-| element | value | why (from the tables below) |
+| element | value | why |
 |---|---|---|
-| Cm1 | 3.0 pF, four 0.75 pF MIM units | 2.3 pF moves fc from 3.2 to 4.1 MHz for 1.5 deg less margin at tt; 3.8 pF gains under 1 deg and drops fc to 2.7 MHz, slower settling and less loop gain at 1 MHz for supply rejection |
-| Cf | 3.3 pF, eleven 0.3 pF units | 2.7 pF costs 3 deg of margin; 3.9 pF gains 2.4 deg but moves the closed-loop pole 1/(2 pi Rf Cf) from 2.4 to 2.0 MHz |
-| Cm2 | 0.75 pF, one unit equal to Cm1's | with Rz = 60 squares the RNMC pair is real at ff_hot (least-damped pair then a parasitic one near 856 MHz, zeta 0.58); 0.5 pF leaves it at zeta 0.33 to 0.37; 1 pF costs about 1 deg more margin for no more damping |
-| Rz | 60 squares of res_high_po, 0.69 x 41.4 um (about 20 kOhm at tt, 17.9 kOhm at ff_hot) | 40 squares (12 kOhm at ff_hot) leaves zeta 0.21 to 0.23 at 0.75 pF and 0.10 to 0.12 at 0.5 pF (docs/failures.md, F4); 90 squares brings up another pair near 57 to 66 MHz at zeta 0.33 to 0.38 |
+| Cm1 | 4.5 pF, six 0.75 pF MIM units (19.37 um square), CM to N1 | outer crossover near 2.2 MHz at tt; seven or eight units gain outer margin but cost drain margin at ff_hot and noise (the sweep below) |
+| Cm2 | 3.75 pF, five units as Cm1's, NZ to N1 | damps the RNMC pair with an Rz small enough for ss_cold; three or four units leave under 57 deg at ff_hot or ss_cold |
+| Rz | res_high_po 0.69 x 31 um, 45 squares (about 15 kOhm at tt), N2 to NZ | 28 um leaves 49 deg at ff_hot, 33 um 56.5 deg at ss_cold (with four Cm2 units) |
+| Cf | 3.3 pF, eleven 0.3 pF units | kept: the DPI tables below show 2.7 pF costing 2 to 3 deg of outer margin, 3.9 pF gaining about 2 deg for a lower closed-loop pole |
 
-The tool's margins agree with the loop bench's Tian probe at the chosen point: 67.3 deg at tt, 0 uA
-(loop bench 67.28 deg), 63.8 deg at ff_hot, 0 uA (loop bench 63.78 deg); these loop-bench figures are from
-`signoff sim signoff/susmon.toml loop` at those corners in the same session.
+The price is noise: input-referred noise rises with Cm1 + Cm2, since stage 2's and the bias's noise is
+referred to the input through a smaller stage-1 gain at a given frequency (doc/failures.md, F9).
+
+## Sweep of the drain and outer margins (loop bench)
+
+Each line is the worst of `pm_deg` and of `outer_pm_deg` over tt, ss_cold, ss_hot and ff_hot at 0 and 40 uA,
+from the loop bench (benches/loop.sp, its two probes, post.py's measurement) run by plain ngspice with the
+corner's model files as signoff loads them, on the leaves of this commit's schematics and
+netlist/susmon_core.spice with Cm1, Cm2 and Rz edited (runs of 2026-12-25, a scratch harness that is not
+part of the project). "K" is the output mirror's ratio; the K = 4 and K = 3 lines raise the transconductor's
+current at the same output current; the "stage 2 at 40 uA" lines double stage 2 (and halve Rz). The
+chosen line is 6, 5, 31 um.
+
+| Cm1 (units, pF at tt) | Cm2 (units, pF at tt) | Rz (um at 0.69 um, squares) | stage 3, stage 2 | worst pm_deg (at MHz) | where | worst outer_pm_deg (at MHz) | where |
+|---|---|---|---|---|---|---|---|
+| 4, 3.00 | 2, 1.50 | 18, 26 | K = 6, stage 2 at 40 uA (M9 16/4, M10 80/1) | 51.3 (21.7) | ff_hot, 0 | 61.7 (3.2) | ff_hot, 0 |
+| 4, 3.00 | 3, 2.25 | 16, 23 | K = 6, stage 2 at 40 uA (M9 16/4, M10 80/1) | 57.5 (16.3) | ff_hot, 0 | 58.8 (3.2) | ff_hot, 0 |
+| 4, 3.00 | 3, 2.25 | 33, 48 | K = 6 | 56.6 (15.1) | ff_hot, 0 | 58.2 (3.2) | ff_hot, 0 |
+| 4, 3.00 | 4, 3.00 | 31, 45 | K = 6 | 59.6 (12.7) | ff_hot, 0 | 55.4 (3.2) | ff_hot, 0 |
+| 5, 3.75 | 3, 2.25 | 16, 23 | K = 6, stage 2 at 40 uA (M9 16/4, M10 80/1) | 54.6 (17.7) | ff_hot, 0 | 61.5 (2.7) | ff_hot, 0 |
+| 5, 3.75 | 4, 3.00 | 31, 45 | K = 6 | 58.2 (13.4) | ff_hot, 0 | 58.8 (2.7) | ff_hot, 0 |
+| 5, 3.75 | 4, 3.00 | 33, 48 | K = 6 | 57.8 (49.6) | ss_cold, 40u | 59.0 (2.7) | ff_hot, 0 |
+| 6, 4.50 | 3, 2.25 | 45, 65 | K = 6 | 36.2 (71.8) | ss_cold, 40u | 63.3 (2.3) | ff_hot, 0 |
+| 6, 4.50 | 4, 3.00 | 28, 41 | K = 6 | 49.3 (12.5) | ff_hot, 0 | 61.1 (2.4) | ff_hot, 0 |
+| 6, 4.50 | 4, 3.00 | 31, 45 | K = 6 | 56.9 (13.9) | ff_hot, 0 | 61.2 (2.4) | ff_hot, 0 |
+| 6, 4.50 | 4, 3.00 | 33, 48 | K = 6 | 56.5 (50.3) | ss_cold, 40u | 61.3 (2.4) | ff_hot, 0 |
+| 6, 4.50 | 5, 3.75 | 31, 45 | K = 6 | 60.9 (46.0) | ss_cold, 40u | 59.6 (2.3) | ff_hot, 0 |
+| 8, 6.00 | 2, 1.50 | 41.4, 60 | K = 6 | 39.1 (66.6) | ss_cold, 40u | 67.3 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 22, 32 | K = 6 | 27.0 (11.4) | ff_hot, 0 | 64.6 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 31, 45 | K = 6 | 55.0 (14.5) | ff_hot, 0 | 64.7 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 33, 48 | K = 6 | 54.9 (51.0) | ss_cold, 40u | 64.7 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 35, 51 | K = 6 | 51.6 (55.1) | ss_cold, 40u | 64.8 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 35, 51 | K = 3 (M6 20/0.5, M5 8/1) | 49.3 (54.9) | ss_cold, 40u | 64.9 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 35, 51 | K = 4 (M6 15/0.5, M5 6/1) | 50.8 (55.5) | ss_cold, 40u | 64.8 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 4, 3.00 | 45, 65 | K = 6 | 35.4 (72.6) | ss_cold, 40u | 65.0 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 6, 4.50 | 18, 26 | K = 6 | 14.3 (10.1) | ff_hot, 40u | 61.9 (1.9) | ff_hot, 0 |
+| 8, 6.00 | 6, 4.50 | 25, 36 | K = 6 | 47.2 (9.9) | ff_hot, 0 | 62.0 (1.9) | ff_hot, 0 |
+| 10, 7.50 | 4, 3.00 | 31, 45 | K = 6 | 53.8 (14.8) | ff_hot, 0 | 67.3 (1.6) | ff_hot, 0 |
+| 10, 7.50 | 5, 3.75 | 35, 51 | K = 6 | 51.4 (55.6) | ss_cold, 40u | 66.4 (1.6) | ff_hot, 0 |
 
 ## Output of `make sizing`, 2026-12-25, netlist of this commit
+
+The DPI tool on the outer loop (OUT+CM against FB, CM on OUT), at tt (Cm1, Cm2, Cf varied) and at ff_hot
+(Cm2 and Rz varied). Each group's value is the sum of the matching elements as ngspice evaluated them at
+that corner (MIM about 2% over nominal at tt and 10% under at ff_hot, cap low; Rz at res low and 85 C).
+Varying Rz scales its resistance only, not its substrate capacitance.
 
 ### tt (27 C, 1.8 V)
 
 | Iph (uA) | Cm1 (pF) | Cm2 (pF) | Cf (pF) | fc (MHz) | PM (deg) | GM (dB) | RHP poles | least-damped pair zeta | at (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.286 | 0.511 | 2.706 | 3.972 | 64.2 | 15.4 | 0 | 0.516 | 49.1 |
-| 0 | 2.286 | 0.511 | 3.300 | 4.120 | 67.3 | 14.6 | 0 | 0.536 | 48.0 |
-| 0 | 2.286 | 0.511 | 3.894 | 4.274 | 69.5 | 14.0 | 0 | 0.554 | 47.2 |
-| 0 | 2.286 | 0.762 | 2.706 | 3.960 | 62.8 | 16.1 | 0 | 0.549 | 57.1 |
-| 0 | 2.286 | 0.762 | 3.300 | 4.107 | 65.8 | 15.3 | 0 | 0.564 | 867.0 |
-| 0 | 2.286 | 0.762 | 3.894 | 4.260 | 67.9 | 14.8 | 0 | 0.564 | 867.0 |
-| 0 | 2.286 | 1.014 | 2.706 | 3.935 | 61.4 | 16.7 | 0 | 0.545 | 60.5 |
-| 0 | 2.286 | 1.014 | 3.300 | 4.079 | 64.4 | 15.9 | 0 | 0.560 | 60.1 |
-| 0 | 2.286 | 1.014 | 3.894 | 4.228 | 66.5 | 15.3 | 0 | 0.564 | 867.0 |
-| 0 | 3.048 | 0.511 | 2.706 | 3.153 | 65.2 | 17.2 | 0 | 0.477 | 48.3 |
-| 0 | 3.048 | 0.511 | 3.300 | 3.224 | 68.3 | 16.3 | 0 | 0.493 | 47.1 |
-| 0 | 3.048 | 0.511 | 3.894 | 3.305 | 70.8 | 15.7 | 0 | 0.507 | 46.2 |
-| 0 | 3.048 | 0.762 | 2.706 | 3.151 | 64.2 | 17.8 | 0 | 0.531 | 55.9 |
-| 0 | 3.048 | 0.762 | 3.300 | 3.222 | 67.3 | 17.0 | 0 | 0.547 | 55.3 |
-| 0 | 3.048 | 0.762 | 3.894 | 3.304 | 69.7 | 16.4 | 0 | 0.560 | 54.9 |
-| 0 | 3.048 | 1.014 | 2.706 | 3.143 | 63.2 | 18.3 | 0 | 0.531 | 59.5 |
-| 0 | 3.048 | 1.014 | 3.300 | 3.214 | 66.3 | 17.5 | 0 | 0.545 | 59.0 |
-| 0 | 3.048 | 1.014 | 3.894 | 3.295 | 68.7 | 16.9 | 0 | 0.557 | 58.6 |
-| 0 | 3.810 | 0.511 | 2.706 | 2.650 | 65.8 | 18.5 | 0 | 0.453 | 47.9 |
-| 0 | 3.810 | 0.511 | 3.300 | 2.683 | 68.8 | 17.6 | 0 | 0.466 | 46.8 |
-| 0 | 3.810 | 0.511 | 3.894 | 2.727 | 71.2 | 17.0 | 0 | 0.477 | 45.9 |
-| 0 | 3.810 | 0.762 | 2.706 | 2.650 | 65.1 | 19.0 | 0 | 0.518 | 55.2 |
-| 0 | 3.810 | 0.762 | 3.300 | 2.684 | 68.1 | 18.2 | 0 | 0.534 | 54.6 |
-| 0 | 3.810 | 0.762 | 3.894 | 2.728 | 70.5 | 17.6 | 0 | 0.547 | 54.0 |
-| 0 | 3.810 | 1.014 | 2.706 | 2.648 | 64.3 | 19.5 | 0 | 0.521 | 58.8 |
-| 0 | 3.810 | 1.014 | 3.300 | 2.681 | 67.3 | 18.7 | 0 | 0.536 | 58.3 |
-| 0 | 3.810 | 1.014 | 3.894 | 2.726 | 69.7 | 18.1 | 0 | 0.547 | 57.9 |
-| 40 | 2.286 | 0.511 | 2.706 | 3.961 | 64.7 | 16.9 | 0 | 0.463 | 60.2 |
-| 40 | 2.286 | 0.511 | 3.300 | 4.107 | 67.9 | 16.1 | 0 | 0.479 | 59.2 |
-| 40 | 2.286 | 0.511 | 3.894 | 4.257 | 70.1 | 15.4 | 0 | 0.493 | 58.5 |
-| 40 | 2.286 | 0.762 | 2.706 | 3.949 | 63.5 | 17.4 | 0 | 0.485 | 66.9 |
-| 40 | 2.286 | 0.762 | 3.300 | 4.094 | 66.6 | 16.6 | 0 | 0.500 | 66.2 |
-| 40 | 2.286 | 0.762 | 3.894 | 4.243 | 68.8 | 16.0 | 0 | 0.512 | 65.7 |
-| 40 | 2.286 | 1.014 | 2.706 | 3.927 | 62.5 | 17.9 | 0 | 0.484 | 69.9 |
-| 40 | 2.286 | 1.014 | 3.300 | 4.068 | 65.5 | 17.1 | 0 | 0.498 | 69.4 |
-| 40 | 2.286 | 1.014 | 3.894 | 4.216 | 67.6 | 16.5 | 0 | 0.509 | 68.9 |
-| 40 | 3.048 | 0.511 | 2.706 | 3.147 | 65.5 | 18.7 | 0 | 0.436 | 59.6 |
-| 40 | 3.048 | 0.511 | 3.300 | 3.217 | 68.7 | 17.9 | 0 | 0.450 | 58.6 |
-| 40 | 3.048 | 0.511 | 3.894 | 3.297 | 71.1 | 17.2 | 0 | 0.462 | 57.8 |
-| 40 | 3.048 | 0.762 | 2.706 | 3.144 | 64.7 | 19.2 | 0 | 0.468 | 66.1 |
-| 40 | 3.048 | 0.762 | 3.300 | 3.214 | 67.8 | 18.4 | 0 | 0.482 | 65.4 |
-| 40 | 3.048 | 0.762 | 3.894 | 3.294 | 70.2 | 17.8 | 0 | 0.493 | 64.9 |
-| 40 | 3.048 | 1.014 | 2.706 | 3.136 | 63.9 | 19.6 | 0 | 0.470 | 69.2 |
-| 40 | 3.048 | 1.014 | 3.300 | 3.206 | 67.0 | 18.8 | 0 | 0.483 | 68.6 |
-| 40 | 3.048 | 1.014 | 3.894 | 3.285 | 69.4 | 18.2 | 0 | 0.493 | 68.1 |
-| 40 | 3.810 | 0.511 | 2.706 | 2.646 | 66.0 | 20.0 | 0 | 0.419 | 59.3 |
-| 40 | 3.810 | 0.511 | 3.300 | 2.679 | 69.1 | 19.2 | 0 | 0.432 | 58.3 |
-| 40 | 3.810 | 0.511 | 3.894 | 2.722 | 71.5 | 18.6 | 0 | 0.443 | 57.5 |
-| 40 | 3.810 | 0.762 | 2.706 | 2.645 | 65.4 | 20.5 | 0 | 0.456 | 65.6 |
-| 40 | 3.810 | 0.762 | 3.300 | 2.678 | 68.4 | 19.7 | 0 | 0.470 | 64.9 |
-| 40 | 3.810 | 0.762 | 3.894 | 2.722 | 70.8 | 19.1 | 0 | 0.481 | 64.4 |
-| 40 | 3.810 | 1.014 | 2.706 | 2.642 | 64.8 | 20.8 | 0 | 0.460 | 68.7 |
-| 40 | 3.810 | 1.014 | 3.300 | 2.675 | 67.8 | 20.1 | 0 | 0.473 | 68.1 |
-| 40 | 3.810 | 1.014 | 3.894 | 2.719 | 70.2 | 19.5 | 0 | 0.483 | 67.6 |
+| 0 | 3.795 | 3.048 | 2.706 | 2.473 | 60.1 | 18.9 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 3.048 | 3.300 | 2.496 | 62.9 | 18.2 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 3.048 | 3.894 | 2.531 | 65.1 | 17.7 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 3.810 | 2.706 | 2.441 | 58.8 | 19.3 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 3.810 | 3.300 | 2.463 | 61.6 | 18.6 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 3.810 | 3.894 | 2.495 | 63.8 | 18.1 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 4.572 | 2.706 | 2.407 | 57.9 | 19.6 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 4.572 | 3.300 | 2.427 | 60.6 | 18.9 | 0 | 0.527 | 774.4 |
+| 0 | 3.795 | 4.572 | 3.894 | 2.457 | 62.8 | 18.4 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.048 | 2.706 | 2.158 | 62.0 | 19.6 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.048 | 3.300 | 2.166 | 64.6 | 18.9 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.048 | 3.894 | 2.183 | 66.7 | 18.4 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.810 | 2.706 | 2.139 | 60.8 | 19.9 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.810 | 3.300 | 2.146 | 63.4 | 19.3 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 3.810 | 3.894 | 2.163 | 65.5 | 18.8 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 4.572 | 2.706 | 2.117 | 59.9 | 20.2 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 4.572 | 3.300 | 2.124 | 62.4 | 19.6 | 0 | 0.527 | 774.4 |
+| 0 | 4.572 | 4.572 | 3.894 | 2.139 | 64.6 | 19.1 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.048 | 2.706 | 1.920 | 63.5 | 20.2 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.048 | 3.300 | 1.919 | 65.9 | 19.5 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.048 | 3.894 | 1.926 | 67.9 | 19.0 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.810 | 2.706 | 1.909 | 62.5 | 20.5 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.810 | 3.300 | 1.907 | 64.8 | 19.9 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 3.810 | 3.894 | 1.914 | 66.8 | 19.3 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 4.572 | 2.706 | 1.894 | 61.6 | 20.8 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 4.572 | 3.300 | 1.893 | 64.0 | 20.1 | 0 | 0.527 | 774.4 |
+| 0 | 5.350 | 4.572 | 3.894 | 1.899 | 65.9 | 19.6 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.048 | 2.706 | 2.464 | 61.3 | 20.0 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.048 | 3.300 | 2.487 | 64.1 | 19.3 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.048 | 3.894 | 2.520 | 66.4 | 18.8 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.810 | 2.706 | 2.437 | 60.3 | 20.4 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.810 | 3.300 | 2.458 | 63.1 | 19.7 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 3.810 | 3.894 | 2.490 | 65.3 | 19.2 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 4.572 | 2.706 | 2.408 | 59.5 | 20.6 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 4.572 | 3.300 | 2.428 | 62.3 | 19.9 | 0 | 0.527 | 774.4 |
+| 40 | 3.795 | 4.572 | 3.894 | 2.457 | 64.5 | 19.4 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.048 | 2.706 | 2.150 | 62.9 | 20.8 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.048 | 3.300 | 2.157 | 65.5 | 20.1 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.048 | 3.894 | 2.174 | 67.7 | 19.6 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.810 | 2.706 | 2.133 | 62.0 | 21.1 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.810 | 3.300 | 2.140 | 64.6 | 20.4 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 3.810 | 3.894 | 2.155 | 66.7 | 19.9 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 4.572 | 2.706 | 2.114 | 61.3 | 21.4 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 4.572 | 3.300 | 2.120 | 63.8 | 20.7 | 0 | 0.527 | 774.4 |
+| 40 | 4.572 | 4.572 | 3.894 | 2.135 | 65.9 | 20.2 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.048 | 2.706 | 1.913 | 64.3 | 21.4 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.048 | 3.300 | 1.911 | 66.7 | 20.7 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.048 | 3.894 | 1.918 | 68.7 | 20.2 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.810 | 2.706 | 1.902 | 63.5 | 21.7 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.810 | 3.300 | 1.901 | 65.8 | 21.1 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 3.810 | 3.894 | 1.907 | 67.8 | 20.5 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 4.572 | 2.706 | 1.889 | 62.8 | 22.0 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 4.572 | 3.300 | 1.888 | 65.1 | 21.3 | 0 | 0.527 | 774.4 |
+| 40 | 5.350 | 4.572 | 3.894 | 1.893 | 67.1 | 20.8 | 0 | 0.527 | 774.4 |
 
 ### ff_hot (85 C, 1.98 V, res low, cap low)
 
 | Iph (uA) | Cm2 (pF) | Rz (kOhm) | fc (MHz) | PM (deg) | GM (dB) | RHP poles | least-damped pair zeta | at (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.450 | 12.008 | 3.445 | 65.0 | 8.9 | 0 | 0.105 | 27.6 |
-| 0 | 0.450 | 17.922 | 3.438 | 65.0 | 13.8 | 0 | 0.334 | 31.8 |
-| 0 | 0.450 | 26.883 | 3.428 | 65.0 | 17.4 | 0 | 0.361 | 53.0 |
-| 0 | 0.672 | 12.008 | 3.458 | 63.8 | 9.9 | 0 | 0.207 | 23.1 |
-| 0 | 0.672 | 17.922 | 3.443 | 63.8 | 14.3 | 0 | 0.578 | 855.6 |
-| 0 | 0.672 | 26.883 | 3.421 | 63.9 | 18.0 | 0 | 0.384 | 57.1 |
-| 0 | 0.893 | 12.008 | 3.468 | 62.6 | 10.3 | 0 | 0.286 | 20.0 |
-| 0 | 0.893 | 17.922 | 3.440 | 62.7 | 14.8 | 0 | 0.578 | 855.6 |
-| 0 | 0.893 | 26.883 | 3.404 | 62.9 | 18.5 | 0 | 0.388 | 59.1 |
-| 40 | 0.450 | 12.008 | 3.436 | 65.4 | 10.6 | 0 | 0.119 | 31.5 |
-| 40 | 0.450 | 17.922 | 3.430 | 65.4 | 15.4 | 0 | 0.373 | 37.9 |
-| 40 | 0.450 | 26.883 | 3.422 | 65.4 | 19.0 | 0 | 0.309 | 62.8 |
-| 40 | 0.672 | 12.008 | 3.445 | 64.4 | 11.3 | 0 | 0.228 | 26.4 |
-| 40 | 0.672 | 17.922 | 3.433 | 64.4 | 15.8 | 0 | 0.578 | 855.5 |
-| 40 | 0.672 | 26.883 | 3.415 | 64.5 | 19.5 | 0 | 0.326 | 66.4 |
-| 40 | 0.893 | 12.008 | 3.452 | 63.5 | 11.6 | 0 | 0.314 | 23.0 |
-| 40 | 0.893 | 17.922 | 3.430 | 63.5 | 16.2 | 0 | 0.578 | 855.5 |
-| 40 | 0.893 | 26.883 | 3.401 | 63.7 | 19.9 | 0 | 0.330 | 68.1 |
+| 0 | 2.687 | 10.830 | 2.385 | 61.1 | 11.5 | 0 | 0.441 | 11.3 |
+| 0 | 2.687 | 13.537 | 2.358 | 61.3 | 15.2 | 0 | 0.576 | 722.8 |
+| 0 | 2.687 | 16.244 | 2.335 | 61.6 | 17.9 | 0 | 0.576 | 722.8 |
+| 0 | 3.358 | 10.830 | 2.384 | 59.2 | 11.7 | 0 | 0.506 | 10.0 |
+| 0 | 3.358 | 13.537 | 2.344 | 59.7 | 15.7 | 0 | 0.576 | 722.8 |
+| 0 | 3.358 | 16.244 | 2.313 | 60.3 | 18.3 | 0 | 0.576 | 722.8 |
+| 0 | 4.030 | 10.830 | 2.378 | 57.5 | 11.8 | 0 | 0.565 | 9.0 |
+| 0 | 4.030 | 13.537 | 2.325 | 58.3 | 16.0 | 0 | 0.576 | 722.8 |
+| 0 | 4.030 | 16.244 | 2.287 | 59.2 | 18.7 | 0 | 0.576 | 722.8 |
+| 40 | 2.687 | 10.830 | 2.367 | 62.3 | 12.6 | 0 | 0.468 | 13.0 |
+| 40 | 2.687 | 13.537 | 2.345 | 62.5 | 16.5 | 0 | 0.576 | 722.9 |
+| 40 | 2.687 | 16.244 | 2.327 | 62.7 | 19.2 | 0 | 0.576 | 722.9 |
+| 40 | 3.358 | 10.830 | 2.365 | 60.8 | 12.8 | 0 | 0.538 | 11.5 |
+| 40 | 3.358 | 13.537 | 2.333 | 61.1 | 16.9 | 0 | 0.576 | 722.9 |
+| 40 | 3.358 | 16.244 | 2.308 | 61.6 | 19.6 | 0 | 0.576 | 722.9 |
+| 40 | 4.030 | 10.830 | 2.360 | 59.3 | 13.0 | 0 | 0.576 | 722.9 |
+| 40 | 4.030 | 13.537 | 2.317 | 60.0 | 17.3 | 0 | 0.576 | 722.9 |
+| 40 | 4.030 | 16.244 | 2.286 | 60.8 | 19.9 | 0 | 0.576 | 722.9 |
