@@ -20,6 +20,7 @@ and Mason's rule on ngspice's frequency grid, refines its crossing by Brent's me
 from __future__ import annotations
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -72,10 +73,11 @@ vprobe out fb dc 0
 """
 
 
-def loop_circuit(header: str, leaves, core: str, iph: float) -> str:
-    """The closed loop at a photocurrent, for `python -m dpi size`."""
+def loop_circuit(header: str, leaves, core: str | None, iph: float) -> str:
+    """The closed loop at a photocurrent, for `python -m dpi size`. core is None where the netlists in
+    leaves define susmon_core themselves (the drawn core's extraction)."""
     return "\n".join([f"* DPI sizing: susmon_core closed loop, Iph = {iph:g} A", f".include {header}",
-                       *[f".include {x}" for x in leaves], f".include {core}",
+                       *[f".include {x}" for x in leaves], *([f".include {core}"] if core else []),
                        LOOP.format(iph=f"{iph:g}")])
 
 
@@ -86,25 +88,29 @@ def _env(name):
     return v
 
 
-def circuit(header: str, leaves: str, core: str, title: str) -> str:
+def circuit(header: str, leaves: str, core: str | None, title: str) -> str:
+    """The dpi bench's circuit; core is None where leaves defines susmon_core itself."""
     return "\n".join([
         f"* {title}",
         f".include {header}",
         f".include {leaves}",
-        f".include {core}",
+        *([f".include {core}"] if core else []),
         BENCH,
     ])
 
 
 def _signoff_inputs():
-    """The model header, the leaves' netlist and the run folder that signoff names, and the core
-    netlist; each must exist."""
+    """The model header, the cells' netlist and the run folder that signoff names, and the core
+    netlist; each must exist. Where signoff's netlist is the drawn core's extraction it defines
+    susmon_core itself, and the hand-written core is not included (core is None)."""
     header = Path(_env("SIGNOFF_HEADER")).resolve()
     leaves = Path(_env("SIGNOFF_NETLIST")).resolve()
     workdir = Path(_env("SIGNOFF_DIR")).resolve()
     for p in (header, leaves):
         if not p.is_file():
             raise DpiError(f"{p} does not exist")
+    if re.search(r"^\s*\.subckt\s+susmon_core\s", leaves.read_text(errors="replace"), re.I | re.M):
+        return header, leaves, workdir, None
     core = (Path.cwd() / CORE).resolve()
     if not core.is_file():
         raise DpiError(f"{CORE} does not exist (the command starts in the repository root)")
@@ -115,7 +121,7 @@ def run(out=sys.stdout) -> dict:
     header, leaves, workdir, core = _signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     title = f"dpi bench: susmon_core open loop, corner {corner}"
-    ckt = circuit(str(header), str(leaves), str(core), title)
+    ckt = circuit(str(header), str(leaves), str(core) if core else None, title)
     netl, op, (f, vec) = run_circuit(ckt, workdir, cwd=Path.cwd(),
                                      ac=(AC[0], AC[1], AC[2], ["v(out)", "v(in)"]))
     h_spice = vec["v(out)"] / vec["v(in)"]
@@ -163,7 +169,7 @@ def run_stability(out=sys.stdout) -> dict:
         iph = float(iph_text.lower().replace("u", "e-6").replace("n", "e-9"))
     except ValueError:
         raise DpiError(f"$SIGNOFF_IPH is {iph_text!r}, not a photocurrent") from None
-    netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core), iph), workdir, cwd=Path.cwd())
+    netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core) if core else None, iph), workdir, cwd=Path.cwd())
     from .analysis import least_damped, natural_frequencies
     poles = natural_frequencies(from_netlist(netl, op), Options())
     worst = least_damped(poles.poles)

@@ -34,8 +34,12 @@ diode's drain voltage.
 MP1: VBP diode at 10 uA; the same L and current
 density as the tail MT and the stage-2 load M10,
 which copy it.
-CDP: from VBP to AVDD, so the PMOS gates follow
-AVDD (supply rejection).} 150 380 0 0 0.3 0.3 {}
+CDPa, CDPb: two equal units from VBP to AVDD,
+so the PMOS gates follow AVDD (supply rejection).
+Their sum sets how closely VBP tracks AVDD above
+the diode's corner against VBP's capacitance to
+the drains of MT, M10 and MB3c: a VBP that lags
+AVDD modulates the stage-2 load into N2.} 150 380 0 0 0.3 0.3 {}
 T {RB with CDN: filter from NG to VBN, so the
 sinks' gates stay quiet while AVDD moves.
 RBC with CDC: the same filter from IBIAS to
@@ -98,7 +102,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -310 2 0 {name=CDP
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -310 2 0 {name=CDPa
+model=cap_mim_m3_1
+W=20
+L=20
+MF=1
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -310 2 0 {name=CDPb
 model=cap_mim_m3_1
 W=20
 L=20
@@ -177,6 +188,8 @@ N 420 -330 420 -380 {lab=AVDD}
 N 420 -300 460 -300 {lab=AVDD}
 N 460 -300 460 -380 {lab=AVDD}
 N 600 -340 600 -380 {lab=AVDD}
+N 600 -380 720 -380 {lab=AVDD}
+N 720 -340 720 -380 {lab=AVDD}
 N -300 -220 -60 -220 {lab=IBIAS}
 N -60 -220 20 -220 {lab=IBIAS}
 N 20 -220 340 -220 {lab=IBIAS}
@@ -204,7 +217,9 @@ N 420 -270 420 -250 {lab=VBP}
 N 420 -250 420 -30 {lab=VBP}
 N 420 -250 600 -250 {lab=VBP}
 N 600 -280 600 -250 {lab=VBP}
-N 600 -250 960 -250 {lab=VBP}
+N 600 -250 720 -250 {lab=VBP}
+N 720 -250 960 -250 {lab=VBP}
+N 720 -280 720 -250 {lab=VBP}
 N 420 0 480 0 {lab=AVSS}
 N 420 30 420 60 {lab=NB3}
 N 420 60 420 90 {lab=NB3}
