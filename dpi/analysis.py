@@ -25,6 +25,7 @@ class Options:
     max_states: int = DEFAULT_MAX_STATES
     short: tuple = ()              # node pairs tied with 0 V
     ground: tuple = ()             # nodes set to AC ground
+    keep: tuple = ()               # glob patterns of the only nodes to keep; all others are eliminated
 
 
 @dataclass
@@ -52,6 +53,9 @@ def transfer(net: Network, source, outputs: dict, f, opts: Options = Options()) 
         raise DpiError("frequencies must be positive")
     system = build(net, inputs=[source], outputs=outputs, short=opts.short, ground=opts.ground)
     elim = match_nodes(system.unknowns, opts.eliminate) if opts.eliminate else []
+    if opts.keep:
+        kept = set(match_nodes(system.unknowns, opts.keep))
+        elim += [n for n in system.unknowns if n not in kept and n not in elim]
     protected = {n for coefs in outputs.values() for n in coefs}
     bad = [n for n in elim if n in protected]
     if bad:

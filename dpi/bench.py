@@ -33,6 +33,11 @@ from .spice import run_circuit
 
 CORE = Path("netlist") / "susmon_core.spice"
 AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
+# The nodes that the dpi bench keeps in its signal flow graph: the loop's input and output, the feedback
+# pin and the three amplifier nodes (stage-1, stage-2 and mirror outputs). Every other node is eliminated
+# first (Kron reduction at each frequency, exact), so the graph stays small on the extracted netlist,
+# whose coupling capacitances would otherwise join every node to every other and multiply the loops.
+KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
 
 # The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
 # photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through
@@ -130,7 +135,7 @@ def run(out=sys.stdout) -> dict:
         raise DpiError("ngspice: |V(OUT)/V(IN)| never falls through 1 between "
                        f"{AC[1]:g} and {AC[2]:g} Hz")
     net = from_netlist(netl, op)
-    opts = Options()
+    opts = Options(keep=KEEP)
     outs = {"out": voltage("out"), "in": voltage("in")}
 
     def h_dpi(freq):

@@ -250,6 +250,12 @@ def test_elimination_is_exact():
     assert np.allclose(full.values["o"], red.values["o"], rtol=1e-10)
     with pytest.raises(DpiError, match="cannot eliminate output"):
         transfer(n, "vin", {"o": voltage("3")}, f, Options(eliminate=("3",)))
+    # keep names the nodes that stay; every other one is eliminated, and the answer does not move
+    kept = transfer(n, "vin", {"o": voltage("3")}, f, Options(keep=("3",)))
+    assert kept.nodes == 1 and sorted(kept.eliminated) == ["1", "2"]
+    assert np.allclose(full.values["o"], kept.values["o"], rtol=1e-10)
+    with pytest.raises(DpiError, match="cannot eliminate output"):
+        transfer(n, "vin", {"o": voltage("3")}, f, Options(keep=("1",)))
 
 
 def test_floating_voltage_source_and_current_input():
