@@ -12,8 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
 
-.PHONY: all setup netlists layout table design-benches crossings sizing test pytest signoff pending clean
-all: setup netlists table
+.PHONY: all setup netlists layout layout-png table design-benches crossings sizing test pytest signoff pending clean
+all: setup netlists layout table
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -33,13 +33,18 @@ build/netlist/susmon_core.spice: netlist/susmon_core.spice $(NETLISTS)
 	{ echo "* susmon_core and its five leaves, assembled by make from build/netlist/susmon_*.spice and netlist/susmon_core.spice"; \
 	  cat $(NETLISTS) netlist/susmon_core.spice; } > $@
 
-# The drawn core: layout/susmon_core.tcl, run by Magic in batch, writes build/gds/susmon_core.gds.
+# The drawn core: layout/susmon_core.tcl, run by Magic in batch, writes build/gds/susmon_core.gds; its
+# picture doc/layout.png is drawn from the GDS by layout/render.py with KLayout's Python module.
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/gds/susmon_core.gds
 build/gds/susmon_core.gds: layout/susmon_core.tcl
 	mkdir -p build/gds
+	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/susmon_core.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	test -s $@
+layout-png: build/gds/susmon_core.gds
+	$(PYTHON_EXE) layout/render.py build/gds/susmon_core.gds doc/layout.png
 
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,

@@ -291,13 +291,16 @@ def unwrapped_phase_deg(h):
 def loop_margins(f, t_loop):
     """Phase margin, crossover frequency and gain margins of a loop gain T(f).
 
-    pm_deg: 180 + phase of T where |T| crosses 1; where it crosses more than once, the smallest
-    margin, and ugf_mhz is that crossing (the crossover fc).
-    gm_upper_db: -20 log10 |T| at the first crossing of -180 deg by the phase above fc (how much
-    the gain may rise before the loop oscillates); None when the phase does not reach -180 deg
-    between fc and the sweep's end.
-    gm_lower_db: -20 log10 |T| at the last crossing of -180 deg below fc, a conditionally stable
-    loop (negative: how much the gain may fall); None when there is no such crossing in the sweep.
+    pm_deg: 180 - |phase of T| where |T| crosses 1, the phase unwrapped from its value at the sweep's
+    start: the angular distance of T from -1, negative once the phase has passed -180 deg (or +180
+    deg, where a loop's phase rises) on its way from DC. For an ordinary lagging loop it is 180 +
+    phase. Where |T| crosses 1 more than once, the smallest margin, and ugf_mhz is that crossing
+    (the crossover fc).
+    gm_upper_db: -20 log10 |T| at the first crossing of an odd multiple of 180 deg by the phase above
+    fc (how much the gain may rise before the loop oscillates); None when there is none between fc
+    and the sweep's end.
+    gm_lower_db: -20 log10 |T| at the last such crossing below fc, a conditionally stable loop
+    (negative: how much the gain may fall); None when there is no such crossing in the sweep.
     The phase must start within 120 deg of zero: a loop gain near -1 at DC is positive feedback,
     or a probe wired the wrong way round.
     """
@@ -320,15 +323,19 @@ def loop_margins(f, t_loop):
     for i in np.nonzero(np.sign(mag_db[1:]) != np.sign(mag_db[:-1]))[0]:
         fc = _log_interp(f[i], f[i + 1], mag_db[i], mag_db[i + 1], 0.0)
         frac = (np.log(fc) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
-        margins.append((180.0 + ph[i] + frac * (ph[i + 1] - ph[i]), fc))
+        margins.append((180.0 - abs(ph[i] + frac * (ph[i + 1] - ph[i])), fc))
     if not margins:
         raise MeasureError(f"the loop gain does not fall to 0 dB by {f[-1]:g} Hz, the sweep's end")
     pm, fc = min(margins)
-    crossings = []                      # (frequency, -20 log10 |T|) where the phase crosses -180 deg
-    for i in np.nonzero(np.sign(ph[1:] + 180.0) != np.sign(ph[:-1] + 180.0))[0]:
-        f180 = _log_interp(f[i], f[i + 1], ph[i], ph[i + 1], -180.0)
-        frac = (np.log(f180) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
-        crossings.append((f180, -float(mag_db[i] + frac * (mag_db[i + 1] - mag_db[i]))))
+    crossings = []          # (frequency, -20 log10 |T|) where the phase crosses an odd multiple of 180
+    turns = np.floor((ph + 180.0) / 360.0)          # changes where the phase crosses 180 (2k + 1)
+    for i in np.nonzero(turns[1:] != turns[:-1])[0]:
+        step = 1 if turns[i + 1] > turns[i] else -1
+        for k in range(int(turns[i]), int(turns[i + 1]), step):
+            level = 360.0 * (k + (1 if step > 0 else 0)) - 180.0
+            f180 = _log_interp(f[i], f[i + 1], ph[i], ph[i + 1], level)
+            frac = (np.log(f180) - np.log(f[i])) / (np.log(f[i + 1]) - np.log(f[i]))
+            crossings.append((f180, -float(mag_db[i] + frac * (mag_db[i + 1] - mag_db[i]))))
     upper = [g for fx, g in crossings if fx > fc]
     lower = [g for fx, g in crossings if fx < fc]
     return {"pm_deg": float(pm), "ugf_mhz": fc / 1e6,

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Types out the README's table of results from one `signoff run signoff/susmon.toml`.
+"""Types out the README's tables of results from the last `signoff run` of each configuration.
 
-Reads build/signoff/susmon/report.json (each row's verdict and its worst figure over the corners) and,
-for the figure at the typical corner, the post.log or command.log of each tt run under
-build/signoff/susmon/spec/BENCH/. Prints a Markdown table; `python3 doc/results.py RUN-NAME`.
-A row whose tt figure can't be found is printed as 'none', never as a number.
+    python3 doc/results.py RUN-NAME
+
+For each of signoff/susmon.toml and signoff/susmon_core.toml, reads build/signoff/NAME/report.json (each
+row's verdict and its worst figure over the corners, and the files the run read) and, for the figure at
+the typical corner, the post.log or command.log of each tt run under build/signoff/NAME/spec/BENCH/.
+Each figure is marked extracted (the run simulated the extraction of build/gds/*.gds) or schematic.
+Prints Markdown; a row whose tt figure can't be found is printed as 'none', never as a number, and a row
+missing from a report stops the script.
 """
 import json
 import re
@@ -13,19 +17,20 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "susmon"
 VALUE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 
-def rows():
-    limits = tomllib.loads((ROOT / "signoff" / "susmon.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff" / "susmon.toml").read_text()).get("spec", [])
-    return [(row, "locked") for row in limits] + [(row, "project") for row in own]
+def rows(config):
+    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    locked = []
+    if "include" in data:
+        locked = tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
+    return [(row, "locked") for row in locked] + [(row, "project") for row in data.get("spec", [])]
 
 
-def tt_values(bench, name):
+def tt_values(run_dir, bench, name):
     found = []
-    folder = RUN / "spec" / bench
+    folder = run_dir / "spec" / bench
     for run in sorted(folder.glob("tt*")) if folder.is_dir() else []:
         for log in ("post.log", "command.log"):
             path = run / log
@@ -44,39 +49,52 @@ def limit_text(row):
     return (f">= {row['min']:g} {unit}" if "min" in row else f"<= {row['max']:g} {unit}").strip()
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 doc/results.py RUN-NAME (the run that made the report, named in the table)")
-    report = json.loads((RUN / "report.json").read_text())
+def table(config):
+    run_dir = ROOT / "build" / "signoff" / config
+    report = json.loads((run_dir / "report.json").read_text())
+    netlist = "extracted" if any(k.endswith(".gds") for k in report.get("inputs", {})) else "schematic"
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    # A stretch row gates nothing, and signoff reports it in a note: "stretch row NAME, met on ...: TEXT".
+    # A stretch row gates nothing, and signoff reports it in a note: "stretch row NAME, met ...: TEXT".
     for note in report["checks"]["spec"].get("notes", []):
         match = re.match(r"stretch row (\w+), (met|missed)[^:]*: (.*)", note)
         if match:
-            items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail", "text": match[3]}
-    print(f"Figures from {argv[1]}: `signoff run signoff/susmon.toml`, on the schematic (no layout yet).")
-    print()
-    print("| row | limit | figure at tt | worst over the corners (as signoff prints it) | verdict |")
-    print("|---|---|---|---|---|")
-    for row, source in rows():
+            items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail",
+                               "text": match[3]}
+    out = ["| row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |",
+           "|---|---|---|---|---|---|"]
+    for row, source in rows(config):
         bench, name = row["figure"].split(".")
         item = items.get(row["name"])
         if item is None:
-            sys.exit(f"row {row['name']} is not in the report")
+            sys.exit(f"row {row['name']} is not in build/signoff/{config}/report.json")
         if "tt" not in row.get("corners", ["tt"]):
             at_tt = f"(row judged at {', '.join(row['corners'])} only)"
         elif row.get("samples"):
             at_tt = item["text"].split(" (")[0] + " (mean and 3 sigma of the samples)"
         else:
-            values = tt_values(bench, name)
+            values = tt_values(run_dir, bench, name)
             at_tt = ", ".join(f"{value:g}" + (f" ({run[3:].replace('iph_', 'Iph ')})" if run != "tt" else "")
                               for run, value in values) or "none"
         verdict = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
         if item.get("pending"):
             verdict += " (pending)"
         kind = " (stretch)" if row.get("stretch") else (" (project's own row)" if source == "project" else "")
-        worst = item["text"] if item["status"] != "pass" else item["text"].split(" (")[0] + " at " + item["text"].split(") at ")[-1]
-        print(f"| {row['name']}{kind} | {limit_text(row)} | {at_tt} | {worst} | {verdict} |")
+        text = item["text"]
+        worst = text if item["status"] != "pass" else text.split(" (")[0] + " at " + text.split(") at ")[-1]
+        mark = "none (no bench)" if "no [[bench]]" in text else netlist
+        out.append(f"| {row['name']}{kind} | {limit_text(row)} | {at_tt} | {worst} | {mark} | {verdict} |")
+    return report["verdict"] if "verdict" in report else "?", "\n".join(out)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python3 doc/results.py RUN-NAME (the run that made the reports, named in the tables)")
+    for config in ("susmon", "susmon_core"):
+        verdict, text = table(config)
+        print(f"`signoff run signoff/{config}.toml`, {argv[1]}:")
+        print()
+        print(text)
+        print()
 
 
 if __name__ == "__main__":

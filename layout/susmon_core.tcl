@@ -7,6 +7,8 @@
 # devices (below) and the Miller capacitors (above). A drop ends on its track with via2 and on its
 # spine with via3. Metal3 runs only up and down and metal4 only across, so a crossing joins nothing;
 # each drop has an x of its own, chosen below so that no two drops of different nets meet.
+# N2, G6, VBP and NS have no spine: each is a short local net (stage 2 and 3's cluster), and VBP runs
+# between AVDD tracks and drops, over AVDD n-well or metal2.
 
 drc off
 cellname rename (UNNAMED) susmon_core
@@ -94,12 +96,20 @@ proc ring {kind x1 y1 x2 y2} {
 #   s 1: source/drain strips rise to the row's tracks above (nearest first in tracks) and the gates
 #   meet below; s -1: the other way up. Gate nets: the first of gtracks on the far track, the second
 #   on the near one; a gate net that is neither (a dummy's, or a diode's) is tied to its strip.
-#   tapnet: a tap at each end of the row, on that net (a track of its own), or "" for none.
+#   A diode's strip (its net also the gate's, on a gate track) needs no track of its own: the gate's tie
+#   joins it. A net may have two tracks (a shield each side of another).
+#   tapnet: a tap at each end of the row, on that net (a track of its own), or "" for none; as two
+#   names, left and right, "-" for no tap on that side.
 #   ext: how far the tracks run on past the row, left and right, to where they drop.
 # Each track is recorded in pin(row.net) as {x1 x2 y}.
 proc row {name type w l shared x y s fingers tracks gtracks tapnet {ext {0 0}}} {
     global pin
     set nf [llength $fingers]
+    set tied {}
+    foreach f $fingers {
+        lassign $f nl ng nr
+        if {($ng eq $nl || $ng eq $nr) && $ng in $gtracks} { lappend tied $ng }
+    }
     set p [expr {$shared ? $l + 0.29 : $l + 0.85}]
     set gc [expr {$s > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set strips {}
@@ -119,11 +129,17 @@ proc row {name type w l shared x y s fingers tracks gtracks tapnet {ext {0 0}}} 
     set xr [expr {[lindex $strips end 0] + 0.145}]
     set ys [expr {$y + $s*$w/2.0}]
     set yg [expr {$y - $s*$w/2.0}]
+    lassign [concat $tapnet $tapnet] tl tr
     if {$tapnet ne ""} {
         set k [expr {$type eq "pfet" ? "n" : "p"}]
-        tap $k [expr {$xl-0.77}] [expr {$y-$w/2.0}] [expr {$xl-0.27}] [expr {$y+$w/2.0}]
-        tap $k [expr {$xr+0.27}] [expr {$y-$w/2.0}] [expr {$xr+0.77}] [expr {$y+$w/2.0}]
-        lappend strips [list [expr {$xl-0.52}] $tapnet] [list [expr {$xr+0.52}] $tapnet]
+        if {$tl ne "-"} {
+            tap $k [expr {$xl-0.77}] [expr {$y-$w/2.0}] [expr {$xl-0.27}] [expr {$y+$w/2.0}]
+            lappend strips [list [expr {$xl-0.52}] $tl]
+        }
+        if {$tr ne "-"} {
+            tap $k [expr {$xr+0.27}] [expr {$y-$w/2.0}] [expr {$xr+0.77}] [expr {$y+$w/2.0}]
+            lappend strips [list [expr {$xr+0.52}] $tr]
+        }
         if {$type eq "pfet"} {
             rect nwell [expr {$xl-1.0}] [expr {$yg-$s*0.5}] [expr {$xr+1.0}] [expr {$ys+$s*0.3}]
         }
@@ -140,6 +156,7 @@ proc row {name type w l shared x y s fingers tracks gtracks tapnet {ext {0 0}}} 
     foreach st $strips {
         lassign $st sx net
         set k [lsearch $tracks $net]
+        if {$k < 0 && $net in $tied} { continue }
         if {$k < 0} { error "row $name: strip net $net has no track" }
         set ty [expr {$ys + $s*(0.55 + 0.75*$k)}]
         rect metal1 [expr {$sx-0.115}] [expr {$ys-$s*0.3}] [expr {$sx+0.115}] $ty
@@ -215,9 +232,10 @@ proc mim {name w l k x ye s xb {dt 1.9} {tv 1}} {
 }
 
 # ---- the channel: metal4 spines, one a net, 1 um apart, between the devices (below) and the Miller
-# capacitors (above); AVSS (2 um wide) at its foot, AVDD (2 um) at its head -----------------------------
+# capacitors (above); AVSS (2 um wide) at its foot, AVDD (2 um) at its head. N2, G6 and VBP have no
+# spine: each is a short local net (stage 2 and 3's cluster, below), and NS joins its two rows directly.
 set y 95.0
-foreach net {IN FB REF D1 TAIL N1 N2 NZ G6 OUT CM VBP VBN VBNC IBIAS NG NB1 NB3 NS} {
+foreach net {IN FB REF D1 TAIL N1 NZ CM OUT VBN VBNC IBIAS NG NB1 NB3} {
     set spine($net) $y
     set y [expr {$y + 1.0}]
 }
@@ -279,35 +297,65 @@ row mirror nfet 1 4 0 83.0 82.0 1 {
     {AVSS AVSS AVSS} {D1 D1 AVSS} {N1 D1 AVSS} {AVSS D1 N1} {AVSS D1 D1} {AVSS AVSS AVSS}
 } {AVSS D1 N1} {D1} AVSS
 
-# ---- stage 2: M9 (8/4 as two fingers) and stage 3's input M5 (4/1) ---------------------------------
-row m9 nfet 4 4 1 78.0 73.0 1 {{AVSS N1 N2} {N2 N1 AVSS}} {AVSS N2} {N1} AVSS
-row m5 nfet 4 1 1 89.5 73.0 1 {{G6 N2 AVSS}} {AVSS G6} {N2} AVSS
-
 # ---- bias: the NMOS pair MB1/MB3 (16/1 as two fingers each, dummies at the ends) and its cascodes --
+# MB3c's drain VBP leaves on the cascodes' outermost track, between two AVDD tracks (no strips), and
+# runs on as the PMOS rows' gate track (vbp_y), so that VBP sees AVDD on both sides.
 row mb nfet 8 1 1 79.0 58.0 1 {
     {AVSS AVSS AVSS} {AVSS NG NB1} {NB1 NG AVSS} {AVSS VBN NB3} {NB3 VBN AVSS} {AVSS AVSS AVSS}
 } {AVSS NB1 NB3} {NG VBN} AVSS
-row mbc nfet 8 0.5 0 91.0 58.0 1 {{NG IBIAS NB1} {NB3 IBIAS VBP}} {AVSS NG NB1 NB3 VBP} {IBIAS} AVSS {0 6}
+# MB3c's drain (VBP) is the row's last strip; beside it, where the row's right tap would be, an AVDD
+# strip rises to the AVDD track (the bias pair's taps, 9 um away, hold the substrate here). The last
+# strip lies half a finger pitch, l/2 and 0.145 right of the row's centre; the AVDD strip 0.6 beyond.
+row mbc nfet 8 0.5 0 91.0 58.0 1 {{NG IBIAS NB1} {NB3 IBIAS VBP}} {AVSS NG NB1 NB3 AVDD VBP AVDD} {IBIAS} {AVSS -} {0 6}
+set vbp_y [lindex $pin(mbc.VBP) 0 2]
+set x [expr {91.0 + 0.675 + 0.25 + 0.145 + 0.6}]
+rect metal1 [expr {$x-0.15}] 54.0 [expr {$x+0.15}] [lindex $pin(mbc.AVDD) 0 2]
+via via1 $x [lindex $pin(mbc.AVDD) 0 2] 0.03
 
-# ---- PMOS on AVDD: the VBP mirror (MP1 diode, MT the tail, M10 stage 2's load; 10/1 fingers in one
-# row, dummies at the ends) and stage 3's mirror (M6 diode, M7 the 1:6 output; 5/0.5 fingers) ---------
-row pvbp pfet 10 1 1 125.0 80.0 1 {
-    {AVDD AVDD AVDD} {AVDD VBP VBP} {VBP VBP AVDD} {AVDD VBP TAIL} {TAIL VBP AVDD}
-    {AVDD VBP N2} {N2 VBP AVDD} {AVDD VBP N2} {N2 VBP AVDD} {AVDD AVDD AVDD}
-} {AVDD VBP TAIL N2} {VBP} AVDD
+# ---- stage 2 and stage 3's input: one cluster on N2 -----------------------------------------------
+# N2 (M10's and M9's drains, M5's gate, Rz's foot) is one straight metal2 line, n2_y, under the PMOS rows:
+# M10 hangs above it (drains down), M9 stands below it (drains up), Rz stands on it right of M9 and rises
+# to NZ under the channel, and M5, right of Rz, has its gate on it. Nothing else runs beside it. The PMOS rows hang from the
+# VBP gate track (strips down, gates up), so their y follows from vbp_y: a 10 um finger's gate track
+# lies 6.3 um above its centre, its second strip track 6.3 um below.
+set py [expr {$vbp_y - 6.3}]
+set n2_y [expr {$py - 6.3}]
+# the VBP mirror: MP1 (the diode, two 10/1 fingers) and MT (the pair's tail, two fingers), end dummies;
+# its TAIL track runs on to the TAIL drop right of the row, its AVDD track to the AVDD drops left of it
+row pvbp pfet 10 1 1 108.0 $py -1 {
+    {AVDD AVDD AVDD} {AVDD VBP VBP} {VBP VBP AVDD} {AVDD VBP TAIL} {TAIL VBP AVDD} {AVDD AVDD AVDD}
+} {AVDD TAIL} {VBP} AVDD {2.6 2.0}
+# M10, stage 2's load (four 10/1 fingers, end dummies), the same gate track, its drains down onto N2
+row m10 pfet 10 1 1 128.0 $py -1 {
+    {AVDD AVDD AVDD} {AVDD VBP N2} {N2 VBP AVDD} {AVDD VBP N2} {N2 VBP AVDD} {AVDD AVDD AVDD}
+} {AVDD N2} {VBP} AVDD
+# M9 (8/4 as two fingers) under M10: its N2 track is M10's; its gate N1 below, reached from the left
+set m9_y [expr {$n2_y - 3.3}]
+row m9 nfet 4 4 1 128.0 $m9_y 1 {{AVSS N1 N2} {N2 N1 AVSS}} {AVSS N2} {N1} AVSS
+# M5 (4/1) right of Rz: gate up onto the N2 line, drain down onto G6, which runs right to M6/M7's gates
+row m5 nfet 4 1 1 139.5 [expr {$n2_y - 3.3}] -1 {{G6 N2 AVSS}} {AVSS G6} {N2} AVSS
+set g6_y [lindex $pin(m5.G6) 0 2]
+# M6 (the diode, two 5/0.5 fingers) and M7 (the 1:6 output, twelve) right of M5, gates down onto G6's
+# track (M6's drain reaches it through its gate), AVDD and OUT tracks above
 set f67 {{AVDD AVDD AVDD} {AVDD G6 G6} {G6 G6 AVDD}}
 for {set i 0} {$i < 6} {incr i} { lappend f67 {AVDD G6 OUT} {OUT G6 AVDD} }
 lappend f67 {AVDD AVDD AVDD}
-row p67 pfet 5 0.5 1 147.0 82.0 1 $f67 {AVDD G6 OUT} {G6} AVDD
+row p67 pfet 5 0.5 1 150.5 [expr {$g6_y + 3.8}] 1 $f67 {AVDD OUT} {G6} AVDD
+# the N2 line from M9 past Rz's foot to M5's gate, and G6 from M5 to M6/M7's gate track
+rect metal2 [lindex $pin(m9.N2) 0 1] [expr {$n2_y-0.2}] [lindex $pin(m5.N2) 0 0] [expr {$n2_y+0.2}]
+rect metal2 [lindex $pin(m5.G6) 0 1] [expr {$g6_y-0.2}] [lindex $pin(p67.G6) 0 0] [expr {$g6_y+0.2}]
+# G6's track lies over M6/M7's n-well (AVDD), grown down under it and left to M5's tap
+rect nwell [expr {[lindex $pin(m5.G6) 0 1]-0.2}] [expr {$g6_y-0.7}] [expr {[lindex $pin(p67.G6) 0 1]-0.2}] [expr {$g6_y+1.0}]
 
-# ---- stage 3's sink: M8c cascode (72/0.5, nine fingers) over M8 (144/1, 18 fingers, end dummies) ---
+# ---- stage 3's sink, under M6/M7: M8c cascode (72/0.5, nine fingers) over M8 (144/1, 18 fingers, end
+# dummies); their tracks run right to the drops at the core's right edge --------------------------------
 set f8c {}
 for {set i 0} {$i < 9} {incr i} { lappend f8c [expr {$i % 2 ? {OUT VBNC NS} : {NS VBNC OUT}}] }
-row m8c nfet 8 0.5 1 147.0 64.0 1 $f8c {AVSS NS OUT} {VBNC} AVSS
+row m8c nfet 8 0.5 1 150.5 38.0 1 $f8c {AVSS NS OUT} {VBNC} AVSS {0 7.0}
 set f8 {{AVSS AVSS AVSS}}
 for {set i 0} {$i < 9} {incr i} { lappend f8 {AVSS VBN NS} {NS VBN AVSS} }
 lappend f8 {AVSS AVSS AVSS}
-row m8 nfet 8 1 1 137.0 48.0 1 $f8 {AVSS NS} {VBN} AVSS
+row m8 nfet 8 1 1 144.0 23.0 1 $f8 {AVSS NS} {VBN} AVSS {0 4.3}
 
 # ---- feedback resistor Rf: eight unit strips of res_high_po 2.85 x 20.69 in series --------------------
 # Ten strips side by side from one generator call (its own pitch): RF1..RF8 in the middle, wired as a
@@ -338,31 +386,36 @@ foreach {i net ty} [list 1 FB [expr {$rf_y + 16.5}] 8 IN [expr {$rf_y + 17.5}]] 
 # the ring joins the pair's AVSS ring with a metal1 strap
 rect metal1 [expr {[lindex $rfr 2]-0.4}] [expr {[lindex $rfr 3]-0.3}] [expr {[lindex $rfr 2]-0.1}] [expr {[lindex $pw 1]-1.3}]
 
-# ---- bias resistors and Rz: res_high_po 0.69 strips standing on y 4 ----------------------------------
-# Each strip's top terminal rises at its own x, its bottom one jogs 1 um right in metal2 and rises there.
-# Rz's length is set here alone: rz_l.
-set rz_l 31
-proc rstrip {name x l top bot} {
+# ---- bias resistors and Rz: res_high_po 0.69 strips ------------------------------------------------
+# Each strip stands on yb; its top terminal rises at its own x, its bottom one (jog 1) jogs 1 um right in
+# metal2 and rises there, or (jog 0) lands on a metal2 line through its own x.
+proc rstrip {name x l top bot {yb 4.0} {jog 1}} {
     global pin
-    set yb 4.0
     place sky130_fd_pr__res_high_po_0p69 $name $x [expr {$yb + ($l - 0.16)/2.0 + 2.16}] l $l guard 0
     set yt [expr {$yb + $l - 0.16 + 3.24}]
     set ybt [expr {$yb + 1.08}]
     via via1 $x $yt 0.03
     via via1 $x $ybt 0.03
     rect metal2 [expr {$x-0.5}] [expr {$yt-0.2}] [expr {$x+0.5}] [expr {$yt+0.2}]
-    rect metal2 [expr {$x-0.2}] [expr {$ybt-0.2}] [expr {$x+1.5}] [expr {$ybt+0.2}]
     set pin($name.$top) [list [list [expr {$x-0.5}] [expr {$x+0.5}] $yt]]
-    set pin($name.$bot) [list [list [expr {$x-0.2}] [expr {$x+1.5}] $ybt]]
+    if {$jog} {
+        rect metal2 [expr {$x-0.2}] [expr {$ybt-0.2}] [expr {$x+1.5}] [expr {$ybt+0.2}]
+        set pin($name.$bot) [list [list [expr {$x-0.2}] [expr {$x+1.5}] $ybt]]
+    }
 }
 rstrip RC 58.0 50 IBIAS NG
 rstrip RB 60.0 21 VBN NG
 rstrip RBC 62.0 21 VBNC IBIAS
-rstrip RZ 64.0 $rz_l NZ N2
+# Rz stands on the N2 line between M9 and M5 (its foot's contact on n2_y) and rises towards the
+# channel, where NZ drops to its spine. Rz's length is set here alone: rz_l (a shorter Rz only moves its
+# top terminal, and NZ's drop with it).
+set rz_l 31
+rstrip RZ 135.5 $rz_l NZ N2 [expr {$n2_y - 1.08}] 0
 
 # ---- MIM capacitors: columns of units from the kit's generator -----------------------------------
-# Cm1 (6 units, CM-N1), Cm2 (5 units) and CDP (2 units, VBP-AVDD) in columns of two standing on the channel,
-# each column's plates dropping to their spines. Cm2's plates are named here alone.
+# Cm1 (6 units, CM-N1) and Cm2 (5 units) in columns of two standing on the channel, each column's plates
+# dropping to their spines; CDP (2 units, VBP-AVDD) among them, above the VBP mirror. Cm2's plates are
+# named here alone.
 set cm2_c0 NZ
 set cm2_c1 N1
 proc mimcol {name w l k x c0 xb c1} {
@@ -377,11 +430,39 @@ mimcol Cm1a 19.37 19.37 2 12.615 CM 18.0 N1
 mimcol Cm1b 19.37 19.37 2 35.045 CM 40.0 N1
 mimcol Cm1c 19.37 19.37 2 57.475 CM 49.0 N1
 mimcol Cm2a 19.37 19.37 2 79.905 $cm2_c0 86.0 $cm2_c1
-mimcol Cm2b 19.37 19.37 2 102.335 $cm2_c0 108.0 $cm2_c1
-mimcol Cm2c 19.37 19.37 1 124.765 $cm2_c0 128.0 $cm2_c1
-mimcol CDP 20 20 2 147.51 VBP 149.0 AVDD
+mimcol Cm2b 19.37 19.37 2 129.395 $cm2_c0 134.0 $cm2_c1
+mimcol Cm2c 19.37 19.37 1 151.825 $cm2_c0 157.0 $cm2_c1
+# CDP: its top plate (VBP) drops straight through the channel onto the VBP track, between its bottom
+# plate's stub (AVDD, which drops on beside it to the AVDD tracks) and an AVDD drop on its other side;
+# neither VBP drop nor track has a neighbour that is not AVDD.
+set cdp_x 104.9
+lassign [mim CDP 20 20 2 $cdp_x $mim_y0 -1 [expr {$cdp_x + 0.27}]] xt xb yt yb
+drop $xt $yt $vbp_y 0 2
+set avdd_lo [lindex $pin(pvbp.AVDD) 0 2]
+set avdd_sh [list [lindex $pin(mbc.AVDD) 0 2] [lindex $pin(mbc.AVDD) 1 2]]
+foreach {x y1 t1} [list [expr {$xt - 1.0}] $spine(AVDD) 3 $xb $yb 0] {
+    drop $x $y1 $avdd_lo $t1 2
+    via via3 $x $spine(AVDD)
+    foreach y $avdd_sh { via via2 $x $y }
+    lappend span(AVDD) $x
+}
+# the VBP track and its two AVDD shields, from the cascodes across the VBP mirror to M10's end, over
+# n-well (the PMOS rows' own, so on AVDD) rather than the substrate; under the VBP drop a metal2 AVDD
+# strip does the same
+set xa [lindex $pin(mbc.VBP) 0 0]
+set xz [lindex $pin(m10.VBP) 0 1]
+foreach y [list $vbp_y {*}$avdd_sh] { rect metal2 $xa [expr {$y-0.2}] $xz [expr {$y+0.2}] }
+rect nwell [expr {$xa-0.5}] [expr {$vbp_y-1.4}] [expr {$xz+0.5}] [expr {$vbp_y+1.4}]
+rect metal2 [expr {$xt-1.25}] [lindex $avdd_sh 1] [expr {$xt+1.25}] [expr {$spine(AVDD)+1.0}]
+# and a metal2 AVDD plane under CDP itself, where its top plate's edges would see the substrate
+rect metal2 [expr {$cdp_x-11.0}] [expr {$spine(AVDD)+1.0}] [expr {$cdp_x+11.0}] [expr {$mim_y0+42.0}]
+# M10's AVDD track rises to the shields at its right end
+set x [expr {$xz - 0.45}]
+drop $x [lindex $pin(m10.AVDD) 0 2] [lindex $avdd_sh 1] 2 2
+via via2 $x [lindex $avdd_sh 0]
 # Cf (11 units of 9.85 x 14.85, IN-FB) in four columns hanging from y 49 below the bias rows: the
-# bottom plates meet on a metal3 bar, the top plates on a metal4 bar beyond it, and each bar rises once.
+# bottom plates meet on a metal3 bar, the top plates on a metal4 bar beyond it, and each bar runs left
+# to its drop beside the bias resistors.
 set cf_y 49.0
 set cf_xt {}
 set cf_xb {}
@@ -390,19 +471,38 @@ foreach {name k x} {Cfa 3 73.355 Cfb 3 86.265 Cfc 3 99.175 Cfd 2 112.085} {
     lappend cf_xt $xt
     lappend cf_xb $xb
 }
-rect metal3 [expr {[lindex $cf_xb 0]-0.25}] [expr {$yb-0.25}] [expr {[lindex $cf_xb end]+0.25}] [expr {$yb+0.25}]
-rect metal4 [expr {[lindex $cf_xt 0]-0.5}] [expr {$yt-0.25}] [expr {[lindex $cf_xt end]+0.5}] [expr {$yt+0.25}]
-drop 104.0 $yt $spine(IN) 3 3
-drop 105.0 $yb $spine(FB) 0 3
-lappend span(IN) 104.0
-lappend span(FB) 105.0
+set cf_in 64.6
+set cf_fb 65.6
+rect metal3 [expr {$cf_fb-0.25}] [expr {$yb-0.25}] [expr {[lindex $cf_xb end]+0.25}] [expr {$yb+0.25}]
+rect metal4 [expr {$cf_in-0.5}] [expr {$yt-0.25}] [expr {[lindex $cf_xt end]+0.5}] [expr {$yt+0.25}]
+drop $cf_in $yt $spine(IN) 3 3
+drop $cf_fb $yb $spine(FB) 0 3
+lappend span(IN) $cf_in
+lappend span(FB) $cf_fb
 # CDN and CDC lie under the stage-3 sink and rise straight onto its gate and AVSS tracks
-lassign [mim CDN 15 15 1 131.0 38.0 1 126.0] xt xb yt yb
-drop $xt $yt [lindex $pin(m8.VBN) 0 2] 0 2
+# (their top plates' vias stand on M8's gate track's y, 1.9 um out from their metal3)
+set cd_y [expr {[lindex $pin(m8.VBN) 0 2] - 1.9}]
+lassign [mim CDN 15 15 1 135.5 $cd_y 1 139.0] xt xb yt yb
+via via2 $xt $yt
+rect metal3 [expr {$xt-0.25}] [expr {$yt-0.3}] [expr {$xt+0.25}] [expr {$yt+0.3}]
 drop $xb $yb [lindex $pin(m8.AVSS) 0 2] 0 2
-lassign [mim CDC 15 15 1 149.5 38.0 1 145.0] xt xb yt yb
+lassign [mim CDC 15 15 1 154.5 $cd_y 1 157.5] xt xb yt yb
 drop $xt $yt [lindex $pin(m8c.VBNC) 0 2] 0 2
 drop $xb $yb [lindex $pin(m8.AVSS) 0 2] 0 2
+
+# ---- the cluster's local joins ---------------------------------------------------------------------
+# M9's gate track runs left to N1's drop, which comes down between the VBP mirror and M10
+set x1 [lindex $pin(m9.N1) 0 0]
+set y [lindex $pin(m9.N1) 0 2]
+rect metal2 119.6 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
+drop 119.9 $y $spine(N1)
+lappend span(N1) 119.9
+# M9's and M5's AVSS tracks drop onto M8's; NS joins M8c and M8
+drop 133.2 [lindex $pin(m9.AVSS) 0 2] [lindex $pin(m8.AVSS) 0 2] 2 2
+drop 138.0 [lindex $pin(m5.AVSS) 0 2] [lindex $pin(m8.AVSS) 0 2] 2 2
+drop 148.0 [lindex $pin(m8c.NS) 0 2] [lindex $pin(m8.NS) 0 2] 2 2
+# M8c's AVSS track meets the AVSS drop at the right edge
+via via2 162.0 [lindex $pin(m8c.AVSS) 0 2]
 
 # ---- drops from the devices' tracks to the spines ---------------------------------------------------
 foreach {net p x} {
@@ -410,17 +510,13 @@ foreach {net p x} {
     TAIL pair2.TAIL 52.0   D1 pair2.D1 53.0   N1 pair2.N1 54.0
     FB rf.FB 1.5   IN rf.IN 2.5
     IBIAS RC.IBIAS 58.0   NG RC.NG 59.0   VBN RB.VBN 60.0   NG RB.NG 61.0
-    VBNC RBC.VBNC 62.0   IBIAS RBC.IBIAS 63.0   NZ RZ.NZ 64.0   N2 RZ.N2 65.0
+    VBNC RBC.VBNC 62.0   IBIAS RBC.IBIAS 63.0
     D1 mirror.D1 70.0   N1 mirror.N1 71.0   AVSS mirror.AVSS 72.0
-    AVSS m9.AVSS 74.0   N2 m9.N2 75.0   N1 m9.N1 76.0
     AVSS mb.AVSS 77.0   NB1 mb.NB1 78.0   NB3 mb.NB3 80.5   NG mb.NG 81.5   VBN mb.VBN 82.5
-    AVSS m5.AVSS 88.0   G6 m5.G6 89.0   N2 m5.N2 90.0
-    AVSS mbc.AVSS 91.0   NG mbc.NG 92.0   NB1 mbc.NB1 93.0   NB3 mbc.NB3 94.0   VBP mbc.VBP 95.0
-    IBIAS mbc.IBIAS 98.0
-    AVDD pvbp.AVDD 118.0   VBP pvbp.VBP 119.0   TAIL pvbp.TAIL 120.0   N2 pvbp.N2 121.0
-    AVSS m8.AVSS 133.0   NS m8.NS 134.0   VBN m8.VBN 135.0
-    AVDD p67.AVDD 152.0   G6 p67.G6 153.0   OUT p67.OUT 154.0
-    AVSS m8c.AVSS 142.5   NS m8c.NS 143.5   OUT m8c.OUT 144.5   VBNC m8c.VBNC 145.5
+    AVSS mbc.AVSS 91.0   NG mbc.NG 92.0   NB1 mbc.NB1 93.0   NB3 mbc.NB3 94.0   IBIAS mbc.IBIAS 98.0
+    TAIL pvbp.TAIL 114.6   NZ RZ.NZ 135.5
+    AVDD p67.AVDD 146.0   OUT p67.OUT 148.0
+    OUT m8c.OUT 159.0   VBNC m8c.VBNC 160.0   VBN m8.VBN 161.0   AVSS m8.AVSS 162.0
 } { tie $net $p $x }
 # the pair's two rows' drain tracks join where they drop
 foreach {net x} {D1 53.0 N1 54.0} {
@@ -441,6 +537,12 @@ foreach net [array names spine] {
     box values ${x1}um [expr {$spine($net)-$hw}]um [expr {$x1+1.0}]um [expr {$spine($net)+$hw}]um
     label $net c metal4
     if {$net in $ports} { port make }
+}
+# the local nets carry their names on their own lines
+foreach {net p} {N2 m9.N2 G6 m5.G6 VBP mbc.VBP} {
+    lassign [lindex $pin($p) 0] x1 x2 y
+    box values ${x1}um [expr {$y-0.2}]um [expr {$x1+0.4}]um [expr {$y+0.2}]um
+    label $net c metal2
 }
 
 select top cell

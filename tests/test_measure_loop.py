@@ -201,3 +201,31 @@ def test_loop_below_unity_at_start_fails():
     f = np.logspace(0, 9, 361)
     with pytest.raises(m.MeasureError, match="start"):
         m.loop_margins(f, two_pole(f, 0.5, 100.0, 2e6))
+
+
+# Loops whose phase rises (lead) instead of falling, drawn straight in the Bode plane as above: |T| in dB
+# falls as 60 - 20 x decade from 1 Hz (crossover at 3 decades, 1 kHz), the phase is a straight line in
+# log f. The margin is the angular distance of T from -1 at the crossover: 180 - |phase|.
+@pytest.mark.parametrize("ph_end, pm, f_cross_dec", [
+    # the phase rises from 0 to +30 deg at 1 kHz: 150 deg from -1, no crossing of +-180 deg
+    (60.0, 150.0, None),
+    # the phase rises from 0 to +213 deg at 1 kHz: it passed +180 deg at 180/213 x 3 decades, where
+    # |T| was 60 - 20 x 2.535 = 9.3 dB: 33 deg past -1 (margin -33), and a phase crossover below fc
+    (426.0, -33.0, 3 * 180 / 213),
+])
+def test_rising_phase_margin_is_the_distance_from_minus_one(ph_end, pm, f_cross_dec):
+    f = np.logspace(0, 6, 61)
+    lf = np.log10(f)
+    ph = ph_end * lf / 6
+    mag_db = 60.0 - 20.0 * lf
+    t = 10 ** (mag_db / 20) * np.exp(1j * np.radians(ph))
+    r = m.loop_margins(f, t)
+    assert r["ugf_mhz"] == pytest.approx(1e-3, rel=1e-9)
+    assert r["pm_deg"] == pytest.approx(pm, abs=1e-6)
+    if f_cross_dec is None:
+        assert r["gm_lower_db"] is None
+    else:
+        assert r["gm_lower_db"] == pytest.approx(-(60.0 - 20.0 * f_cross_dec), abs=1e-6)
+    # above the crossover the phase next reaches an odd multiple of 180 deg (+540, or +180 for the
+    # first loop) only beyond the sweep's end (7.6 and 18 decades): no upper gain margin
+    assert r["gm_upper_db"] is None

@@ -4,36 +4,38 @@ Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a la
 40 uA of photocurrent in, 0.35 V + Iph x 20 kOhm out (0.35 to 1.15 V) into 5 pF and 100 kOhm, from a
 1.62 to 1.98 V AVDD that serializer logic shakes. Its amplifier has three stages with reversed nested
 Miller compensation (RNMC), sized with the project's driving-point-impedance (DPI) signal-flow-graph tool.
-This is the first cut: every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1),
-judged on the schematic with junction areas and estimated wire loads. The core is not drawn yet and the
-behavioural model is not built yet (signoff/pending).
+Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): five leaf cells drawn in
+xschem, a hand-written SPICE top level, and the whole core drawn flat in Magic, on whose extraction every
+row is simulated. The behavioural model is not built yet (signoff/pending).
 
 ## Block diagram
 
 ```
                  AVDD
                   |
- IBIAS 10 uA --> [susmon_bias] --VBP, VBN, VBNC--> (stages 1, 2 and 3)
+ IBIAS 10 uA --> [susmon_bias: self-biased cascode reference, cascoded VBP feed] --VBP, VBN, VBNC-->
 
-                                     Cm2 0.75 pF   Rz 60 squares
+                                  Cm2 3.75 pF   Rz 45 squares
                                  +------||---------/\/\/\-------+
-                                 |                              |
+                                 |  NZ                          |
                  +-----------+   |   +-----------+              |   +-----------+
  REF 0.35 V -INN>| stage 1   |   |   | stage 2   |              |   | stage 3   |
-                 | PMOS pair |---+---| NMOS CS,  |--------------+---| NMOS gm,  |---+---> OUT (force)
- IN --------INP->| NMOS load | N1|   | PMOS load |  N2              | PMOS 1:K, |   |
-  |              +-----------+   |   +-----------+                  | NMOS sink |   |
-  |                              |                                  +-----------+   |
-  |                              +------------------ Cm1 3 pF ------------------||--+
-  |                                                                                 |
-  +---- susmon_feedback: Rf 20 kOhm (8 x res_high_po) || Cf 3.3 pF ---------------- FB (sense)
-  |                                                          (FB is tied to OUT in susmon)
+                 | PMOS pair |---+---| NMOS CS,  |--------------+---| NMOS gm,  |------> OUT (force:
+ IN --------INP->| NMOS load | N1|   | PMOS load |  N2              | PMOS 1:6, |        stage-3 drains)
+  |              +-----------+   |   +-----------+                  | NMOS sink |
+  |                              |                                  +-----------+
+  |                              +------------------ Cm1 4.5 pF ------------------||----- CM
+  |
+  +---- susmon_feedback: Rf 20 kOhm (8 x res_high_po) || Cf 3.3 pF ----------------------- FB (sense)
+  |                                                 (susmon ties OUT, CM and FB at the load)
  photodiode, cathode IN, anode AVSS: the photocurrent leaves IN, so OUT = REF + Iph x Rf
 ```
 
-Signs, ports and budgets: Susmon architecture, sections 1 to 3. The leaf cells are xschem schematics in
-`xschem/` (typed out from `xschem/leaf_tables.py` by `xschem/gen_leaves.py`); `netlist/susmon_core.spice`
-and `netlist/susmon.spice` are the hand-written top levels.
+OUT, CM and FB are separate pins of susmon_core so that the benches can open every loop through the
+output (OUT against CM+FB, the locked phase-margin row) or the transimpedance loop alone (OUT+CM against
+FB, the project's outer_phase_margin row). Signs, ports and budgets: Susmon architecture, sections 1 to 3.
+The leaf cells are xschem schematics in `xschem/`; `netlist/susmon_core.spice` and `netlist/susmon.spice`
+are the hand-written top levels; `layout/susmon_core.tcl` draws the core (picture: doc/layout.png).
 
 ## Results
 
@@ -67,29 +69,37 @@ run's report by `docs/results.py`.
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (installed on the machine, not part of this repository). It
-  runs every bench at the corners of the specification and holds each figure to the locked limits. Its
-  last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
-  that failed is on the pending list.
-- ngspice 45, xschem, Python 3.11 with `venv`, GNU make, patch, and the SKY130 kit at `$PDK_ROOT/sky130A`
-  (default `/opt/pdk`). `.ci/run` installs the Debian packages for any of these commands that is missing.
+  runs every bench at the corners of the specification on the extracted core and holds each figure to
+  the locked limits; for the drawn core it also runs DRC (KLayout and Magic), LVS (Magic and netgen) and
+  the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+  means that everything that failed is on the pending list.
+- ngspice 45, xschem, Magic, netgen, KLayout, Python 3.11 with `venv`, GNU make, patch, and the SKY130 kit
+  at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` installs the Debian packages for any of these
+  commands that is missing.
 
 ## Commands
 
 - `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
-  five leaf cells into `build/netlist/`, and prints every row bench's figures at the typical corner.
+  five leaf cells into `build/netlist/` and assembles the core's schematic there, draws the core
+  (`build/gds/susmon_core.gds`), and prints every row bench's figures at the typical corner.
 - `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
-  pending list. CI (`.ci/run`) calls it.
+  pending list. CI (`.ci/run`) runs `make` and then `make test`.
+- Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
+  ranges, recorded in doc/crossings.md), `make sizing` (the DPI tool's loop-gain tables, doc/sizing.md),
+  `make design-benches` (the tail's and output device's headroom, the open-loop supply gain),
+  `make layout-png` (doc/layout.png from the GDS).
 
 ## Where things are
 
 | folder | contents |
 |---|---|
-| `xschem/` | the five leaf cells, their source tables and generator, the netlisting script |
-| `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz, wire loads) and susmon |
-| `benches/` | plain ngspice decks, one a figure group, and their measurements (`benches/measure.py`) |
+| `xschem/` | the five leaf cells, drawn; the netlisting script and its netlist check |
+| `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz) and susmon |
+| `layout/` | the Magic script that draws the core, and the script that renders its picture |
+| `benches/` | plain ngspice decks sharing `common.inc`, and their measurements (`benches/measure.py`) |
 | `dpi/` | the DPI tool: operating point in, signal flow graph and Mason's rule out (`python -m dpi --help`) |
-| `signoff/` | the configuration, the equal copy of the locked limits, the pending list |
+| `signoff/` | the configurations (susmon: every row; susmon_core: the drawn core), the equal copy of the locked limits, the pending list |
+| `crossings/` | the configuration of the crossings and the script that records them |
 | `tests/` | pytest cases; `tests/cases/` test inputs; `tests/faults/` planted faults (patches) |
-| `docs/` | review table (`review.md`), design failures (`failures.md`), sizing (`sizing.md`) |
-| `doc/` | the cases of a second review of the plan (`design_review.rst`) |
-| `model/`, `layout/` | descriptions of the behavioural model and of the layout, not built yet |
+| `doc/` | review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), the layout's picture |
+| `model/` | the description of the behavioural model, not built yet |

@@ -124,3 +124,34 @@ exist yet).
   built: its resistor's own noise, kT/C over 2.4 pF (41 uV rms), exceeds VBP's noise in the band (about
   14 uV rms by a hand estimate). Not mended: the row is a stretch row, the locked phase_margin row binds, and the noise
   stays printed as missed.
+
+## F10. Phase margin 50.7 deg and supply rejection 13.9 dB on the first drawn core
+
+- Seen: `signoff run signoff/susmon.toml --only spec` on the first extraction: phase_margin 50.74 deg at
+  ss_cold, 40 uA (the schematic read 61 deg there), psrr_hf 13.9 dB (schematic 19.9 dB).
+- Cause: N2, stage 2's output, whose impedance is Rz's (about 15 kOhm), ran as a metal4 spine across the
+  whole channel, 1 um from the N1 and NZ spines: about 50 fF of wiring (15 fF to AVSS, 10 to NZ, 8.6 to
+  N1, 3.2 to AVDD, 2.7 to VBP). Deleting N2's extracted capacitors alone took the margin back to 65 deg
+  (scratch runs of benches/loop.sp on the extraction); each of the N1, NZ and AVSS parts cost about
+  3 deg. VBP ran among signal spines (34 fF to nets other than AVDD), so it lagged AVDD above 1 MHz.
+- Fix: the stage-2 and stage-3 devices on one short N2 line with Rz standing on it, no spine for N2, G6
+  or VBP, VBP between AVDD tracks over n-well. The second drawing extracted N2 at 10.4 fF, VBP at 9.7 fF
+  to nets other than AVDD, G6 at 11.8 fF; phase_margin 62.4 deg and psrr_hf 17.5 dB at ss_cold, 40 uA
+  (`signoff sim` of the loop and psrr benches). The rest of the psrr_hf gap is N2's coupling to AVDD and
+  VBP (2.2 dB when deleted) and F8's path, which the schematic already shows.
+
+## F11. Slips while drawing the core (each caught by DRC or LVS before it landed)
+
+- D1 shorted to N1: the pair's two rows first shared their source/drain tracks, and where an A finger
+  faced a B finger the metal1 strips crossed the other row's tracks. Fix: each row its own tracks.
+- LU.3: the pair's middle fingers were over 15 um from the TAIL ring. Fix: a TAIL tap strip between each
+  active row and its dummy row.
+- CM and IN shorted to AVDD: the MIM top plates' vias landed on the AVDD spine. Fix: the MIMs stand
+  3.6 um above it, and their metal3 keeps 1.34 um from any capm (capm.11).
+- NZ shorted to OUT and to NB1 after MIM columns moved: a column's stub landed on another net's drop.
+  Fix: each column's stubs placed clear of the drops below them.
+- capm.11 between CDN and CDC, and a metal3 notch where CDN's top-plate via met M8's gate track: CDN and
+  CDC 2 um further apart, their vias on the gate track's y.
+- A floating n-well (nwell.4) where G6's n-well missed M6/M7's by 0.2 um. Fix: it overlaps theirs.
+- `make layout` kept a stale GDS when Magic stopped inside the script (Magic exits 0 there). Fix: the
+  target removes the GDS first and fails unless Magic writes a new one.
