@@ -41,6 +41,13 @@ def corner_bound_rows() -> set[str]:
     return {row["name"] for row in rows if "corners" in row}
 
 
+def is_miss(line: str, bound: set) -> bool:
+    """True for a row line of signoff's ("row NAME, missed...: ..." or "row NAME, not measured: ...")
+    whose row is not one of the corner-bound rows in bound."""
+    match = re.match(r"row (\w+), (missed|not measured)\b", line)
+    return bool(match) and match[1] not in bound
+
+
 def run_group(jobs):
     """Runs one bench's jobs one after another: `signoff sim` empties the bench's run folder first."""
     return [run(*job) for job in jobs]
@@ -70,14 +77,8 @@ def main(argv=None) -> int:
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = [r for group in pool.map(run_group, groups.values()) for r in group]
     bound = corner_bound_rows()
-
-    def counted(line):
-        match = re.match(r"row (\w+), ", line)
-        return bool(match) and match[1] not in bound
-
     failed = [r for r in results if not r[2]]
-    missed = [r for r in results
-              if any(counted(ln) and (" missed " in ln or "not measured" in ln) for ln in r[3])]
+    missed = [r for r in results if any(is_miss(ln, bound) for ln in r[3])]
     date = datetime.date.today().isoformat()
     out = [
         "# Susmon at the crossings",

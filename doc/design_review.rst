@@ -106,9 +106,10 @@ measure; *low*, a document or build defect.
      - susmon_core has three pins OUT (the stage-3 drains), CM (Cm1's top plate) and FB; the loop bench's
        first probe breaks OUT from CM+FB; the RNMC pair damped at its cause: Cm1 4.5 pF, Cm2 3.75 pF,
        Rz 45 squares (doc/failures.md, F5; doc/sizing.md)
-     - row phase_margin (loop.pm_deg) at every corner and photocurrent, and phase_margin_core on the drawn
-       core; planted fault rz_too_small aimed at it as well as at rhp_poles; the bench prints the upper and
-       lower gain margins apart
+     - row phase_margin (loop.pm_deg) at every corner and photocurrent on the extracted core, and
+       phase_margin_core in ``signoff/susmon_core.toml``; planted faults rz_too_small (aimed at it and at
+       rhp_poles) and cm2_across_stage3 (doc/failures.md, F12); the bench prints the upper and lower gain
+       margins apart
    * - D3
      - with every loop open the probe crosses over in the Cm1 loop, so a weak outer loop would pass
      - high
@@ -125,7 +126,8 @@ measure; *low*, a document or build defect.
      - medium
      - the psrr bench sweeps 10 Hz to 1 GHz and prints the worst rejection from 1 MHz to 200 MHz; the path
        found (AVDD through the stage-2 load's drain junction and overlap into N2, then M5 and the output
-       mirror) and three attempts recorded in doc/failures.md, F8; not mended where it is still under 20 dB
+       mirror) and the attempts recorded in doc/failures.md, F8 and F10; not mended where it is still under
+       20 dB (pending ``stretch_psrr_hf``)
      - the project's stretch row psrr_hf at every corner and photocurrent (printed, gates nothing)
    * - D6
      - the bias started only through an impossible voltage on its pin; MB3 uncascoded
@@ -139,7 +141,9 @@ measure; *low*, a document or build defect.
      - high
      - each circuit fault patches the layout script and netlist/susmon_core.spice together, and its build
        remakes the netlists and the GDS
-     - signoff's faults check on tests/faults/rz_too_small.patch and cm2_across_stage3.patch
+     - signoff's faults check on tests/faults/rz_too_small.patch and cm2_across_stage3.patch (each with
+       ``build = "make netlists layout"``), and on the layout fault tests/faults/pair_unit_wrong_side.patch
+       (LVS)
    * - D8
      - the leaves were typed out by a schematic writer: devices with net labels and no wires
      - medium

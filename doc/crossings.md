@@ -5,108 +5,110 @@ then (see the signoff lines for schematic or extracted). Each run is `signoff si
 at one crossing of `crossings/susmon_crossings.toml` (mismatch samples left out), or of the offset bench with its
 30 samples at ss_cold and ff_hot in `signoff/susmon.toml`. The lines are signoff's, as printed.
 
-Runs: 101; runs that printed no figures: 1; runs with a row missed or not measured: 15.
+Runs: 101; runs that printed no figures: 0; runs with a row missed or not measured: 8 (stretch rows included; not counted: the rows that the specification sets at named corners only, dc_gain, noise, supply_current, transfer_typical, which `signoff sim` judges at a crossing too).
+
+Runs with a row missed or not measured: x_ff_162_hot_low psrr; x_ff_162_cold_low psrr; x_ss_162_cold_low psrr; x_ff_162_hot_high psrr; x_sf_162_cold_high psrr; x_fs_162_cold_high psrr; x_sf_198_hot_low psrr; x_fs_198_hot_low psrr.
 
 | crossing | bench | what signoff printed |
 |---|---|---|
-| x_ff_162_hot_low | transfer | transfer x_ff_162_hot_low: slope_error_pct=-0.000554, abs_error_mv=92.696, rel_error_mv=0.13246, rf_kohm=17.679<br>row slope, met on the schematic: -0.000554 % (at least -0.2, at most 0.2) at x_ff_162_hot_low<br>row transfer_typical, missed on the schematic: 92.69629 mV (at most 8) at x_ff_162_hot_low<br>row transfer, met on the schematic: 0.132456 mV (at most 8) at x_ff_162_hot_low |
-| x_ff_162_hot_low | settle | settle x_ff_162_hot_low: rise_us=0.51725, fall_us=0.52037<br>row settle_rise, met on the schematic: 0.517246 us (at most 1.5) at x_ff_162_hot_low<br>row settle_fall, met on the schematic: 0.52037 us (at most 1.5) at x_ff_162_hot_low |
-| x_ff_162_hot_low | loop | loop x_ff_162_hot_low iph=0.0: pm_deg=61.061, ugf_mhz=12.313, gm_upper_db=17.042, outer_pm_deg=59.499, outer_ugf_mhz=2.3116, outer_gm_upper_db=15.202<br>loop x_ff_162_hot_low iph=40u: pm_deg=63.701, ugf_mhz=14.68, gm_upper_db=15.72, outer_pm_deg=60.875, outer_ugf_mhz=2.2937, outer_gm_upper_db=16.448<br>row phase_margin, met on the schematic: 61.06147 deg (at least 55) at x_ff_162_hot_low iph=0.0; 2 values from 61.061 to 63.701<br>row outer_phase_margin, met on the schematic: 59.49926 deg (at least 55) at x_ff_162_hot_low iph=0.0; 2 values from 59.499 to 60.875 |
-| x_ff_162_hot_low | psrr | psrr x_ff_162_hot_low iph=0.0: at_10k_db=80.51, at_1m_db=39.235, worst_db=21.588, worst_mhz=12.589<br>psrr x_ff_162_hot_low iph=40u: at_10k_db=77.977, at_1m_db=36.606, worst_db=19.68, worst_mhz=14.125<br>row psrr_10k, met on the schematic: 77.97692 dB (at least 46) at x_ff_162_hot_low iph=40u; 2 values from 77.977 to 80.51<br>row psrr_1m, met on the schematic: 36.60554 dB (at least 20) at x_ff_162_hot_low iph=40u; 2 values from 36.606 to 39.235<br>row psrr_hf, missed on the schematic: 19.67964 dB (at least 20) at x_ff_162_hot_low iph=40u; 2 values from 19.68 to 21.588, 1 outside |
-| x_ff_162_hot_low | startup | startup x_ff_162_hot_low iph=0.0: settle_us=9.7464, ibias_peak_v=0.80128, ibias_over_avdd_mv=0<br>startup x_ff_162_hot_low iph=40u: settle_us=9.7418, ibias_peak_v=0.80128, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.746379 us (at most 30) at x_ff_162_hot_low iph=0.0; 2 values from 9.7418 to 9.7464 |
-| x_ff_162_hot_low | gain | gain x_ff_162_hot_low: dc_db=116.38<br>row dc_gain, met on the schematic: 116.3847 dB (at least 100) at x_ff_162_hot_low |
-| x_ff_162_hot_low | supply | supply x_ff_162_hot_low: idd_ua=159.04<br>row supply_current, met on the schematic: 159.0401 uA (at most 220) at x_ff_162_hot_low |
-| x_ff_162_hot_low | tail | tail x_ff_162_hot_low: tail_vsd_mv=469.28 |
-| x_ff_162_hot_low | ceiling | ceiling x_ff_162_hot_low iph=40u: out_vsd_mv=562.48 |
-| x_ff_162_cold_low | transfer | transfer x_ff_162_cold_low: slope_error_pct=-0.000237, abs_error_mv=133.24, rel_error_mv=0.10403, rf_kohm=16.666<br>row slope, met on the schematic: -0.000237 % (at least -0.2, at most 0.2) at x_ff_162_cold_low<br>row transfer_typical, missed on the schematic: 133.2415 mV (at most 8) at x_ff_162_cold_low<br>row transfer, met on the schematic: 0.104027 mV (at most 8) at x_ff_162_cold_low |
-| x_ff_162_cold_low | settle | settle x_ff_162_cold_low: rise_us=0.46102, fall_us=0.47268<br>row settle_rise, met on the schematic: 0.461021 us (at most 1.5) at x_ff_162_cold_low<br>row settle_fall, met on the schematic: 0.472675 us (at most 1.5) at x_ff_162_cold_low |
-| x_ff_162_cold_low | loop | loop x_ff_162_cold_low iph=0.0: pm_deg=70.541, ugf_mhz=24.342, gm_upper_db=14.406, outer_pm_deg=60.334, outer_ugf_mhz=2.8097, outer_gm_upper_db=18.556<br>loop x_ff_162_cold_low iph=40u: pm_deg=69.343, ugf_mhz=30.334, gm_upper_db=12.996, outer_pm_deg=61.705, outer_ugf_mhz=2.8046, outer_gm_upper_db=19.642<br>row phase_margin, met on the schematic: 69.34285 deg (at least 55) at x_ff_162_cold_low iph=40u; 2 values from 69.343 to 70.541<br>row outer_phase_margin, met on the schematic: 60.3339 deg (at least 55) at x_ff_162_cold_low iph=0.0; 2 values from 60.334 to 61.705 |
-| x_ff_162_cold_low | psrr | psrr x_ff_162_cold_low iph=0.0: at_10k_db=81.29, at_1m_db=43.028, worst_db=22.436, worst_mhz=31.623<br>psrr x_ff_162_cold_low iph=40u: at_10k_db=79.898, at_1m_db=40.501, worst_db=20.852, worst_mhz=39.811<br>row psrr_10k, met on the schematic: 79.89808 dB (at least 46) at x_ff_162_cold_low iph=40u; 2 values from 79.898 to 81.29<br>row psrr_1m, met on the schematic: 40.50124 dB (at least 20) at x_ff_162_cold_low iph=40u; 2 values from 40.501 to 43.028<br>row psrr_hf, met on the schematic: 20.85162 dB (at least 20) at x_ff_162_cold_low iph=40u; 2 values from 20.852 to 22.436 |
-| x_ff_162_cold_low | startup | startup x_ff_162_cold_low iph=0.0: settle_us=9.7543, ibias_peak_v=0.86121, ibias_over_avdd_mv=0<br>startup x_ff_162_cold_low iph=40u: settle_us=9.7511, ibias_peak_v=0.86121, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.75428 us (at most 30) at x_ff_162_cold_low iph=0.0; 2 values from 9.7511 to 9.7543 |
-| x_ff_162_cold_low | gain | gain x_ff_162_cold_low: dc_db=123.99<br>row dc_gain, met on the schematic: 123.9858 dB (at least 100) at x_ff_162_cold_low |
-| x_ff_162_cold_low | supply | supply x_ff_162_cold_low: idd_ua=158.66<br>row supply_current, met on the schematic: 158.655 uA (at most 220) at x_ff_162_cold_low |
-| x_ff_162_cold_low | tail | tail x_ff_162_cold_low: tail_vsd_mv=223.18 |
-| x_ff_162_cold_low | ceiling | ceiling x_ff_162_cold_low iph=40u: out_vsd_mv=603.03 |
-| x_ff_198_cold_low | transfer | transfer x_ff_198_cold_low: slope_error_pct=-0.000201, abs_error_mv=133.25, rel_error_mv=0.096006, rf_kohm=16.666<br>row slope, met on the schematic: -0.000201 % (at least -0.2, at most 0.2) at x_ff_198_cold_low<br>row transfer_typical, missed on the schematic: 133.2493 mV (at most 8) at x_ff_198_cold_low<br>row transfer, met on the schematic: 0.096006 mV (at most 8) at x_ff_198_cold_low |
-| x_ff_198_cold_low | settle | settle x_ff_198_cold_low: rise_us=0.45202, fall_us=0.46082<br>row settle_rise, met on the schematic: 0.452021 us (at most 1.5) at x_ff_198_cold_low<br>row settle_fall, met on the schematic: 0.460819 us (at most 1.5) at x_ff_198_cold_low |
-| x_ff_198_cold_low | loop | loop x_ff_198_cold_low iph=0.0: pm_deg=69.948, ugf_mhz=25.246, gm_upper_db=14.195, outer_pm_deg=60.385, outer_ugf_mhz=2.8844, outer_gm_upper_db=18.448<br>loop x_ff_198_cold_low iph=40u: pm_deg=68.186, ugf_mhz=32.022, gm_upper_db=12.639, outer_pm_deg=61.839, outer_ugf_mhz=2.8841, outer_gm_upper_db=19.572<br>row phase_margin, met on the schematic: 68.18601 deg (at least 55) at x_ff_198_cold_low iph=40u; 2 values from 68.186 to 69.948<br>row outer_phase_margin, met on the schematic: 60.38467 deg (at least 55) at x_ff_198_cold_low iph=0.0; 2 values from 60.385 to 61.839 |
-| x_ff_198_cold_low | psrr | psrr x_ff_198_cold_low iph=0.0: at_10k_db=86.415, at_1m_db=45.229, worst_db=24.009, worst_mhz=39.811<br>psrr x_ff_198_cold_low iph=40u: at_10k_db=85.147, at_1m_db=43.957, worst_db=22.563, worst_mhz=50.119<br>row psrr_10k, met on the schematic: 85.14744 dB (at least 46) at x_ff_198_cold_low iph=40u; 2 values from 85.147 to 86.415<br>row psrr_1m, met on the schematic: 43.95726 dB (at least 20) at x_ff_198_cold_low iph=40u; 2 values from 43.957 to 45.229<br>row psrr_hf, met on the schematic: 22.56258 dB (at least 20) at x_ff_198_cold_low iph=40u; 2 values from 22.563 to 24.009 |
-| x_ff_198_cold_low | startup | startup x_ff_198_cold_low iph=0.0: settle_us=9.7536, ibias_peak_v=0.86209, ibias_over_avdd_mv=0<br>startup x_ff_198_cold_low iph=40u: settle_us=9.7515, ibias_peak_v=0.86209, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.753631 us (at most 30) at x_ff_198_cold_low iph=0.0; 2 values from 9.7515 to 9.7536 |
-| x_ff_198_cold_low | gain | gain x_ff_198_cold_low: dc_db=125.46<br>row dc_gain, met on the schematic: 125.4569 dB (at least 100) at x_ff_198_cold_low |
-| x_ff_198_cold_low | supply | supply x_ff_198_cold_low: idd_ua=159.26<br>row supply_current, met on the schematic: 159.2575 uA (at most 220) at x_ff_198_cold_low |
-| x_ff_198_cold_low | tail | tail x_ff_198_cold_low: tail_vsd_mv=581.68 |
-| x_ff_198_cold_low | ceiling | ceiling x_ff_198_cold_low iph=40u: out_vsd_mv=963.03 |
-| x_ss_198_hot_high | transfer | transfer x_ss_198_hot_high: slope_error_pct=-0.00038, abs_error_mv=135.88, rel_error_mv=0.13214, rf_kohm=23.394<br>row slope, met on the schematic: -0.00038 % (at least -0.2, at most 0.2) at x_ss_198_hot_high<br>row transfer_typical, missed on the schematic: 135.8756 mV (at most 8) at x_ss_198_hot_high<br>row transfer, met on the schematic: 0.132143 mV (at most 8) at x_ss_198_hot_high |
-| x_ss_198_hot_high | settle | settle x_ss_198_hot_high: rise_us=0.78022, fall_us=0.77291<br>row settle_rise, met on the schematic: 0.780223 us (at most 1.5) at x_ss_198_hot_high<br>row settle_fall, met on the schematic: 0.772912 us (at most 1.5) at x_ss_198_hot_high |
-| x_ss_198_hot_high | loop | loop x_ss_198_hot_high iph=0.0: pm_deg=70.978, ugf_mhz=18.5, gm_upper_db=14.199, outer_pm_deg=65.598, outer_ugf_mhz=1.7971, outer_gm_upper_db=19.225<br>loop x_ss_198_hot_high iph=40u: pm_deg=69.618, ugf_mhz=23.214, gm_upper_db=12.838, outer_pm_deg=66.568, outer_ugf_mhz=1.787, outer_gm_upper_db=20.443<br>row phase_margin, met on the schematic: 69.61799 deg (at least 55) at x_ss_198_hot_high iph=40u; 2 values from 69.618 to 70.978<br>row outer_phase_margin, met on the schematic: 65.59811 deg (at least 55) at x_ss_198_hot_high iph=0.0; 2 values from 65.598 to 66.568 |
-| x_ss_198_hot_high | psrr | psrr x_ss_198_hot_high iph=0.0: at_10k_db=80.969, at_1m_db=38.937, worst_db=23.788, worst_mhz=28.184<br>psrr x_ss_198_hot_high iph=40u: at_10k_db=78.566, at_1m_db=36.606, worst_db=22.045, worst_mhz=39.811<br>row psrr_10k, met on the schematic: 78.56628 dB (at least 46) at x_ss_198_hot_high iph=40u; 2 values from 78.566 to 80.969<br>row psrr_1m, met on the schematic: 36.60577 dB (at least 20) at x_ss_198_hot_high iph=40u; 2 values from 36.606 to 38.937<br>row psrr_hf, met on the schematic: 22.04465 dB (at least 20) at x_ss_198_hot_high iph=40u; 2 values from 22.045 to 23.788 |
-| x_ss_198_hot_high | startup | startup x_ss_198_hot_high iph=0.0: settle_us=9.7378, ibias_peak_v=0.89647, ibias_over_avdd_mv=0<br>startup x_ss_198_hot_high iph=40u: settle_us=9.7324, ibias_peak_v=0.89647, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.737766 us (at most 30) at x_ss_198_hot_high iph=0.0; 2 values from 9.7324 to 9.7378 |
-| x_ss_198_hot_high | gain | gain x_ss_198_hot_high: dc_db=118.3<br>row dc_gain, met on the schematic: 118.2989 dB (at least 100) at x_ss_198_hot_high |
-| x_ss_198_hot_high | supply | supply x_ss_198_hot_high: idd_ua=160.44<br>row supply_current, met on the schematic: 160.4431 uA (at most 220) at x_ss_198_hot_high |
-| x_ss_198_hot_high | tail | tail x_ss_198_hot_high: tail_vsd_mv=802.7 |
-| x_ss_198_hot_high | ceiling | ceiling x_ss_198_hot_high iph=40u: out_vsd_mv=693.9 |
-| x_ss_162_cold_low | transfer | transfer x_ss_162_cold_low: slope_error_pct=-0.000233, abs_error_mv=138.38, rel_error_mv=0.080873, rf_kohm=16.539<br>row slope, met on the schematic: -0.000233 % (at least -0.2, at most 0.2) at x_ss_162_cold_low<br>row transfer_typical, missed on the schematic: 138.3799 mV (at most 8) at x_ss_162_cold_low<br>row transfer, met on the schematic: 0.080873 mV (at most 8) at x_ss_162_cold_low |
-| x_ss_162_cold_low | settle | settle x_ss_162_cold_low: rise_us=0.45862, fall_us=0.47127<br>row settle_rise, met on the schematic: 0.458618 us (at most 1.5) at x_ss_162_cold_low<br>row settle_fall, met on the schematic: 0.47127 us (at most 1.5) at x_ss_162_cold_low |
-| x_ss_162_cold_low | loop | loop x_ss_162_cold_low iph=0.0: pm_deg=69.924, ugf_mhz=21.753, gm_upper_db=14.942, outer_pm_deg=59.798, outer_ugf_mhz=2.8171, outer_gm_upper_db=17.829<br>loop x_ss_162_cold_low iph=40u: pm_deg=69.513, ugf_mhz=26.783, gm_upper_db=13.589, outer_pm_deg=61.166, outer_ugf_mhz=2.8103, outer_gm_upper_db=18.908<br>row phase_margin, met on the schematic: 69.51312 deg (at least 55) at x_ss_162_cold_low iph=40u; 2 values from 69.513 to 69.924<br>row outer_phase_margin, met on the schematic: 59.798 deg (at least 55) at x_ss_162_cold_low iph=0.0; 2 values from 59.798 to 61.166 |
-| x_ss_162_cold_low | psrr | psrr x_ss_162_cold_low iph=0.0: at_10k_db=79.204, at_1m_db=42.934, worst_db=21.366, worst_mhz=28.184<br>psrr x_ss_162_cold_low iph=40u: at_10k_db=78.145, at_1m_db=40.06, worst_db=19.783, worst_mhz=35.481<br>row psrr_10k, met on the schematic: 78.14503 dB (at least 46) at x_ss_162_cold_low iph=40u; 2 values from 78.145 to 79.204<br>row psrr_1m, met on the schematic: 40.06044 dB (at least 20) at x_ss_162_cold_low iph=40u; 2 values from 40.06 to 42.934<br>row psrr_hf, missed on the schematic: 19.78309 dB (at least 20) at x_ss_162_cold_low iph=40u; 2 values from 19.783 to 21.366, 1 outside |
-| x_ss_162_cold_low | startup | startup x_ss_162_cold_low iph=0.0: settle_us=9.7554, ibias_peak_v=0.88646, ibias_over_avdd_mv=-0<br>startup x_ss_162_cold_low iph=40u: settle_us=9.7515, ibias_peak_v=0.88646, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.755358 us (at most 30) at x_ss_162_cold_low iph=0.0; 2 values from 9.7515 to 9.7554 |
-| x_ss_162_cold_low | gain | gain x_ss_162_cold_low: dc_db=124.51<br>row dc_gain, met on the schematic: 124.5148 dB (at least 100) at x_ss_162_cold_low |
-| x_ss_162_cold_low | supply | supply x_ss_162_cold_low: idd_ua=159.72<br>row supply_current, met on the schematic: 159.7185 uA (at most 220) at x_ss_162_cold_low |
-| x_ss_162_cold_low | tail | tail x_ss_162_cold_low: tail_vsd_mv=198.4 |
-| x_ss_162_cold_low | ceiling | ceiling x_ss_162_cold_low iph=40u: out_vsd_mv=608.16 |
-| x_ff_198_hot_high | transfer | transfer x_ff_198_hot_high: slope_error_pct=-0.000385, abs_error_mv=143.16, rel_error_mv=0.17857, rf_kohm=23.575<br>row slope, met on the schematic: -0.000385 % (at least -0.2, at most 0.2) at x_ff_198_hot_high<br>row transfer_typical, missed on the schematic: 143.1591 mV (at most 8) at x_ff_198_hot_high<br>row transfer, met on the schematic: 0.178567 mV (at most 8) at x_ff_198_hot_high |
-| x_ff_198_hot_high | settle | settle x_ff_198_hot_high: rise_us=0.77605, fall_us=0.77668<br>row settle_rise, met on the schematic: 0.776051 us (at most 1.5) at x_ff_198_hot_high<br>row settle_fall, met on the schematic: 0.77668 us (at most 1.5) at x_ff_198_hot_high |
-| x_ff_198_hot_high | loop | loop x_ff_198_hot_high iph=0.0: pm_deg=70.572, ugf_mhz=20.845, gm_upper_db=13.641, outer_pm_deg=66.147, outer_ugf_mhz=1.796, outer_gm_upper_db=19.963<br>loop x_ff_198_hot_high iph=40u: pm_deg=68.478, ugf_mhz=26.352, gm_upper_db=12.252, outer_pm_deg=67.066, outer_ugf_mhz=1.7861, outer_gm_upper_db=21.19<br>row phase_margin, met on the schematic: 68.47789 deg (at least 55) at x_ff_198_hot_high iph=40u; 2 values from 68.478 to 70.572<br>row outer_phase_margin, met on the schematic: 66.14677 deg (at least 55) at x_ff_198_hot_high iph=0.0; 2 values from 66.147 to 67.066 |
-| x_ff_198_hot_high | psrr | psrr x_ff_198_hot_high iph=0.0: at_10k_db=80.9, at_1m_db=38.917, worst_db=24.227, worst_mhz=35.481<br>psrr x_ff_198_hot_high iph=40u: at_10k_db=78.534, at_1m_db=36.624, worst_db=22.366, worst_mhz=44.668<br>row psrr_10k, met on the schematic: 78.53444 dB (at least 46) at x_ff_198_hot_high iph=40u; 2 values from 78.534 to 80.9<br>row psrr_1m, met on the schematic: 36.6241 dB (at least 20) at x_ff_198_hot_high iph=40u; 2 values from 36.624 to 38.917<br>row psrr_hf, met on the schematic: 22.36617 dB (at least 20) at x_ff_198_hot_high iph=40u; 2 values from 22.366 to 24.227 |
-| x_ff_198_hot_high | startup | startup x_ff_198_hot_high iph=0.0: settle_us=9.7367, ibias_peak_v=0.87368, ibias_over_avdd_mv=0<br>startup x_ff_198_hot_high iph=40u: settle_us=9.7314, ibias_peak_v=0.87368, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.736727 us (at most 30) at x_ff_198_hot_high iph=0.0; 2 values from 9.7314 to 9.7367 |
-| x_ff_198_hot_high | gain | gain x_ff_198_hot_high: dc_db=117.81<br>row dc_gain, met on the schematic: 117.812 dB (at least 100) at x_ff_198_hot_high |
-| x_ff_198_hot_high | supply | supply x_ff_198_hot_high: idd_ua=159.53<br>row supply_current, met on the schematic: 159.529 uA (at most 220) at x_ff_198_hot_high |
-| x_ff_198_hot_high | tail | tail x_ff_198_hot_high: tail_vsd_mv=828.07 |
-| x_ff_198_hot_high | ceiling | ceiling x_ff_198_hot_high iph=40u: out_vsd_mv=686.62 |
-| x_ff_162_hot_high | transfer | transfer x_ff_162_hot_high: slope_error_pct=-0.000461, abs_error_mv=143.16, rel_error_mv=0.18415, rf_kohm=23.575<br>row slope, met on the schematic: -0.000461 % (at least -0.2, at most 0.2) at x_ff_162_hot_high<br>row transfer_typical, missed on the schematic: 143.1639 mV (at most 8) at x_ff_162_hot_high<br>row transfer, met on the schematic: 0.184151 mV (at most 8) at x_ff_162_hot_high |
-| x_ff_162_hot_high | settle | settle x_ff_162_hot_high: rise_us=0.7872, fall_us=0.78926<br>row settle_rise, met on the schematic: 0.787204 us (at most 1.5) at x_ff_162_hot_high<br>row settle_fall, met on the schematic: 0.789256 us (at most 1.5) at x_ff_162_hot_high |
-| x_ff_162_hot_high | loop | loop x_ff_162_hot_high iph=0.0: pm_deg=71.128, ugf_mhz=20.167, gm_upper_db=13.839, outer_pm_deg=66.043, outer_ugf_mhz=1.7673, outer_gm_upper_db=19.942<br>loop x_ff_162_hot_high iph=40u: pm_deg=70.821, ugf_mhz=24.554, gm_upper_db=12.767, outer_pm_deg=66.899, outer_ugf_mhz=1.7381, outer_gm_upper_db=21.145<br>row phase_margin, met on the schematic: 70.82088 deg (at least 55) at x_ff_162_hot_high iph=40u; 2 values from 70.821 to 71.128<br>row outer_phase_margin, met on the schematic: 66.04261 deg (at least 55) at x_ff_162_hot_high iph=0.0; 2 values from 66.043 to 66.899 |
-| x_ff_162_hot_high | psrr | psrr x_ff_162_hot_high iph=0.0: at_10k_db=78.761, at_1m_db=36.921, worst_db=23.408, worst_mhz=31.623<br>psrr x_ff_162_hot_high iph=40u: at_10k_db=73.519, at_1m_db=31.683, worst_db=20.64, worst_mhz=39.811<br>row psrr_10k, met on the schematic: 73.51913 dB (at least 46) at x_ff_162_hot_high iph=40u; 2 values from 73.519 to 78.761<br>row psrr_1m, met on the schematic: 31.68273 dB (at least 20) at x_ff_162_hot_high iph=40u; 2 values from 31.683 to 36.921<br>row psrr_hf, met on the schematic: 20.63957 dB (at least 20) at x_ff_162_hot_high iph=40u; 2 values from 20.64 to 23.408 |
-| x_ff_162_hot_high | startup | startup x_ff_162_hot_high iph=0.0: settle_us=9.7373, ibias_peak_v=0.87245, ibias_over_avdd_mv=0<br>startup x_ff_162_hot_high iph=40u: settle_us=9.7516, ibias_peak_v=0.87245, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.751644 us (at most 30) at x_ff_162_hot_high iph=40u; 2 values from 9.7373 to 9.7516 |
-| x_ff_162_hot_high | gain | gain x_ff_162_hot_high: dc_db=116.41<br>row dc_gain, met on the schematic: 116.4077 dB (at least 100) at x_ff_162_hot_high |
-| x_ff_162_hot_high | supply | supply x_ff_162_hot_high: idd_ua=159.01<br>row supply_current, met on the schematic: 159.007 uA (at most 220) at x_ff_162_hot_high |
-| x_ff_162_hot_high | tail | tail x_ff_162_hot_high: tail_vsd_mv=469.33 |
-| x_ff_162_hot_high | ceiling | ceiling x_ff_162_hot_high iph=40u: out_vsd_mv=326.62 |
-| x_sf_162_cold_high | transfer | transfer x_sf_162_cold_high: slope_error_pct=-0.000188, abs_error_mv=85.586, rel_error_mv=0.14999, rf_kohm=22.136<br>row slope, met on the schematic: -0.000188 % (at least -0.2, at most 0.2) at x_sf_162_cold_high<br>row transfer_typical, missed on the schematic: 85.58583 mV (at most 8) at x_sf_162_cold_high<br>row transfer, met on the schematic: 0.14999 mV (at most 8) at x_sf_162_cold_high |
-| x_sf_162_cold_high | settle | settle x_sf_162_cold_high: rise_us=0.70111, fall_us=0.73184<br>row settle_rise, met on the schematic: 0.701113 us (at most 1.5) at x_sf_162_cold_high<br>row settle_fall, met on the schematic: 0.731835 us (at most 1.5) at x_sf_162_cold_high |
-| x_sf_162_cold_high | loop | loop x_sf_162_cold_high iph=0.0: pm_deg=63.777, ugf_mhz=37.901, gm_upper_db=11.335, outer_pm_deg=66.888, outer_ugf_mhz=2.1563, outer_gm_upper_db=21.681<br>loop x_sf_162_cold_high iph=40u: pm_deg=60.421, ugf_mhz=46.387, gm_upper_db=10.202, outer_pm_deg=67.869, outer_ugf_mhz=2.1477, outer_gm_upper_db=22.763<br>row phase_margin, met on the schematic: 60.42145 deg (at least 55) at x_sf_162_cold_high iph=40u; 2 values from 60.421 to 63.777<br>row outer_phase_margin, met on the schematic: 66.88841 deg (at least 55) at x_sf_162_cold_high iph=0.0; 2 values from 66.888 to 67.869 |
-| x_sf_162_cold_high | psrr | psrr x_sf_162_cold_high iph=0.0: at_10k_db=75.136, at_1m_db=40.395, worst_db=20.747, worst_mhz=56.234<br>psrr x_sf_162_cold_high iph=40u: at_10k_db=73.864, at_1m_db=35.865, worst_db=18.485, worst_mhz=70.795<br>row psrr_10k, met on the schematic: 73.86404 dB (at least 46) at x_sf_162_cold_high iph=40u; 2 values from 73.864 to 75.136<br>row psrr_1m, met on the schematic: 35.86496 dB (at least 20) at x_sf_162_cold_high iph=40u; 2 values from 35.865 to 40.395<br>row psrr_hf, missed on the schematic: 18.48458 dB (at least 20) at x_sf_162_cold_high iph=40u; 2 values from 18.485 to 20.747, 1 outside |
-| x_sf_162_cold_high | startup | startup x_sf_162_cold_high iph=0.0: settle_us=9.7392, ibias_peak_v=0.91228, ibias_over_avdd_mv=-0<br>startup x_sf_162_cold_high iph=40u: settle_us=9.7358, ibias_peak_v=0.91228, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.739163 us (at most 30) at x_sf_162_cold_high iph=0.0; 2 values from 9.7358 to 9.7392 |
-| x_sf_162_cold_high | gain | gain x_sf_162_cold_high: dc_db=124.6<br>row dc_gain, met on the schematic: 124.6001 dB (at least 100) at x_sf_162_cold_high |
-| x_sf_162_cold_high | supply | supply x_sf_162_cold_high: idd_ua=157.94<br>row supply_current, met on the schematic: 157.9447 uA (at most 220) at x_sf_162_cold_high |
-| x_sf_162_cold_high | tail | tail x_sf_162_cold_high: tail_vsd_mv=169.46 |
-| x_sf_162_cold_high | ceiling | ceiling x_sf_162_cold_high iph=40u: out_vsd_mv=384.2 |
-| x_fs_162_cold_high | transfer | transfer x_fs_162_cold_high: slope_error_pct=-0.000203, abs_error_mv=85.549, rel_error_mv=0.11282, rf_kohm=22.136<br>row slope, met on the schematic: -0.000203 % (at least -0.2, at most 0.2) at x_fs_162_cold_high<br>row transfer_typical, missed on the schematic: 85.54852 mV (at most 8) at x_fs_162_cold_high<br>row transfer, met on the schematic: 0.112821 mV (at most 8) at x_fs_162_cold_high |
-| x_fs_162_cold_high | settle | settle x_fs_162_cold_high: rise_us=0.69559, fall_us=0.7169<br>row settle_rise, met on the schematic: 0.695585 us (at most 1.5) at x_fs_162_cold_high<br>row settle_fall, met on the schematic: 0.716904 us (at most 1.5) at x_fs_162_cold_high |
-| x_fs_162_cold_high | loop | loop x_fs_162_cold_high iph=0.0: pm_deg=63.623, ugf_mhz=37.825, gm_upper_db=11.317, outer_pm_deg=67.001, outer_ugf_mhz=2.1934, outer_gm_upper_db=21.326<br>loop x_fs_162_cold_high iph=40u: pm_deg=60.194, ugf_mhz=46.485, gm_upper_db=10.122, outer_pm_deg=68.005, outer_ugf_mhz=2.1849, outer_gm_upper_db=22.383<br>row phase_margin, met on the schematic: 60.19448 deg (at least 55) at x_fs_162_cold_high iph=40u; 2 values from 60.194 to 63.623<br>row outer_phase_margin, met on the schematic: 67.00064 deg (at least 55) at x_fs_162_cold_high iph=0.0; 2 values from 67.001 to 68.005 |
-| x_fs_162_cold_high | psrr | psrr x_fs_162_cold_high iph=0.0: at_10k_db=81.249, at_1m_db=40.603, worst_db=21.926, worst_mhz=63.096<br>psrr x_fs_162_cold_high iph=40u: at_10k_db=78.161, at_1m_db=36.916, worst_db=19.716, worst_mhz=70.795<br>row psrr_10k, met on the schematic: 78.16103 dB (at least 46) at x_fs_162_cold_high iph=40u; 2 values from 78.161 to 81.249<br>row psrr_1m, met on the schematic: 36.91577 dB (at least 20) at x_fs_162_cold_high iph=40u; 2 values from 36.916 to 40.603<br>row psrr_hf, missed on the schematic: 19.71593 dB (at least 20) at x_fs_162_cold_high iph=40u; 2 values from 19.716 to 21.926, 1 outside |
-| x_fs_162_cold_high | startup | startup x_fs_162_cold_high iph=0.0: settle_us=9.7483, ibias_peak_v=0.96766, ibias_over_avdd_mv=0<br>startup x_fs_162_cold_high iph=40u: settle_us=9.7431, ibias_peak_v=0.96766, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.748287 us (at most 30) at x_fs_162_cold_high iph=0.0; 2 values from 9.7431 to 9.7483 |
-| x_fs_162_cold_high | gain | gain x_fs_162_cold_high: dc_db=123.95<br>row dc_gain, met on the schematic: 123.9497 dB (at least 100) at x_fs_162_cold_high |
-| x_fs_162_cold_high | supply | supply x_fs_162_cold_high: idd_ua=160.37<br>row supply_current, met on the schematic: 160.3698 uA (at most 220) at x_fs_162_cold_high |
-| x_fs_162_cold_high | tail | tail x_fs_162_cold_high: tail_vsd_mv=252.21 |
-| x_fs_162_cold_high | ceiling | ceiling x_fs_162_cold_high iph=40u: out_vsd_mv=384.23 |
-| x_sf_198_hot_low | transfer | transfer x_sf_198_hot_low: slope_error_pct=-0.000431, abs_error_mv=95.422, rel_error_mv=0.13014, rf_kohm=17.611<br>row slope, met on the schematic: -0.000431 % (at least -0.2, at most 0.2) at x_sf_198_hot_low<br>row transfer_typical, missed on the schematic: 95.42165 mV (at most 8) at x_sf_198_hot_low<br>row transfer, met on the schematic: 0.130139 mV (at most 8) at x_sf_198_hot_low |
-| x_sf_198_hot_low | settle | settle x_sf_198_hot_low: rise_us=0.50634, fall_us=0.51191<br>row settle_rise, met on the schematic: 0.506339 us (at most 1.5) at x_sf_198_hot_low<br>row settle_fall, met on the schematic: 0.511906 us (at most 1.5) at x_sf_198_hot_low |
-| x_sf_198_hot_low | loop | loop x_sf_198_hot_low iph=0.0: pm_deg=59.466, ugf_mhz=12.112, gm_upper_db=17.094, outer_pm_deg=59.265, outer_ugf_mhz=2.349, outer_gm_upper_db=14.753<br>loop x_sf_198_hot_low iph=40u: pm_deg=61.91, ugf_mhz=14.605, gm_upper_db=15.638, outer_pm_deg=60.758, outer_ugf_mhz=2.3367, outer_gm_upper_db=16.024<br>row phase_margin, met on the schematic: 59.46626 deg (at least 55) at x_sf_198_hot_low iph=0.0; 2 values from 59.466 to 61.91<br>row outer_phase_margin, met on the schematic: 59.2653 deg (at least 55) at x_sf_198_hot_low iph=0.0; 2 values from 59.265 to 60.758 |
-| x_sf_198_hot_low | psrr | psrr x_sf_198_hot_low iph=0.0: at_10k_db=82.798, at_1m_db=41.295, worst_db=22.474, worst_mhz=12.589<br>psrr x_sf_198_hot_low iph=40u: at_10k_db=81.162, at_1m_db=39.686, worst_db=21.072, worst_mhz=15.849<br>row psrr_10k, met on the schematic: 81.16206 dB (at least 46) at x_sf_198_hot_low iph=40u; 2 values from 81.162 to 82.798<br>row psrr_1m, met on the schematic: 39.68578 dB (at least 20) at x_sf_198_hot_low iph=40u; 2 values from 39.686 to 41.295<br>row psrr_hf, met on the schematic: 21.07202 dB (at least 20) at x_sf_198_hot_low iph=40u; 2 values from 21.072 to 22.474 |
-| x_sf_198_hot_low | startup | startup x_sf_198_hot_low iph=0.0: settle_us=9.746, ibias_peak_v=0.78678, ibias_over_avdd_mv=-0<br>startup x_sf_198_hot_low iph=40u: settle_us=9.7423, ibias_peak_v=0.78678, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.745974 us (at most 30) at x_sf_198_hot_low iph=0.0; 2 values from 9.7423 to 9.746 |
-| x_sf_198_hot_low | gain | gain x_sf_198_hot_low: dc_db=118.71<br>row dc_gain, met on the schematic: 118.7096 dB (at least 100) at x_sf_198_hot_low |
-| x_sf_198_hot_low | supply | supply x_sf_198_hot_low: idd_ua=159.17<br>row supply_current, met on the schematic: 159.1727 uA (at most 220) at x_sf_198_hot_low |
-| x_sf_198_hot_low | tail | tail x_sf_198_hot_low: tail_vsd_mv=773.64 |
-| x_sf_198_hot_low | ceiling | ceiling x_sf_198_hot_low iph=40u: out_vsd_mv=925.21 |
-| x_fs_198_hot_low | transfer | transfer x_fs_198_hot_low: slope_error_pct=-0.000545, abs_error_mv=95.485, rel_error_mv=0.067157, rf_kohm=17.611<br>row slope, met on the schematic: -0.000545 % (at least -0.2, at most 0.2) at x_fs_198_hot_low<br>row transfer_typical, missed on the schematic: 95.48544 mV (at most 8) at x_fs_198_hot_low<br>row transfer, met on the schematic: 0.067157 mV (at most 8) at x_fs_198_hot_low |
-| x_fs_198_hot_low | settle | settle x_fs_198_hot_low: rise_us=0.53349, fall_us=0.51072<br>row settle_rise, met on the schematic: 0.533486 us (at most 1.5) at x_fs_198_hot_low<br>row settle_fall, met on the schematic: 0.510716 us (at most 1.5) at x_fs_198_hot_low |
-| x_fs_198_hot_low | loop | loop x_fs_198_hot_low iph=0.0: pm_deg=58.833, ugf_mhz=12.012, gm_upper_db=17.141, outer_pm_deg=59.27, outer_ugf_mhz=2.3517, outer_gm_upper_db=14.645<br>loop x_fs_198_hot_low iph=40u: pm_deg=61.262, ugf_mhz=14.405, gm_upper_db=15.702, outer_pm_deg=60.735, outer_ugf_mhz=2.3392, outer_gm_upper_db=15.889<br>row phase_margin, met on the schematic: 58.83334 deg (at least 55) at x_fs_198_hot_low iph=0.0; 2 values from 58.833 to 61.262<br>row outer_phase_margin, met on the schematic: 59.26961 deg (at least 55) at x_fs_198_hot_low iph=0.0; 2 values from 59.27 to 60.735 |
-| x_fs_198_hot_low | psrr | psrr x_fs_198_hot_low iph=0.0: at_10k_db=82.73, at_1m_db=41.215, worst_db=22.008, worst_mhz=12.589<br>psrr x_fs_198_hot_low iph=40u: at_10k_db=81.145, at_1m_db=39.653, worst_db=20.674, worst_mhz=15.849<br>row psrr_10k, met on the schematic: 81.14526 dB (at least 46) at x_fs_198_hot_low iph=40u; 2 values from 81.145 to 82.73<br>row psrr_1m, met on the schematic: 39.65289 dB (at least 20) at x_fs_198_hot_low iph=40u; 2 values from 39.653 to 41.215<br>row psrr_hf, met on the schematic: 20.67369 dB (at least 20) at x_fs_198_hot_low iph=40u; 2 values from 20.674 to 22.008 |
-| x_fs_198_hot_low | startup | startup x_fs_198_hot_low iph=0.0: settle_us=9.7476, ibias_peak_v=0.84286, ibias_over_avdd_mv=-0<br>startup x_fs_198_hot_low iph=40u: settle_us=9.744, ibias_peak_v=0.84285, ibias_over_avdd_mv=0<br>row startup, met on the schematic: 9.747566 us (at most 30) at x_fs_198_hot_low iph=0.0; 2 values from 9.744 to 9.7476 |
-| x_fs_198_hot_low | gain | gain x_fs_198_hot_low: dc_db=116.7<br>row dc_gain, met on the schematic: 116.7013 dB (at least 100) at x_fs_198_hot_low |
-| x_fs_198_hot_low | supply | supply x_fs_198_hot_low: idd_ua=160.92<br>row supply_current, met on the schematic: 160.9197 uA (at most 220) at x_fs_198_hot_low |
-| x_fs_198_hot_low | tail | tail x_fs_198_hot_low: tail_vsd_mv=856.83 |
-| x_fs_198_hot_low | ceiling | ceiling x_fs_198_hot_low iph=40u: out_vsd_mv=925.27 |
-| ss_cold | offset | offset ss_cold mismatch: out_mv=-1.2075..1.5968(sigma 0.66)<br>row offset, met on the schematic: 2.322539 mV (at least -15, at most 15) at ss_cold, 3sigma of 30 samples; 2 values from -1.6347 to 2.3225 |
-| ff_hot | offset | no output (failed) |
+| x_ff_162_hot_low | transfer | transfer x_ff_162_hot_low: slope_error_pct=-0.000552, abs_error_mv=92.744, rel_error_mv=0.085157, rf_kohm=17.679<br>row slope, met: -0.000552 % (at least -0.2, at most 0.2) at x_ff_162_hot_low<br>row transfer_typical, missed: 92.74358 mV (at most 8) at x_ff_162_hot_low<br>row transfer, met: 0.085157 mV (at most 8) at x_ff_162_hot_low |
+| x_ff_162_cold_low | transfer | transfer x_ff_162_cold_low: slope_error_pct=-0.000233, abs_error_mv=133.29, rel_error_mv=0.055509, rf_kohm=16.666<br>row slope, met: -0.000233 % (at least -0.2, at most 0.2) at x_ff_162_cold_low<br>row transfer_typical, missed: 133.29 mV (at most 8) at x_ff_162_cold_low<br>row transfer, met: 0.055509 mV (at most 8) at x_ff_162_cold_low |
+| x_ff_198_cold_low | transfer | transfer x_ff_198_cold_low: slope_error_pct=-0.000198, abs_error_mv=133.3, rel_error_mv=0.047002, rf_kohm=16.666<br>row slope, met: -0.000198 % (at least -0.2, at most 0.2) at x_ff_198_cold_low<br>row transfer_typical, missed: 133.2983 mV (at most 8) at x_ff_198_cold_low<br>row transfer, met: 0.047002 mV (at most 8) at x_ff_198_cold_low |
+| x_ss_198_hot_high | transfer | transfer x_ss_198_hot_high: slope_error_pct=-0.000379, abs_error_mv=135.74, rel_error_mv=0.010741, rf_kohm=23.394<br>row slope, met: -0.000379 % (at least -0.2, at most 0.2) at x_ss_198_hot_high<br>row transfer_typical, missed: 135.7363 mV (at most 8) at x_ss_198_hot_high<br>row transfer, met: 0.010741 mV (at most 8) at x_ss_198_hot_high |
+| x_ss_162_cold_low | transfer | transfer x_ss_162_cold_low: slope_error_pct=-0.000228, abs_error_mv=138.47, rel_error_mv=0.014376, rf_kohm=16.539<br>row slope, met: -0.000228 % (at least -0.2, at most 0.2) at x_ss_162_cold_low<br>row transfer_typical, missed: 138.4736 mV (at most 8) at x_ss_162_cold_low<br>row transfer, met: 0.014376 mV (at most 8) at x_ss_162_cold_low |
+| x_ff_198_hot_high | transfer | transfer x_ff_198_hot_high: slope_error_pct=-0.000384, abs_error_mv=143.11, rel_error_mv=0.13095, rf_kohm=23.575<br>row slope, met: -0.000384 % (at least -0.2, at most 0.2) at x_ff_198_hot_high<br>row transfer_typical, missed: 143.1115 mV (at most 8) at x_ff_198_hot_high<br>row transfer, met: 0.130947 mV (at most 8) at x_ff_198_hot_high |
+| x_ff_162_hot_high | transfer | transfer x_ff_162_hot_high: slope_error_pct=-0.000459, abs_error_mv=143.12, rel_error_mv=0.13686, rf_kohm=23.575<br>row slope, met: -0.000459 % (at least -0.2, at most 0.2) at x_ff_162_hot_high<br>row transfer_typical, missed: 143.1166 mV (at most 8) at x_ff_162_hot_high<br>row transfer, met: 0.136859 mV (at most 8) at x_ff_162_hot_high |
+| x_sf_162_cold_high | transfer | transfer x_sf_162_cold_high: slope_error_pct=-0.000184, abs_error_mv=85.525, rel_error_mv=0.089482, rf_kohm=22.136<br>row slope, met: -0.000184 % (at least -0.2, at most 0.2) at x_sf_162_cold_high<br>row transfer_typical, missed: 85.52536 mV (at most 8) at x_sf_162_cold_high<br>row transfer, met: 0.089482 mV (at most 8) at x_sf_162_cold_high |
+| x_fs_162_cold_high | transfer | transfer x_fs_162_cold_high: slope_error_pct=-0.0002, abs_error_mv=85.466, rel_error_mv=0.030639, rf_kohm=22.136<br>row slope, met: -0.0002 % (at least -0.2, at most 0.2) at x_fs_162_cold_high<br>row transfer_typical, missed: 85.46637 mV (at most 8) at x_fs_162_cold_high<br>row transfer, met: 0.030639 mV (at most 8) at x_fs_162_cold_high |
+| x_sf_198_hot_low | transfer | transfer x_sf_198_hot_low: slope_error_pct=-0.000428, abs_error_mv=95.489, rel_error_mv=0.063138, rf_kohm=17.611<br>row slope, met: -0.000428 % (at least -0.2, at most 0.2) at x_sf_198_hot_low<br>row transfer_typical, missed: 95.48862 mV (at most 8) at x_sf_198_hot_low<br>row transfer, met: 0.063138 mV (at most 8) at x_sf_198_hot_low |
+| x_fs_198_hot_low | transfer | transfer x_fs_198_hot_low: slope_error_pct=-0.000549, abs_error_mv=95.617, rel_error_mv=0.068755, rf_kohm=17.611<br>row slope, met: -0.000549 % (at least -0.2, at most 0.2) at x_fs_198_hot_low<br>row transfer_typical, missed: 95.61748 mV (at most 8) at x_fs_198_hot_low<br>row transfer, met: 0.068755 mV (at most 8) at x_fs_198_hot_low |
+| x_ff_162_hot_low | settle | settle x_ff_162_hot_low: rise_us=0.53881, fall_us=0.54521<br>row settle_rise, met: 0.538808 us (at most 1.5) at x_ff_162_hot_low<br>row settle_fall, met: 0.545211 us (at most 1.5) at x_ff_162_hot_low |
+| x_ff_162_cold_low | settle | settle x_ff_162_cold_low: rise_us=0.47976, fall_us=0.49665<br>row settle_rise, met: 0.479761 us (at most 1.5) at x_ff_162_cold_low<br>row settle_fall, met: 0.496647 us (at most 1.5) at x_ff_162_cold_low |
+| x_ff_198_cold_low | settle | settle x_ff_198_cold_low: rise_us=0.47032, fall_us=0.48409<br>row settle_rise, met: 0.470317 us (at most 1.5) at x_ff_198_cold_low<br>row settle_fall, met: 0.48409 us (at most 1.5) at x_ff_198_cold_low |
+| x_ss_198_hot_high | settle | settle x_ss_198_hot_high: rise_us=0.81907, fall_us=0.80596<br>row settle_rise, met: 0.819067 us (at most 1.5) at x_ss_198_hot_high<br>row settle_fall, met: 0.80596 us (at most 1.5) at x_ss_198_hot_high |
+| x_ss_162_cold_low | settle | settle x_ss_162_cold_low: rise_us=0.47712, fall_us=0.49517<br>row settle_rise, met: 0.47712 us (at most 1.5) at x_ss_162_cold_low<br>row settle_fall, met: 0.495167 us (at most 1.5) at x_ss_162_cold_low |
+| x_ff_198_hot_high | settle | settle x_ff_198_hot_high: rise_us=0.8031, fall_us=0.80971<br>row settle_rise, met: 0.803096 us (at most 1.5) at x_ff_198_hot_high<br>row settle_fall, met: 0.809714 us (at most 1.5) at x_ff_198_hot_high |
+| x_ff_162_hot_high | settle | settle x_ff_162_hot_high: rise_us=0.81456, fall_us=0.82292<br>row settle_rise, met: 0.814561 us (at most 1.5) at x_ff_162_hot_high<br>row settle_fall, met: 0.822924 us (at most 1.5) at x_ff_162_hot_high |
+| x_sf_162_cold_high | settle | settle x_sf_162_cold_high: rise_us=0.72315, fall_us=0.76461<br>row settle_rise, met: 0.723149 us (at most 1.5) at x_sf_162_cold_high<br>row settle_fall, met: 0.764609 us (at most 1.5) at x_sf_162_cold_high |
+| x_fs_162_cold_high | settle | settle x_fs_162_cold_high: rise_us=0.71752, fall_us=0.74879<br>row settle_rise, met: 0.717524 us (at most 1.5) at x_fs_162_cold_high<br>row settle_fall, met: 0.748785 us (at most 1.5) at x_fs_162_cold_high |
+| x_sf_198_hot_low | settle | settle x_sf_198_hot_low: rise_us=0.52686, fall_us=0.53621<br>row settle_rise, met: 0.526856 us (at most 1.5) at x_sf_198_hot_low<br>row settle_fall, met: 0.536205 us (at most 1.5) at x_sf_198_hot_low |
+| x_fs_198_hot_low | settle | settle x_fs_198_hot_low: rise_us=0.56925, fall_us=0.5351<br>row settle_rise, met: 0.569247 us (at most 1.5) at x_fs_198_hot_low<br>row settle_fall, met: 0.535101 us (at most 1.5) at x_fs_198_hot_low |
+| x_ff_162_hot_low | loop | loop x_ff_162_hot_low iph=0.0: pm_deg=61.243, ugf_mhz=10.67, gm_upper_db=17.495, outer_pm_deg=57.848, outer_ugf_mhz=2.2219, outer_gm_upper_db=13.91<br>loop x_ff_162_hot_low iph=40u: pm_deg=64.675, ugf_mhz=12.788, gm_upper_db=16.2, outer_pm_deg=59.323, outer_ugf_mhz=2.202, outer_gm_upper_db=15.195<br>row phase_margin, met: 61.24344 deg (at least 55) at x_ff_162_hot_low iph=0.0; 2 values from 61.243 to 64.675<br>row outer_phase_margin, met: 57.84828 deg (at least 55) at x_ff_162_hot_low iph=0.0; 2 values from 57.848 to 59.323 |
+| x_ff_162_cold_low | loop | loop x_ff_162_cold_low iph=0.0: pm_deg=72.982, ugf_mhz=21.603, gm_upper_db=14.717, outer_pm_deg=58.796, outer_ugf_mhz=2.6977, outer_gm_upper_db=17.54<br>loop x_ff_162_cold_low iph=40u: pm_deg=71.62, ugf_mhz=27.359, gm_upper_db=13.356, outer_pm_deg=60.23, outer_ugf_mhz=2.6913, outer_gm_upper_db=18.752<br>row phase_margin, met: 71.62018 deg (at least 55) at x_ff_162_cold_low iph=40u; 2 values from 71.62 to 72.982<br>row outer_phase_margin, met: 58.79599 deg (at least 55) at x_ff_162_cold_low iph=0.0; 2 values from 58.796 to 60.23 |
+| x_ff_198_cold_low | loop | loop x_ff_198_cold_low iph=0.0: pm_deg=72.484, ugf_mhz=22.444, gm_upper_db=14.492, outer_pm_deg=58.839, outer_ugf_mhz=2.7703, outer_gm_upper_db=17.484<br>loop x_ff_198_cold_low iph=40u: pm_deg=70.442, ugf_mhz=28.959, gm_upper_db=12.985, outer_pm_deg=60.36, outer_ugf_mhz=2.7687, outer_gm_upper_db=18.757<br>row phase_margin, met: 70.4419 deg (at least 55) at x_ff_198_cold_low iph=40u; 2 values from 70.442 to 72.484<br>row outer_phase_margin, met: 58.839 deg (at least 55) at x_ff_198_cold_low iph=0.0; 2 values from 58.839 to 60.36 |
+| x_ss_198_hot_high | loop | loop x_ss_198_hot_high iph=0.0: pm_deg=73.787, ugf_mhz=16.47, gm_upper_db=14.515, outer_pm_deg=63.949, outer_ugf_mhz=1.7376, outer_gm_upper_db=18.35<br>loop x_ss_198_hot_high iph=40u: pm_deg=71.893, ugf_mhz=21.023, gm_upper_db=13.197, outer_pm_deg=65.032, outer_ugf_mhz=1.7263, outer_gm_upper_db=19.706<br>row phase_margin, met: 71.89304 deg (at least 55) at x_ss_198_hot_high iph=40u; 2 values from 71.893 to 73.787<br>row outer_phase_margin, met: 63.94927 deg (at least 55) at x_ss_198_hot_high iph=0.0; 2 values from 63.949 to 65.032 |
+| x_ss_162_cold_low | loop | loop x_ss_162_cold_low iph=0.0: pm_deg=72.309, ugf_mhz=19.014, gm_upper_db=15.345, outer_pm_deg=57.91, outer_ugf_mhz=2.7028, outer_gm_upper_db=16.652<br>loop x_ss_162_cold_low iph=40u: pm_deg=71.968, ugf_mhz=23.87, gm_upper_db=14.015, outer_pm_deg=59.373, outer_ugf_mhz=2.6947, outer_gm_upper_db=17.863<br>row phase_margin, met: 71.9682 deg (at least 55) at x_ss_162_cold_low iph=40u; 2 values from 71.968 to 72.309<br>row outer_phase_margin, met: 57.90983 deg (at least 55) at x_ss_162_cold_low iph=0.0; 2 values from 57.91 to 59.373 |
+| x_ff_198_hot_high | loop | loop x_ff_198_hot_high iph=0.0: pm_deg=73.133, ugf_mhz=18.816, gm_upper_db=13.879, outer_pm_deg=64.785, outer_ugf_mhz=1.7388, outer_gm_upper_db=19.217<br>loop x_ff_198_hot_high iph=40u: pm_deg=70.373, ugf_mhz=24.069, gm_upper_db=12.555, outer_pm_deg=65.796, outer_ugf_mhz=1.7275, outer_gm_upper_db=20.569<br>row phase_margin, met: 70.37335 deg (at least 55) at x_ff_198_hot_high iph=40u; 2 values from 70.373 to 73.133<br>row outer_phase_margin, met: 64.78478 deg (at least 55) at x_ff_198_hot_high iph=0.0; 2 values from 64.785 to 65.796 |
+| x_ff_162_hot_high | loop | loop x_ff_162_hot_high iph=0.0: pm_deg=73.703, ugf_mhz=18.168, gm_upper_db=14.091, outer_pm_deg=64.685, outer_ugf_mhz=1.7106, outer_gm_upper_db=19.176<br>loop x_ff_162_hot_high iph=40u: pm_deg=72.915, ugf_mhz=22.357, gm_upper_db=13.086, outer_pm_deg=65.627, outer_ugf_mhz=1.6804, outer_gm_upper_db=20.484<br>row phase_margin, met: 72.91456 deg (at least 55) at x_ff_162_hot_high iph=40u; 2 values from 72.915 to 73.703<br>row outer_phase_margin, met: 64.6846 deg (at least 55) at x_ff_162_hot_high iph=0.0; 2 values from 64.685 to 65.627 |
+| x_sf_162_cold_high | loop | loop x_sf_162_cold_high iph=0.0: pm_deg=65.108, ugf_mhz=34.996, gm_upper_db=11.533, outer_pm_deg=65.46, outer_ugf_mhz=2.0839, outer_gm_upper_db=21.319<br>loop x_sf_162_cold_high iph=40u: pm_deg=61.182, ugf_mhz=42.758, gm_upper_db=10.484, outer_pm_deg=66.478, outer_ugf_mhz=2.0748, outer_gm_upper_db=22.535<br>row phase_margin, met: 61.18229 deg (at least 55) at x_sf_162_cold_high iph=40u; 2 values from 61.182 to 65.108<br>row outer_phase_margin, met: 65.46028 deg (at least 55) at x_sf_162_cold_high iph=0.0; 2 values from 65.46 to 66.478 |
+| x_fs_162_cold_high | loop | loop x_fs_162_cold_high iph=0.0: pm_deg=65.025, ugf_mhz=34.731, gm_upper_db=11.522, outer_pm_deg=65.589, outer_ugf_mhz=2.1203, outer_gm_upper_db=21.007<br>loop x_fs_162_cold_high iph=40u: pm_deg=60.881, ugf_mhz=42.917, gm_upper_db=10.376, outer_pm_deg=66.667, outer_ugf_mhz=2.1116, outer_gm_upper_db=22.253<br>row phase_margin, met: 60.8809 deg (at least 55) at x_fs_162_cold_high iph=40u; 2 values from 60.881 to 65.025<br>row outer_phase_margin, met: 65.58878 deg (at least 55) at x_fs_162_cold_high iph=0.0; 2 values from 65.589 to 66.667 |
+| x_sf_198_hot_low | loop | loop x_sf_198_hot_low iph=0.0: pm_deg=59.629, ugf_mhz=10.466, gm_upper_db=17.577, outer_pm_deg=57.425, outer_ugf_mhz=2.2577, outer_gm_upper_db=13.44<br>loop x_sf_198_hot_low iph=40u: pm_deg=62.917, ugf_mhz=12.683, gm_upper_db=16.148, outer_pm_deg=59.024, outer_ugf_mhz=2.2431, outer_gm_upper_db=14.749<br>row phase_margin, met: 59.62888 deg (at least 55) at x_sf_198_hot_low iph=0.0; 2 values from 59.629 to 62.917<br>row outer_phase_margin, met: 57.42504 deg (at least 55) at x_sf_198_hot_low iph=0.0; 2 values from 57.425 to 59.024 |
+| x_fs_198_hot_low | loop | loop x_fs_198_hot_low iph=0.0: pm_deg=58.883, ugf_mhz=10.371, gm_upper_db=17.634, outer_pm_deg=57.453, outer_ugf_mhz=2.2576, outer_gm_upper_db=13.359<br>loop x_fs_198_hot_low iph=40u: pm_deg=62.187, ugf_mhz=12.526, gm_upper_db=16.2, outer_pm_deg=59.058, outer_ugf_mhz=2.2429, outer_gm_upper_db=14.66<br>row phase_margin, met: 58.88275 deg (at least 55) at x_fs_198_hot_low iph=0.0; 2 values from 58.883 to 62.187<br>row outer_phase_margin, met: 57.45292 deg (at least 55) at x_fs_198_hot_low iph=0.0; 2 values from 57.453 to 59.058 |
+| x_ff_162_hot_low | psrr | psrr x_ff_162_hot_low iph=0.0: at_10k_db=80.483, at_1m_db=38.705, worst_db=19.838, worst_mhz=8.9125<br>psrr x_ff_162_hot_low iph=40u: at_10k_db=77.845, at_1m_db=36.087, worst_db=18.288, worst_mhz=10<br>row psrr_10k, met: 77.84521 dB (at least 46) at x_ff_162_hot_low iph=40u; 2 values from 77.845 to 80.483<br>row psrr_1m, met: 36.0867 dB (at least 20) at x_ff_162_hot_low iph=40u; 2 values from 36.087 to 38.705<br>row psrr_hf, missed: 18.28812 dB (at least 20) at x_ff_162_hot_low iph=40u; 2 values from 18.288 to 19.838, 2 outside |
+| x_ff_162_cold_low | psrr | psrr x_ff_162_cold_low iph=0.0: at_10k_db=81.261, at_1m_db=42.817, worst_db=21.539, worst_mhz=39.811<br>psrr x_ff_162_cold_low iph=40u: at_10k_db=79.845, at_1m_db=40.253, worst_db=19.806, worst_mhz=56.234<br>row psrr_10k, met: 79.84504 dB (at least 46) at x_ff_162_cold_low iph=40u; 2 values from 79.845 to 81.261<br>row psrr_1m, met: 40.25267 dB (at least 20) at x_ff_162_cold_low iph=40u; 2 values from 40.253 to 42.817<br>row psrr_hf, missed: 19.8061 dB (at least 20) at x_ff_162_cold_low iph=40u; 2 values from 19.806 to 21.539, 1 outside |
+| x_ff_198_cold_low | psrr | psrr x_ff_198_cold_low iph=0.0: at_10k_db=86.596, at_1m_db=44.998, worst_db=22.261, worst_mhz=50.119<br>psrr x_ff_198_cold_low iph=40u: at_10k_db=85.245, at_1m_db=43.703, worst_db=20.541, worst_mhz=63.096<br>row psrr_10k, met: 85.24493 dB (at least 46) at x_ff_198_cold_low iph=40u; 2 values from 85.245 to 86.596<br>row psrr_1m, met: 43.70311 dB (at least 20) at x_ff_198_cold_low iph=40u; 2 values from 43.703 to 44.998<br>row psrr_hf, met: 20.5412 dB (at least 20) at x_ff_198_cold_low iph=40u; 2 values from 20.541 to 22.261 |
+| x_ss_198_hot_high | psrr | psrr x_ss_198_hot_high iph=0.0: at_10k_db=81.027, at_1m_db=38.366, worst_db=22.022, worst_mhz=39.811<br>psrr x_ss_198_hot_high iph=40u: at_10k_db=78.533, at_1m_db=36.094, worst_db=20.148, worst_mhz=44.668<br>row psrr_10k, met: 78.53272 dB (at least 46) at x_ss_198_hot_high iph=40u; 2 values from 78.533 to 81.027<br>row psrr_1m, met: 36.09379 dB (at least 20) at x_ss_198_hot_high iph=40u; 2 values from 36.094 to 38.366<br>row psrr_hf, met: 20.14781 dB (at least 20) at x_ss_198_hot_high iph=40u; 2 values from 20.148 to 22.022 |
+| x_ss_162_cold_low | psrr | psrr x_ss_162_cold_low iph=0.0: at_10k_db=78.951, at_1m_db=42.773, worst_db=20.966, worst_mhz=22.387<br>psrr x_ss_162_cold_low iph=40u: at_10k_db=77.939, at_1m_db=39.856, worst_db=19.387, worst_mhz=39.811<br>row psrr_10k, met: 77.93902 dB (at least 46) at x_ss_162_cold_low iph=40u; 2 values from 77.939 to 78.951<br>row psrr_1m, met: 39.85581 dB (at least 20) at x_ss_162_cold_low iph=40u; 2 values from 39.856 to 42.773<br>row psrr_hf, missed: 19.38664 dB (at least 20) at x_ss_162_cold_low iph=40u; 2 values from 19.387 to 20.966, 1 outside |
+| x_ff_198_hot_high | psrr | psrr x_ff_198_hot_high iph=0.0: at_10k_db=80.987, at_1m_db=38.405, worst_db=22.022, worst_mhz=44.668<br>psrr x_ff_198_hot_high iph=40u: at_10k_db=78.511, at_1m_db=36.157, worst_db=20.069, worst_mhz=50.119<br>row psrr_10k, met: 78.51147 dB (at least 46) at x_ff_198_hot_high iph=40u; 2 values from 78.511 to 80.987<br>row psrr_1m, met: 36.15675 dB (at least 20) at x_ff_198_hot_high iph=40u; 2 values from 36.157 to 38.405<br>row psrr_hf, met: 20.06918 dB (at least 20) at x_ff_198_hot_high iph=40u; 2 values from 20.069 to 22.022 |
+| x_ff_162_hot_high | psrr | psrr x_ff_162_hot_high iph=0.0: at_10k_db=78.768, at_1m_db=36.436, worst_db=21.621, worst_mhz=39.811<br>psrr x_ff_162_hot_high iph=40u: at_10k_db=73.378, at_1m_db=31.251, worst_db=19.144, worst_mhz=44.668<br>row psrr_10k, met: 73.37842 dB (at least 46) at x_ff_162_hot_high iph=40u; 2 values from 73.378 to 78.768<br>row psrr_1m, met: 31.2507 dB (at least 20) at x_ff_162_hot_high iph=40u; 2 values from 31.251 to 36.436<br>row psrr_hf, missed: 19.14424 dB (at least 20) at x_ff_162_hot_high iph=40u; 2 values from 19.144 to 21.621, 1 outside |
+| x_sf_162_cold_high | psrr | psrr x_sf_162_cold_high iph=0.0: at_10k_db=74.83, at_1m_db=40.228, worst_db=19.384, worst_mhz=63.096<br>psrr x_sf_162_cold_high iph=40u: at_10k_db=73.612, at_1m_db=35.605, worst_db=17.077, worst_mhz=70.795<br>row psrr_10k, met: 73.61227 dB (at least 46) at x_sf_162_cold_high iph=40u; 2 values from 73.612 to 74.83<br>row psrr_1m, met: 35.60509 dB (at least 20) at x_sf_162_cold_high iph=40u; 2 values from 35.605 to 40.228<br>row psrr_hf, missed: 17.07694 dB (at least 20) at x_sf_162_cold_high iph=40u; 2 values from 17.077 to 19.384, 2 outside |
+| x_fs_162_cold_high | psrr | psrr x_fs_162_cold_high iph=0.0: at_10k_db=81.303, at_1m_db=40.422, worst_db=20.039, worst_mhz=63.096<br>psrr x_fs_162_cold_high iph=40u: at_10k_db=78.178, at_1m_db=36.737, worst_db=17.821, worst_mhz=70.795<br>row psrr_10k, met: 78.17812 dB (at least 46) at x_fs_162_cold_high iph=40u; 2 values from 78.178 to 81.303<br>row psrr_1m, met: 36.73733 dB (at least 20) at x_fs_162_cold_high iph=40u; 2 values from 36.737 to 40.422<br>row psrr_hf, missed: 17.82074 dB (at least 20) at x_fs_162_cold_high iph=40u; 2 values from 17.821 to 20.039, 1 outside |
+| x_sf_198_hot_low | psrr | psrr x_sf_198_hot_low iph=0.0: at_10k_db=82.854, at_1m_db=40.72, worst_db=20.492, worst_mhz=8.9125<br>psrr x_sf_198_hot_low iph=40u: at_10k_db=81.122, at_1m_db=39.126, worst_db=19.5, worst_mhz=10<br>row psrr_10k, met: 81.12163 dB (at least 46) at x_sf_198_hot_low iph=40u; 2 values from 81.122 to 82.854<br>row psrr_1m, met: 39.12597 dB (at least 20) at x_sf_198_hot_low iph=40u; 2 values from 39.126 to 40.72<br>row psrr_hf, missed: 19.50026 dB (at least 20) at x_sf_198_hot_low iph=40u; 2 values from 19.5 to 20.492, 1 outside |
+| x_fs_198_hot_low | psrr | psrr x_fs_198_hot_low iph=0.0: at_10k_db=82.735, at_1m_db=40.648, worst_db=20.169, worst_mhz=8.9125<br>psrr x_fs_198_hot_low iph=40u: at_10k_db=81.096, at_1m_db=39.116, worst_db=19.215, worst_mhz=10<br>row psrr_10k, met: 81.09577 dB (at least 46) at x_fs_198_hot_low iph=40u; 2 values from 81.096 to 82.735<br>row psrr_1m, met: 39.11606 dB (at least 20) at x_fs_198_hot_low iph=40u; 2 values from 39.116 to 40.648<br>row psrr_hf, missed: 19.21533 dB (at least 20) at x_fs_198_hot_low iph=40u; 2 values from 19.215 to 20.169, 1 outside |
+| x_ff_162_hot_low | startup | startup x_ff_162_hot_low iph=0.0: settle_us=9.7476, ibias_peak_v=0.80093, ibias_over_avdd_mv=-0<br>startup x_ff_162_hot_low iph=40u: settle_us=9.7427, ibias_peak_v=0.80093, ibias_over_avdd_mv=0<br>row startup, met: 9.747609 us (at most 30) at x_ff_162_hot_low iph=0.0; 2 values from 9.7427 to 9.7476 |
+| x_ff_162_cold_low | startup | startup x_ff_162_cold_low iph=0.0: settle_us=9.7562, ibias_peak_v=0.86087, ibias_over_avdd_mv=-0<br>startup x_ff_162_cold_low iph=40u: settle_us=9.7529, ibias_peak_v=0.86087, ibias_over_avdd_mv=0<br>row startup, met: 9.756198 us (at most 30) at x_ff_162_cold_low iph=0.0; 2 values from 9.7529 to 9.7562 |
+| x_ff_198_cold_low | startup | startup x_ff_198_cold_low iph=0.0: settle_us=9.7555, ibias_peak_v=0.86175, ibias_over_avdd_mv=-0<br>startup x_ff_198_cold_low iph=40u: settle_us=9.7532, ibias_peak_v=0.86175, ibias_over_avdd_mv=0<br>row startup, met: 9.755471 us (at most 30) at x_ff_198_cold_low iph=0.0; 2 values from 9.7532 to 9.7555 |
+| x_ss_198_hot_high | startup | startup x_ss_198_hot_high iph=0.0: settle_us=9.7416, ibias_peak_v=0.89671, ibias_over_avdd_mv=0<br>startup x_ss_198_hot_high iph=40u: settle_us=9.7359, ibias_peak_v=0.89671, ibias_over_avdd_mv=0<br>row startup, met: 9.741582 us (at most 30) at x_ss_198_hot_high iph=0.0; 2 values from 9.7359 to 9.7416 |
+| x_ss_162_cold_low | startup | startup x_ss_162_cold_low iph=0.0: settle_us=9.7587, ibias_peak_v=0.88669, ibias_over_avdd_mv=0<br>startup x_ss_162_cold_low iph=40u: settle_us=9.7546, ibias_peak_v=0.88669, ibias_over_avdd_mv=0<br>row startup, met: 9.758683 us (at most 30) at x_ss_162_cold_low iph=0.0; 2 values from 9.7546 to 9.7587 |
+| x_ff_198_hot_high | startup | startup x_ff_198_hot_high iph=0.0: settle_us=9.7379, ibias_peak_v=0.87333, ibias_over_avdd_mv=-0<br>startup x_ff_198_hot_high iph=40u: settle_us=9.7323, ibias_peak_v=0.87333, ibias_over_avdd_mv=0<br>row startup, met: 9.737855 us (at most 30) at x_ff_198_hot_high iph=0.0; 2 values from 9.7323 to 9.7379 |
+| x_ff_162_hot_high | startup | startup x_ff_162_hot_high iph=0.0: settle_us=9.7384, ibias_peak_v=0.8721, ibias_over_avdd_mv=-0<br>startup x_ff_162_hot_high iph=40u: settle_us=9.7379, ibias_peak_v=0.8721, ibias_over_avdd_mv=0<br>row startup, met: 9.738417 us (at most 30) at x_ff_162_hot_high iph=0.0; 2 values from 9.7379 to 9.7384 |
+| x_sf_162_cold_high | startup | startup x_sf_162_cold_high iph=0.0: settle_us=9.7397, ibias_peak_v=0.9117, ibias_over_avdd_mv=-0<br>startup x_sf_162_cold_high iph=40u: settle_us=9.739, ibias_peak_v=0.9117, ibias_over_avdd_mv=0<br>row startup, met: 9.739727 us (at most 30) at x_sf_162_cold_high iph=0.0; 2 values from 9.739 to 9.7397 |
+| x_fs_162_cold_high | startup | startup x_fs_162_cold_high iph=0.0: settle_us=9.7509, ibias_peak_v=0.96813, ibias_over_avdd_mv=-0<br>startup x_fs_162_cold_high iph=40u: settle_us=9.7456, ibias_peak_v=0.96813, ibias_over_avdd_mv=0<br>row startup, met: 9.750916 us (at most 30) at x_fs_162_cold_high iph=0.0; 2 values from 9.7456 to 9.7509 |
+| x_sf_198_hot_low | startup | startup x_sf_198_hot_low iph=0.0: settle_us=9.7479, ibias_peak_v=0.7862, ibias_over_avdd_mv=0<br>startup x_sf_198_hot_low iph=40u: settle_us=9.744, ibias_peak_v=0.7862, ibias_over_avdd_mv=0<br>row startup, met: 9.747937 us (at most 30) at x_sf_198_hot_low iph=0.0; 2 values from 9.744 to 9.7479 |
+| x_fs_198_hot_low | startup | startup x_fs_198_hot_low iph=0.0: settle_us=9.7512, ibias_peak_v=0.84332, ibias_over_avdd_mv=-0<br>startup x_fs_198_hot_low iph=40u: settle_us=9.7474, ibias_peak_v=0.84332, ibias_over_avdd_mv=0<br>row startup, met: 9.75123 us (at most 30) at x_fs_198_hot_low iph=0.0; 2 values from 9.7474 to 9.7512 |
+| x_ff_162_hot_low | gain | gain x_ff_162_hot_low: dc_db=116.4<br>row dc_gain, met: 116.3969 dB (at least 100) at x_ff_162_hot_low |
+| x_ff_162_cold_low | gain | gain x_ff_162_cold_low: dc_db=124.12<br>row dc_gain, met: 124.1219 dB (at least 100) at x_ff_162_cold_low |
+| x_ff_198_cold_low | gain | gain x_ff_198_cold_low: dc_db=125.59<br>row dc_gain, met: 125.592 dB (at least 100) at x_ff_198_cold_low |
+| x_ss_198_hot_high | gain | gain x_ss_198_hot_high: dc_db=118.31<br>row dc_gain, met: 118.306 dB (at least 100) at x_ss_198_hot_high |
+| x_ss_162_cold_low | gain | gain x_ss_162_cold_low: dc_db=124.69<br>row dc_gain, met: 124.6878 dB (at least 100) at x_ss_162_cold_low |
+| x_ff_198_hot_high | gain | gain x_ff_198_hot_high: dc_db=117.82<br>row dc_gain, met: 117.8243 dB (at least 100) at x_ff_198_hot_high |
+| x_ff_162_hot_high | gain | gain x_ff_162_hot_high: dc_db=116.42<br>row dc_gain, met: 116.4188 dB (at least 100) at x_ff_162_hot_high |
+| x_sf_162_cold_high | gain | gain x_sf_162_cold_high: dc_db=124.78<br>row dc_gain, met: 124.7833 dB (at least 100) at x_sf_162_cold_high |
+| x_fs_162_cold_high | gain | gain x_fs_162_cold_high: dc_db=124.07<br>row dc_gain, met: 124.0677 dB (at least 100) at x_fs_162_cold_high |
+| x_sf_198_hot_low | gain | gain x_sf_198_hot_low: dc_db=118.76<br>row dc_gain, met: 118.7584 dB (at least 100) at x_sf_198_hot_low |
+| x_fs_198_hot_low | gain | gain x_fs_198_hot_low: dc_db=116.64<br>row dc_gain, met: 116.6365 dB (at least 100) at x_fs_198_hot_low |
+| x_ff_162_hot_low | supply | supply x_ff_162_hot_low: idd_ua=159.49<br>row supply_current, met: 159.4853 uA (at most 220) at x_ff_162_hot_low |
+| x_ff_162_cold_low | supply | supply x_ff_162_cold_low: idd_ua=159.23<br>row supply_current, met: 159.2262 uA (at most 220) at x_ff_162_cold_low |
+| x_ff_198_cold_low | supply | supply x_ff_198_cold_low: idd_ua=159.83<br>row supply_current, met: 159.8272 uA (at most 220) at x_ff_198_cold_low |
+| x_ss_198_hot_high | supply | supply x_ss_198_hot_high: idd_ua=159.99<br>row supply_current, met: 159.9939 uA (at most 220) at x_ss_198_hot_high |
+| x_ss_162_cold_low | supply | supply x_ss_162_cold_low: idd_ua=159.14<br>row supply_current, met: 159.1387 uA (at most 220) at x_ss_162_cold_low |
+| x_ff_198_hot_high | supply | supply x_ff_198_hot_high: idd_ua=159.97<br>row supply_current, met: 159.9682 uA (at most 220) at x_ff_198_hot_high |
+| x_ff_162_hot_high | supply | supply x_ff_162_hot_high: idd_ua=159.45<br>row supply_current, met: 159.4469 uA (at most 220) at x_ff_162_hot_high |
+| x_sf_162_cold_high | supply | supply x_sf_162_cold_high: idd_ua=159.17<br>row supply_current, met: 159.1684 uA (at most 220) at x_sf_162_cold_high |
+| x_fs_162_cold_high | supply | supply x_fs_162_cold_high: idd_ua=159.12<br>row supply_current, met: 159.1232 uA (at most 220) at x_fs_162_cold_high |
+| x_sf_198_hot_low | supply | supply x_sf_198_hot_low: idd_ua=160.13<br>row supply_current, met: 160.1319 uA (at most 220) at x_sf_198_hot_low |
+| x_fs_198_hot_low | supply | supply x_fs_198_hot_low: idd_ua=159.94<br>row supply_current, met: 159.9434 uA (at most 220) at x_fs_198_hot_low |
+| x_ff_162_hot_low | tail | tail x_ff_162_hot_low: tail_vsd_mv=469.55 |
+| x_ff_162_cold_low | tail | tail x_ff_162_cold_low: tail_vsd_mv=223.44 |
+| x_ff_198_cold_low | tail | tail x_ff_198_cold_low: tail_vsd_mv=581.94 |
+| x_ss_198_hot_high | tail | tail x_ss_198_hot_high: tail_vsd_mv=802.48 |
+| x_ss_162_cold_low | tail | tail x_ss_162_cold_low: tail_vsd_mv=198.18 |
+| x_ff_198_hot_high | tail | tail x_ff_198_hot_high: tail_vsd_mv=828.34 |
+| x_ff_162_hot_high | tail | tail x_ff_162_hot_high: tail_vsd_mv=469.59 |
+| x_sf_162_cold_high | tail | tail x_sf_162_cold_high: tail_vsd_mv=168.58 |
+| x_fs_162_cold_high | tail | tail x_fs_162_cold_high: tail_vsd_mv=253.14 |
+| x_sf_198_hot_low | tail | tail x_sf_198_hot_low: tail_vsd_mv=772.75 |
+| x_fs_198_hot_low | tail | tail x_fs_198_hot_low: tail_vsd_mv=857.75 |
+| x_ff_162_hot_low | ceiling | ceiling x_ff_162_hot_low iph=40u: out_vsd_mv=562.53 |
+| x_ff_162_cold_low | ceiling | ceiling x_ff_162_cold_low iph=40u: out_vsd_mv=603.07 |
+| x_ff_198_cold_low | ceiling | ceiling x_ff_198_cold_low iph=40u: out_vsd_mv=963.08 |
+| x_ss_198_hot_high | ceiling | ceiling x_ss_198_hot_high iph=40u: out_vsd_mv=694.04 |
+| x_ss_162_cold_low | ceiling | ceiling x_ss_162_cold_low iph=40u: out_vsd_mv=608.26 |
+| x_ff_198_hot_high | ceiling | ceiling x_ff_198_hot_high iph=40u: out_vsd_mv=686.67 |
+| x_ff_162_hot_high | ceiling | ceiling x_ff_162_hot_high iph=40u: out_vsd_mv=326.66 |
+| x_sf_162_cold_high | ceiling | ceiling x_sf_162_cold_high iph=40u: out_vsd_mv=384.26 |
+| x_fs_162_cold_high | ceiling | ceiling x_fs_162_cold_high iph=40u: out_vsd_mv=384.31 |
+| x_sf_198_hot_low | ceiling | ceiling x_sf_198_hot_low iph=40u: out_vsd_mv=925.27 |
+| x_fs_198_hot_low | ceiling | ceiling x_fs_198_hot_low iph=40u: out_vsd_mv=925.4 |
+| ss_cold | offset | offset ss_cold mismatch: out_mv=-2.3041..1.5098(sigma 1.03)<br>row offset, met: -3.215764 mV (at least -15, at most 15) at ss_cold, 3sigma of 30 samples; 2 values from -3.2158 to 2.9693 |
+| ff_hot | offset | offset ff_hot mismatch: out_mv=-2.3497..1.6478(sigma 1.08)<br>row offset, met: -3.325343 mV (at least -15, at most 15) at ff_hot, 3sigma of 30 samples; 2 values from -3.3253 to 3.171 |

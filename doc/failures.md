@@ -155,3 +155,16 @@ exist yet).
 - A floating n-well (nwell.4) where G6's n-well missed M6/M7's by 0.2 um. Fix: it overlaps theirs.
 - `make layout` kept a stale GDS when Magic stopped inside the script (Magic exits 0 there). Fix: the
   target removes the GDS first and fails unless Magic writes a new one.
+
+## F12. The loop bench read 393 degrees of phase margin on a loop 33 degrees past -1
+
+- Seen: the planted fault tests/faults/cm2_across_stage3.patch (Cm2 across stage 3), run by `signoff sim`
+  of the loop bench on its extraction in a scratch copy: pm_deg 385 to 395 at the four corners, so
+  the phase_margin row passed and the fault went uncaught.
+- Cause: with Cm2 on OUT, the loop at the stage-3 drains rises in phase (lead) and crosses unity at
+  +213 deg, after passing +180 deg while |T| was 4 dB above 1. The measurement took 180 + phase, right
+  only for a loop whose phase falls, and looked for phase crossovers at -180 deg alone.
+- Fix: the margin is 180 - |phase| (the angular distance of T from -1, negative once the phase has
+  passed +-180 deg on its way from DC), and phase crossovers are taken at every odd multiple of 180 deg
+  (benches/measure.py, with tests on rising-phase loops that fail on the old formula). The fault then
+  reads -25 to -35 deg and fails the row; the design's own margins are unchanged (their phase falls).
