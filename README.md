@@ -39,32 +39,48 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 
 ## Results
 
-Figures from the CI run on a clean clone of commit 10b9b4c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`, ending SIGNOFF OPEN): `signoff run signoff/susmon.toml`, on the schematic (no layout yet).
+Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
+(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit cbcaa59,
+2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that run's reports by
+`doc/results.py`.
 
-| row | limit | figure at tt | worst over the corners (as signoff prints it) | verdict |
-|---|---|---|---|---|
-| slope | -0.2 to 0.2 % | -0.000315 | -0.000507 % at ff_hot; 4 values from -0.000507 to -0.000196 | met |
-| settle_rise | <= 1.5 us | 0.433955 | 0.554741 us at ss_hot; 4 values from 0.37229 to 0.55474 | met |
-| settle_fall | <= 1.5 us | 0.441263 | 0.555837 us at ss_hot; 4 values from 0.37387 to 0.55584 | met |
-| phase_margin | >= 55 deg | 67.2771 (Iph 0), 67.5997 (Iph 20u), 67.8024 (Iph 40u) | 63.77695 deg at ff_hot iph=0; 12 values from 63.777 to 70.853 | met |
-| psrr_10k | >= 46 dB | 85.6963 (Iph 0), 85.4507 (Iph 20u), 85.0243 (Iph 40u) | 78.67358 dB at ss_cold iph=40u; 12 values from 78.674 to 86.676 | met |
-| psrr_1m | >= 20 dB | 44.0673 (Iph 0), 43.7884 (Iph 20u), 43.3221 (Iph 40u) | 38.11653 dB at ss_hot iph=40u; 12 values from 38.117 to 45.224 | met |
-| offset | -15 to 15 mV | 2.905424 mV (mean and 3 sigma of the samples) | 2.905424 mV at tt, 3sigma of 30 samples; 2 values from -2.1947 to 2.9054 | met |
-| supply_current | <= 220 uA | 168.82 | 168.8197 uA at tt | met |
-| noise (stretch) | <= 4 nA rms | 3.60294 | 3.602944 nA rms at tt | met |
-| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.1709 dB at ss_cold | met |
-| transfer_typical | <= 8 mV | 0.101305 | 0.101305 mV at tt | met |
-| transfer | <= 8 mV | 0.101305 | 0.137494 mV at ss_hot; 4 values from 0.10131 to 0.13749 | met |
-| startup | <= 30 us | 9.74306 (Iph 0), 9.7427 (Iph 20u), 9.74234 (Iph 40u) | 9.743594 us at ff_hot iph=0; 12 values from 9.734 to 9.7436 | met |
-| dpi_ugf | -15 to 15 % | -0.0083 | -0.0234 % at ff_hot; 4 values from -0.0234 to 0.0035 | met |
-| model_bw | -10 to 10 % | none | there is no [[bench]] named model yet | not met (pending) |
-| rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | met |
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit cbcaa59, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
-That run ended SIGNOFF OPEN: not signed off. Of its two planted faults, tests/faults/rz_too_small.patch
-was caught (row rhp_poles) and tests/faults/cm2_across_stage3.patch was not (a listed miss, with its
-reason in signoff/pending). Every figure is from ngspice at the corner it is printed for, on the schematic. "Pending" rows and the
-parts not built yet are in `signoff/pending`, which `make test` prints. The table is typed out from the
-run's report by `docs/results.py`.
+| row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
+|---|---|---|---|---|---|
+| slope | -0.2 to 0.2 % | -0.000301 | -0.00047 % at ff_hot; 4 values from -0.00047 to -0.000188 | extracted | met |
+| settle_rise | <= 1.5 us | 0.628864 | 0.829835 us at ss_hot; 4 values from 0.53165 to 0.82983 | extracted | met |
+| settle_fall | <= 1.5 us | 0.646052 | 0.819326 us at ss_hot; 4 values from 0.53685 to 0.81933 | extracted | met |
+| phase_margin | >= 55 deg | 73.3827 (Iph 0), 72.5692 (Iph 20u), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 12 values from 61.512 to 74.302 | extracted | met |
+| psrr_10k | >= 46 dB | 82.184 (Iph 0), 81.2756 (Iph 20u), 79.8348 (Iph 40u) | 73.09473 dB at ss_hot iph=40u; 12 values from 73.095 to 82.848 | extracted | met |
+| psrr_1m | >= 20 dB | 40.0569 (Iph 0), 39.1999 (Iph 20u), 37.8278 (Iph 40u) | 30.91392 dB at ss_hot iph=40u; 12 values from 30.914 to 40.71 | extracted | met |
+| offset | -15 to 15 mV | -3.364247 mV (mean and 3 sigma of the samples) | -3.364247 mV at tt, 3sigma of 30 samples; 2 values from -3.3642 to 3.0934 | extracted | met |
+| supply_current | <= 220 uA | 159.684 | 159.6838 uA at tt | extracted | met |
+| noise (stretch) | <= 4 nA rms | 6.23103 | 6.231032 nA rms (at most 4) at tt | extracted | not met |
+| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7671 dB at ss_cold | extracted | met |
+| transfer_typical | <= 8 mV | 0.037833 | 0.037833 mV at tt | extracted | met |
+| transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
+| startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
+| dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
+| model_bw | -10 to 10 % | none | there is no [[bench]] named model yet | none (no bench) | not met (pending) |
+| outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
+| psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
+| rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
+
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit cbcaa59, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+
+| row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
+|---|---|---|---|---|---|
+| phase_margin_core (project's own row) | >= 55 deg | 73.3827 (Iph 0), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 6 values from 61.512 to 73.383 | extracted | met |
+
+That run ended `SIGNOFF OPEN` for signoff/susmon.toml (not signed off: the behavioural model and its row
+model_bw are not built, and are on the pending list) and `SIGNOFF PASS` for signoff/susmon_core.toml (DRC
+in KLayout and Magic, LVS, extraction and its row). Its planted faults were all caught: rz_too_small
+(rows phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin) and, on the drawn core,
+pair_unit_wrong_side (LVS). The stretch rows noise and psrr_hf, which gate nothing, read under their
+limits and are listed in `signoff/pending` with their causes (doc/failures.md, F8 to F10). At the eleven
+crossings of the specification's ranges every locked row held (doc/crossings.md, `make crossings`).
+`make test` prints the pending list.
 
 ## Tools the project needs
 
