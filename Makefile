@@ -1,5 +1,5 @@
-# Susmon: `make` sets up the tools, netlists the leaf cells and prints the typical-corner table;
-# `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
+# Susmon: `make` sets up the tools, netlists the leaf cells, draws the core and prints the typical-corner
+# table; `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
 SHELL := bash
 export PDK_ROOT ?= /opt/pdk
 .SHELLFLAGS := -eu -o pipefail -c
@@ -49,7 +49,7 @@ layout-png: build/gds/susmon_core.gds
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
 # stops make.
-table: setup netlists
+table: setup netlists layout
 	@for bench in $(TABLE_BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  out=$$(signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 2>&1) || true; \
@@ -59,7 +59,7 @@ table: setup netlists
 	done
 
 # The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
-design-benches: setup netlists
+design-benches: setup netlists layout
 	signoff sim signoff/susmon.toml tail --corner ss_cold --samples 0
 	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
 	for corner in tt ss_cold ss_hot ff_hot; do \
@@ -95,7 +95,7 @@ test: pytest signoff pending
 pytest: setup netlists
 	$(PY) -m pytest -q
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:

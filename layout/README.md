@@ -98,8 +98,9 @@ On the extraction at ss_cold, 40 uA: phase margin at the stage-3 drains 62.4 deg
 rejection worst from 1 to 200 MHz 17.5 dB (13.9 before; the schematic reads about 20 dB). VBP stays
 above the aim of about 8 fF: its coupling to N2 and TAIL lies inside M10 and MT (drain strips beside
 their gates), to NB3 and IBIAS inside MB3c. The script with Rz at 5.17 um and Cm2's bottom plate
-on OUT (in a scratch copy) still draws DRC clean; LVS against schematics patched the same way was not
-run here, nor lock, pex, spec and faults of a whole signoff run.
+on OUT (in a scratch copy) still draws DRC clean. The whole `signoff run` of both configurations, with
+their faults checks (the two circuit faults rebuilt and their rows simulated on their extractions, the
+pair fault failing LVS), ran in the CI run on a clean clone of commit cbcaa59 (README, Results).
 
 ## Failures met while drawing
 
