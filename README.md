@@ -40,11 +40,11 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 ## Results
 
 Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
-(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit cbcaa59,
+(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 3c35fa8,
 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that run's reports by
-`doc/results.py`.
+`doc/results.py` (an earlier CI run, of commit cbcaa59, gave the same figures).
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit cbcaa59, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 3c35fa8, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Every figure below is from ngspice at the corner it is printed for, on the extra
 | psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit cbcaa59, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 3c35fa8, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|

@@ -100,7 +100,7 @@ above the aim of about 8 fF: its coupling to N2 and TAIL lies inside M10 and MT 
 their gates), to NB3 and IBIAS inside MB3c. The script with Rz at 5.17 um and Cm2's bottom plate
 on OUT (in a scratch copy) still draws DRC clean. The whole `signoff run` of both configurations, with
 their faults checks (the two circuit faults rebuilt and their rows simulated on their extractions, the
-pair fault failing LVS), ran in the CI run on a clean clone of commit cbcaa59 (README, Results).
+pair fault failing LVS), ran in the CI runs on clean clones of commits cbcaa59 and 3c35fa8 (README, Results).
 
 ## Failures met while drawing
 
