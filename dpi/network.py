@@ -6,7 +6,7 @@ g + s c + gamma / s; its parts are floats (numeric path) or sympy expressions (s
 
 Ideal voltage sources tie nodes: a source to ground makes its node an AC ground (or the input),
 a floating one joins its two nodes into a supernode whose KCL row is the sum of theirs
-(reduction of AC-ground nodes first, as the brief of the method asks: supplies and DC sources
+(reduction of AC-ground nodes first, as the method asks: supplies and DC sources
 carry no signal). Current sources are open unless one is the input.
 """
 
