@@ -384,8 +384,8 @@ def least_rejection(f, vout, vdd, f1, f2):
     rej = -20.0 * np.log10(np.abs(vout / vdd))
     inner = (f > f1) & (f < f2)
     ff = np.concatenate(([f1], f[inner], [f2]))
-    rr = np.concatenate(([np.interp(np.log(f1), np.log(f), rej)], rej[inner],
-                         [np.interp(np.log(f2), np.log(f), rej)]))
+    rr = np.concatenate(([rejection_db(f, vout, vdd, f1)], rej[inner],
+                         [rejection_db(f, vout, vdd, f2)]))
     k = int(np.argmin(rr))
     return float(rr[k]), float(ff[k])
 

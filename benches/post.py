@@ -43,15 +43,15 @@ def settle(folder):
 
 
 def _margins(f, t_loop, prefix, what, notes):
-    """The figures of one probe, each named with prefix; a gain margin with no phase crossing of
-    -180 deg on its side of the crossover is a remark, not a number."""
+    """The figures of one probe, each named with prefix; a gain margin with no phase crossing of an
+    odd multiple of 180 deg on its side of the crossover is a remark, not a number."""
     fig = m.loop_margins(f, t_loop)
     figs = [(prefix + "pm_deg", fig["pm_deg"]), (prefix + "ugf_mhz", fig["ugf_mhz"])]
     for key, side in (("gm_upper_db", "above"), ("gm_lower_db", "below")):
         if fig[key] is None:
-            notes.append(f"loop: {what}: the phase does not cross -180 deg {side} the crossover "
-                         f"({fig['ugf_mhz']:.4g} MHz) within the sweep ({f[0]:.3g} to {f[-1]:.3g} "
-                         f"Hz); {prefix}{key} is not printed")
+            notes.append(f"loop: {what}: the phase crosses no odd multiple of 180 deg (-180, +180, "
+                         f"...) {side} the crossover ({fig['ugf_mhz']:.4g} MHz) within the sweep "
+                         f"({f[0]:.3g} to {f[-1]:.3g} Hz); {prefix}{key} is not printed")
         else:
             figs.append((prefix + key, fig[key]))
     return figs
