@@ -232,23 +232,28 @@ def dc_loop_gain(net: Network, probe, opts: Options = Options()) -> complex:
 
 def margins(f, T):
     """Crossover frequency, phase margin (deg) and gain margin (dB) of a loop gain T (T > 0 at DC
-    for negative feedback). The phase is unwrapped from the lowest frequency."""
+    for negative feedback), as the loop bench measures them (benches/measure.py, loop_margins). The
+    phase is unwrapped from the lowest frequency; the phase margin is 180 - |phase| at the crossover,
+    the angular distance of T from -1 (negative once the phase has passed -180 or +180 deg); the gain
+    margin is -20 log10 |T| where the phase first crosses an odd multiple of 180 deg above the
+    crossover (a conditionally stable loop's crossings below it do not count here)."""
     fc = unity_crossing(f, T)
     if fc is None:
         raise DpiError("the loop gain never falls through 0 dB in the frequency range")
     ph = np.degrees(np.unwrap(np.angle(T)))
-    pm = 180.0 + float(np.interp(np.log10(fc), np.log10(f), ph))
-    # gain margin: |T| where the phase first reaches -180 deg above the crossover (a conditionally
-    # stable loop's crossings below it do not count here)
+    pm = 180.0 - abs(float(np.interp(np.log10(fc), np.log10(f), ph)))
     gm_db = None
+    turns = np.floor((ph + 180.0) / 360.0)      # changes where the phase crosses 180 (2k + 1) deg
     for i in range(len(f) - 1):
-        if ph[i] > -180 >= ph[i + 1]:
-            lf = np.interp(-180, [ph[i + 1], ph[i]], [np.log10(f[i + 1]), np.log10(f[i])])
-            if lf <= np.log10(fc):
-                continue
-            mag = np.interp(lf, np.log10(f), np.log10(np.abs(T)))
-            gm_db = -20 * mag
-            break
+        if turns[i] == turns[i + 1]:
+            continue
+        level = 360.0 * max(turns[i], turns[i + 1]) - 180.0
+        lo, hi = sorted([(ph[i], np.log10(f[i])), (ph[i + 1], np.log10(f[i + 1]))])
+        lf = np.interp(level, [lo[0], hi[0]], [lo[1], hi[1]])
+        if lf <= np.log10(fc):
+            continue
+        gm_db = -20 * np.interp(lf, np.log10(f), np.log10(np.abs(T)))
+        break
     return fc, pm, gm_db
 
 

@@ -151,6 +151,25 @@ def test_margins_of_a_known_loop():
         margins(f, np.full(len(f), 10.0 + 0j))
 
 
+
+@pytest.mark.parametrize("ph_end, pm, gm", [(60.0, 150.0, None), (426.0, -33.0, None),
+                                            (300.0, 180.0 - 150.0, -(60.0 - 20.0 * 3.6))])
+def test_margins_of_a_rising_phase(ph_end, pm, gm):
+    # |T| = 60 - 20 x decade dB from 1 Hz (crossover at 1 kHz), the phase a straight line in log f
+    # from 0 to ph_end over 6 decades: at 1 kHz it is ph_end / 2, and the margin is 180 - |phase|.
+    # With ph_end 300 the phase reaches +180 deg above the crossover, at 3.6 decades (the gain margin
+    # there); with 426 it passed +180 below the crossover and reaches +540 only beyond the sweep.
+    f = np.logspace(0, 6, 6001)
+    lf = np.log10(f)
+    T = 10 ** ((60.0 - 20.0 * lf) / 20) * np.exp(1j * np.radians(ph_end * lf / 6))
+    fc, pm_dpi, gm_dpi = margins(f, T)
+    assert fc == pytest.approx(1e3, rel=1e-6)
+    assert pm_dpi == pytest.approx(pm, abs=0.01)
+    if gm is None:
+        assert gm_dpi is None
+    else:
+        assert gm_dpi == pytest.approx(gm, abs=0.01)
+
 def rc_ladder(R1, C1, R2, C2):
     n = Network()
     n.vsource("vin", "in", "0")
