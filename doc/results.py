@@ -83,17 +83,16 @@ def table(config):
         worst = text if item["status"] != "pass" else text.split(" (")[0] + " at " + text.split(") at ")[-1]
         mark = "none (no bench)" if "no [[bench]]" in text else netlist
         out.append(f"| {row['name']}{kind} | {limit_text(row)} | {at_tt} | {worst} | {mark} | {verdict} |")
-    return report["verdict"] if "verdict" in report else "?", "\n".join(out)
+    return "\n".join(out)
 
 
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: python3 doc/results.py RUN-NAME (the run that made the reports, named in the tables)")
     for config in ("susmon", "susmon_core"):
-        verdict, text = table(config)
         print(f"`signoff run signoff/{config}.toml`, {argv[1]}:")
         print()
-        print(text)
+        print(table(config))
         print()
 
 
