@@ -10,10 +10,10 @@ LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
-TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi
+TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi model
 
-.PHONY: all setup netlists layout layout-png table design-benches crossings sizing test pytest signoff pending clean
-all: setup netlists layout table
+.PHONY: all setup netlists layout model layout-png table design-benches crossings sizing test pytest signoff pending clean
+all: setup netlists layout model table
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -45,6 +45,14 @@ build/gds/susmon_core.gds: layout/susmon_core.tcl
 	test -s $@
 layout-png: build/gds/susmon_core.gds
 	$(PYTHON_EXE) layout/render.py build/gds/susmon_core.gds doc/layout.png
+
+# The behavioural model susmon_amp (Susmon specification, section 7), compiled by OpenVAF for ngspice's
+# OSDI; the model bench fits its parameters at each corner.
+model: build/model/susmon_amp.osdi
+build/model/susmon_amp.osdi: model/susmon_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -s $@
 
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
@@ -95,7 +103,7 @@ test: pytest signoff pending
 pytest: setup netlists
 	$(PY) -m pytest -q
 
-signoff: setup netlists layout
+signoff: setup netlists layout model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:

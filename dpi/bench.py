@@ -104,7 +104,7 @@ def circuit(header: str, leaves: str, core: str | None, title: str) -> str:
     ])
 
 
-def _signoff_inputs():
+def signoff_inputs():
     """The model header, the cells' netlist and the run folder that signoff names, and the core
     netlist; each must exist. Where signoff's netlist is the drawn core's extraction it defines
     susmon_core itself, and the hand-written core is not included (core is None)."""
@@ -123,7 +123,7 @@ def _signoff_inputs():
 
 
 def run(out=sys.stdout) -> dict:
-    header, leaves, workdir, core = _signoff_inputs()
+    header, leaves, workdir, core = signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     title = f"dpi bench: susmon_core open loop, corner {corner}"
     ckt = circuit(str(header), str(leaves), str(core) if core else None, title)
@@ -168,7 +168,7 @@ def run_stability(out=sys.stdout) -> dict:
     right-half-plane pole pair of theirs reads as phase lead, so a phase margin alone does not show
     stability. This bench counts the closed loop's right-half-plane poles (rhp_poles, which must be
     0) and prints the damping and frequency of its least-damped complex pair."""
-    header, leaves, workdir, core = _signoff_inputs()
+    header, leaves, workdir, core = signoff_inputs()
     iph_text = _env("SIGNOFF_IPH")
     try:
         iph = float(iph_text.lower().replace("u", "e-6").replace("n", "e-9"))
