@@ -89,9 +89,13 @@ measure; *low*, a document or build defect.
    * - S2
      - the model's supply path had no stated photocurrent and no printed figure
      - medium
-     - none yet: the model is not built; its rules are in model/README.md (fit and run at 0, 20 and 40 uA,
-       print the 1 MHz supply-rejection error, aim the planted model fault at it)
-     - not built (pending ``model``, ``fault_model``, ``susmon:spec:model_bw``)
+     - the model bench (model/bench.py) fits susmon_amp at 0, 20 and 40 uA, runs the closed loop on model
+       and transistors at each, and prints beside the bandwidth error the 1 MHz supply-rejection error
+       (``model.psrr_1m_error_db``) and the model's least 1 MHz rejection (``model.psrr_1m_db``); the
+       planted model fault is aimed at the latter
+     - rows model_bw, model_psrr_1m and model_psrr_error at every corner; planted fault
+       tests/faults/vbp_decoupling_to_avss.patch, caught by row model_psrr_1m (its note in the patch gives
+       the figure's move at each corner); tests/test_model_fit.py, tests/test_model_va.py
    * - D1
      - ``make``, the README's first command, stopped on a clean clone: its table grepped for
        "name = value" lines, and ``signoff sim`` prints "BENCH tt: name=value, ..."
@@ -142,8 +146,9 @@ measure; *low*, a document or build defect.
      - each circuit fault patches the layout script and netlist/susmon_core.spice together, and its build
        remakes the netlists and the GDS
      - signoff's faults check on tests/faults/rz_too_small.patch and cm2_across_stage3.patch (each with
-       ``build = "make netlists layout"``), and on the layout fault tests/faults/pair_unit_wrong_side.patch
-       (LVS)
+       ``build = "make netlists layout"``), on the model's fault tests/faults/vbp_decoupling_to_avss.patch
+       (the bias leaf's schematic and the layout script; ``build = "make netlists layout model"``), and on
+       the layout fault tests/faults/pair_unit_wrong_side.patch (LVS)
    * - D8
      - the leaves were typed out by a schematic writer: devices with net labels and no wires
      - medium

@@ -223,7 +223,7 @@ def model_parameters(points, vdd0, vlo, vhi, idd, rbias):
     vos = [p.vo for p in points]
     if not vos[0] < vos[1] < vos[2]:
         raise ModelError(f"the output levels {vos} do not rise with the photocurrent")
-    if not vlo < min(vos) and max(vos) < vhi:
+    if not (vlo < min(vos) and max(vos) < vhi):
         raise ModelError(f"the swing {vlo:.3f} to {vhi:.3f} V does not hold the output levels {vos}")
     par = {}
     for name in MOVING:

@@ -168,3 +168,20 @@ exist yet).
   passed +-180 deg on its way from DC), and phase crossovers are taken at every odd multiple of 180 deg
   (benches/measure.py, with tests on rising-phase loops that fail on the old formula). The fault then
   reads -25 to -35 deg and fails the row; the design's own margins are unchanged (their phase falls).
+
+## F13. The model's closed loop found no operating point at ss_cold, 20 and 40 uA
+
+- Seen: the first model bench at ss_cold (`signoff sim signoff/susmon.toml model --corner ss_cold`,
+  2026-12-25) printed a 1 MHz rejection of 310 dB and the same bandwidth at 20 and 40 uA; the model loop's
+  log showed gmin and source stepping failing and the transient operating point taking over, which left
+  OUT at 1.56 V with IN 0.32 V above REF.
+- Cause: two things in the first model. The dominant pole's drive was limited (a tanh knee on A0 vd), so
+  wherever Newton's method stepped outside the linear band, whose width is a microvolt at A0 = 1.7e6, the
+  loop's gain vanished from the Jacobian and no iteration could come back; and the parameters moved
+  piecewise linearly between the three operating points, so the 20 and 40 uA points sat on a kink. The
+  transient operating point that ngspice falls back on cannot settle a pole of 60 ms.
+- Fix: the path from vd to the dominant pole's state is linear, and that state is held within the swing's
+  span by a steep one-sided conductance beyond it (no wind-up, and the loop's gain stays in every
+  iteration); beyond the output's knees a small leak keeps a slope; the parameters move along a quadratic
+  through the three points, smooth at each. The model bench then converged at every corner and
+  photocurrent; at tt, where the first model had converged, its figures moved by under 0.01 points.

@@ -1,21 +1,63 @@
-# Behavioural model (not built yet)
+# Behavioural model: susmon_amp
 
-The Verilog-A model of the Susmon specification, section 7, and of the Susmon architecture, section 6, is
-not built yet; signoff/pending lists it (`model`) and its row (`susmon:spec:model_bw`).
+`susmon_amp.va` is the Verilog-A model of the Susmon amplifier, susmon_core less its feedback network
+(Susmon specification, section 7; Susmon architecture, section 6). `make` compiles it with OpenVAF into
+`build/model/susmon_amp.osdi`, which ngspice loads with `pre_osdi`. It is continuous time only: every pole
+is an internal node with `ddt`, every limit a smooth tanh knee (cross, timer, transition, idtmod and
+absdelay compile in OpenVAF and are wrong, so none is used).
 
-What it will be, with the rules it must keep:
+Pins as the core's: `avdd avss inp inn ibias out`, with INP the core's REF pin and INN its IN pin; OUT is
+the stage-3 drains with Cm1's top plate on them (as susmon ties OUT and CM). The closed loop puts the
+kit's Rf and Cf (the susmon_feedback leaf) between INN and OUT, with the photodiode on INN.
 
-- `susmon_amp`, compiled with OpenVAF, replaces the amplifier (the core less its feedback network):
-  differential gain, three poles and the RNMC zero pair as internal `ddt` nodes, input capacitance,
-  output resistance, smooth (tanh) output limits at the measured swing, and a supply path AVDD to OUT
-  with its own gain, pole and zero.
-- Its parameters come from block simulations that the `model` bench runs at the same corner as the
-  comparison, never from constants typed in.
-- Stage 3 is class A: its current and the output PMOS's drain conductance move with the photocurrent
-  (the output PMOS has over 1.2 V across it at Iph = 0 and about 0.33 V at 40 uA at ss_hot). The fit,
-  the comparison and the ripple records therefore run at Iph = 0, 20 and 40 uA, not at one point.
-- The `model` bench prints, beside the closed-loop bandwidth error of the locked row, the model's
-  1 MHz supply-rejection error against the transistors at each of those photocurrents, so that an error in
-  the supply path shows in a printed figure.
-- The planted model fault (the bias decoupling capacitor tied to AVSS instead of AVDD) is aimed at that
-  printed supply-rejection figure, which it moves; the bandwidth figure alone would not catch it.
+## Equations
+
+With vd = V(INP) - V(INN) + vos + gsin (V(AVDD) - vdd0):
+
+    v_int(s) = A0 / (1 + s tp1) * (1 + tz s + tz2 s^2) / (1 + tp s + tp2 s^2) * vd
+             + gs (1 + s tsz) / (1 + s tsp) * (V(AVDD) - vdd0)
+    OUT is driven from v_int through rout; INP and INN carry cin each to AVSS.
+
+- A0, tp1: the DC gain and the dominant pole (stage 1 into Cm1);
+- tp, tp2: the RNMC pole pair; tz, tz2: the zero pair that Cm1's and Cm2's feedforward and Rz make
+  (tz2 may be negative: one zero in each half-plane);
+- gsin: the supply's input-referred part (it rides on A(s)); gs, tsz, tsp: the supply's own path into
+  the output, with its gain, zero and pole;
+- rout: the output resistance where the outer Miller loop holds the output (read at 1 MHz);
+- cin, vos: input capacitance and offset; vlo, vhi: the output swing measured open loop into the load
+  (smooth limits; the dominant pole's state is held within the swing's span so that it cannot wind up);
+  idd: the core's own supply current; rbias: the IBIAS pin's voltage over its 10 uA.
+
+Stage 3 is class A: its current and the output PMOS's drain conductance move with the photocurrent. So
+every moving parameter is given at Iph = 0, 20 and 40 uA (suffixes `_0`, `_20`, `_40`, with the output
+levels vo_0, vo_20, vo_40 where they were fitted), and the model moves between them along the quadratic
+through the three (positive parameters through their logarithms) in its operating level, which follows
+V(OUT) through a 2 us lag so that the parameters do not modulate the small signal in the loop's band.
+
+## Where the parameters come from
+
+Nothing is typed in. The `model` bench (`model/bench.py`, run by signoff at each corner on the extracted
+core) simulates the amplifier's blocks at 0, 20 and 40 uA (open-loop gain with the loop closed at DC
+only and CM on OUT, supply path, output impedance, input admittance, operating point, and the swing), fits
+the parameters (`model/fit.py`: a first-order fit for A0 and tp1, Sanathanan-Koerner iteration for the
+pole and zero pairs and for the supply path), then runs the closed loop on the transistors and on the
+model with the kit's Rf and Cf, the photodiode and the load. It prints, at each photocurrent, both
+closed-loop -3 dB bandwidths and their error, and the 1 MHz supply-rejection error; then the error of
+largest magnitude (`bw_error_pct`, row model_bw; `psrr_1m_error_db`, row model_psrr_error) and the
+model's least 1 MHz rejection (`psrr_1m_db`, row model_psrr_1m). The fitted card is left in the run's
+folder as `susmon_amp.model`.
+
+On the extraction the model's bandwidth reads 2 to 3.5% above the transistors' (signoff sim of the model
+bench at each corner, 2026-12-25); on the schematic (`--schematic`, tt) it reads within 0.2%. The
+difference is the drawn feedback network's wiring and resistor capacitance, which the model's loop (the
+leaf's Rf and Cf) does not have.
+
+The planted fault tests/faults/vbp_decoupling_to_avss.patch (VBP's decoupling capacitor tied to AVSS) is
+aimed at the printed supply-rejection figure, which it moves by 17 to 23 dB; the bandwidth figure alone
+would not catch it.
+
+## Long records
+
+`make ripple` runs the model in the closed loop for hundreds of microseconds of serializer-like ripple on
+AVDD at every corner and at 0, 20 and 40 uA, with a short stretch of the same input on the extracted
+transistors; doc/ripple.md holds the records.
