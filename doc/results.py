@@ -6,7 +6,8 @@
 For each of signoff/susmon.toml and signoff/susmon_core.toml, reads build/signoff/NAME/report.json (each
 row's verdict and its worst figure over the corners, and the files the run read) and, for the figure at
 the typical corner, the post.log or command.log of each tt run under build/signoff/NAME/spec/BENCH/.
-Each figure is marked extracted (the run simulated the extraction of build/gds/*.gds) or schematic.
+Each figure is marked extracted (the run simulated the extraction of build/gds/*.gds) or schematic; the
+model bench's rows are marked model, against the core that the run simulated.
 Prints Markdown; a row whose tt figure can't be found is printed as 'none', never as a number, and a row
 missing from a report stops the script.
 """
@@ -82,6 +83,9 @@ def table(config):
         text = item["text"]
         worst = text if item["status"] != "pass" else text.split(" (")[0] + " at " + text.split(") at ")[-1]
         mark = "none (no bench)" if "no [[bench]]" in text else netlist
+        if bench == "model" and mark == netlist:
+            # the model bench's figures compare the model's closed loop with the transistors'
+            mark = f"model, against the {netlist} core"
         out.append(f"| {row['name']}{kind} | {limit_text(row)} | {at_tt} | {worst} | {mark} | {verdict} |")
     return "\n".join(out)
 

@@ -53,6 +53,22 @@ def test_fit_point_tells_a_pole_moved_by_two_and_a_swapped_pole_and_zero():
     assert pt.rout == pytest.approx(KNOWN["rout"] / 2, rel=0.01)
 
 
+def test_fit_point_tells_the_pole_pair_from_the_zero_pair():
+    # both pairs in the left half-plane (poles 6 and 18 MHz, zeros 4 and 40 MHz); swapping them gives a
+    # response that the fit reads swapped, and a zero pair across the half-planes cannot become poles
+    pairs = dict(tp=1 / (2 * np.pi * 6e6) + 1 / (2 * np.pi * 18e6), tp2=1 / (2 * np.pi * 6e6) / (2 * np.pi * 18e6),
+                 tz=1 / (2 * np.pi * 4e6) + 1 / (2 * np.pi * 40e6), tz2=1 / (2 * np.pi * 4e6) / (2 * np.pi * 40e6))
+    p = dict(KNOWN, **pairs)
+    pt = fit_point(amplifier(p))
+    assert (pt.tp2, pt.tz2) == (pytest.approx(p["tp2"], rel=0.01), pytest.approx(p["tz2"], rel=0.01))
+    q = dict(p, tp=p["tz"], tp2=p["tz2"], tz=p["tp"], tz2=p["tp2"])
+    pt = fit_point(amplifier(q))
+    assert (pt.tp2, pt.tz2) == (pytest.approx(p["tz2"], rel=0.01), pytest.approx(p["tp2"], rel=0.01))
+    assert (pt.tp, pt.tz) == (pytest.approx(p["tz"], rel=0.01), pytest.approx(p["tp"], rel=0.01))
+    with pytest.raises(ModelError):
+        fit_point(amplifier(dict(KNOWN, tp=KNOWN["tz"], tp2=KNOWN["tz2"], tz=KNOWN["tp"], tz2=KNOWN["tp2"])))
+
+
 def test_rational_fits_a_two_pole_response_back():
     b, a = [1.0], [1.0, 1 / (2 * np.pi * 1e6) + 1 / (2 * np.pi * 10e6), 1 / (2 * np.pi * 1e6) / (2 * np.pi * 10e6)]
     f = np.logspace(3, 8, 101)
