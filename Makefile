@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi model
 
-.PHONY: all setup netlists layout model layout-png table design-benches crossings sizing test pytest signoff pending clean
+.PHONY: all setup netlists layout model layout-png plots ripple table design-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model table
 
 setup: $(VENV)/.done
@@ -65,6 +65,13 @@ table: setup netlists layout
 	    echo "$$out"; echo "bench $$bench failed at tt"; exit 1; fi; \
 	  grep -E "^($$bench tt[ :]|row )" <<<"$$out"; \
 	done
+
+# The datasheet's plots (doc/plot_*.png): the benches they read, each run once at tt on the extracted
+# core by signoff sim, then doc/plots.py, which draws from the run folders and names the run.
+PLOT_BENCHES := transfer settle loop psrr startup noise model
+plots: setup netlists layout model
+	for bench in $(PLOT_BENCHES); do signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 > /dev/null; done
+	$(PY) doc/plots.py "signoff sim signoff/susmon.toml BENCH --corner tt --samples 0 on the extracted core, $$(date -u +%F) (make plots)"
 
 # The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
 design-benches: setup netlists layout

@@ -474,6 +474,28 @@ def share_density(f, parts, onoise, inoise, fq):
                  / np.exp(np.interp(math.log(fq), lf, np.log(gain))))
 
 
+def feedback_units(netlist):
+    """Instance names (lower case) of the feedback resistor's units in an extracted netlist.
+
+    Magic's extraction flattens susmon_feedback, so its units lose the path through xfb; they are the
+    res_high_po devices of the 2.85 um width (sky130_fd_pr__res_high_po_2p85), which only Rf's units
+    and their end dummies have, less the dummies (all three terminals on AVSS). MeasureError on a
+    missing netlist or one with no such unit.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"{path}: the run's netlist is missing")
+    units = []
+    for line in path.read_text(errors="replace").splitlines():
+        f = line.split()
+        if len(f) >= 5 and f[0][:1] in "xX" and f[4].lower() == "sky130_fd_pr__res_high_po_2p85":
+            if not all(t.lower() == "avss" for t in f[1:4]):
+                units.append(f[0].lower())
+    if not units:
+        raise MeasureError(f"{path}: no res_high_po unit of 2.85 um width off AVSS (the feedback resistor)")
+    return units
+
+
 def in_path(name, instance):
     """True when the device path of a noise vector name runs through instance (e.g. 'xfb')."""
     return instance.lower() in name.lower()[7:].split(".")

@@ -108,7 +108,12 @@ def supply(folder):
 def noise(folder):
     path = folder / "noise.dat"
     header = m.wrdata_names(path)
-    rf_names = [n for n in m.device_totals(header) if m.in_path(n, "xfb")]
+    totals = m.device_totals(header)
+    rf_names = [n for n in totals if m.in_path(n, "xfb")]
+    if not rf_names:
+        # the extraction is flat: the feedback resistor's units are found in the run's netlist
+        units = m.feedback_units(folder / "cells.spice")
+        rf_names = [n for n in totals if any(m.in_path(n, u) for u in units)]
     d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + rf_names,
                       min_rows=20)
     f = d["frequency"]
@@ -119,8 +124,8 @@ def noise(folder):
                              d["inoise_spectrum"], 1e4)
         figs.append(("rf_noise_pa", 1e12 * rf))
     else:
-        notes.append("noise: no noise vector of the feedback resistor (instance xfb) in the output; "
-                     "rf_noise_pa is not printed")
+        notes.append("noise: no noise vector of the feedback resistor (instance xfb, or its extracted "
+                     "units) in the output; rf_noise_pa is not printed")
     return figs, notes
 
 

@@ -69,3 +69,26 @@ def test_share_is_referred_to_the_input():
     got = m.share_density(F, halves, onoise, inoise, 1e4)
     assert got == pytest.approx(math.sqrt(kt4 * 20e3) / gain, rel=1e-9)
     assert got * 1e12 == pytest.approx(0.9104, abs=1e-3)
+
+
+def test_feedback_units_are_found_in_an_extracted_netlist(tmp_path):
+    # a stand-in of Magic's flat extraction: two Rf units, one end dummy, and a narrower bias resistor
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join([
+        "* susmon_core, extracted by Magic",
+        ".subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB",
+        "X13 vbnc IBIAS AVSS sky130_fd_pr__res_high_po_0p69 l=21",
+        "X29 FB net_1 AVSS sky130_fd_pr__res_high_po_2p85 l=20.69",
+        "X111 IN net_1 AVSS sky130_fd_pr__res_high_po_2p85 l=20.69",
+        "X164 AVSS AVSS AVSS sky130_fd_pr__res_high_po_2p85 l=20.69",
+        ".ends"]))
+    units = m.feedback_units(net)
+    assert units == ["x29", "x111"]
+    names = ["onoise_r.xdut.xcore.x13.x0.rbody", "onoise_r.xdut.xcore.x29.x0.rbody",
+             "onoise_r.xdut.xcore.x111.x0.rbody", "onoise_r.xdut.xcore.x164.x0.rbody"]
+    assert [n for n in names if any(m.in_path(n, u) for u in units)] == names[1:3]
+    with pytest.raises(m.MeasureError):
+        m.feedback_units(tmp_path / "missing.spice")
+    net.write_text("X13 vbnc IBIAS AVSS sky130_fd_pr__res_high_po_0p69 l=21\n")
+    with pytest.raises(m.MeasureError):
+        m.feedback_units(net)
