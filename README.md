@@ -6,7 +6,9 @@ Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a la
 Miller compensation (RNMC), sized with the project's driving-point-impedance (DPI) signal-flow-graph tool.
 Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): five leaf cells drawn in
 xschem, a hand-written SPICE top level, and the whole core drawn flat in Magic, on whose extraction every
-row is simulated. The behavioural model is not built yet (signoff/pending).
+row is simulated. A Verilog-A model of the amplifier (`model/`), fitted at each corner from block
+simulations of the extracted core, runs the long records of serializer ripple on AVDD. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -92,18 +94,22 @@ crossings of the specification's ranges every locked row held (doc/crossings.md,
 - ngspice 45, xschem, Magic, netgen, KLayout, Python 3.11 with `venv`, GNU make, patch, and the SKY130 kit
   at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` installs the Debian packages for any of these
   commands that is missing.
+- OpenVAF (`openvaf`), which compiles the behavioural model for ngspice's OSDI. It has no Debian package:
+  `.ci/run` stops with a message where it is not installed.
 
 ## Commands
 
 - `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
   five leaf cells into `build/netlist/` and assembles the core's schematic there, draws the core
-  (`build/gds/susmon_core.gds`), and prints every row bench's figures at the typical corner.
+  (`build/gds/susmon_core.gds`), compiles the behavioural model (`build/model/susmon_amp.osdi`), and
+  prints every row bench's figures at the typical corner.
 - `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
   pending list. CI (`.ci/run`) runs `make` and then `make test`.
 - Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
   ranges, recorded in doc/crossings.md), `make sizing` (the DPI tool's loop-gain tables, doc/sizing.md),
   `make design-benches` (the tail's and output device's headroom, the open-loop supply gain),
-  `make layout-png` (doc/layout.png from the GDS).
+  `make layout-png` (doc/layout.png from the GDS), `make plots` (the datasheet's plots, doc/plot_*.png,
+  from benches run at tt) and `make ripple` (the model's long ripple records, doc/ripple.md).
 
 ## Where things are
 
@@ -117,5 +123,5 @@ crossings of the specification's ranges every locked row held (doc/crossings.md,
 | `signoff/` | the configurations (susmon: every row; susmon_core: the drawn core), the equal copy of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings and the script that records them |
 | `tests/` | pytest cases; `tests/cases/` test inputs; `tests/faults/` planted faults (patches) |
-| `doc/` | review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), the layout's picture |
-| `model/` | the description of the behavioural model, not built yet |
+| `doc/` | the datasheet (`datasheet.md`) and its plots (`plots.py`, `plot_*.png`), review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), ripple records (`ripple.md`), the layout's picture |
+| `model/` | the behavioural model `susmon_amp.va` (Verilog-A), its fit and the model bench (`fit.py`, `bench.py`), the ripple records (`ripple.py`) |
