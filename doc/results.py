@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out the README's tables of results from the last `signoff run` of each configuration.
 
-    python3 doc/results.py RUN-NAME
+    python3 doc/results.py RUN-NAME [--model]
 
 For each of signoff/susmon.toml and signoff/susmon_core.toml, reads build/signoff/NAME/report.json (each
 row's verdict and its worst figure over the corners, and the files the run read) and, for the figure at
@@ -9,7 +9,9 @@ the typical corner, the post.log or command.log of each tt run under build/signo
 Each figure is marked extracted (the run simulated the extraction of build/gds/*.gds) or schematic; the
 model bench's rows are marked model, against the core that the run simulated.
 Prints Markdown; a row whose tt figure can't be found is printed as 'none', never as a number, and a row
-missing from a report stops the script.
+missing from a report stops the script. With --model it prints instead the model bench's figures at each
+corner and photocurrent (bandwidths, 1 MHz rejections and their errors), from the bench's command.log of
+each corner; a corner or a figure missing stops the script.
 """
 import json
 import re
@@ -90,9 +92,43 @@ def table(config):
     return "\n".join(out)
 
 
+MODEL_COLUMNS = [("bw_mhz_transistors", "bandwidth, transistors (MHz)"), ("bw_mhz_model", "bandwidth, model (MHz)"),
+                 ("bw_error_pct", "error (%)"), ("psrr_1m_db_transistors", "1 MHz rejection, transistors (dB)"),
+                 ("psrr_1m_db_model", "1 MHz rejection, model (dB)"), ("psrr_1m_error_db", "error (dB)")]
+
+
+def model_table(config="susmon"):
+    """The model bench's figures at each corner and photocurrent, from its command.log in the run."""
+    folder = ROOT / "build" / "signoff" / config / "spec" / "model"
+    corners = [c["name"] for c in tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())["corner"]]
+    out = ["| corner | Iph | " + " | ".join(title for _, title in MODEL_COLUMNS) + " |",
+           "|---" * (2 + len(MODEL_COLUMNS)) + "|"]
+    for corner in corners:
+        log = folder / corner / "command.log"
+        if not log.is_file():
+            sys.exit(f"{log} is missing: the run has no model bench at {corner}")
+        values = {}
+        for line in log.read_text().splitlines():
+            match = VALUE.match(line)
+            if match:
+                values[match[1]] = match[2]
+        for iph in ("0u", "20u", "40u"):
+            names = [f"{name}_{iph}" for name, _ in MODEL_COLUMNS]
+            missing = [n for n in names if n not in values]
+            if missing:
+                sys.exit(f"{log}: {', '.join(missing)} not printed")
+            out.append(f"| {corner} | {iph[:-1]} uA | " + " | ".join(values[n] for n in names) + " |")
+    return "\n".join(out)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[2] == "--model":
+        print(f"The model bench of `signoff run signoff/susmon.toml`, {argv[1]}:")
+        print()
+        print(model_table())
+        return
     if len(argv) != 2:
-        sys.exit("usage: python3 doc/results.py RUN-NAME (the run that made the reports, named in the tables)")
+        sys.exit("usage: python3 doc/results.py RUN-NAME [--model] (the run that made the reports, named in the tables)")
     for config in ("susmon", "susmon_core"):
         print(f"`signoff run signoff/{config}.toml`, {argv[1]}:")
         print()

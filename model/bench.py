@@ -46,7 +46,7 @@ IPH = (0.0, 20e-6, 40e-6)
 COMMON = Path("benches") / "common.inc"
 FEEDBACK = Path("build") / "netlist" / "susmon_feedback.spice"
 OSDI = Path("build") / "model" / "susmon_amp.osdi"
-C_LOAD, R_LOAD, C_PD = 5e-12, 100e3, 2e-12     # as benches/common.inc writes them
+C_LOAD, R_LOAD, C_PD, R_PD = 5e-12, 100e3, 2e-12, 50e6     # as benches/common.inc writes them
 AC_BLOCK = "ac dec 20 0.1 1g"
 AC_LOOP = "ac dec 50 100 1g"
 F_REF = 1e3            # the transimpedance's low-frequency reference for the -3 dB point
@@ -238,11 +238,6 @@ def model_loop_deck(inp: Inputs, iph: float, card: str) -> str:
     ])
 
 
-def _scalar(inp, name, vectors):
-    _, d = _read_op(inp, name, vectors)
-    return d
-
-
 def _read_op(inp, name, vectors):
     """An operating point written by wrdata: a header line and one row of real values (wrdata puts
     the plot's scale first; the vectors asked for are found by name)."""
@@ -264,7 +259,7 @@ def _read_op(inp, name, vectors):
             raise ModelError(f"{path}: {v} is not a number") from None
         if not np.isfinite(out[v]):
             raise ModelError(f"{path}: {v} is not finite")
-    return None, out
+    return out
 
 
 def blocks(inp: Inputs, iph: float):
@@ -272,7 +267,7 @@ def blocks(inp: Inputs, iph: float):
     files = [f"op_{tag}.dat", f"gain_{tag}.dat", f"supply_{tag}.dat", f"zout_{tag}.dat"]
     _fresh(inp, *files)
     _run(inp, block_deck(inp, iph), f"block_{tag}")
-    op = _scalar(inp, files[0], ["v(out)", "v(in)", "v(ref)", "i(vmdd)", "v(ibias_core)", "i(vmib)"])
+    op = _read_op(inp, files[0], ["v(out)", "v(in)", "v(ref)", "i(vmdd)", "v(ibias_core)", "i(vmib)"])
     f, g = _read(inp, files[1], ["v(out)", "v(in)", "v(ref)", "i(vstim)"])
     f2, s = _read(inp, files[2], ["v(out)", "v(avdd)"])
     f3, z = _read(inp, files[3], ["v(out)"])
@@ -281,15 +276,18 @@ def blocks(inp: Inputs, iph: float):
     block = Block(f=f, gain=g["v(out)"] / (g["v(ref)"] - g["v(in)"]),
                   supply=s["v(out)"] / s["v(avdd)"], z_out=z["v(out)"],
                   y_in=-g["i(vstim)"] / g["v(in)"], vo=op["v(out)"], vos=op["v(in)"] - op["v(ref)"],
-                  c_load=C_LOAD, r_load=R_LOAD, c_pd=C_PD)
+                  c_load=C_LOAD, r_load=R_LOAD, c_pd=C_PD,
+                  # the current OUT sources (load, and the photocurrent and the photodiode's shunt
+                  # through Rf) is the model's output current: the quiescent current is the rest
+                  idd=op["i(vmdd)"] - (op["v(out)"] / R_LOAD + iph + op["v(in)"] / R_PD))
     return block, op
 
 
 def swing(inp: Inputs):
     _fresh(inp, "swing_hi.dat", "swing_lo.dat")
     _run(inp, swing_deck(inp), "swing")
-    hi = _scalar(inp, "swing_hi.dat", ["v(out)", "v(in)"])["v(out)"]
-    lo = _scalar(inp, "swing_lo.dat", ["v(out)", "v(in)"])["v(out)"]
+    hi = _read_op(inp, "swing_hi.dat", ["v(out)", "v(in)"])["v(out)"]
+    lo = _read_op(inp, "swing_lo.dat", ["v(out)", "v(in)"])["v(out)"]
     if not lo < hi:
         raise ModelError(f"the open-loop output does not swing: {lo:.4f} V low, {hi:.4f} V high")
     return lo, hi
@@ -314,9 +312,8 @@ def run(out=sys.stdout):
         points.append(fit_point(block))
         ops.append(op)
     vlo, vhi = swing(inp)
-    idd = float(np.mean([op["i(vmdd)"] for op in ops]))   # the core's own, Iph-independent to 1%
     rbias = float(np.mean([op["v(ibias_core)"] / op["i(vmib)"] for op in ops]))
-    par = model_parameters(points, inp.vdd, vlo, vhi, idd, rbias)
+    par = model_parameters(points, inp.vdd, vlo, vhi, rbias)
     card = model_card(CARD, par)
     (inp.workdir / "susmon_amp.model").write_text(
         f"* susmon_amp's parameters fitted by the model bench at corner {corner} (generated; "

@@ -141,6 +141,7 @@ class Point:
     tsz: float     # supply, its zero (s)
     tsp: float     # supply, its pole (s)
     cin: float     # input capacitance (F)
+    idd: float     # quiescent supply current, less the output's (A)
     fit_db: float  # largest error of the open-loop fit in its band (dB)
     fit_deg: float  # and of its phase (degrees)
     supply_fit_db: float  # largest error of the supply path's fit in its band (dB)
@@ -165,6 +166,7 @@ class Block:
     c_load: float       # the load on OUT in these runs (F and Ohm)
     r_load: float
     c_pd: float         # the photodiode's capacitance on IN (F)
+    idd: float          # the core's supply current less the current it sources at OUT (A)
 
 
 # Bands, relative to the open-loop unity-gain frequency fu: the dominant pole is fitted where the rest
@@ -207,16 +209,16 @@ def fit_point(b: Block) -> Point:
         raise ModelError(f"input capacitance {cin:.3g} F is negative")
     return Point(vo=b.vo, a0=a0, tp1=tp1, tp=float(ap[1]), tp2=float(ap[2]), tz=float(bz[1]),
                  tz2=float(bz[2]), vos=b.vos, rout=rout, gsin=gsin, gs=float(bs[0]),
-                 tsz=float(bs[1] / bs[0]), tsp=float(as_[1]), cin=cin, fit_db=fit_db,
+                 tsz=float(bs[1] / bs[0]), tsp=float(as_[1]), cin=cin, idd=b.idd, fit_db=fit_db,
                  fit_deg=fit_deg, supply_fit_db=supply_fit_db)
 
 
 # the parameters that move with the operating point, by their names in the model (suffix _0, _20, _40)
-MOVING = ("vo", "a0", "tp1", "tp", "tp2", "tz", "tz2", "vos", "rout", "gsin", "gs", "tsz", "tsp")
+MOVING = ("vo", "a0", "tp1", "tp", "tp2", "tz", "tz2", "vos", "rout", "gsin", "gs", "tsz", "tsp", "idd")
 SUFFIX = ("0", "20", "40")
 
 
-def model_parameters(points, vdd0, vlo, vhi, idd, rbias):
+def model_parameters(points, vdd0, vlo, vhi, rbias):
     """The .model card's parameters from the three operating points (Iph = 0, 20, 40 uA, in order)."""
     if len(points) != 3:
         raise ModelError(f"{len(points)} operating points, three needed (0, 20 and 40 uA)")
@@ -230,7 +232,7 @@ def model_parameters(points, vdd0, vlo, vhi, idd, rbias):
         for sfx, p in zip(SUFFIX, points):
             par[f"{name}_{sfx}"] = getattr(p, name)
     par["cin"] = float(np.mean([p.cin for p in points]))
-    par.update(vdd0=vdd0, vlo=vlo, vhi=vhi, idd=idd, rbias=rbias)
+    par.update(vdd0=vdd0, vlo=vlo, vhi=vhi, rbias=rbias)
     return par
 
 

@@ -82,18 +82,21 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
     parameter real tsp_0 = 1e-9 from (0:inf);
     parameter real tsp_20 = 1e-9 from (0:inf);
     parameter real tsp_40 = 1e-9 from (0:inf);
-    // output swing, the limits' knee, supply current (the core's own, without the bench's bias) and
-    // the IBIAS pin's resistance (its voltage at 10 uA over 10 uA)
+    // quiescent supply current: the core's own, less the current it sources at OUT (which the model
+    // draws from AVDD through its output) and without the bench's bias
+    parameter real idd_0 = 146e-6 from [0:inf);
+    parameter real idd_20 = 151e-6 from [0:inf);
+    parameter real idd_40 = 156e-6 from [0:inf);
+    // output swing, the limits' knee and the IBIAS pin's resistance (its voltage at 10 uA over 10 uA)
     parameter real vlo = 0.05;
     parameter real vhi = 1.7;
     parameter real knee = 0.05 from (0:inf);
-    parameter real idd = 150e-6 from [0:inf);
     parameter real rbias = 60e3 from (0:inf);
     parameter real top = 2e-6 from (0:inf);
     // the anti-wind-up conductance of the dominant pole's state beyond the swing's span (relative)
     parameter real gwind = 1e8 from (0:inf);
 
-    real x, a0, tp1, tp, tp2, tz, tz2, vos, rout, gsin, gs, tsz, tsp;
+    real x, a0, tp1, tp, tp2, tz, tz2, vos, rout, gsin, gs, tsz, tsp, idd;
     real tsc, vd, vsup, d2, y, vt, lim1;
 
     // the quadratic through (x0, y0), (x20, y20), (x40, y40) at xx (Lagrange): smooth at the three
@@ -154,6 +157,7 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
         gsin = lag3(x, gsin_0, gsin_20, gsin_40, vo_0, vo_20, vo_40);
         gs = lag3(x, gs_0, gs_20, gs_40, vo_0, vo_20, vo_40);
         tsz = lag3(x, tsz_0, tsz_20, tsz_40, vo_0, vo_20, vo_40);
+        idd = lag3(x, idd_0, idd_20, idd_40, vo_0, vo_20, vo_40);
 
         vsup = V(avdd, avss) - vdd0;
         vd = V(inp, avss) - V(inn, avss) + vos + gsin * vsup;
@@ -176,11 +180,12 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
         // supply's direct path: tsp dns/dt + ns = gs (vsup + tsz dvsup/dt)
         I(ns, avss) <+ V(ns, avss) - gs * (vsup + tsz * ddt(vsup)) + tsp * ddt(V(ns, avss));
 
-        // output: the limited internal voltage through rout, around the middle of the swing
+        // output: the limited internal voltage through rout, around the middle of the swing; the
+        // current it sources comes from AVDD, as the output PMOS's does (class A: it also sinks there)
         vt = clamp(0.5 * (vlo + vhi) + y + V(ns, avss), vlo, vhi, knee, 1e-3);
-        I(out, avss) <+ (V(out, avss) - vt) / rout;
+        I(avdd, out) <+ (vt - V(out, avss)) / rout;
 
-        // inputs, bias pin and supply current
+        // inputs, bias pin and quiescent supply current
         I(inp, avss) <+ cin * ddt(V(inp, avss));
         I(inn, avss) <+ cin * ddt(V(inn, avss));
         I(ibias, avss) <+ V(ibias, avss) / rbias;

@@ -17,7 +17,7 @@ def inputs(tmp_path):
 
 def test_operating_point_is_read_by_name(tmp_path):
     (tmp_path / "op.dat").write_text(OP_HEAD + " 1.8 0.75 0.3499 0.35\n")
-    _, op = bench._read_op(inputs(tmp_path), "op.dat", ["v(out)", "v(ref)"])
+    op = bench._read_op(inputs(tmp_path), "op.dat", ["v(out)", "v(ref)"])
     assert op == {"v(out)": 0.75, "v(ref)": 0.35}
 
 

@@ -15,7 +15,8 @@ C_LOAD, R_LOAD, C_PD = 5e-12, 100e3, 2e-12
 KNOWN = dict(a0=1.2e6, tp1=1 / (2 * np.pi * 2.5), tp=1 / (2 * np.pi * 6e6) + 1 / (2 * np.pi * 18e6),
              tp2=1 / (2 * np.pi * 6e6) / (2 * np.pi * 18e6), tz=-1 / (2 * np.pi * 23e6) + 1 / (2 * np.pi * 5.5e6),
              tz2=-1 / (2 * np.pi * 23e6) / (2 * np.pi * 5.5e6), rout=870.0, gsin=-1.7e-5, gs=0.02,
-             tsz=1 / (2 * np.pi * 1.5e6), tsp=1 / (2 * np.pi * 25e6), cin=0.6e-12, vos=-1.3e-4, vo=0.35)
+             tsz=1 / (2 * np.pi * 1.5e6), tsp=1 / (2 * np.pi * 25e6), cin=0.6e-12, vos=-1.3e-4, vo=0.35,
+             idd=146e-6)
 
 
 def amplifier(p):
@@ -26,12 +27,12 @@ def amplifier(p):
     div = 1 + p["rout"] * y_load
     return Block(f=F, gain=a_u / div, supply=(p["gsin"] * a_u + direct) / div,
                  z_out=1 / (1 / p["rout"] + y_load), y_in=S * (p["cin"] + C_PD) + 1 / 50e6,
-                 vo=p["vo"], vos=p["vos"], c_load=C_LOAD, r_load=R_LOAD, c_pd=C_PD)
+                 vo=p["vo"], vos=p["vos"], c_load=C_LOAD, r_load=R_LOAD, c_pd=C_PD, idd=p["idd"])
 
 
 def test_fit_point_returns_known_parameters():
     pt = fit_point(amplifier(KNOWN))
-    for name in ("a0", "tp1", "tp", "tp2", "tz", "tz2", "rout", "gsin", "gs", "tsz", "tsp", "cin", "vos"):
+    for name in ("a0", "tp1", "tp", "tp2", "tz", "tz2", "rout", "gsin", "gs", "tsz", "tsp", "cin", "vos", "idd"):
         got, want = getattr(pt, name), KNOWN[name]
         assert got == pytest.approx(want, rel=0.01), f"{name}: {got:.6g} against {want:.6g}"
     assert pt.fit_db < 0.05 and pt.fit_deg < 0.5 and pt.supply_fit_db < 0.05
@@ -146,12 +147,13 @@ def test_garbled_or_short_block_data_fail():
 
 
 def test_model_parameters_need_three_rising_levels_inside_the_swing():
-    pts = [fit_point(amplifier(dict(KNOWN, vo=v))) for v in (0.35, 0.75, 1.15)]
-    par = model_parameters(pts, 1.8, 0.01, 1.7, 150e-6, 60e3)
+    pts = [fit_point(amplifier(dict(KNOWN, vo=v, idd=i))) for v, i in ((0.35, 146e-6), (0.75, 151e-6), (1.15, 156e-6))]
+    par = model_parameters(pts, 1.8, 0.01, 1.7, 60e3)
     assert par["vo_0"] == 0.35 and par["vo_40"] == 1.15 and par["a0_20"] == pytest.approx(KNOWN["a0"], rel=0.01)
+    assert (par["idd_0"], par["idd_20"], par["idd_40"]) == (146e-6, 151e-6, 156e-6)
     with pytest.raises(ModelError):
-        model_parameters(pts[::-1], 1.8, 0.01, 1.7, 150e-6, 60e3)
+        model_parameters(pts[::-1], 1.8, 0.01, 1.7, 60e3)
     with pytest.raises(ModelError):
-        model_parameters(pts, 1.8, 0.01, 1.0, 150e-6, 60e3)
+        model_parameters(pts, 1.8, 0.01, 1.0, 60e3)
     with pytest.raises(ModelError):
-        model_parameters(pts[:2], 1.8, 0.01, 1.7, 150e-6, 60e3)
+        model_parameters(pts[:2], 1.8, 0.01, 1.7, 60e3)

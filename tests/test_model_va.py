@@ -16,9 +16,9 @@ VA = ROOT / "model" / "susmon_amp.va"
 P = dict(a0=2000.0, tp1=1 / (2 * np.pi * 1e4), tp=1 / (2 * np.pi * 5e6) + 1 / (2 * np.pi * 20e6),
          tp2=1 / (2 * np.pi * 5e6) / (2 * np.pi * 20e6), tz=1 / (2 * np.pi * 8e6) - 1 / (2 * np.pi * 30e6),
          tz2=-1 / (2 * np.pi * 8e6) / (2 * np.pi * 30e6), vos=0.0, rout=1000.0, gsin=-1e-4, gs=0.03,
-         tsz=1 / (2 * np.pi * 1e6), tsp=1 / (2 * np.pi * 30e6))
+         tsz=1 / (2 * np.pi * 1e6), tsp=1 / (2 * np.pi * 30e6), idd=150e-6)
 FIXED = dict(vo_0=0.4, vo_20=0.8, vo_40=1.2, cin=0.7e-12, vdd0=1.8, vlo=0.0, vhi=1.6, knee=0.05,
-             idd=150e-6, rbias=60e3, top=1e-3)
+             rbias=60e3, top=1e-3)
 R_LOAD = 100e3
 
 
@@ -102,7 +102,8 @@ def test_dc_sign_limits_and_supply_current(osdi, tmp_path):
     mid, idd, ib, hi, lo = vals
     div = 1 + P["rout"] / R_LOAD
     assert mid == pytest.approx(0.8 / div, abs=1e-6)              # vd = 0: the middle of the swing
-    assert -idd == pytest.approx(FIXED["idd"], rel=1e-6)
+    # the supply carries the quiescent current and the current that OUT sources into the load
+    assert -idd == pytest.approx(P["idd"] + mid / R_LOAD, rel=1e-6)
     assert -ib == pytest.approx(0.6 / FIXED["rbias"], rel=1e-6)
     # INP 0.1 V up drives OUT to its upper limit (less rout's drop into the load), 0.1 V down to the lower
     assert hi * div == pytest.approx(FIXED["vhi"], abs=2e-3)

@@ -11,12 +11,14 @@ extraction of the drawn core, the netlist that every row is judged on), **schema
 leaves and the SPICE top level), or **model** (the Verilog-A model susmon_amp, fitted at that corner
 from block simulations of the extracted core); and it names the run that made it.
 
-- Transimpedance 20.0 kOhm (res_high_po, 8 units), slope within 0.0005% of the resistor's own value
-- Loop phase margin at least 61 deg at every corner and photocurrent (extracted)
-- Supply rejection at least 73 dB at 10 kHz and 30.9 dB at 1 MHz (extracted)
-- 1% settling of 30 uA steps in 0.83 us or less; start-up 9.8 us from the start of a 10 us ramp
-- 160 uA from AVDD at Iph = 0, the 10 uA bias included
-- Behavioural model in Verilog-A (OpenVAF), closed-loop bandwidth within 3.6% of the extracted core
+In the CI run named under Characteristics (extracted, every corner unless named):
+
+- Transimpedance 20.0 kOhm at tt (res_high_po, 8 units); slope within 0.0005% of the resistor's own value
+- Loop phase margin at least 61.5 deg at the output, 57.9 deg on the transimpedance loop alone
+- Supply rejection at least 73.1 dB at 10 kHz and 30.9 dB at 1 MHz
+- 1% settling of 30 uA steps in 0.83 us or less; start-up 9.75 us from the start of a 10 us AVDD ramp
+- 160 uA from AVDD at Iph = 0 and tt, the 10 uA bias included
+- Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 3.6% of the extracted core's
 
 ## Pins
 
@@ -52,11 +54,76 @@ kit's resistor and capacitor corners moving with the process (Susmon specificati
 
 ## Characteristics
 
-@@CHARACTERISTICS@@
+Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run on a
+clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`; both configurations ended
+SIGNOFF PASS; every planted fault was caught: Rz cut to a sixth, on rows phase_margin and rhp_poles;
+Cm2 across stage 3, on phase_margin; VBP's decoupling on AVSS, on model_psrr_1m; and a pair unit wired to
+the wrong side, by LVS). "Figure at tt" is
+the typical corner (at 0, 20 and 40 uA where the row is judged at each); "worst" is over the four corners,
+as signoff prints it. The tables are typed out from that run's reports by `doc/results.py`. Netlist
+"extracted": ngspice on Magic's extraction of the drawn core; "model": the Verilog-A model's closed loop
+against the extracted core's, both in the same run. The specification names the offset row on the
+schematic with mismatch and the dc_gain row on the schematic; here both run on the extraction.
+
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+
+| row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
+|---|---|---|---|---|---|
+| slope | -0.2 to 0.2 % | -0.000301 | -0.00047 % at ff_hot; 4 values from -0.00047 to -0.000188 | extracted | met |
+| settle_rise | <= 1.5 us | 0.628864 | 0.829835 us at ss_hot; 4 values from 0.53165 to 0.82983 | extracted | met |
+| settle_fall | <= 1.5 us | 0.646052 | 0.819326 us at ss_hot; 4 values from 0.53685 to 0.81933 | extracted | met |
+| phase_margin | >= 55 deg | 73.3827 (Iph 0), 72.5692 (Iph 20u), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 12 values from 61.512 to 74.302 | extracted | met |
+| psrr_10k | >= 46 dB | 82.184 (Iph 0), 81.2756 (Iph 20u), 79.8348 (Iph 40u) | 73.09473 dB at ss_hot iph=40u; 12 values from 73.095 to 82.848 | extracted | met |
+| psrr_1m | >= 20 dB | 40.0569 (Iph 0), 39.1999 (Iph 20u), 37.8278 (Iph 40u) | 30.91392 dB at ss_hot iph=40u; 12 values from 30.914 to 40.71 | extracted | met |
+| offset | -15 to 15 mV | -3.364247 mV (mean and 3 sigma of the samples) | -3.364247 mV at tt, 3sigma of 30 samples; 2 values from -3.3642 to 3.0934 | extracted | met |
+| supply_current | <= 220 uA | 159.684 | 159.6838 uA at tt | extracted | met |
+| noise (stretch) | <= 4 nA rms | 6.23103 | 6.231032 nA rms (at most 4) at tt | extracted | not met |
+| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7671 dB at ss_cold | extracted | met |
+| transfer_typical | <= 8 mV | 0.037833 | 0.037833 mV at tt | extracted | met |
+| transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
+| startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
+| dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
+| model_bw | -10 to 10 % | 2.239 | 3.552 % at ss_cold; 4 values from 0.5862 to 3.552 | model, against the extracted core | met |
+| outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
+| psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
+| rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.55 | 30.74 dB at ss_hot; 4 values from 30.74 to 39.03 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | -0.2794 | -0.2794 dB at tt; 4 values from -0.2794 to -0.06616 | model, against the extracted core | met |
+
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+
+| row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
+|---|---|---|---|---|---|
+| phase_margin_core (project's own row) | >= 55 deg | 73.3827 (Iph 0), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 6 values from 61.512 to 73.383 | extracted | met |
 
 ## The behavioural model against the transistors
 
-@@MODEL@@
+The model bench (model/bench.py) fits susmon_amp at each corner from block simulations of the extracted
+core at 0, 20 and 40 uA, then runs the same closed loop (photodiode, the kit's Rf and Cf, load) on the
+model and on the transistors. Its figures in the CI run named above, typed out by `doc/results.py --model`:
+
+| corner | Iph | bandwidth, transistors (MHz) | bandwidth, model (MHz) | error (%) | 1 MHz rejection, transistors (dB) | 1 MHz rejection, model (dB) | error (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 uA | 2.2108 | 2.2566 | 2.069 | 40.06 | 39.79 | -0.2659 |
+| tt | 20 uA | 2.1723 | 2.2189 | 2.145 | 39.2 | 38.93 | -0.274 |
+| tt | 40 uA | 2.1441 | 2.1921 | 2.239 | 37.83 | 37.55 | -0.2794 |
+| ss_cold | 0 uA | 1.858 | 1.924 | 3.552 | 40.2 | 40.24 | 0.03556 |
+| ss_cold | 20 uA | 1.8375 | 1.9012 | 3.467 | 38.78 | 38.76 | -0.02279 |
+| ss_cold | 40 uA | 1.8203 | 1.8807 | 3.318 | 36.02 | 35.95 | -0.06616 |
+| ss_hot | 0 uA | 1.6896 | 1.7267 | 2.196 | 36.19 | 36.08 | -0.1057 |
+| ss_hot | 20 uA | 1.665 | 1.7012 | 2.177 | 34.85 | 34.71 | -0.1376 |
+| ss_hot | 40 uA | 1.6389 | 1.6754 | 2.229 | 30.91 | 30.74 | -0.1755 |
+| ff_hot | 0 uA | 2.8523 | 2.8372 | -0.5291 | 40.71 | 40.6 | -0.109 |
+| ff_hot | 20 uA | 2.7687 | 2.7744 | 0.2058 | 40.06 | 39.94 | -0.117 |
+| ff_hot | 40 uA | 2.7148 | 2.7307 | 0.5862 | 39.16 | 39.03 | -0.1277 |
+
+The model's bandwidth reads 0.5 to 3.6% high on the extraction and within 0.2% on the schematic (`signoff
+sim ... model --corner tt --schematic`, 2026-12-25): the difference is the drawn feedback network's wiring
+and resistor capacitance, which the model's loop (the feedback leaf's Rf and Cf) does not have. The rows:
+model_bw (locked, within 10%), model_psrr_1m (the model's least 1 MHz rejection, at least 20 dB) and
+model_psrr_error (within 3 dB of the transistors'); all met at every corner. The planted fault
+vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 MHz rejection to 12.1 to
+19.0 dB in that run and is caught by model_psrr_1m; it moves the bandwidth figure by under 0.02 points.
 
 ## Crossings and mismatch
 

@@ -26,7 +26,8 @@ With vd = V(INP) - V(INN) + vos + gsin (V(AVDD) - vdd0):
 - rout: the output resistance where the outer Miller loop holds the output (read at 1 MHz);
 - cin, vos: input capacitance and offset; vlo, vhi: the output swing measured open loop into the load
   (smooth limits; the dominant pole's state is held within the swing's span so that it cannot wind up);
-  idd: the core's own supply current; rbias: the IBIAS pin's voltage over its 10 uA.
+  idd: the core's quiescent supply current, less the current it sources at OUT, which the model draws
+  from AVDD through its output as the output PMOS does; rbias: the IBIAS pin's voltage over its 10 uA.
 
 Stage 3 is class A: its current and the output PMOS's drain conductance move with the photocurrent. So
 every moving parameter is given at Iph = 0, 20 and 40 uA (suffixes `_0`, `_20`, `_40`, with the output
