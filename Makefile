@@ -73,6 +73,12 @@ plots: setup netlists layout model
 	for bench in $(PLOT_BENCHES); do signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 > /dev/null; done
 	$(PY) doc/plots.py "signoff sim signoff/susmon.toml BENCH --corner tt --samples 0 on the extracted core, $$(date -u +%F) (make plots)"
 
+# Long records of serializer ripple on AVDD on the behavioural model, and the first 5 us of each on the
+# extracted core beside it, at every corner and photocurrent: writes doc/ripple.md and
+# doc/ripple_spectrum.png (36 min on one core in the run that doc/ripple.md records).
+ripple: setup netlists layout model
+	$(PY) -m model.ripple
+
 # The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
 design-benches: setup netlists layout
 	signoff sim signoff/susmon.toml tail --corner ss_cold --samples 0

@@ -123,8 +123,9 @@ measure; *low*, a document or build defect.
    * - D4
      - benches that open the loop at FB would also drive Cm1 if it hung on FB
      - medium
-     - Cm1 on its own pin CM, tied to OUT in the gain, olpsrr, tail and transfer decks and in the dpi bench
-     - rows dpi_ugf, dc_gain; design bench ``olpsrr``
+     - Cm1 on its own pin CM, tied to OUT in the gain, olpsrr, tail and transfer decks, in the dpi bench
+       and in the model bench's block simulations (model/bench.py)
+     - rows dpi_ugf, dc_gain and model_bw; design bench ``olpsrr``
    * - D5
      - supply rejection fell to 13.9 to 18.1 dB between 27 and 79 MHz, where the serializer's ripple sits
      - medium
@@ -132,7 +133,9 @@ measure; *low*, a document or build defect.
        found (AVDD through the stage-2 load's drain junction and overlap into N2, then M5 and the output
        mirror) and the attempts recorded in doc/failures.md, F8 and F10; not mended where it is still under
        20 dB (pending ``stretch_psrr_hf``)
-     - the project's stretch row psrr_hf at every corner and photocurrent (printed, gates nothing)
+     - the project's stretch row psrr_hf at every corner and photocurrent (printed, gates nothing); the
+       ripple records of ``make ripple`` (doc/ripple.md, outside CI): a serializer pattern on AVDD on the
+       model at every corner and photocurrent, and its first 5 us on the extracted core beside it
    * - D6
      - the bias started only through an impossible voltage on its pin; MB3 uncascoded
      - high

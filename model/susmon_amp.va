@@ -1,6 +1,7 @@
 // susmon_amp: behavioural model of the Susmon amplifier, that is susmon_core less its feedback network
 // (Susmon specification, section 7; Susmon architecture, section 6). Continuous time only: every pole is
-// an internal node with ddt, every limit is smooth (tanh).
+// an internal node with ddt, every limit is smooth (tanh knees at the output, a quadratic knee on the
+// dominant pole's state).
 //
 // Pins as the core's: AVDD AVSS, INP (the core's REF pin), INN (the core's IN pin), IBIAS, OUT (the
 // stage-3 drains with Cm1's top plate on them, as susmon ties OUT and CM). The feedback network is not
@@ -25,7 +26,8 @@
 // than 0.1 V beyond the ends. Every value comes from the model bench's block simulations (model/fit.py).
 //
 // Limits: the output saturates smoothly at vlo and vhi, the swing measured open loop into the load; the
-// dominant pole's state is held within the swing's span as well, so that it cannot wind up.
+// dominant pole's state is held within the swing's span as well, so that it cannot wind up, by a term
+// that is exactly zero inside the span.
 
 `include "disciplines.vams"
 
@@ -127,15 +129,18 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
         end
     endfunction
 
-    // ln(1 + e^u), without overflow
-    analog function real softplus;
+    // a soft one-sided ramp: 0 for u <= 0, u^2 / 2 up to u = 1, then u - 1/2 (continuous with its
+    // slope). Exactly zero inside, so that the state's equation is linear there.
+    analog function real ramp2;
         input u;
         real u;
         begin
-            if (u > 30)
-                softplus = u;
+            if (u <= 0)
+                ramp2 = 0;
+            else if (u < 1)
+                ramp2 = 0.5 * u * u;
             else
-                softplus = ln(1 + exp(u));
+                ramp2 = u - 0.5;
         end
     endfunction
 
@@ -165,24 +170,29 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
         // dominant pole: tp1 dn1/dt + n1 = A0 vd. Its state is held within the swing's span (no
         // wind-up) by a steep one-sided conductance beyond +-(vhi - vlo), not by limiting the drive: the
         // path from vd stays linear, so that Newton's method keeps the loop's gain at every iteration
-        lim1 = gwind * knee * (softplus((V(n1, avss) - (vhi - vlo)) / knee)
-                             - softplus((vlo - vhi - V(n1, avss)) / knee));
-        I(n1, avss) <+ V(n1, avss) - a0 * vd + lim1 + tp1 * ddt(V(n1, avss));
+        lim1 = gwind * knee * (ramp2((V(n1, avss) - (vhi - vlo)) / knee)
+                             - ramp2((vlo - vhi - V(n1, avss)) / knee));
+        // Each state's equation is divided by its time constant, so that every ddt acts on a node
+        // voltage alone: a ddt scaled by a parameter that moves with the operating level makes OpenVAF
+        // add an implicit node that holds a derivative (volts per second), which ngspice's
+        // convergence test on node voltages rarely passes at small steps (doc/failures.md, F14).
+        I(n1, avss) <+ (V(n1, avss) - a0 * vd + lim1) / tp1 + ddt(V(n1, avss));
 
         // pole pair: tp2 x'' + tp x' + x = n1, with n2 = x and n3 = tsc x' (tsc = sqrt(tp2))
         tsc = sqrt(tp2);
-        I(n2, avss) <+ V(n3, avss) - tsc * ddt(V(n2, avss));
-        I(n3, avss) <+ V(n1, avss) - V(n2, avss) - tp / tsc * V(n3, avss) - tsc * ddt(V(n3, avss));
+        I(n2, avss) <+ V(n3, avss) / tsc - ddt(V(n2, avss));
+        I(n3, avss) <+ (V(n1, avss) - V(n2, avss) - tp / tsc * V(n3, avss)) / tsc - ddt(V(n3, avss));
         // zero pair: y = x + tz x' + tz2 x''
         d2 = (V(n1, avss) - V(n2, avss) - tp / tsc * V(n3, avss)) / tp2;
         y = V(n2, avss) + tz / tsc * V(n3, avss) + tz2 * d2;
 
-        // supply's direct path: tsp dns/dt + ns = gs (vsup + tsz dvsup/dt)
-        I(ns, avss) <+ V(ns, avss) - gs * (vsup + tsz * ddt(vsup)) + tsp * ddt(V(ns, avss));
+        // supply's direct path, gs (1 + s tsz) / (1 + s tsp), as its high-frequency gain gs tsz / tsp
+        // plus a lag: tsp dns/dt + ns = gs (1 - tsz / tsp) vsup
+        I(ns, avss) <+ (V(ns, avss) - gs * (1 - tsz / tsp) * vsup) / tsp + ddt(V(ns, avss));
 
         // output: the limited internal voltage through rout, around the middle of the swing; the
         // current it sources comes from AVDD, as the output PMOS's does (class A: it also sinks there)
-        vt = clamp(0.5 * (vlo + vhi) + y + V(ns, avss), vlo, vhi, knee, 1e-3);
+        vt = clamp(0.5 * (vlo + vhi) + y + gs * tsz / tsp * vsup + V(ns, avss), vlo, vhi, knee, 1e-3);
         I(avdd, out) <+ (vt - V(out, avss)) / rout;
 
         // inputs, bias pin and quiescent supply current

@@ -121,3 +121,37 @@ def test_parameters_move_with_the_operating_level(osdi, tmp_path):
     a_u, _ = expected_gain(f[k:k + 1], dict(P, a0=4000.0))
     assert vout[k] == pytest.approx(a_u[0], rel=0.01)
     assert abs(vout[k]) == pytest.approx(4000 / abs(1 + 2j * np.pi * 1e4 * P["tp1"]), rel=0.01)
+
+
+def test_small_steps_converge_in_few_iterations(osdi, tmp_path):
+    # A follower (INN on OUT) with its parameters moving with the level, under 40 mV steps on the supply
+    # (0.4 ns edges, through 1 Ohm), integrated with a largest step of 0.1 ns: every ddt of the model acts
+    # on a node voltage, so Newton's method needs about two iterations a time point and no point is
+    # rejected (2.0 and 1 when this test was written). The model with a ddt scaled by a moving
+    # parameter (an implicit node holding a derivative) took 4.0 a point and rejected 67 points here
+    # (doc/failures.md, F14).
+    # the fit at tt on the extracted core, rounded (the model bench's card, 2026-12-25), at each level
+    fit = dict(a0=1.16e6, tp1=0.065, tp=2.6e-8, tp2=1.75e-16, tz=1.5e-8, tz2=-1.2e-16, rout=780.0,
+               gsin=-1.7e-5, gs=0.026, tsz=3.2e-8, tsp=4.6e-9)
+    c = card(**{f"{k}_{s}": v * (1 + 0.1 * i) for k, v in fit.items() for i, s in enumerate(("0", "20", "40"))})
+    body = "\n".join([
+        "vdd avdd_s 0 dc 1.8 pwl(0 1.8 50n 1.8 50.4n 1.76 150n 1.76 150.4n 1.8 250n 1.8 250.4n 1.76)",
+        "rdd avdd_s avdd 1",
+        "vinp inp 0 dc 0.8",
+        "vib ibias 0 dc 0.6",
+        "namp avdd 0 inp out ibias out amp",
+        f"rload out 0 {R_LOAD:g}",
+        "cload out 0 5p",
+        c,
+    ])
+    out = run(osdi, tmp_path, body, "tran 0.1n 300n 0 0.1n\nrusage all")
+    counts = {}
+    for ln in out.splitlines():
+        for key, name in (("Transient iterations =", "it"), ("Accepted timepoints =", "acc"),
+                          ("Rejected timepoints =", "rej")):
+            if ln.strip().startswith(key):
+                counts[name] = float(ln.split("=")[1])
+    assert set(counts) == {"it", "acc", "rej"}, out[-2000:]
+    assert counts["acc"] >= 3000                                  # the 0.1 ns steps were taken
+    assert counts["it"] / counts["acc"] < 3
+    assert counts["rej"] <= 5

@@ -19,6 +19,8 @@ In the CI run named under Characteristics (extracted, every corner unless named)
 - 1% settling of 30 uA steps in 0.83 us or less; start-up 9.75 us from the start of a 10 us AVDD ramp
 - 160 uA from AVDD at Iph = 0 and tt, the 10 uA bias included
 - Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 3.6% of the extracted core's
+- Under a 40 mV serializer pattern on AVDD: at most 7.2 mV p-p of error at OUT (model, ss_hot, 40 uA;
+  `make ripple`, below)
 
 ## Pins
 
@@ -158,7 +160,28 @@ by `layout/render.py`.
 
 ## Serializer ripple on AVDD
 
-@@RIPPLE@@
+`make ripple` (model/ripple.py; the run of 2026-12-25 that doc/ripple.md records, 35.5 min, no failure)
+puts a seeded serializer pattern on the AVDD source: random NRZ data at 312.5 MHz in frames of 0.8 us
+(bursts of 40 to 90% of a frame, then idle), drooping the source 15 mV in a burst and 40 mV in a symbol
+with a data transition, with 0.4 ns edges (16.4 mV ac rms; its largest line 13.1 mV at the 1.25 MHz frame
+rate). The model runs 500 us of it at each corner and photocurrent in the closed loop with the kit's Rf and
+Cf; the first 5 us of the same pattern run on the model and on the extracted core side by side.
+
+| corner | OUT error p-p, model, worst over 0, 20, 40 uA (mV) | OUT error rms, model (uV) | first 5 us, p-p model / extracted at 40 uA (mV) |
+|---|---|---|---|
+| tt | 6.01 at 40 uA | 768 | 5.80 / 6.28 |
+| ss_cold | 6.39 at 40 uA | 862 | 6.21 / 7.71 |
+| ss_hot | 7.21 at 40 uA | 972 | 6.93 / 7.52 |
+| ff_hot | 6.60 at 40 uA | 801 | 6.31 / 5.93 |
+
+(**model**, against **extracted** in the last column; all from that run.) The ripple reaches OUT mostly
+between 1 and 100 MHz, where the supply rejection is least (the stretch row psrr_hf, below): the records'
+rejection of the pattern's ac rms is 24.5 to 28.2 dB. On the same 5 us the model's error p-p reads 5 to
+20% below the extracted core's at tt, ss_cold and ss_hot and 6.5% above it at ff_hot; the rms of the
+difference is 0.15 to 0.28 of the extracted core's error rms, largest at ss_cold. The model's supply path
+is one gain, one zero and one pole, fitted up to ten times the open-loop unity-gain frequency, and the
+pattern's energy reaches 1 GHz: the records say how far that carries, not more. The model ran the 5 us stretch 25 to 35 times faster than the extracted core (0.5 to 0.7 s
+against 15 to 23 s, wall clock in the same run), and a 500 us record in 135 to 166 s.
 
 ## Not built, and not met
 

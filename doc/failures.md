@@ -185,3 +185,30 @@ exist yet).
   iteration); beyond the output's knees a small leak keeps a slope; the parameters move along a quadratic
   through the three points, smooth at each. The model bench then converged at every corner and
   photocurrent; at tt, where the first model had converged, its figures moved by under 0.01 points.
+
+## F14. The model's long ripple records stalled at small time steps
+
+- Seen: in the first `make ripple` (2026-12-25) the 500 us record of the model's closed loop at tt,
+  40 uA was still running after 27 min, where 0 and 20 uA had taken about 3 min each. The same deck
+  without the ripple, 25 ns long, did not finish in 20 s with a print step of 0.25 ns and finished in
+  0.3 s with 0.2 ns; a gmin of 1e-10, first-order integration or a constant rout each let it run: the
+  step control was caught on something numerical. A first fix (below) let the records run, but the
+  time-step check of the same script (largest step 0.1 ns) then stalled at tt, 40 uA: about 8 Newton
+  iterations a point and 181 rejected points in the first 300 ns, against 2 and none with gs = 0.
+- Cause: each state's equation had a ddt scaled by a parameter that moves with the operating level
+  (tp1 ddt(V(n1)), sqrt(tp2) ddt(V(n2)), and gs tsz ddt(V(AVDD) - vdd0) in the supply path). That is
+  no charge of the node voltages, so OpenVAF adds an implicit node that holds the derivative, in volts
+  per second; ngspice's convergence test asks every node voltage to settle within 1 mV in 1 V and 1 uV,
+  and a derivative of a few volts per second moves by more than that whenever V(AVDD) moves by a
+  picovolt in a 0.1 ns step.
+- Fix: each state's equation divided by its time constant, so that every ddt acts on a node voltage
+  alone; the supply path written as its high-frequency gain gs tsz / tsp plus a lag, with no ddt of
+  AVDD. The model's equations are the same (the model bench at tt gave the same 2.24 %, 37.55 dB and
+  -0.2794 dB); the 5 us check at tt, 40 uA then took 2 iterations a point, no rejected point and 1 s.
+- The first fix, now known not to be the cure: the anti-wind-up term gwind knee ln(1 + e^u) was put
+  down to rounding in 1 + e^u and replaced by a ramp that is exactly zero inside the span, quadratic
+  over the knee and then linear. It moved the stall without curing it (with the time constants divided
+  out, ln(1 + e^u) runs as well); the ramp is kept, since it leaves the state's equation linear in
+  normal operation. An earlier trial had put a stall with trapezoidal integration down to the supply
+  path's ddt of V(AVDD); that was this same cause, and the records now use ngspice's default
+  (trapezoidal).

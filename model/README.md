@@ -3,8 +3,10 @@
 `susmon_amp.va` is the Verilog-A model of the Susmon amplifier, susmon_core less its feedback network
 (Susmon specification, section 7; Susmon architecture, section 6). `make` compiles it with OpenVAF into
 `build/model/susmon_amp.osdi`, which ngspice loads with `pre_osdi`. It is continuous time only: every pole
-is an internal node with `ddt`, every limit a smooth tanh knee (cross, timer, transition, idtmod and
-absdelay compile in OpenVAF and are wrong, so none is used).
+is an internal node with `ddt`, the output's limits are smooth tanh knees, and the dominant pole's state
+is held within the swing's span by a one-sided conductance that is exactly zero inside it (doc/failures.md,
+F13 and F14). Cross, timer, transition, idtmod and absdelay compile in OpenVAF and are wrong, so none is
+used.
 
 Pins as the core's: `avdd avss inp inn ibias out`, with INP the core's REF pin and INN its IN pin; OUT is
 the stage-3 drains with Cm1's top plate on them (as susmon ties OUT and CM). The closed loop puts the
@@ -48,8 +50,9 @@ largest magnitude (`bw_error_pct`, row model_bw; `psrr_1m_error_db`, row model_p
 model's least 1 MHz rejection (`psrr_1m_db`, row model_psrr_1m). The fitted card is left in the run's
 folder as `susmon_amp.model`.
 
-On the extraction the model's bandwidth reads 2 to 3.5% above the transistors' (signoff sim of the model
-bench at each corner, 2026-12-25); on the schematic (`--schematic`, tt) it reads within 0.2%. The
+On the extraction the model's closed-loop bandwidth reads -0.5 to +3.6% from the transistors' (the CI run
+that the datasheet names, every corner and photocurrent); on the schematic (`signoff sim
+signoff/susmon.toml model --corner tt --schematic`, 2026-12-25) it reads within 0.2%. The
 difference is the drawn feedback network's wiring and resistor capacitance, which the model's loop (the
 leaf's Rf and Cf) does not have.
 
@@ -61,4 +64,6 @@ would not catch it.
 
 `make ripple` runs the model in the closed loop for hundreds of microseconds of serializer-like ripple on
 AVDD at every corner and at 0, 20 and 40 uA, with a short stretch of the same input on the extracted
-transistors; doc/ripple.md holds the records.
+transistors; doc/ripple.md holds the records. In the run it records (2026-12-25) the model ran the 5 us
+stretch 25 to 35 times faster than the extracted core, and its output error's peak-to-peak read 5 to 20%
+below the extracted core's at tt, ss_cold and ss_hot and 6.5% above it at ff_hot.
