@@ -42,11 +42,13 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 ## Results
 
 Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
-(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 3c35fa8,
+(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 0372608,
 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that run's reports by
-`doc/results.py` (an earlier CI run, of commit cbcaa59, gave the same figures).
+`doc/results.py`. The model bench's rows (model_bw, model_psrr_1m, model_psrr_error) compare the
+behavioural model's closed loop with the extracted core's in the same run; the datasheet
+(doc/datasheet.md) has its figures at each corner and photocurrent.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 3c35fa8, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -64,25 +66,28 @@ Every figure below is from ngspice at the corner it is printed for, on the extra
 | transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
 | startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
 | dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
-| model_bw | -10 to 10 % | none | there is no [[bench]] named model yet | none (no bench) | not met (pending) |
+| model_bw | -10 to 10 % | 2.24 | 3.552 % at ss_cold; 4 values from 0.5868 to 3.552 | model, against the extracted core | met |
 | outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
 | psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.55 | 30.74 dB at ss_hot; 4 values from 30.74 to 39.03 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | -0.2794 | -0.2794 dB at tt; 4 values from -0.2794 to -0.06616 | model, against the extracted core | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 3c35fa8, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
 | phase_margin_core (project's own row) | >= 55 deg | 73.3827 (Iph 0), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 6 values from 61.512 to 73.383 | extracted | met |
 
-That run ended `SIGNOFF OPEN` for signoff/susmon.toml (not signed off: the behavioural model and its row
-model_bw are not built, and are on the pending list) and `SIGNOFF PASS` for signoff/susmon_core.toml (DRC
-in KLayout and Magic, LVS, extraction and its row). Its planted faults were all caught: rz_too_small
-(rows phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin) and, on the drawn core,
-pair_unit_wrong_side (LVS). The stretch rows noise and psrr_hf, which gate nothing, read under their
-limits and are listed in `signoff/pending` with their causes (doc/failures.md, F8 to F10). At the eleven
-crossings of the specification's ranges every locked row held (doc/crossings.md, `make crossings`).
-`make test` prints the pending list.
+That run ended `SIGNOFF PASS` for signoff/susmon.toml and for signoff/susmon_core.toml (DRC in KLayout
+and Magic, LVS, extraction and its row). Its planted faults were all caught: rz_too_small (rows
+phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin), vbp_decoupling_to_avss (VBP's
+decoupling on AVSS: row model_psrr_1m, 12.1 to 19.0 dB) and, on the drawn core, pair_unit_wrong_side
+(LVS). The stretch rows noise and psrr_hf, which gate nothing, read under their limits and are listed in
+`signoff/pending` with their causes (doc/failures.md, F8 to F10). At the eleven crossings of the
+specification's ranges every locked row held (doc/crossings.md, `make crossings`). The long ripple
+records on the model are in doc/ripple.md (`make ripple`, outside CI). `make test` prints the pending
+list.
 
 ## Tools the project needs
 

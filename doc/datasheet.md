@@ -57,7 +57,7 @@ kit's resistor and capacitor corners moving with the process (Susmon specificati
 ## Characteristics
 
 Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run on a
-clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`; both configurations ended
+clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`; both configurations ended
 SIGNOFF PASS; every planted fault was caught: Rz cut to a sixth, on rows phase_margin and rhp_poles;
 Cm2 across stage 3, on phase_margin; VBP's decoupling on AVSS, on model_psrr_1m; and a pair unit wired to
 the wrong side, by LVS). "Figure at tt" is
@@ -67,7 +67,7 @@ as signoff prints it. The tables are typed out from that run's reports by `doc/r
 against the extracted core's, both in the same run. The specification names the offset row on the
 schematic with mismatch and the dc_gain row on the schematic; here both run on the extraction.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -85,14 +85,14 @@ schematic with mismatch and the dc_gain row on the schematic; here both run on t
 | transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
 | startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
 | dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
-| model_bw | -10 to 10 % | 2.239 | 3.552 % at ss_cold; 4 values from 0.5862 to 3.552 | model, against the extracted core | met |
+| model_bw | -10 to 10 % | 2.24 | 3.552 % at ss_cold; 4 values from 0.5868 to 3.552 | model, against the extracted core | met |
 | outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
 | psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
 | model_psrr_1m (project's own row) | >= 20 dB | 37.55 | 30.74 dB at ss_hot; 4 values from 30.74 to 39.03 | model, against the extracted core | met |
 | model_psrr_error (project's own row) | -3 to 3 dB | -0.2794 | -0.2794 dB at tt; 4 values from -0.2794 to -0.06616 | model, against the extracted core | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 7f5605c, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -106,20 +106,20 @@ model and on the transistors. Its figures in the CI run named above, typed out b
 
 | corner | Iph | bandwidth, transistors (MHz) | bandwidth, model (MHz) | error (%) | 1 MHz rejection, transistors (dB) | 1 MHz rejection, model (dB) | error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 uA | 2.2108 | 2.2566 | 2.069 | 40.06 | 39.79 | -0.2659 |
-| tt | 20 uA | 2.1723 | 2.2189 | 2.145 | 39.2 | 38.93 | -0.274 |
-| tt | 40 uA | 2.1441 | 2.1921 | 2.239 | 37.83 | 37.55 | -0.2794 |
+| tt | 0 uA | 2.2108 | 2.2566 | 2.07 | 40.06 | 39.79 | -0.2659 |
+| tt | 20 uA | 2.1723 | 2.2189 | 2.146 | 39.2 | 38.93 | -0.274 |
+| tt | 40 uA | 2.1441 | 2.1921 | 2.24 | 37.83 | 37.55 | -0.2794 |
 | ss_cold | 0 uA | 1.858 | 1.924 | 3.552 | 40.2 | 40.24 | 0.03556 |
-| ss_cold | 20 uA | 1.8375 | 1.9012 | 3.467 | 38.78 | 38.76 | -0.02279 |
+| ss_cold | 20 uA | 1.8375 | 1.9012 | 3.468 | 38.78 | 38.76 | -0.02279 |
 | ss_cold | 40 uA | 1.8203 | 1.8807 | 3.318 | 36.02 | 35.95 | -0.06616 |
 | ss_hot | 0 uA | 1.6896 | 1.7267 | 2.196 | 36.19 | 36.08 | -0.1057 |
 | ss_hot | 20 uA | 1.665 | 1.7012 | 2.177 | 34.85 | 34.71 | -0.1376 |
-| ss_hot | 40 uA | 1.6389 | 1.6754 | 2.229 | 30.91 | 30.74 | -0.1755 |
-| ff_hot | 0 uA | 2.8523 | 2.8372 | -0.5291 | 40.71 | 40.6 | -0.109 |
-| ff_hot | 20 uA | 2.7687 | 2.7744 | 0.2058 | 40.06 | 39.94 | -0.117 |
-| ff_hot | 40 uA | 2.7148 | 2.7307 | 0.5862 | 39.16 | 39.03 | -0.1277 |
+| ss_hot | 40 uA | 1.6389 | 1.6754 | 2.23 | 30.91 | 30.74 | -0.1755 |
+| ff_hot | 0 uA | 2.8523 | 2.8372 | -0.5286 | 40.71 | 40.6 | -0.109 |
+| ff_hot | 20 uA | 2.7687 | 2.7744 | 0.2064 | 40.06 | 39.94 | -0.117 |
+| ff_hot | 40 uA | 2.7148 | 2.7307 | 0.5868 | 39.16 | 39.03 | -0.1277 |
 
-The model's bandwidth reads 0.5 to 3.6% high on the extraction and within 0.2% on the schematic (`signoff
+The model's bandwidth reads -0.5 to +3.6% from the transistors' on the extraction and within 0.2% on the schematic (`signoff
 sim ... model --corner tt --schematic`, 2026-12-25): the difference is the drawn feedback network's wiring
 and resistor capacitance, which the model's loop (the feedback leaf's Rf and Cf) does not have. The rows:
 model_bw (locked, within 10%), model_psrr_1m (the model's least 1 MHz rejection, at least 20 dB) and
