@@ -30,8 +30,9 @@ def ngspice_path() -> str:
     return p
 
 
-def run_deck(deck: str, workdir, stem: str, cwd=None) -> str:
-    """Write `stem`.sp in workdir, run ngspice on it, keep `stem`.log; return the log text."""
+def run_deck(deck: str, workdir, stem: str, cwd=None, timeout=None) -> str:
+    """Write `stem`.sp in workdir, run ngspice on it, keep `stem`.log; return the log text. With a
+    timeout (s), a run that takes longer fails."""
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     deck_path = wd / f"{stem}.sp"
@@ -39,7 +40,9 @@ def run_deck(deck: str, workdir, stem: str, cwd=None) -> str:
     deck_path.write_text(deck)
     try:
         proc = subprocess.run([ngspice_path(), "-b", str(deck_path.resolve())], cwd=cwd or wd,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise DpiError(f"ngspice did not finish {deck_path} in {timeout:.0f} s") from None
     except OSError as exc:
         raise DpiError(f"cannot start ngspice: {exc}") from exc
     log_path.write_text(proc.stdout)

@@ -54,12 +54,20 @@ F_PSRR = 1e6           # the supply-rejection figure's frequency (row psrr_1m)
 SWING_DRIVE = 0.1      # IN against REF in the open-loop swing runs (V)
 CARD = "susmon_amp_fit"
 
-SOURCES = """\
-vavdd avdd_src 0 dc {vdd} ac 0
-ravdd avdd_src avdd 1
+# REF from 0.35 V through 1 kOhm; AVDD from its source through the bench's 1 Ohm
+REF_SOURCE = """\
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 """
+SOURCES = """\
+vavdd avdd_src 0 dc {vdd} ac 0
+ravdd avdd_src avdd 1
+""" + REF_SOURCE
+
+# the closed loop, as susmon ties the core (OUT, CM and FB joined), and on the model with the kit's Rf
+# and Cf (model/ripple.py runs the same two circuits)
+TRANSISTOR_LOOP = "xdut avdd 0 in ref ibias out out out susmon_core"
+MODEL_LOOP = f"namp avdd 0 ref in ibias out {CARD}\nxfb in out 0 susmon_feedback"
 
 CONTROL_HEAD = """\
 .control
@@ -208,7 +216,7 @@ def transistor_loop_deck(inp: Inputs, iph: float) -> str:
         inp.includes(),
         f".param iph={iph:g} iph_ac=1",
         SOURCES,
-        "xdut avdd 0 in ref ibias out out out susmon_core",
+        TRANSISTOR_LOOP,
         CONTROL_HEAD + "op",
         loop_control(tag),
         ".endc",
@@ -225,9 +233,8 @@ def model_loop_deck(inp: Inputs, iph: float, card: str) -> str:
         f".include {inp.feedback}",
         f".param iph={iph:g} iph_ac=1",
         SOURCES,
-        f"namp avdd 0 ref in ibias out {CARD}",
+        MODEL_LOOP,
         card,
-        "xfb in out 0 susmon_feedback",
         ".control",
         f"pre_osdi {inp.osdi}",
         CONTROL_HEAD.replace(".control\n", "") + "op",

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dpi import DpiError
 from dpi.analysis import loop_gain, margins, transfer, unity_crossing, voltage
 from dpi.network import from_netlist
 from dpi.spice import ngspice_path, read_wrdata, run_circuit, run_deck
@@ -284,3 +285,10 @@ def test_size_table_units(tmp_path, capsys):
     bad = argv[:-6] + ["--vary", "Rf=*rf:1", "--points", "10"]
     assert main(bad) == 1
     assert "element letter" in capsys.readouterr().err
+
+
+def test_run_deck_that_outlasts_its_timeout_fails(tmp_path):
+    # a transient of a million steps cannot end in a millisecond; the run fails, never passes
+    deck = "* timeout\nv1 a 0 sin(0 1 1meg)\nr1 a 0 1k\n.control\ntran 1p 1u\n.endc\n.end\n"
+    with pytest.raises(DpiError, match="did not finish"):
+        run_deck(deck, tmp_path, "slow", timeout=1e-3)
