@@ -2,10 +2,11 @@
 * Iph = {iph}, 40 uA unless the run sets it. post.py prints out_vsd_mv = (V(AVDD at the device) -
 * V(OUT)) x 1000, for the budget of the Susmon architecture, section 3 (at least 330 mV at the slow,
 * hot, low-supply corner).
-.param vdd=1.8 iph=40u
+.param vdd=1.8 vccd=1.8 range=1 iph=40u
 .include ../netlist/susmon.spice
 
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd}
@@ -13,7 +14,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out susmon
+xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * Common bench of Susmon (Susmon architecture, section 4), included by every deck. AVSS is node 0.
-* The deck itself sets AVDD (its source avdd_src through 1 Ohm into node avdd), REF and the
-* parameters vdd, iph and, where they differ from the defaults below, iph_ac and bias_ramp.
+* The deck itself sets AVDD (its source avdd_src through 1 Ohm into node avdd), REF, the switch
+* inputs f1_in s1_in f2_in s2_in (range.inc sets them from the parameter range) and the parameters vdd,
+* vccd, iph and, where they differ from the defaults below, iph_ac and bias_ramp.
 *
 * IBIAS: 10 uA from AVDD into the pin, with 10 MOhm across the source, and the compliance of a real
 * reference: its current falls to zero as the pin rises to AVDD (tanh over 50 mV), so no bias state
@@ -21,3 +22,13 @@ dpd 0 in pd_junction
 * Load: 5 pF and 100 kOhm.
 cload out 0 5p
 rload out 0 100k
+* The controller's digital supply VCCD (1.62 to 1.98 V, independent of AVDD: the corner's vccd) and
+* the core's switch inputs F1 S1 F2 S2, each from its bench input (f1_in ...) through the kit's
+* standard-cell buffer sky130_fd_sc_hd__buf_2 as transistors on VCCD, as the range controller's
+* output cells drive them (Susmon architecture, section 11). RDY is loaded as a flip-flop's input.
+vvccd vccd 0 dc {vccd}
+xbf1 f1_in 0 0 vccd vccd f1 sky130_fd_sc_hd__buf_2
+xbs1 s1_in 0 0 vccd vccd s1 sky130_fd_sc_hd__buf_2
+xbf2 f2_in 0 0 vccd vccd f2 sky130_fd_sc_hd__buf_2
+xbs2 s2_in 0 0 vccd vccd s2 sky130_fd_sc_hd__buf_2
+crdy rdy 0 2f

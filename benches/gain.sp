@@ -5,10 +5,11 @@
 * flat over the first decade) the leak of OUT into FB, Z(C)/Z(L) = 2.5e-11, times a gain of 1e6 to
 * 1e7, moves the gain by under 0.01%.
 * post.py prints dc_db = 20 log10 |V(OUT)/V(IN)|: row dc_gain (Susmon specification, section 5).
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd}
@@ -16,7 +17,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out out fb susmon_core
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
 lbig out fb 1e12
 cbig fb ac_in 1e3
 vac ac_in 0 dc 0 ac 1

@@ -10,9 +10,10 @@
 *     outer_phase_margin).
 * Each probe takes two AC runs: voltage injection (its vt = 1, V(b) - V(a) across it) and current
 * injection (its it = 1 into the amplifier side a).
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd}
@@ -20,7 +21,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out cm fb susmon_core
+xdut avdd 0 in ref ibias out cm fb f1 s1 f2 s2 rdy susmon_core
 * Probe 1: a = out, b = cm. Probe 2: a = cm, b = fb.
 vt1 cm out dc 0 ac 0
 it1 0 out dc 0 ac 0

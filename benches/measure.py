@@ -134,20 +134,43 @@ def mean_over(t, y, t_from, t_to):
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t_to - t_from))
 
 
+def selected_range(vf1, vf2):
+    """The range (1 or 2) that a run's switch inputs F1 and F2 selected: each input's samples must all
+    sit in one half of the larger of the two inputs' highest levels, exactly one of them high."""
+    vf1 = np.asarray(vf1, dtype=float)
+    vf2 = np.asarray(vf2, dtype=float)
+    if vf1.size == 0 or vf1.size != vf2.size:
+        raise MeasureError("the switch inputs F1 and F2 have no samples, or unequal counts")
+    top = max(float(vf1.max()), float(vf2.max()))
+    if not top > 0.5:
+        raise MeasureError(f"neither switch input is high (highest {top:g} V)")
+    high = []
+    for name, v in (("F1", vf1), ("F2", vf2)):
+        hi = v > 0.5 * top
+        if hi.any() and not hi.all():
+            raise MeasureError(f"switch input {name} changes during the run")
+        high.append(bool(hi.all()))
+    if high == [True, False]:
+        return 1
+    if high == [False, True]:
+        return 2
+    raise MeasureError("both switch inputs F1 and F2 are high: no single range is selected")
+
+
 # ----------------------------------------------------------------------------------------------------
 # transfer: DC sweep of the photocurrent
 # ----------------------------------------------------------------------------------------------------
 
-def transfer_figures(iph, vout, vfb, vin, ifb, ref=0.35, r_nominal=20e3,
+def transfer_figures(iph, vout, vfb, vfoot, ifb, ref=0.35, r_nominal=20e3,
                      span=(5e-6, 35e-6), full=(0.0, 40e-6)):
     """Figures of the transfer bench.
 
-    Rf is the least-squares slope of V(FB) - V(IN) against the feedback current I(FB) over the span,
-    the resistor's own value in the circuit. slope_error_pct compares the least-squares slope of
+    Rf is the least-squares slope of V(FB) - V(foot) against the feedback current I(FB) over the span,
+    the resistor's own value in the circuit (its foot Xk inside the feedback network, never IN). slope_error_pct compares the least-squares slope of
     V(OUT) against Iph over the same span with it; abs_error_mv is the worst distance from
     0.35 V + Iph x 20 kOhm over the full sweep, rel_error_mv from 0.35 V + Iph x Rf.
     """
-    iph, vout, vfb, vin, ifb = (np.asarray(a, dtype=float) for a in (iph, vout, vfb, vin, ifb))
+    iph, vout, vfb, vfoot, ifb = (np.asarray(a, dtype=float) for a in (iph, vout, vfb, vfoot, ifb))
     tol = 1e-9
     if iph.min() > full[0] + tol or iph.max() < full[1] - tol:
         raise MeasureError(f"the sweep covers {iph.min():g} to {iph.max():g} A, "
@@ -155,7 +178,7 @@ def transfer_figures(iph, vout, vfb, vin, ifb, ref=0.35, r_nominal=20e3,
     fit = (iph >= span[0] - tol) & (iph <= span[1] + tol)
     if fit.sum() < 5:
         raise MeasureError(f"only {fit.sum()} sweep points between {span[0]:g} and {span[1]:g} A")
-    rf = lsq_slope(ifb[fit], (vfb - vin)[fit])
+    rf = lsq_slope(ifb[fit], (vfb - vfoot)[fit])
     if not rf > 0:
         raise MeasureError(f"the feedback resistor measures {rf:g} Ohm")
     slope = lsq_slope(iph[fit], vout[fit])

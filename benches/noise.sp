@@ -5,10 +5,11 @@
 * the poly resistor makes noise. The sweep runs past 2 MHz; post.py integrates the band alone.
 * Sparse is forced: KLU breaks .noise in ngspice. The photocurrent source carries AC 1, which
 * .noise needs of its input source.
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 
 .include common.inc
+.include range.inc
 * .noise needs AC 1 on its input source, the photocurrent.
 .param iph_ac=1
 
@@ -18,7 +19,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out susmon
+xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
 
 .control
 set num_threads=1

@@ -2,10 +2,11 @@
 * only as in the gain bench (1 TH from OUT to FB, FB held at AC ground through 1 kF), AC of 1 V on
 * the AVDD source. post.py prints gain_10k_db and gain_1m_db = 20 log10 |V(OUT)/V(AVDD)|, for the
 * budget of the Susmon architecture, section 3 (at most -10 dB at 1 MHz).
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd} ac 1
@@ -13,7 +14,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out out fb susmon_core
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
 lbig out fb 1e12
 cbig fb ac_in 1e3
 vac ac_in 0 dc 0

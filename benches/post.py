@@ -24,6 +24,11 @@ import measure as m  # noqa: E402
 REF = 0.35          # V, the bench reference (Susmon specification, section 2)
 R_NOMINAL = 20e3    # Ohm, the nominal transimpedance (Susmon specification, section 1)
 PSRR_HF_BAND = (1e6, 200e6)   # Hz, the band of worst_db (the project's row psrr_hf)
+# The two ranges (Susmon architecture, section 11): nominal Rf, the slope's span and the full sweep.
+RANGES = {
+    1: {"rf": 20e3, "span": (5e-6, 35e-6), "full": (0.0, 40e-6), "step": (5e-6, 35e-6)},
+    2: {"rf": 100e3, "span": (1e-6, 7e-6), "full": (0.0, 8e-6), "step": (1e-6, 7e-6)},
+}
 
 
 def _complex(d, stem):
@@ -31,10 +36,14 @@ def _complex(d, stem):
 
 
 def transfer(folder):
-    d = m.read_wrdata(folder / "transfer.dat", ["iph", "vout", "vfb", "vin", "ifb"], min_rows=21)
-    fig = m.transfer_figures(d["iph"], d["vout"], d["vfb"], d["vin"], d["ifb"],
-                             ref=REF, r_nominal=R_NOMINAL)
-    return list(fig.items()), []
+    d = m.read_wrdata(folder / "transfer.dat",
+                      ["iph", "vout", "vfb", "vx1", "vx2", "ifb", "vf1", "vf2"], min_rows=21)
+    rng = m.selected_range(d["vf1"], d["vf2"])
+    r = RANGES[rng]
+    foot = d["vx1"] if rng == 1 else d["vx2"]
+    fig = m.transfer_figures(d["iph"], d["vout"], d["vfb"], foot, d["ifb"], ref=REF,
+                             r_nominal=r["rf"], span=r["span"], full=r["full"])
+    return list(fig.items()), [f"transfer: range {rng}, Rf measured from FB to X{rng}"]
 
 
 def settle(folder):
@@ -137,16 +146,17 @@ def gain(folder):
 
 def startup(folder):
     d = m.read_wrdata(folder / "startup.dat",
-                      ["time", "iph", "vout", "vfb", "vin", "ifb", "vibias", "vavdd"], min_rows=200)
+                      ["time", "iph", "vout", "vfb", "vx1", "ifb", "vibias", "vavdd"], min_rows=200)
     t = d["time"]
     if t[-1] < 50e-6:
         raise m.MeasureError(f"the record ends at {t[-1]:g} s; at least 50 us are needed")
     iph = float(d["iph"][-1])
-    # Rf in the same circuit: (V(FB) - V(IN)) / I(FB) at the record's end, through the 0 V sense
-    # source from OUT to FB. Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
+    # Rf in the same circuit: (V(FB) - V(X1)) / I(FB) at the record's end, through the 0 V sense
+    # source from OUT to FB, X1 the foot of range 1's resistor (not IN: the force switch between X1
+    # and IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
     # 30 kOhm, and the target is REF alone.
     if abs(iph) > 10e-9:
-        rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1])
+        rf = float((d["vfb"][-1] - d["vx1"][-1]) / d["ifb"][-1])
         if not rf > 0:
             raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
         target = REF + iph * rf

@@ -3,10 +3,11 @@
 * pin: rows psrr_10k and psrr_1m (Susmon specification, section 5), at 0, 20 and 40 uA; and
 * worst_db with worst_mhz, the least rejection from 1 MHz to 200 MHz, where the serializer's ripple
 * sits (the project's stretch row psrr_hf).
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd} ac 1
@@ -14,7 +15,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out susmon
+xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
 
 .control
 set num_threads=1

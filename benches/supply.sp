@@ -2,9 +2,10 @@
 * would silently become a transient one; this deck runs the transient itself), averaged over its last
 * 5 us by post.py: idd_ua, row supply_current (Susmon specification, section 5), the bench's 10 uA
 * bias included (it is drawn from AVDD).
-.param vdd=1.8 iph=0
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd}
@@ -12,7 +13,7 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-xdut avdd 0 in ref ibias out susmon
+xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
 
 .control
 set num_threads=1

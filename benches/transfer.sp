@@ -1,20 +1,28 @@
-* Susmon transfer bench: DC sweep of the photocurrent from 0 to 40 uA.
+* Susmon transfer bench: DC sweep of the photocurrent over the range's span, 0 to 40 uA in range 1 and
+* 0 to 8 uA in range 2 (parameter range, Susmon architecture, section 11).
 * Prints (through post.py) slope_error_pct, abs_error_mv, rel_error_mv and rf_kohm: rows slope,
-* transfer_typical and transfer (Susmon specification, section 5). The loop is closed through a 0 V
-* sense source from OUT to FB, so the feedback resistor's own value in the circuit is measured as
-* the slope of V(FB) - V(IN) against I(FB).
-.param vdd=1.8 iph=0
+* transfer_typical and transfer (Susmon specification, section 5), and in range 2 the project's own
+* rows. The loop is closed through a 0 V sense source from OUT to FB, so the selected feedback
+* resistor's own value in the circuit is measured as the slope of V(FB) - V(Xk) against I(FB), Xk its
+* foot inside susmon_feedback (never IN: the force switch between Xk and IN is no part of the
+* transimpedance). post.py reads the range from the switch inputs that the run applied.
+.param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
 .include common.inc
+.include range.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
 vavdd avdd_src 0 dc {vdd}
 ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
+* The sweep: vfs from 0 to 1 V sets the photocurrent to vfs x the range's full scale, through vpd.
+.param ifs = {range == 2 ? 8u : 40u}
+vfs fs 0 dc 0
+gfs pd_i 0 fs 0 {ifs}
 
-xdut avdd 0 in ref ibias out out fb susmon_core
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
 * Sense source: I(vsense) is the current into the feedback resistor.
 vsense out fb dc 0
 
@@ -22,13 +30,16 @@ vsense out fb dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(fb) v(in) i(vsense) i(vpd)
-dc ipd 0 40u 0.5u
+save v(out) v(fb) v(xdut.xfb.x1) v(xdut.xfb.x2) i(vsense) i(vpd) v(f1) v(f2)
+dc vfs 0 1 0.0125
 let iph = i(vpd)
 let vout = v(out)
 let vfb = v(fb)
-let vin = v(in)
+let vx1 = v(xdut.xfb.x1)
+let vx2 = v(xdut.xfb.x2)
 let ifb = i(vsense)
-wrdata transfer.dat iph vout vfb vin ifb
+let vf1 = v(f1)
+let vf2 = v(f2)
+wrdata transfer.dat iph vout vfb vx1 vx2 ifb vf1 vf2
 .endc
 .end

@@ -47,8 +47,21 @@ KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
 # tool's netlist reader refuses behavioural sources, which have no small-signal stamp it can read
 # from the operating point. The two give the same 10 uA (within 0.5%) wherever the pin sits more than
 # 0.15 V below AVDD, and a current source is open in the small-signal network either way.
+# The switch inputs F1 S1 F2 S2 come from VCCD sources through the kit's standard-cell buffer, as in
+# the row benches (benches/common.inc and range.inc), for the range that the parameter range selects.
 COMMON = """\
-xdut avdd 0 in ref ibias out out fb susmon_core
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
+.param range={range}
+vvccd vccd 0 {{vccd}}
+vf1in f1_in 0 {{range == 1 ? vccd : 0}}
+vs1in s1_in 0 {{range == 1 ? vccd : 0}}
+vf2in f2_in 0 {{range == 2 ? vccd : 0}}
+vs2in s2_in 0 {{range == 2 ? vccd : 0}}
+xbf1 f1_in 0 0 vccd vccd f1 sky130_fd_sc_hd__buf_2
+xbs1 s1_in 0 0 vccd vccd s1 sky130_fd_sc_hd__buf_2
+xbf2 f2_in 0 0 vccd vccd f2 sky130_fd_sc_hd__buf_2
+xbs2 s2_in 0 0 vccd vccd s2 sky130_fd_sc_hd__buf_2
+crdy rdy 0 2f
 vdd vsup 0 {{vdd}}
 rdd vsup avdd 1
 cpd in 0 2p
@@ -65,7 +78,7 @@ rload out 0 100k
 """
 
 # The dpi bench: no photocurrent, the loop closed at DC only, the AC stimulus into FB.
-BENCH = "* DPI bench: the common bench, loop closed at DC only\n" + COMMON.format(iph=0) + """\
+BENCH = "* DPI bench: the common bench, loop closed at DC only\n" + COMMON.format(iph=0, range="{range}") + """\
 lfb out fb 1e9
 cfb stim fb 1
 vstim stim 0 dc 0 ac 1
@@ -78,12 +91,34 @@ vprobe out fb dc 0
 """
 
 
-def loop_circuit(header: str, leaves, core: str | None, iph: float) -> str:
-    """The closed loop at a photocurrent, for `python -m dpi size`. core is None where the netlists in
-    leaves define susmon_core themselves (the drawn core's extraction)."""
-    return "\n".join([f"* DPI sizing: susmon_core closed loop, Iph = {iph:g} A", f".include {header}",
+def loop_circuit(header: str, leaves, core: str | None, iph: float, rng: int = 1) -> str:
+    """The closed loop at a photocurrent in range rng (1 or 2), for `python -m dpi size`. core is None
+    where the netlists in leaves define susmon_core themselves (the drawn core's extraction)."""
+    return "\n".join([f"* DPI sizing: susmon_core closed loop, Iph = {iph:g} A, range {rng}",
+                       f".include {header}",
                        *[f".include {x}" for x in leaves], *([f".include {core}"] if core else []),
-                       LOOP.format(iph=f"{iph:g}")])
+                       LOOP.format(iph=f"{iph:g}", range=_check_range(rng))])
+
+
+def _check_range(rng) -> int:
+    if rng not in (1, 2):
+        raise DpiError(f"range {rng!r} is neither 1 nor 2")
+    return rng
+
+
+def signoff_range() -> int:
+    """The range that signoff sets ($SIGNOFF_RANGE, from a row's `at`); 1, the decks' default, where
+    it sets none."""
+    text = os.environ.get("SIGNOFF_RANGE")
+    if text is None:
+        return 1
+    try:
+        value = float(text)
+    except ValueError:
+        raise DpiError(f"$SIGNOFF_RANGE is {text!r}, not a range") from None
+    if value not in (1.0, 2.0):
+        raise DpiError(f"$SIGNOFF_RANGE is {text!r}: the ranges are 1 and 2")
+    return int(value)
 
 
 def _env(name):
@@ -93,14 +128,14 @@ def _env(name):
     return v
 
 
-def circuit(header: str, leaves: str, core: str | None, title: str) -> str:
-    """The dpi bench's circuit; core is None where leaves defines susmon_core itself."""
+def circuit(header: str, leaves: str, core: str | None, title: str, rng: int = 1) -> str:
+    """The dpi bench's circuit in range rng; core is None where leaves defines susmon_core itself."""
     return "\n".join([
         f"* {title}",
         f".include {header}",
         f".include {leaves}",
         *([f".include {core}"] if core else []),
-        BENCH,
+        BENCH.replace("{range}", str(_check_range(rng))),
     ])
 
 
@@ -125,8 +160,9 @@ def signoff_inputs():
 def run(out=sys.stdout) -> dict:
     header, leaves, workdir, core = signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    title = f"dpi bench: susmon_core open loop, corner {corner}"
-    ckt = circuit(str(header), str(leaves), str(core) if core else None, title)
+    rng = signoff_range()
+    title = f"dpi bench: susmon_core open loop, corner {corner}, range {rng}"
+    ckt = circuit(str(header), str(leaves), str(core) if core else None, title, rng)
     netl, op, (f, vec) = run_circuit(ckt, workdir, cwd=Path.cwd(),
                                      ac=(AC[0], AC[1], AC[2], ["v(out)", "v(in)"]))
     h_spice = vec["v(out)"] / vec["v(in)"]
@@ -174,7 +210,8 @@ def run_stability(out=sys.stdout) -> dict:
         iph = float(iph_text.lower().replace("u", "e-6").replace("n", "e-9"))
     except ValueError:
         raise DpiError(f"$SIGNOFF_IPH is {iph_text!r}, not a photocurrent") from None
-    netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core) if core else None, iph), workdir, cwd=Path.cwd())
+    netl, op, _ = run_circuit(loop_circuit(str(header), [str(leaves)], str(core) if core else None, iph,
+                                           signoff_range()), workdir, cwd=Path.cwd())
     from .analysis import least_damped, natural_frequencies
     poles = natural_frequencies(from_netlist(netl, op), Options())
     worst = least_damped(poles.poles)

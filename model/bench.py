@@ -44,7 +44,12 @@ from .fit import Block, bandwidth_3db, fit_point, model_card, model_parameters, 
 
 IPH = (0.0, 20e-6, 40e-6)
 COMMON = Path("benches") / "common.inc"
+RANGE_INC = Path("benches") / "range.inc"
 FEEDBACK = Path("build") / "netlist" / "susmon_feedback.spice"
+DRIVER = Path("build") / "netlist" / "susmon_driver.spice"
+# The model is fitted and compared in range 1 (20 kOhm): the switch inputs as range.inc sets them, from
+# VCCD through the standard-cell buffers of the common bench.
+RANGE = 1
 OSDI = Path("build") / "model" / "susmon_amp.osdi"
 C_LOAD, R_LOAD, C_PD, R_PD = 5e-12, 100e3, 2e-12, 50e6     # as benches/common.inc writes them
 AC_BLOCK = "ac dec 20 0.1 1g"
@@ -66,8 +71,17 @@ ravdd avdd_src avdd 1
 
 # the closed loop, as susmon ties the core (OUT, CM and FB joined), and on the model with the kit's Rf
 # and Cf (model/ripple.py runs the same two circuits)
-TRANSISTOR_LOOP = "xdut avdd 0 in ref ibias out out out susmon_core"
-MODEL_LOOP = f"namp avdd 0 ref in ibias out {CARD}\nxfb in out 0 susmon_feedback"
+TRANSISTOR_LOOP = "xdut avdd 0 in ref ibias out out out f1 s1 f2 s2 rdy susmon_core"
+# the model's inverting input is INA, behind the sense switches of the two-range feedback leaf, whose
+# switch gates the kit-level drivers set from the buffered switch inputs (Susmon architecture, section 11)
+MODEL_LOOP = "\n".join([
+    f"namp avdd 0 ref ina ibias out {CARD}",
+    "xfb out in ina 0 g1f g1s g2f g2s susmon_feedback",
+    "xdf1 avdd 0 f1 g1f susmon_driver",
+    "xds1 avdd 0 s1 g1s susmon_driver",
+    "xdf2 avdd 0 f2 g2f susmon_driver",
+    "xds2 avdd 0 s2 g2s susmon_driver",
+])
 
 CONTROL_HEAD = """\
 .control
@@ -104,9 +118,13 @@ class Inputs:
         self.header, self.netlist, self.workdir = header, netlist, workdir
         self.core = core
         self.common = (root / COMMON).resolve()
+        self.range_inc = (root / RANGE_INC).resolve()
         self.feedback = (root / FEEDBACK).resolve()
+        self.driver = (root / DRIVER).resolve()
         self.osdi = (root / OSDI).resolve()
-        for p, what in ((self.common, "the common bench"), (self.feedback, "the feedback leaf's netlist"),
+        for p, what in ((self.common, "the common bench"), (self.range_inc, "the range's switch inputs"),
+                        (self.feedback, "the feedback leaf's netlist"),
+                        (self.driver, "the switch driver leaf's netlist"),
                         (self.osdi, "the compiled model (make builds it)")):
             if not p.is_file():
                 raise ModelError(f"{what} is not at {p}")
@@ -119,6 +137,8 @@ class Inputs:
             if self.core:
                 lines.append(f".include {self.core}")
         lines.append(f".include {self.common}")
+        lines.append(f".param range={RANGE}")
+        lines.append(f".include {self.range_inc}")
         return "\n".join(lines)
 
 
@@ -156,7 +176,7 @@ def block_deck(inp: Inputs, iph: float) -> str:
         "* the core's own supply current and the IBIAS pin's current, each through 0 V",
         "vmdd avdd avdd_core 0",
         "vmib ibias ibias_core 0",
-        "xdut avdd_core 0 in ref ibias_core out out fb susmon_core",
+        "xdut avdd_core 0 in ref ibias_core out out fb f1 s1 f2 s2 rdy susmon_core",
         "lfb out fb 1e9",
         "cfb stim fb 1",
         "vstim stim 0 dc 0 ac 1",
@@ -186,7 +206,7 @@ def swing_deck(inp: Inputs) -> str:
         ".param iph=0",
         SOURCES,
         f"vin_drive in 0 dc {0.35 - SWING_DRIVE:g}",
-        "xdut avdd 0 in ref ibias out out fb susmon_core",
+        "xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core",
         CONTROL_HEAD + "op",
         "wrdata swing_hi.dat v(out) v(in)",
         f"alter vin_drive dc={0.35 + SWING_DRIVE:g}",
@@ -231,6 +251,7 @@ def model_loop_deck(inp: Inputs, iph: float, card: str) -> str:
         f"* model bench: the closed loop on susmon_amp with the kit's Rf and Cf, Iph = {iph:g} A",
         inp.includes(transistors=False),
         f".include {inp.feedback}",
+        f".include {inp.driver}",
         f".param iph={iph:g} iph_ac=1",
         SOURCES,
         MODEL_LOOP,

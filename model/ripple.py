@@ -38,7 +38,8 @@ from dpi import DpiError
 from dpi.spice import run_deck
 
 from . import ModelError
-from .bench import CARD, COMMON, FEEDBACK, IPH, MODEL_LOOP, OSDI, REF_SOURCE, TRANSISTOR_LOOP
+from .bench import (CARD, COMMON, DRIVER, FEEDBACK, IPH, MODEL_LOOP, OSDI, RANGE, RANGE_INC, REF_SOURCE,
+                    TRANSISTOR_LOOP)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/susmon.toml"
@@ -440,9 +441,9 @@ def deck(cf: CornerFiles, iph: float, kind: str, pattern: Path, t_stop: float, r
         head.append(f".include {cf.cells}")
     elif kind != "va":
         raise ModelError(f"no deck of kind {kind!r}")
-    head.append(f".include {ROOT / COMMON}")
+    head += [f".include {ROOT / COMMON}", f".param range={RANGE}", f".include {ROOT / RANGE_INC}"]
     if kind == "va":
-        head += [f".include {ROOT / FEEDBACK}", f".include {cf.card}"]
+        head += [f".include {ROOT / FEEDBACK}", f".include {ROOT / DRIVER}", f".include {cf.card}"]
     body = [f".param iph={iph:g}",
             "* AVDD: the DC source, the serializer's PWL in series, then the bench's 1 Ohm",
             "vavdd avdd_dc 0 dc {vdd}",

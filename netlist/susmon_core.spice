@@ -6,14 +6,27 @@
 * Three pins where the loops meet (Susmon architecture, section 2): OUT, the stage-3 drains alone
 * (force); CM, the top plate of Cm1; FB, the top of Rf and Cf (sense). susmon ties all three; a bench
 * that opens a loop at the output breaks between them.
+* Two ranges (Susmon architecture, section 11): range 1, Rf1 = 20 kOhm for 0 to 40 uA; range 2,
+* Rf2 = 100 kOhm for 0 to 8 uA. Each range's feedback foot Xk reaches the photodiode pin IN through a
+* force switch and stage 1's inverting input INA through a sense switch (Kelvin switching, in
+* susmon_feedback). F1 S1 F2 S2 are the switch inputs from the range controller (its supply VCCD); each
+* drives one switch gate through a susmon_driver in AVDD, so no VCCD node reaches a switch gate. RDY,
+* from susmon_ready, is high once the bias runs.
 * The leaf cells are xschem schematics (xschem/); the core is drawn flat in Magic (layout/).
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY
 xbias AVDD AVSS IBIAS VBP VBN VBNC susmon_bias
-* IN on the pair's mirror-diode side: IN up raises N1 (Susmon architecture, section 1)
-xs1 AVDD AVSS IN REF VBP N1 susmon_stage1
+* INA on the pair's mirror-diode side: INA up raises N1 (Susmon architecture, section 1)
+xs1 AVDD AVSS INA REF VBP N1 susmon_stage1
 xs2 AVDD AVSS N1 VBP N2 susmon_stage2
 xs3 AVDD AVSS N2 VBN VBNC OUT susmon_stage3
-xfb IN FB AVSS susmon_feedback
+xfb FB IN INA AVSS G1F G1S G2F G2S susmon_feedback
+* One driver a switch gate (force and sense of each range), each from its own controller input.
+xdf1 AVDD AVSS F1 G1F susmon_driver
+xds1 AVDD AVSS S1 G1S susmon_driver
+xdf2 AVDD AVSS F2 G2F susmon_driver
+xds2 AVDD AVSS S2 G2S susmon_driver
+* Bias-ready flag for the controller: RDY high once the bias current runs.
+xrdy AVDD AVSS VBP VBN RDY susmon_ready
 * Cm1, outer Miller capacitor, from CM to N1 as equal MIM units (19.37 um square, 0.75 pF each at
 * typical): with gm1 it sets the amplifier's GBW and so the outer loop's crossover (doc/sizing.md).
 * The top plate (first terminal) on CM, the low-impedance output side; the metal3 bottom plate on N1.

@@ -23,7 +23,7 @@ declare -A PORTS=(
   [susmon_stage1]="AVDD AVSS INP INN VBP N1"
   [susmon_stage2]="AVDD AVSS N1 VBP N2"
   [susmon_stage3]="AVDD AVSS N2 VBN VBNC OUT"
-  [susmon_feedback]="IN FB AVSS"
+  [susmon_feedback]="FB IN INA AVSS G1F G1S G2F G2S"
 )
 LEAVES=(susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback)
 
