@@ -275,6 +275,56 @@ def settle_figures(t, iph, vout, band=0.01, min_step=1e-3):
     return {"rise_us": 1e6 * rise, "fall_us": 1e6 * fall}
 
 
+def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3):
+    """Recovery (s) and excursion (V) of OUT after a range change that starts at t0, up to t_end.
+
+    The two levels are OUT at t0 (settled in the old range) and at t_end (settled in the new one).
+    The recovery is the time from t0 until OUT last enters +- band x the step between the levels
+    around the new level; the excursion is how far OUT goes beyond the two levels (0 if it stays
+    between them).
+    """
+    t = _check_increasing(t, "time")
+    vout = np.asarray(vout, dtype=float)
+    if not t[0] <= t0 < t_end <= t[-1]:
+        raise MeasureError(f"the change's window {t0:g} to {t_end:g} s is not inside the record "
+                           f"({t[0]:g} to {t[-1]:g} s)")
+    v_from = value_at(t, vout, t0)
+    v_to = value_at(t, vout, t_end)
+    step = v_to - v_from
+    if abs(step) < min_step:
+        raise MeasureError(f"the output moves {1e3 * step:g} mV in the range change: no change seen")
+    recovery = last_entry(t, vout, t0, t_end, v_to, band * abs(step))
+    seg = (t >= t0) & (t <= t_end)
+    hi, lo = max(v_from, v_to), min(v_from, v_to)
+    excursion = max(0.0, float(vout[seg].max()) - hi, lo - float(vout[seg].min()))
+    return recovery, excursion
+
+
+def rangestep_figures(t, vout, vf1, vf2):
+    """Figures of the rangestep bench: a change 1 -> 2 starting at F2's rise, then 2 -> 1 starting at
+    F1's rise (each switch input starts and ends in its own state: F1 high-low-high, F2 low-high-low);
+    each change's recovery and excursion, and the worse of the two."""
+    e2 = edge_starts(t, vf2)
+    e1 = edge_starts(t, vf1)
+    if [d for _, d in e2] != [1, -1] or [d for _, d in e1] != [-1, 1]:
+        raise MeasureError(f"expected F2 to rise then fall and F1 to fall then rise, found F2 {e2}, "
+                           f"F1 {e1}")
+    ta, tb = e2[0][0], e1[1][0]
+    if not ta < tb:
+        raise MeasureError(f"the change back to range 1 ({tb:g} s) starts before the change to range 2 "
+                           f"({ta:g} s)")
+    r12, x12 = range_change(t, vout, ta, tb)
+    r21, x21 = range_change(t, vout, tb, float(t[-1]))
+    return {
+        "recovery_us": 1e6 * max(r12, r21),
+        "excursion_mv": 1e3 * max(x12, x21),
+        "recovery_12_us": 1e6 * r12,
+        "excursion_12_mv": 1e3 * x12,
+        "recovery_21_us": 1e6 * r21,
+        "excursion_21_mv": 1e3 * x21,
+    }
+
+
 # ----------------------------------------------------------------------------------------------------
 # loop: Tian probe
 # ----------------------------------------------------------------------------------------------------

@@ -170,6 +170,12 @@ def startup(folder):
     return figs, notes
 
 
+def rangestep(folder):
+    d = m.read_wrdata(folder / "rangestep.dat", ["time", "vout", "vf1", "vs1", "vf2", "vs2"], min_rows=500)
+    fig = m.rangestep_figures(d["time"], d["vout"], d["vf1"], d["vf2"])
+    return list(fig.items()), []
+
+
 def tail(folder):
     d = m.read_wrdata(folder / "tail.dat", ["vdd_dut", "vtail"], min_rows=1)
     return [("tail_vsd_mv", 1e3 * float(d["vdd_dut"][-1] - d["vtail"][-1]))], []
@@ -183,7 +189,7 @@ def ceiling(folder):
 BENCHES = {
     "transfer": transfer, "settle": settle, "loop": loop, "psrr": psrr, "offset": offset,
     "supply": supply, "noise": noise, "gain": gain, "startup": startup, "tail": tail,
-    "ceiling": ceiling, "olpsrr": olpsrr,
+    "ceiling": ceiling, "olpsrr": olpsrr, "rangestep": rangestep,
 }
 
 

@@ -11,7 +11,7 @@ force switch MFk from Xk to IN (the photodiode's pin; it carries the photocurren
 from Xk to INA (stage 1's inverting input; it carries no current). The amplifier holds the selected foot
 at REF, so OUT = REF + Iph x Rf_k whatever the force switch's resistance; IN sits Iph x Ron below REF.
 Range 1: Rf1 = 20 kOhm (8 res_high_po units) with Cf1 = 3.3 pF; range 2: Rf2 = 100 kOhm (40 of the same
-units, so the ratio is set by construction) with Cf2 = 1.5 pF. An unselected foot floats up to OUT
+units, so the ratio is set by construction) with Cf2 = 2.1 pF. An unselected foot floats up to OUT
 through its resistor. Every substrate terminal, and every terminal of a dummy, is on AVSS.
 The res_high_po instances keep their own format without m= (in ngspice an m on the instance replaces the
 m=0.5 of the kit's substrate capacitors inside the model, doubling the strip's capacitance).} -200 -1220 0 0 0.3 0.3 {}
@@ -27,11 +27,13 @@ switch leaks pA.} -200 -820 0 0 0.3 0.3 {}
 T {Rf2: forty units in series, R2U1 (on X2) to R2U40 (on FB), a dummy strip at each end} 0 300 0 0 0.5 0.5 {}
 T {R2U1..R2U40: Rf2 = 100 kOhm at tt 27 C, five times Rf1 in the same unit, W 2.85 um L 20.69 um: the ratio
 holds over process and temperature by construction. RD3, RD4: dummy strips at its ends.} 0 340 0 0 0.3 0.3 {}
-T {Cf2: five units in parallel} 0 560 0 0 0.5 0.5 {}
-T {C2U1..C2U5: Cf2 = 1.5 pF, five of Cf1's 0.300 pF units, top plate c0 on X2. Not Cf1 scaled by the
+T {Cf2: seven units in parallel} 0 560 0 0 0.5 0.5 {}
+T {C2U1..C2U7: Cf2 = 2.1 pF, seven of Cf1's 0.300 pF units, top plate c0 on X2. Not Cf1 scaled by the
 resistor ratio (0.66 pF): the 2 pF of photodiode and about 0.4 pF of stage 1 stay while Rf is five
-times larger, so the feedback pole falls under the crossover; 1.5 pF is sized with the DPI tool in range 2
-for the outer loop's phase margin (doc/sizing.md) with the 1 to 7 uA step still settling within 1.5 us.} 0 600 0 0 0.3 0.3 {}
+times larger, so the feedback pole falls under the crossover. Sized in range 2 on the schematic
+(doc/sizing.md, doc/failures.md F17): 1.5 pF gave 56 deg on the outer loop at ff_hot, 1.22 us settling
+at ss_hot and 8% overshoot (58 mV past the range-2 level in a range change at 8 uA); 2.1 pF gives
+64 and 70 deg at ff_hot and ss_hot, 0.85 to 0.91 us settling (less ringing) and 34 mV} 0 600 0 0 0.3 0.3 {}
 T {Cf1: eleven units in parallel} 300 -380 0 0 0.5 0.5 {}
 T {Rf1: eight units in series, folded, a dummy at each end} 160 160 0 0 0.5 0.5 {}
 T {CF1..CF11: Cf1 = 3.3 pF. Unit 9.85 x 14.85 um: the kit adds 0.15 um to each side, so a unit is 10 x 15 um,
@@ -1049,7 +1051,25 @@ spiceprefix=X
 }
 N 1340 720 1340 700 {lab=X2}
 N 1340 780 1340 800 {lab=FB}
-N 700 700 1340 700 {lab=X2}
-N 700 800 1340 800 {lab=FB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2U6
+W=9.85
+L=14.85
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 1500 720 1500 700 {lab=X2}
+N 1500 780 1500 800 {lab=FB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 750 0 0 {name=C2U7
+W=9.85
+L=14.85
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 1660 720 1660 700 {lab=X2}
+N 1660 780 1660 800 {lab=FB}
+N 700 700 1660 700 {lab=X2}
+N 700 800 1660 800 {lab=FB}
 C {lab_pin.sym} 700 700 0 0 {name=l46 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 700 800 0 0 {name=l47 sig_type=std_logic lab=FB}
