@@ -296,11 +296,13 @@ def loop_margins(f, t_loop):
     deg, where a loop's phase rises) on its way from DC. For an ordinary lagging loop it is 180 +
     phase. Where |T| crosses 1 more than once, the smallest margin, and ugf_mhz is that crossing
     (the crossover fc).
-    gm_upper_db: -20 log10 |T| at the first crossing of an odd multiple of 180 deg by the phase above
-    fc (how much the gain may rise before the loop oscillates); None when there is none between fc
-    and the sweep's end.
-    gm_lower_db: -20 log10 |T| at the last such crossing below fc, a conditionally stable loop
-    (negative: how much the gain may fall); None when there is no such crossing in the sweep.
+    gm_upper_db: the smallest -20 log10 |T| over every crossing of an odd multiple of 180 deg by the
+    phase above fc (how much the gain may rise before the loop oscillates: where |T| rises again, a
+    later crossing can be nearer 0 dB than the first); None when there is none between fc and the
+    sweep's end.
+    gm_lower_db: of the -20 log10 |T| at every such crossing below fc, a conditionally stable loop,
+    the one nearest 0 dB (negative: how much the gain may fall; the first crossing can be nearer
+    than the last); None when there is no such crossing in the sweep.
     The phase must start within 120 deg of zero: a loop gain near -1 at DC is positive feedback,
     or a probe wired the wrong way round.
     """
@@ -339,8 +341,8 @@ def loop_margins(f, t_loop):
     upper = [g for fx, g in crossings if fx > fc]
     lower = [g for fx, g in crossings if fx < fc]
     return {"pm_deg": float(pm), "ugf_mhz": fc / 1e6,
-            "gm_upper_db": upper[0] if upper else None,
-            "gm_lower_db": lower[-1] if lower else None}
+            "gm_upper_db": min(upper) if upper else None,
+            "gm_lower_db": min(lower, key=abs) if lower else None}
 
 
 # ----------------------------------------------------------------------------------------------------

@@ -235,14 +235,15 @@ def margins(f, T):
     for negative feedback), as the loop bench measures them (benches/measure.py, loop_margins). The
     phase is unwrapped from the lowest frequency; the phase margin is 180 - |phase| at the crossover,
     the angular distance of T from -1 (negative once the phase has passed -180 or +180 deg); the gain
-    margin is -20 log10 |T| where the phase first crosses an odd multiple of 180 deg above the
-    crossover (a conditionally stable loop's crossings below it do not count here)."""
+    margin is the smallest -20 log10 |T| over every crossing of an odd multiple of 180 deg by the
+    phase above the crossover (where |T| rises again, a later crossing can be nearer 0 dB than the
+    first; a conditionally stable loop's crossings below the crossover do not count here)."""
     fc = unity_crossing(f, T)
     if fc is None:
         raise DpiError("the loop gain never falls through 0 dB in the frequency range")
     ph = np.degrees(np.unwrap(np.angle(T)))
     pm = 180.0 - abs(float(np.interp(np.log10(fc), np.log10(f), ph)))
-    gm_db = None
+    gms = []
     turns = np.floor((ph + 180.0) / 360.0)      # changes where the phase crosses 180 (2k + 1) deg
     for i in range(len(f) - 1):
         if turns[i] == turns[i + 1]:
@@ -252,8 +253,8 @@ def margins(f, T):
         lf = np.interp(level, [lo[0], hi[0]], [lo[1], hi[1]])
         if lf <= np.log10(fc):
             continue
-        gm_db = -20 * np.interp(lf, np.log10(f), np.log10(np.abs(T)))
-        break
+        gms.append(-20 * np.interp(lf, np.log10(f), np.log10(np.abs(T))))
+    gm_db = float(min(gms)) if gms else None
     return fc, pm, gm_db
 
 

@@ -170,6 +170,28 @@ def test_margins_of_a_rising_phase(ph_end, pm, gm):
     else:
         assert gm_dpi == pytest.approx(gm, abs=0.01)
 
+@pytest.mark.parametrize("mag_knots, gm", [
+    # |T| rises again above the crossover: at 2.75, 3.5 and 4.33 decades it is -10 - 0.75 x 20 =
+    # -25, (-30 - 2)/2 = -16 and -2 - 38/3 = -14.67 dB: the last crossing is the nearest 0 dB
+    ([60, 20, -10, -30, -2, -40, -60], 2 + 38 / 3),
+    # |T| falls on: -10 - 0.75 x 4 = -13, (-14 - 30)/2 = -22 and -30 - 10/3 = -33.3 dB: the first
+    ([60, 20, -10, -14, -30, -40, -60], 13.0),
+])
+def test_gain_margin_is_the_smallest_above_the_crossover(mag_knots, gm):
+    # Drawn in the Bode plane on 10 points a decade from 1 Hz to 1 MHz, phase and |T| in dB straight
+    # lines in log f between knots at each decade, so that interpolation is exact: |T| falls through
+    # 0 dB at 1 + 20/30 decades, where the phase is -120 deg (60 deg of margin); the phase crosses
+    # -180 deg at 2.75 (from -120 to -200), 3.5 (back to -160) and 4.33 decades (on to -220).
+    f = np.logspace(0, 6, 61)
+    lf = np.log10(f)
+    ph = np.interp(lf, np.arange(7), [-90, -120, -120, -200, -160, -220, -230])
+    T = 10 ** (np.interp(lf, np.arange(7), mag_knots) / 20) * np.exp(1j * np.radians(ph))
+    fc, pm, gm_db = margins(f, T)
+    assert fc == pytest.approx(10 ** (1 + 20 / 30), rel=1e-9)
+    assert pm == pytest.approx(60.0, abs=1e-9)
+    assert gm_db == pytest.approx(gm, abs=1e-9)
+
+
 def rc_ladder(R1, C1, R2, C2):
     n = Network()
     n.vsource("vin", "in", "0")

@@ -114,8 +114,8 @@ def poles(f, *fp):
 def exact_margins(t_of_f):
     """Crossover, phase margin and gain margins of a loop gain given in closed form, by Brent's
     method on a grid of 2000 points a decade from 1 Hz to 10 GHz (the loop deck's sweep). One unity
-    crossing is expected; the gain margins are taken at the first -180 deg crossing above it and
-    the last below it (None where there is none)."""
+    crossing is expected; the upper gain margin is the smallest over the -180 deg crossings above
+    it, the lower the one nearest 0 dB below it (None where there is none)."""
     f = np.logspace(0, 10, 20001)
     t = t_of_f(f)
     ph = np.degrees(np.unwrap(np.angle(t)))
@@ -136,8 +136,8 @@ def exact_margins(t_of_f):
         gms.append((x, -20 * math.log10(abs(t_of_f(x)))))
     upper = [g for x, g in gms if x > fc]
     lower = [g for x, g in gms if x < fc]
-    return {"pm_deg": pm, "ugf_mhz": fc / 1e6, "gm_upper_db": upper[0] if upper else None,
-            "gm_lower_db": lower[-1] if lower else None}
+    return {"pm_deg": pm, "ugf_mhz": fc / 1e6, "gm_upper_db": min(upper) if upper else None,
+            "gm_lower_db": min(lower, key=abs) if lower else None}
 
 
 def standin_loops(a0, f1, f2, f3, kcm=0.5, fcm=1e6, rout=2e3):

@@ -122,16 +122,18 @@ MAG_KNOTS = {
     # -124 deg; below, the last crossing (2.5) has the smaller |T| (GM -51, the first -71); above,
     # the first (5.75) the larger (GM 14, later 29 and 45.7)
     "falling": [101 - 20 * k for k in range(10)],
-    # |T| bumps between the crossings: crossover at 5.25 decades, phase -140 deg; below, the last
-    # crossing (2.5, GM -70) has the larger |T| (the first -60); above, the first (5.75) the
-    # smaller (GM 20, later 16 and 14.67)
+    # |T| bumps between the crossings: crossover at 5.25 decades, phase -140 deg; below, the first
+    # crossing (1.5: (80 + 40)/2 = 60 dB, GM -60) is nearer 0 dB than the last (2.5: (40 + 100)/2
+    # = 70 dB, GM -70); above, |T| rises again and the last crossing is the nearest to 0 dB:
+    # 5.75: 10 - 0.75 x 40 = -20 dB (GM 20), 6.5: (-30 - 2)/2 = -16 dB (GM 16), 7.33:
+    # -2 - 38/3 = -14.67 dB (GM 14.67)
     "bumped": [120, 80, 40, 100, 50, 10, -30, -2, -40, -60],
 }
 CONDITIONAL_ANSWERS = {
     "falling": {"pm_deg": 56.0, "ugf_mhz": 10 ** 5.05 / 1e6, "gm_lower_db": -51.0,
                 "gm_upper_db": 14.0},
-    "bumped": {"pm_deg": 40.0, "ugf_mhz": 10 ** 5.25 / 1e6, "gm_lower_db": -70.0,
-               "gm_upper_db": 20.0},
+    "bumped": {"pm_deg": 40.0, "ugf_mhz": 10 ** 5.25 / 1e6, "gm_lower_db": -60.0,
+               "gm_upper_db": 2 + 38 / 3},
 }
 
 
@@ -179,10 +181,89 @@ def test_conditionally_stable_rational_loop():
     f_upper = brentq(lambda x: lag_loop_phase(x) + math.pi, fc, 1e10)
     assert r["ugf_mhz"] == pytest.approx(fc / 1e6, rel=1e-4)
     assert r["pm_deg"] == pytest.approx(pm, abs=0.01)
-    # below the crossover the last crossing (the upward one) counts, not the first
+    # below the crossover the crossing nearest 0 dB counts: here the last (the upward one), where
+    # |T| is more than 10 dB smaller than at the first
     assert r["gm_lower_db"] == pytest.approx(-20 * math.log10(abs(lag_loop(f_up))), abs=0.01)
-    assert abs(20 * math.log10(abs(lag_loop(f_down) / lag_loop(f_up)))) > 10
+    assert 20 * math.log10(abs(lag_loop(f_down) / lag_loop(f_up))) > 10
     assert r["gm_upper_db"] == pytest.approx(-20 * math.log10(abs(lag_loop(f_upper))), abs=0.01)
+
+
+# Two more loops drawn in the Bode plane as above (10 points a decade, straight lines between knots
+# at each decade), with every crossing at a half decade, where each figure is the mean of the two
+# knots beside it. The phase alternates between -120 and -240 deg: it crosses -180 deg at 0.5, 1.5,
+# 2.5 and 3.5 decades (below the crossover), stays at -120 deg from 4 to 5 decades (where |T| falls
+# through 0 dB: a phase margin of 60 deg) and crosses again at 5.5, 6.5 and 7.5 decades (above it).
+WORST_PHASE_KNOTS = [-120, -240, -120, -240, -120, -120, -240, -120, -240, -240]
+WORST_MAG_KNOTS = {
+    # the worst crossings are the farthest from the crossover: below, |T| at 0.5, 1.5, 2.5 and 3.5
+    # decades is (5 + 25)/2 = 15, (25 + 55)/2 = 40, (55 + 5)/2 = 30 and (5 + 35)/2 = 20 dB (GM -15,
+    # -40, -30, -20: the first is nearest 0 dB); crossover at 4 + 35/55 decades; above, |T| at 5.5,
+    # 6.5 and 7.5 decades is (-20 - 28)/2 = -24, (-28 - 8)/2 = -18 and (-8 - 16)/2 = -12 dB (GM 24,
+    # 18, 12: the last is the smallest)
+    "far": [5, 25, 55, 5, 35, -20, -28, -8, -16, -30],
+    # the same margins the other way round, the worst next to the crossover: below, (35 + 5)/2 = 20,
+    # (5 + 55)/2 = 30, (55 + 25)/2 = 40 and (25 + 5)/2 = 15 dB (GM -20, -30, -40, -15: the last is
+    # nearest 0 dB); crossover at 4 + 5/25 decades; above, (-20 - 4)/2 = -12, (-4 - 32)/2 = -18 and
+    # (-32 - 16)/2 = -24 dB (GM 12, 18, 24: the first is the smallest)
+    "near": [35, 5, 55, 25, 5, -20, -4, -32, -16, -30],
+}
+WORST_ANSWERS = {
+    "far": {"ugf_mhz": 10 ** (4 + 35 / 55) / 1e6, "gm_lower_db": -15.0, "gm_upper_db": 12.0},
+    "near": {"ugf_mhz": 10 ** (4 + 5 / 25) / 1e6, "gm_lower_db": -15.0, "gm_upper_db": 12.0},
+}
+
+
+@pytest.mark.parametrize("shape", ["far", "near"])
+def test_gain_margins_are_the_worst_crossings_on_each_side(shape):
+    f = np.logspace(0, 9, 91)
+    lf = np.log10(f)
+    ph = np.interp(lf, np.arange(10), WORST_PHASE_KNOTS)
+    mag_db = np.interp(lf, np.arange(10), WORST_MAG_KNOTS[shape])
+    t = 10 ** (mag_db / 20) * np.exp(1j * np.radians(ph))
+    r = m.loop_margins(f, t)
+    want = WORST_ANSWERS[shape]
+    assert r["pm_deg"] == pytest.approx(60.0, abs=1e-6)
+    assert r["ugf_mhz"] == pytest.approx(want["ugf_mhz"], rel=1e-6)
+    assert r["gm_lower_db"] == pytest.approx(want["gm_lower_db"], abs=1e-6)
+    assert r["gm_upper_db"] == pytest.approx(want["gm_upper_db"], abs=1e-6)
+
+
+def notch_peak_loop(f):
+    """T = 2 (1 + s/(6 wz) + (s/wz)^2) / ((1 + s/wp1)^3 (1 + s/(12 wr) + (s/wr)^2)), with wp1, wz
+    and wr 2 pi x 1, 3 and 7 MHz: three poles at 1 MHz, a notch at 3 MHz (zeros of Q 6) and a
+    resonance at 7 MHz (poles of Q 12)."""
+    s = 1j * np.asarray(f)
+    return (2.0 * (1 + s / (6 * 3e6) + (s / 3e6) ** 2)
+            / ((1 + s / 1e6) ** 3 * (1 + s / (12 * 7e6) + (s / 7e6) ** 2)))
+
+
+def notch_peak_phase(f):
+    """The phase of notch_peak_loop in radians, the sum of its factors' angles."""
+    z, p = f / 3e6, f / 7e6
+    return (-3 * math.atan(f / 1e6) + math.atan2(z / 6, 1 - z * z)
+            - math.atan2(p / 12, 1 - p * p))
+
+
+def test_resonance_above_the_crossover_sets_the_upper_gain_margin():
+    # The three poles take the phase through -180 deg near 2 MHz (|T| about -19 dB); the notch's
+    # zeros lift it back above -180 deg near 2.6 MHz (about -30 dB), and the resonance's poles take
+    # it through -180 deg again near 7 MHz, where the peak of Q 12 brings |T| up to about -11 dB:
+    # the last crossing is the nearest to 0 dB, more than 5 dB nearer than the first. Each crossing
+    # by Brent's method on the phase written above, each margin from |T| there.
+    from scipy.optimize import brentq
+    f = np.logspace(0, 10, 20001)
+    r = m.loop_margins(f, notch_peak_loop(f))
+    fc = brentq(lambda x: math.log(abs(notch_peak_loop(x))), 1e5, 1.5e6)
+    grid = np.logspace(math.log10(fc), 9, 4001)
+    ph = [notch_peak_phase(x) + math.pi for x in grid]
+    crossings = [brentq(lambda x: notch_peak_phase(x) + math.pi, a, b)
+                 for a, b, pa, pb in zip(grid[:-1], grid[1:], ph[:-1], ph[1:]) if pa * pb < 0]
+    gms = [-20 * math.log10(abs(notch_peak_loop(x))) for x in crossings]
+    assert len(gms) == 3 and gms[2] < gms[0] - 5 < gms[1] - 5
+    assert r["ugf_mhz"] == pytest.approx(fc / 1e6, rel=1e-4)
+    assert r["pm_deg"] == pytest.approx(180 + math.degrees(notch_peak_phase(fc)), abs=0.01)
+    assert r["gm_upper_db"] == pytest.approx(gms[2], abs=0.02)
+    assert r["gm_lower_db"] is None
 
 
 def test_reversed_probe_fails():
