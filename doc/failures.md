@@ -212,3 +212,17 @@ exist yet).
   normal operation. An earlier trial had put a stall with trapezoidal integration down to the supply
   path's ddt of V(AVDD); that was this same cause, and the records now use ngspice's default
   (trapezoidal).
+
+## F15. The loop bench's gain margin was the first phase crossing, not the worst
+
+- Seen: Susmon design review, third round, E1: on a loop whose phase crosses -180 deg above the crossover
+  at 15 dB of margin and again, where |T| rises, at 8.3 dB, the loop bench printed 15 dB; the unit test
+  of a conditionally stable loop with later crossings at 16 and 14.67 dB asserted the first one's 20 dB.
+- Cause: benches/measure.py took the first crossing of an odd multiple of 180 deg above the crossover
+  and the last one below it, the crossings nearest the crossover, and the DPI tool's margins() likewise
+  the first above; a resonance or a zero pair can bring a later crossing nearer 0 dB.
+- Fix: the upper gain margin is the smallest over every such crossing above the crossover, the lower one
+  the crossing nearest 0 dB below it (both tools), with tests whose answers are worked by hand or by
+  Brent's method on a written transfer function, the worst crossing first and last. Susmon's own loops
+  cross once above the crossover: `signoff sim signoff/susmon.toml loop --corner tt --samples 0` printed
+  the same figures as before (gm_upper_db 14.78, 13.97 and 13.45 dB at 0, 20 and 40 uA).
