@@ -507,14 +507,20 @@ def in_path(name, instance):
 # startup
 # ----------------------------------------------------------------------------------------------------
 
-def startup_settle(t, vout, target, tol=8e-3):
-    """Time from the record's start after which |vout - target| <= tol to the record's end.
+def startup_settle(t, vout, target, tol=8e-3, t_from=None):
+    """Time from t_from (default: the record's start) after which |vout - target| <= tol to the
+    record's end.
 
-    The crossing into the band is interpolated. MeasureError if the output is outside the band at
-    the record's end (it has not settled, and no time can be given).
+    The crossing into the band is interpolated; 0 if the output is inside the band from t_from on.
+    MeasureError if the output is outside the band at the record's end (it has not settled, and no
+    time can be given), or t_from is outside the record.
     """
     t = _check_increasing(t, "time")
     vout = np.asarray(vout, dtype=float)
+    t0 = float(t[0]) if t_from is None else float(t_from)
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError(f"the settling time's origin {t0:g} s is outside the record "
+                           f"({t[0]:g} to {t[-1]:g} s)")
     err = np.abs(vout - target)
     if err[-1] > tol:
         raise MeasureError(f"V(OUT) is {1e3 * (vout[-1] - target):.2f} mV from its target "
@@ -524,7 +530,27 @@ def startup_settle(t, vout, target, tol=8e-3):
         return 0.0
     i = out[-1]
     frac = (err[i] - tol) / (err[i] - err[i + 1])
-    return float(t[i] + frac * (t[i + 1] - t[i]) - t[0])
+    return max(float(t[i] + frac * (t[i + 1] - t[i]) - t0), 0.0)
+
+
+def ramp_end(t, v, rest=1e-6):
+    """Time of the first sample at which a rising ramp v is within rest x (its rise) of its final
+    value: the end of a PWL ramp, on whose corner ngspice puts a time point.
+
+    MeasureError if v does not rise over the record, or reaches its final value only at the last
+    sample (nothing after the ramp to measure).
+    """
+    t = _check_increasing(t, "time")
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise MeasureError("the ramp's record does not match the time record")
+    rise = float(v[-1] - v[0])
+    if not rise > 0:
+        raise MeasureError(f"the ramp does not rise ({v[0]:g} to {v[-1]:g})")
+    k = int(np.nonzero(np.abs(v - v[-1]) <= rest * rise)[0][0])
+    if k == t.size - 1:
+        raise MeasureError(f"the ramp reaches its final value only at the record's end ({t[-1]:g} s)")
+    return float(t[k])
 
 
 def bias_pin_figures(t, vibias, vavdd):

@@ -135,28 +135,46 @@ def gain(folder):
     return [("dc_db", m.dc_gain_db(d["frequency"], _complex(d, "vout"), _complex(d, "vin")))], []
 
 
+def _start_target(d):
+    """The settled output of a start-up record, 0.35 V + Iph x Rf, and a remark on how it was had.
+
+    Rf in the same circuit: (V(FB) - V(IN)) / I(FB) at the record's end, through the 0 V sense
+    source from OUT to FB. Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
+    30 kOhm, and the target is REF alone.
+    """
+    iph = float(d["iph"][-1])
+    if abs(iph) > 10e-9:
+        rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1])
+        if not rf > 0:
+            raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
+        return REF + iph * rf, f"Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm as measured"
+    return REF, f"Iph {1e6 * iph:.3f} uA: Rf is not needed and not measured"
+
+
 def startup(folder):
     d = m.read_wrdata(folder / "startup.dat",
                       ["time", "iph", "vout", "vfb", "vin", "ifb", "vibias", "vavdd"], min_rows=200)
     t = d["time"]
     if t[-1] < 50e-6:
         raise m.MeasureError(f"the record ends at {t[-1]:g} s; at least 50 us are needed")
-    iph = float(d["iph"][-1])
-    # Rf in the same circuit: (V(FB) - V(IN)) / I(FB) at the record's end, through the 0 V sense
-    # source from OUT to FB. Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
-    # 30 kOhm, and the target is REF alone.
-    if abs(iph) > 10e-9:
-        rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1])
-        if not rf > 0:
-            raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
-        target = REF + iph * rf
-        note = f"Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm as measured"
-    else:
-        target = REF
-        note = f"Iph {1e6 * iph:.3f} uA: Rf is not needed and not measured"
+    target, note = _start_target(d)
     figs = [("settle_us", 1e6 * m.startup_settle(t, d["vout"], target, tol=8e-3))]
     figs += list(m.bias_pin_figures(t, d["vibias"], d["vavdd"]).items())
     notes = [f"startup: target {target:.4f} V ({note})"]
+    return figs, notes
+
+
+def poweron(folder):
+    d = m.read_wrdata(folder / "poweron.dat",
+                      ["time", "iph", "vout", "vfb", "vin", "ifb", "vsupply"], min_rows=200)
+    t = d["time"]
+    t_on = m.ramp_end(t, d["vsupply"])
+    if t[-1] < t_on + 40e-6:
+        raise m.MeasureError(f"the record ends {1e6 * (t[-1] - t_on):g} us after the AVDD ramp's "
+                             "end; at least 40 us are needed")
+    target, note = _start_target(d)
+    figs = [("settle_us", 1e6 * m.startup_settle(t, d["vout"], target, tol=8e-3, t_from=t_on))]
+    notes = [f"poweron: AVDD ramp ends at {1e6 * t_on:.4f} us; target {target:.4f} V ({note})"]
     return figs, notes
 
 
@@ -172,7 +190,8 @@ def ceiling(folder):
 
 BENCHES = {
     "transfer": transfer, "settle": settle, "loop": loop, "psrr": psrr, "offset": offset,
-    "supply": supply, "noise": noise, "gain": gain, "startup": startup, "tail": tail,
+    "supply": supply, "noise": noise, "gain": gain, "startup": startup, "poweron": poweron,
+    "tail": tail,
     "ceiling": ceiling, "olpsrr": olpsrr,
 }
 

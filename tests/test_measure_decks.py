@@ -327,6 +327,23 @@ def test_startup_takes_the_last_entry(tmp_path):
     assert figs["settle_us"] == pytest.approx(21.01, abs=5e-3)
 
 
+@pytest.mark.parametrize("iph", [0.0, 20e-6])
+def test_poweron(tmp_path, iph):
+    # the stand-in ignores the REF pin and follows its own 10 us reference ramp, as in the startup
+    # bench: the same moment, timed from the end of the power-on bench's 1 us AVDD ramp
+    figs, notes = run_bench(tmp_path, "poweron", "standin_startup_core.spice", "susmon_core.spice",
+                            params=f".param iph={iph}" if iph else "")
+    assert figs["settle_us"] == pytest.approx(1e6 * startup_time(iph) - 1.0, abs=5e-3)
+    assert any("ramp ends at 1.0000 us" in n for n in notes)
+
+
+def test_poweron_takes_the_last_entry(tmp_path):
+    # out of the band until 21.01 us: 20.01 us after the AVDD ramp's end
+    figs, _ = run_bench(tmp_path, "poweron", "standin_startup_core.spice", "susmon_core.spice",
+                        subst=[(".param bump=0", ".param bump=1")], params=".param iph=40u")
+    assert figs["settle_us"] == pytest.approx(20.01, abs=5e-3)
+
+
 def test_tail(tmp_path):
     figs, _ = run_bench(tmp_path, "tail", "standin_startup_core.spice", "susmon_core.spice")
     assert figs["tail_vsd_mv"] == pytest.approx(250.0, abs=1e-6)

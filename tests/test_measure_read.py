@@ -75,7 +75,7 @@ def run_post(*args, env=None):
 
 
 @pytest.mark.parametrize("bench", ["transfer", "settle", "loop", "psrr", "offset", "supply", "noise",
-                                   "gain", "startup", "tail", "ceiling", "olpsrr"])
+                                   "gain", "startup", "poweron", "tail", "ceiling", "olpsrr"])
 def test_post_fails_on_missing_file(tmp_path, bench):
     r = run_post(bench, "--dir", str(tmp_path))
     assert r.returncode != 0
@@ -83,7 +83,7 @@ def test_post_fails_on_missing_file(tmp_path, bench):
     assert " = " not in r.stdout
 
 
-@pytest.mark.parametrize("bench", ["settle", "supply", "offset"])
+@pytest.mark.parametrize("bench", ["settle", "supply", "offset", "poweron"])
 def test_post_fails_on_garbled_file(tmp_path, bench):
     (tmp_path / f"{bench}.dat").write_text((CASES / "garbled.dat").read_text())
     r = run_post(bench, "--dir", str(tmp_path))

@@ -57,6 +57,48 @@ def test_startup_not_settled_at_the_end_fails():
         m.startup_settle(t, v, 0.35)
 
 
+
+def test_startup_settle_from_the_ramp_end():
+    # the first-order case above timed from t_from = 1 us (the power-on bench's end of the AVDD
+    # ramp): 10 + 2 ln(750/8) - 1 us
+    t = np.linspace(0, 60e-6, 60001)
+    v = np.where(t > 10e-6, 0.75 * (1 - np.exp(-(t - 10e-6) / 2e-6)), 0.0)
+    got = m.startup_settle(t, v, 0.75, tol=8e-3, t_from=1e-6)
+    assert got * 1e6 == pytest.approx(9 + 2 * math.log(750 / 8), abs=2e-3)
+
+
+def test_startup_settle_already_in_the_band_at_t_from_is_zero():
+    # out of the band until 0.5 us, inside from then on: 0 from 1 us, 0.5 us from the start
+    t = np.linspace(0, 60e-6, 6001)
+    v = np.where(t < 0.5e-6, 0.0, 0.35)
+    assert m.startup_settle(t, v, 0.35, t_from=1e-6) == 0.0
+    assert m.startup_settle(t, v, 0.35) * 1e6 == pytest.approx(0.5, abs=0.011)
+
+
+def test_startup_settle_origin_outside_the_record_fails():
+    t = np.linspace(0, 60e-6, 601)
+    with pytest.raises(m.MeasureError, match="outside the record"):
+        m.startup_settle(t, np.full_like(t, 0.35), 0.35, t_from=70e-6)
+
+
+def test_ramp_end_is_the_pwl_corner():
+    # 0 to 1.8 V in 1 us, on uneven time steps with a point on the corner, as ngspice writes it
+    t = np.concatenate([np.linspace(0, 1e-6, 7), np.geomspace(1.03e-6, 60e-6, 500)])
+    v = np.interp(t, [0, 1e-6], [0, 1.8])
+    assert m.ramp_end(t, v) == 1e-6
+
+
+@pytest.mark.parametrize("v, match", [
+    # a supply record that does not rise (a garbled or wrong column)
+    (np.full(101, 1.8), "does not rise"),
+    # a ramp that reaches its final value only at the record's end
+    (np.linspace(0, 1.8, 101), "record's end"),
+])
+def test_ramp_end_fails(v, match):
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(m.MeasureError, match=match):
+        m.ramp_end(t, v)
+
 # The start-up bench's bias-pin figures
 
 def bias_record():

@@ -5,6 +5,7 @@
 * 10 ns edges. The IBIAS pin is held by a source: 0 V at 0, 1.2 V from 4 to 6 us, 0.7 V from 7 us on
 * (above the ramping AVDD from 0 to 6.7 us, most at 4 us). CM (tied to OUT by the benches) carries
 * nothing. The instance xs1 holds a net tail 250 mV below AVDD, with 100 kOhm from tail to AVSS.
+* The poweron bench runs on it too: it ignores the REF pin, so its output is the startup bench's.
 .subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
 .param bump=0
 vib IBIAS AVSS pwl(0 0 4u 1.2 6u 1.2 7u 0.7)

@@ -226,3 +226,15 @@ exist yet).
   Brent's method on a written transfer function, the worst crossing first and last. Susmon's own loops
   cross once above the crossover: `signoff sim signoff/susmon.toml loop --corner tt --samples 0` printed
   the same figures as before (gm_upper_db 14.78, 13.97 and 13.45 dB at 0, 20 and 40 uA).
+
+## F16. The start-up row timed the bench's reference ramp, not the circuit
+
+- Seen: Susmon design review, third round, E7: the startup row read 9.72 to 9.75 us at every corner and
+  photocurrent (CI run on a clean clone of 0372608), just short of the end of the bench's 10 us ramp.
+- Cause: benches/startup.sp ramps REF with AVDD over 10 us and the output follows REF to within 8 mV
+  near its end; the circuit was up well before, so its own start-up was never timed.
+- Fix: a power-on bench (benches/poweron.sp) and the project's row poweron: AVDD ramps from 0 in 1 us
+  with REF at 0.35 V from the start and the bias current rising with AVDD, timed from the end of the
+  ramp to the last entry into 8 mV of 0.35 V + Iph x Rf. `signoff sim signoff/susmon.toml poweron
+  --samples 0` read 0.596, 0.358 and 0.570 us at tt and 0.779, 0.568 and 1.097 us at ss_cold (0, 20 and
+  40 uA), under the row's 20 us. The startup row stays as it is.
