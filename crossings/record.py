@@ -1,11 +1,16 @@
 """Runs Susmon's benches at the crossings of crossings/susmon_crossings.toml and writes doc/crossings.md.
 
     python crossings/record.py [--jobs N]
+    python crossings/record.py --from-doc doc/crossings.md
 
 Each bench runs once at each crossing through `signoff sim` (at Iph = 0 and 40 uA where the bench takes
-Iph), and the offset bench's 30 mismatch samples run at ss_cold and ff_hot. The table keeps the lines
-that signoff prints for each run as they are: the bench's figures and its rows' verdicts. A run that
-prints no figures is recorded as failed. The command line and the date head the file.
+Iph), and the offset bench's 30 mismatch samples run at ss_cold and ff_hot. The document's table has a
+line for each crossing and a column for each row that signoff judged: a cell is the figure that signoff
+printed on that row's line (the worst of the crossing's runs) and its verdict. Under the table, a plain
+code block keeps every line that signoff printed for each run, as it printed them: the bench's figures
+and its rows' verdicts. A run that prints no figures is recorded as failed. The date heads the file.
+With --from-doc, nothing runs: the document is written again from the lines recorded in it (in this
+form or the earlier one, which had the lines in the table's cells), with the date of those runs.
 """
 
 from __future__ import annotations
@@ -22,9 +27,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/susmon_crossings.toml"
 # The shortest bench of each block, and those of the whole loop: stage 1 (tail), stage 3 (ceiling),
-# the bias with the whole circuit (startup, supply), the loop (transfer, settle, loop, psrr, gain).
+# the bias with the whole circuit (startup, poweron, supply), the loop (transfer, settle, loop, psrr,
+# gain).
 BENCHES = {"transfer": None, "settle": None, "loop": "0,40u", "psrr": "0,40u", "startup": "0,40u",
-           "gain": None, "supply": None, "tail": None, "ceiling": "40u"}
+           "poweron": "0,40u", "gain": None, "supply": None, "tail": None, "ceiling": "40u"}
 
 
 def crossings() -> list[str]:
@@ -48,6 +54,142 @@ def is_miss(line: str, bound: set) -> bool:
     return bool(match) and match[1] not in bound
 
 
+def stretch_rows() -> set[str]:
+    """Rows marked stretch in the configuration: they gate nothing, but their misses are counted."""
+    rows = []
+    for name in ("signoff/susmon.limits.toml", "signoff/susmon.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return {row["name"] for row in rows if row.get("stretch")}
+
+
+ROW_LINE = re.compile(r"row (\w+), (met|missed|not measured)([^:]*): (.*)$")
+FIGURE = re.compile(r"(\S+) ?([^(;]*?) \(")
+
+
+def parse_row(line: str):
+    """(row, verdict, figure, unit) of one of signoff's row lines, None for any other line.
+
+    "row phase_margin, met: 61.24344 deg (at least 55) at x_ff iph=0.0; 2 values from ..." gives
+    ("phase_margin", "met", "61.24344", "deg"); the verdict keeps a qualifier ("missed on the
+    schematic"); a row not measured has no figure and no unit (None, "").
+    """
+    match = ROW_LINE.match(line.strip())
+    if not match:
+        return None
+    name, verdict = match[1], (match[2] + match[3]).strip()
+    if match[2] == "not measured":
+        return name, verdict, None, ""
+    fig = FIGURE.match(match[4])
+    if not fig:
+        raise ValueError(f"a row line whose figure cannot be read: {line!r}")
+    return name, verdict, fig[1], fig[2].strip()
+
+
+def row_table(results, bound: set, stretch: set) -> list[str]:
+    """The markdown table of each row's figure at each crossing: a line for each crossing (in the
+    order run), a column for each row (in the order signoff printed them)."""
+    cells: dict[str, dict[str, str]] = {}
+    units: dict[str, str] = {}
+    columns: list[str] = []
+    for _bench, corner, _ok, lines, *_ in results:
+        at = cells.setdefault(corner, {})
+        for line in lines:
+            parsed = parse_row(line)
+            if parsed is None:
+                continue
+            name, verdict, figure, unit = parsed
+            if name not in columns:
+                columns.append(name)
+            if unit:
+                units.setdefault(name, unit)
+            text = verdict if figure is None else f"{figure} {verdict}"
+            if verdict != "met" and name not in bound:
+                text = f"**{text}**"
+            if name in at and at[name] != text:
+                # one row judged by two runs at one crossing: keep both
+                text = f"{at[name]}; {text}"
+            at[name] = text
+
+    def head(name):
+        marks = [units[name]] if units.get(name) else []
+        if name in stretch:
+            marks.append("stretch")
+        if name in bound:
+            marks.append("named corners only")
+        return f"{name} ({', '.join(marks)})" if marks else name
+
+    out = ["| crossing | " + " | ".join(head(c) for c in columns) + " |",
+           "|---" * (len(columns) + 1) + "|"]
+    for corner, at in cells.items():
+        out.append(f"| {corner} | " + " | ".join(at.get(c, "") for c in columns) + " |")
+    return out
+
+
+def render(results, bound: set, stretch: set, date: str, rewritten: str = "") -> str:
+    """The whole document from the runs' results (bench, corner, ok, lines, ...); rewritten, the
+    date on which --from-doc wrote it again from its recorded lines, if it did."""
+    failed = [r for r in results if not r[2]]
+    missed = [r for r in results if any(is_miss(ln, bound) for ln in r[3])]
+    out = [
+        "# Susmon at the crossings",
+        "",
+        f"Generated by `crossings/record.py` (`make crossings`) from the runs of {date}, on the netlists",
+        "that `make` built then (see the signoff lines for schematic or extracted). Each run is",
+        f"`signoff sim` of one bench at one crossing of `{CONFIG}` (mismatch samples",
+        "left out), or of the offset bench with its 30 samples at ss_cold and ff_hot in",
+        "`signoff/susmon.toml`."
+        + (f" Written again on {rewritten} by `crossings/record.py --from-doc` from the lines recorded"
+           " here (nothing was run then)." if rewritten else ""),
+        "",
+        f"Runs: {len(results)}; runs that printed no figures: {len(failed)}; runs with a row missed or not "
+        f"measured: {len(missed)} (stretch rows included; not counted: the rows that the specification sets "
+        f"at named corners only, {', '.join(sorted(bound))}, which `signoff sim` judges at a crossing too).",
+        "",
+        "Runs with a row missed or not measured: "
+        + ("; ".join(f"{corner} {bench}" for bench, corner, *_ in missed) or "none") + ".",
+        "",
+        "Each row's figure at each crossing, as signoff printed it on the row's line (the worst of the",
+        "crossing's runs, in the unit beside the row's name), and its verdict; a missed row that counts is",
+        "in bold. A blank cell: the row's bench does not run at that crossing.",
+        "",
+    ]
+    out += row_table(results, bound, stretch)
+    out += ["", "## The lines that signoff printed", "",
+            "Each run's lines under its crossing and bench, as signoff printed them.", "", "```"]
+    for bench, corner, _ok, lines, *_ in results:
+        out.append(f"[{corner} {bench}]")
+        out += [ln.strip() for ln in lines] if lines else ["no output (failed)"]
+    out.append("```")
+    return "\n".join(out) + "\n"
+
+
+def read_doc(text: str):
+    """The date and the runs' results (bench, corner, ok, lines) recorded in a document that this
+    script wrote, in this form (the lines in a code block) or the earlier one (in table cells)."""
+    date = re.search(r"(?:on|runs of) (\d{4}-\d{2}-\d{2})", text)
+    if not date:
+        raise ValueError("the document names no date of its runs")
+    results = []
+    block = re.search(r"^```\n(.*?)^```", text, flags=re.M | re.S)
+    if block:
+        for line in block[1].splitlines():
+            head = re.fullmatch(r"\[(\S+) (\w+)\]", line)
+            if head:
+                results.append([head[2], head[1], False, []])
+            elif results and line != "no output (failed)":
+                results[-1][3].append(line)
+    else:
+        for line in text.splitlines():
+            cells = re.fullmatch(r"\| (\S+) \| (\w+) \| (.*) \|", line)
+            if cells and cells[1] != "crossing":
+                lines = [] if cells[3] == "no output (failed)" else cells[3].split("<br>")
+                results.append([cells[2], cells[1], False, lines])
+    if not results:
+        raise ValueError("the document records no runs")
+    return date[1], [(b, c, any(ln.startswith(f"{b} ") for ln in lines), lines)
+                     for b, c, _, lines in results]
+
+
 def run_group(jobs):
     """Runs one bench's jobs one after another: `signoff sim` empties the bench's run folder first."""
     return [run(*job) for job in jobs]
@@ -68,40 +210,26 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2, help="signoff runs at once (default 2)")
     ap.add_argument("--out", default="doc/crossings.md")
+    ap.add_argument("--from-doc", help="write the document again from the lines recorded in this one "
+                    "(nothing runs)")
     args = ap.parse_args(argv)
-    jobs = [(CONFIG, b, c, at, 0) for c in crossings() for b, at in BENCHES.items()]
-    jobs += [("signoff/susmon.toml", "offset", c, None, 30) for c in ("ss_cold", "ff_hot")]
-    groups: dict[tuple[str, str], list] = {}
-    for job in jobs:
-        groups.setdefault(job[:2], []).append(job)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = [r for group in pool.map(run_group, groups.values()) for r in group]
+    rewritten = ""
+    if args.from_doc:
+        date, results = read_doc((ROOT / args.from_doc).read_text())
+        rewritten = datetime.date.today().isoformat()
+    else:
+        jobs = [(CONFIG, b, c, at, 0) for c in crossings() for b, at in BENCHES.items()]
+        jobs += [("signoff/susmon.toml", "offset", c, None, 30) for c in ("ss_cold", "ff_hot")]
+        groups: dict[tuple[str, str], list] = {}
+        for job in jobs:
+            groups.setdefault(job[:2], []).append(job)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = [r for group in pool.map(run_group, groups.values()) for r in group]
+        date = datetime.date.today().isoformat()
     bound = corner_bound_rows()
     failed = [r for r in results if not r[2]]
     missed = [r for r in results if any(is_miss(ln, bound) for ln in r[3])]
-    date = datetime.date.today().isoformat()
-    out = [
-        "# Susmon at the crossings",
-        "",
-        f"Generated by `crossings/record.py` (`make crossings`) on {date}, on the netlists that `make` built",
-        "then (see the signoff lines for schematic or extracted). Each run is `signoff sim` of one bench",
-        f"at one crossing of `{CONFIG}` (mismatch samples left out), or of the offset bench with its",
-        "30 samples at ss_cold and ff_hot in `signoff/susmon.toml`. The lines are signoff's, as printed.",
-        "",
-        f"Runs: {len(results)}; runs that printed no figures: {len(failed)}; runs with a row missed or not "
-        f"measured: {len(missed)} (stretch rows included; not counted: the rows that the specification sets "
-        f"at named corners only, {', '.join(sorted(bound))}, which `signoff sim` judges at a crossing too).",
-        "",
-        "Runs with a row missed or not measured: "
-        + ("; ".join(f"{corner} {bench}" for bench, corner, *_ in missed) or "none") + ".",
-        "",
-        "| crossing | bench | what signoff printed |",
-        "|---|---|---|",
-    ]
-    for bench, corner, ok, lines, _cmd in results:
-        text = "<br>".join(ln.replace("|", "/") for ln in lines) if lines else "no output (failed)"
-        out.append(f"| {corner} | {bench} | {text} |")
-    (ROOT / args.out).write_text("\n".join(out) + "\n")
+    (ROOT / args.out).write_text(render(results, bound, stretch_rows(), date, rewritten))
     print(f"wrote {args.out}: {len(results)} runs, {len(failed)} without figures, {len(missed)} with a row "
           "missed or not measured")
     return 1 if failed else 0
