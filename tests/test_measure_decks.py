@@ -114,8 +114,8 @@ def poles(f, *fp):
 def exact_margins(t_of_f):
     """Crossover, phase margin and gain margins of a loop gain given in closed form, by Brent's
     method on a grid of 2000 points a decade from 1 Hz to 10 GHz (the loop deck's sweep). One unity
-    crossing is expected; the gain margins are taken at the first -180 deg crossing above it and
-    the last below it (None where there is none)."""
+    crossing is expected; the upper gain margin is the smallest over the -180 deg crossings above
+    it, the lower the one nearest 0 dB below it (None where there is none)."""
     f = np.logspace(0, 10, 20001)
     t = t_of_f(f)
     ph = np.degrees(np.unwrap(np.angle(t)))
@@ -136,8 +136,8 @@ def exact_margins(t_of_f):
         gms.append((x, -20 * math.log10(abs(t_of_f(x)))))
     upper = [g for x, g in gms if x > fc]
     lower = [g for x, g in gms if x < fc]
-    return {"pm_deg": pm, "ugf_mhz": fc / 1e6, "gm_upper_db": upper[0] if upper else None,
-            "gm_lower_db": lower[-1] if lower else None}
+    return {"pm_deg": pm, "ugf_mhz": fc / 1e6, "gm_upper_db": min(upper) if upper else None,
+            "gm_lower_db": min(lower, key=abs) if lower else None}
 
 
 def standin_loops(a0, f1, f2, f3, kcm=0.5, fcm=1e6, rout=2e3):
@@ -325,6 +325,23 @@ def test_startup_takes_the_last_entry(tmp_path):
     figs, _ = run_bench(tmp_path, "startup", "standin_startup_core.spice", "susmon_core.spice",
                         subst=[(".param bump=0", ".param bump=1")], params=".param iph=40u")
     assert figs["settle_us"] == pytest.approx(21.01, abs=5e-3)
+
+
+@pytest.mark.parametrize("iph", [0.0, 20e-6])
+def test_poweron(tmp_path, iph):
+    # the stand-in ignores the REF pin and follows its own 10 us reference ramp, as in the startup
+    # bench: the same moment, timed from the end of the power-on bench's 1 us AVDD ramp
+    figs, notes = run_bench(tmp_path, "poweron", "standin_startup_core.spice", "susmon_core.spice",
+                            params=f".param iph={iph}" if iph else "")
+    assert figs["settle_us"] == pytest.approx(1e6 * startup_time(iph) - 1.0, abs=5e-3)
+    assert any("ramp ends at 1.0000 us" in n for n in notes)
+
+
+def test_poweron_takes_the_last_entry(tmp_path):
+    # out of the band until 21.01 us: 20.01 us after the AVDD ramp's end
+    figs, _ = run_bench(tmp_path, "poweron", "standin_startup_core.spice", "susmon_core.spice",
+                        subst=[(".param bump=0", ".param bump=1")], params=".param iph=40u")
+    assert figs["settle_us"] == pytest.approx(20.01, abs=5e-3)
 
 
 def test_tail(tmp_path):
