@@ -8,7 +8,7 @@
 * the step between the two levels (REF + Iph x Rf1 and REF + Iph x Rf2, each the value that OUT has
 * settled to before the next change) and the excursion of OUT beyond the two levels; recovery_us and
 * excursion_mv are the worse of the two changes (the project's rows).
-.param vdd=1.8 vccd=1.8 iph=4u tclk=100n nwait=4
+.param vdd=1.8 vccd=1.8 iph=4u tclk=100n nwait=1
 .include ../netlist/susmon.spice
 .include common.inc
 
