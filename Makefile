@@ -92,24 +92,29 @@ crossings: setup netlists layout
 	$(PY) crossings/record.py --jobs 3
 
 # The DPI tool's loop-gain tables (doc/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
-# ff_hot, where the RNMC pole pair is least damped. The headers load the models as signoff does.
+# ff_hot, where the RNMC pole pair is least damped; in range 2, Cf2 at tt and ff_hot. The headers load
+# the models as signoff does, and the kit's standard cells that buffer the switch inputs.
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
-DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice --iph 0,40u
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice
 sizing: setup netlists
-	mkdir -p build/sizing/tt build/sizing/ff_hot
-	printf '.lib %s/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' "$(KIT)" > build/sizing/tt/header.spice
+	mkdir -p build/sizing/tt build/sizing/ff_hot build/sizing/tt_r2 build/sizing/ff_hot_r2
+	printf '.lib %s/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8 vccd=1.8\n.include %s\n' "$(KIT)" "$(STDCELLS)" > build/sizing/tt/header.spice
 	{ printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
 	  for f in continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
 	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
 	    continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
 	    rescap/res_low__cap_low rescap/res_low__cap_low__lin; do printf '.include %s/%s.spice\n' "$(KIT)" $$f; done; \
-	  printf '.temp 85\n.param vdd=1.98\n'; } > build/sizing/ff_hot/header.spice
-	$(DPI_SIZE) --header build/sizing/tt/header.spice --dir build/sizing/tt \
+	  printf '.temp 85\n.param vdd=1.98 vccd=1.98\n.include %s\n' "$(STDCELLS)"; } > build/sizing/ff_hot/header.spice
+	$(DPI_SIZE) --iph 0,40u --header build/sizing/tt/header.spice --dir build/sizing/tt \
 	  --vary 'Cm1=c.xdut.xcm1*:0.83,1,1.17' --vary 'Cm2=c.xdut.xcm2*:0.8,1,1.2' --vary 'Cf=c.xdut.xfb.xcf*:0.82,1,1.18' \
 	  | tee build/sizing/tt/table.md
-	$(DPI_SIZE) --header build/sizing/ff_hot/header.spice --dir build/sizing/ff_hot \
+	$(DPI_SIZE) --iph 0,40u --header build/sizing/ff_hot/header.spice --dir build/sizing/ff_hot \
 	  --vary 'Cm2=c.xdut.xcm2*:0.8,1,1.2' --vary 'Rz=r.xdut.xrz*:0.8,1,1.2' \
 	  | tee build/sizing/ff_hot/table.md
+	for c in tt ff_hot; do \
+	  $(DPI_SIZE) --range 2 --iph 0,8u --header build/sizing/$$c/header.spice --dir build/sizing/$${c}_r2 \
+	    --vary 'Cf2=c.xdut.xfb.xc2u*:0.714,0.857,1,1.143' | tee build/sizing/$${c}_r2/table.md; done
 
 test: pytest signoff pending
 

@@ -31,6 +31,10 @@ CONFIG = "crossings/susmon_crossings.toml"
 # gain).
 BENCHES = {"transfer": None, "settle": None, "loop": "0,40u", "psrr": "0,40u", "startup": "0,40u",
            "poweron": "0,40u", "gain": None, "supply": None, "tail": None, "ceiling": "40u"}
+# Range 2 (Susmon architecture, section 11): the loop's benches again with range = 2 (Iph 0 and 8 uA),
+# the supply current in range 2, and the range change at 8 uA, 10 and 50 MHz steps.
+BENCHES_R2 = {"transfer": None, "settle": None, "loop": "0,8u", "psrr": "0,8u", "supply": None}
+RANGESTEP_AT = ["iph=8u", "tclk=100n,20n"]
 
 
 def crossings() -> list[str]:
@@ -62,6 +66,7 @@ def stretch_rows() -> set[str]:
     return {row["name"] for row in rows if row.get("stretch")}
 
 
+RANGE_2 = re.compile(r" range=2(\.0)?\b")
 ROW_LINE = re.compile(r"row (\w+), (met|missed|not measured)([^:]*): (.*)$")
 FIGURE = re.compile(r"(\S+) ?([^(;]*?) \(")
 
@@ -98,6 +103,8 @@ def row_table(results, bound: set, stretch: set) -> list[str]:
             if parsed is None:
                 continue
             name, verdict, figure, unit = parsed
+            if RANGE_2.search(line):
+                name = f"{name} in range 2"
             if name not in columns:
                 columns.append(name)
             if unit:
@@ -196,9 +203,10 @@ def run_group(jobs):
 
 
 def run(config, bench, corner, at, samples):
+    """One `signoff sim` run; at is None, a photocurrent list ("0,40u") or a list of --at settings."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
-    if at:
-        cmd += ["--at", f"iph={at}"]
+    for setting in ([f"iph={at}"] if isinstance(at, str) else at or []):
+        cmd += ["--at", setting]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     lines = [ln.strip() for ln in proc.stdout.splitlines()
              if ln.startswith(f"{bench} ") or ln.startswith("row ")]
@@ -219,6 +227,9 @@ def main(argv=None) -> int:
         rewritten = datetime.date.today().isoformat()
     else:
         jobs = [(CONFIG, b, c, at, 0) for c in crossings() for b, at in BENCHES.items()]
+        jobs += [(CONFIG, b, c, ["range=2"] + ([f"iph={at}"] if at else []), 0)
+                 for c in crossings() for b, at in BENCHES_R2.items()]
+        jobs += [(CONFIG, "rangestep", c, RANGESTEP_AT, 0) for c in crossings()]
         jobs += [("signoff/susmon.toml", "offset", c, None, 30) for c in ("ss_cold", "ff_hot")]
         groups: dict[tuple[str, str], list] = {}
         for job in jobs:

@@ -252,7 +252,8 @@ def cmd_size(a):
     print("|" + "---|" * len(cols))
     for iph in a.iph:
         d = Path(a.dir) / f"iph_{iph * 1e6:g}u"
-        netl, op, _ = run_circuit(loop_circuit(str(header), leaves, str(core), iph), d, cwd=Path.cwd())
+        netl, op, _ = run_circuit(loop_circuit(str(header), leaves, str(core), iph, a.range), d,
+                                  cwd=Path.cwd())
         base = {}
         for label, pattern, _ in groups:
             if not pattern:
@@ -323,6 +324,8 @@ def main(argv=None) -> int:
     p.add_argument("--core", default="netlist/susmon_core.spice")
     p.add_argument("--dir", required=True, help="run folder")
     p.add_argument("--iph", type=lambda t: [_si(x) for x in t.split(",")], default=[0.0, 20e-6, 40e-6])
+    p.add_argument("--range", type=int, choices=(1, 2), default=1,
+                   help="the range whose switches are on (Susmon architecture, section 11)")
     p.add_argument("--vary", type=_vary, action="append", default=[], metavar="LABEL=GLOB:F1,F2",
                    help="scale the matching elements (their evaluated values) by each factor")
     p.add_argument("--fmin", type=_si, default=1.0)

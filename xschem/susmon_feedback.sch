@@ -321,13 +321,13 @@ N 1700 -240 1700 -260 {lab=X1}
 N 1700 -180 1700 -160 {lab=FB}
 N 1860 -240 1860 -260 {lab=X1}
 N 1860 -180 1860 -160 {lab=FB}
-C {iopin.sym} -200 -500 0 1 {name=p4 lab=IN}
-C {iopin.sym} -200 -460 0 1 {name=p5 lab=INA}
+C {iopin.sym} 100 -400 0 1 {name=p4 lab=IN}
+C {iopin.sym} 100 -360 0 1 {name=p5 lab=INA}
 C {iopin.sym} -200 100 0 1 {name=p3 lab=AVSS}
-C {ipin.sym} -200 -420 0 0 {name=p6 lab=G1F}
-C {ipin.sym} -200 -380 0 0 {name=p7 lab=G1S}
-C {ipin.sym} -200 -340 0 0 {name=p8 lab=G2F}
-C {ipin.sym} -200 -300 0 0 {name=p9 lab=G2S}
+C {ipin.sym} 140 -480 0 0 {name=p6 lab=G1F}
+C {ipin.sym} 440 -480 0 0 {name=p7 lab=G1S}
+C {ipin.sym} 740 -480 0 0 {name=p8 lab=G2F}
+C {ipin.sym} 1040 -480 0 0 {name=p9 lab=G2S}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -480 0 0 {name=MF1
 L=0.15
 W=6
@@ -342,13 +342,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -530 0 0 {name=l20 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 160 -480 0 0 {name=l21 sig_type=std_logic lab=G1F}
-C {lab_pin.sym} 220 -430 0 0 {name=l22 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 260 -480 0 1 {name=l23 sig_type=std_logic lab=AVSS}
-N 220 -510 220 -530 {lab=X1}
-N 180 -480 160 -480 {lab=G1F}
-N 220 -450 220 -430 {lab=IN}
+C {lab_pin.sym} 260 -480 0 1 {name=l20 sig_type=std_logic lab=AVSS}
 N 220 -480 260 -480 {lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -480 0 0 {name=MS1
 L=0.15
@@ -364,13 +358,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -530 0 0 {name=l24 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 460 -480 0 0 {name=l25 sig_type=std_logic lab=G1S}
-C {lab_pin.sym} 520 -430 0 0 {name=l26 sig_type=std_logic lab=INA}
-C {lab_pin.sym} 560 -480 0 1 {name=l27 sig_type=std_logic lab=AVSS}
-N 520 -510 520 -530 {lab=X1}
-N 480 -480 460 -480 {lab=G1S}
-N 520 -450 520 -430 {lab=INA}
+C {lab_pin.sym} 560 -480 0 1 {name=l21 sig_type=std_logic lab=AVSS}
 N 520 -480 560 -480 {lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -480 0 0 {name=MF2
 L=0.15
@@ -386,13 +374,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -530 0 0 {name=l28 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 760 -480 0 0 {name=l29 sig_type=std_logic lab=G2F}
-C {lab_pin.sym} 820 -430 0 0 {name=l30 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 860 -480 0 1 {name=l31 sig_type=std_logic lab=AVSS}
-N 820 -510 820 -530 {lab=X2}
-N 780 -480 760 -480 {lab=G2F}
-N 820 -450 820 -430 {lab=IN}
+C {lab_pin.sym} 860 -480 0 1 {name=l22 sig_type=std_logic lab=AVSS}
 N 820 -480 860 -480 {lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -480 0 0 {name=MS2
 L=0.15
@@ -408,14 +390,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -530 0 0 {name=l32 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1060 -480 0 0 {name=l33 sig_type=std_logic lab=G2S}
-C {lab_pin.sym} 1120 -430 0 0 {name=l34 sig_type=std_logic lab=INA}
-C {lab_pin.sym} 1160 -480 0 1 {name=l35 sig_type=std_logic lab=AVSS}
-N 1120 -510 1120 -530 {lab=X2}
-N 1080 -480 1060 -480 {lab=G2S}
-N 1120 -450 1120 -430 {lab=INA}
+C {lab_pin.sym} 1160 -480 0 1 {name=l23 sig_type=std_logic lab=AVSS}
 N 1120 -480 1160 -480 {lab=AVSS}
+N 220 -510 220 -560 {lab=X1}
+N 220 -560 520 -560 {lab=X1}
+N 520 -560 520 -510 {lab=X1}
+C {lab_wire.sym} 370 -560 0 0 {name=l24 sig_type=std_logic lab=X1}
+N 820 -510 820 -560 {lab=X2}
+N 820 -560 1120 -560 {lab=X2}
+N 1120 -560 1120 -510 {lab=X2}
+C {lab_wire.sym} 970 -560 0 0 {name=l25 sig_type=std_logic lab=X2}
+N 220 -450 220 -400 {lab=IN}
+N 100 -400 220 -400 {lab=IN}
+N 220 -400 820 -400 {lab=IN}
+N 820 -400 820 -450 {lab=IN}
+N 520 -450 520 -360 {lab=INA}
+N 100 -360 520 -360 {lab=INA}
+N 520 -360 1120 -360 {lab=INA}
+N 1120 -360 1120 -450 {lab=INA}
+N 180 -480 140 -480 {lab=G1F}
+N 480 -480 440 -480 {lab=G1S}
+N 780 -480 740 -480 {lab=G2F}
+N 1080 -480 1040 -480 {lab=G2S}
 C {sky130_fd_pr/res_high_po.sym} 200 450 0 0 {name=R2U1
 W=2.85
 L=20.69
@@ -424,13 +420,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 200 400 0 0 {name=l100 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 200 500 0 0 {name=l101 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 160 450 0 0 {name=l102 sig_type=std_logic lab=AVSS}
-N 200 420 200 400 {lab=r2_1}
-N 200 480 200 500 {lab=X2}
+C {lab_pin.sym} 160 450 0 0 {name=l100 sig_type=std_logic lab=AVSS}
 N 180 450 160 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 300 450 0 0 {name=R2U2
+N 200 420 200 400 {lab=r2_1}
+N 200 400 300 400 {lab=r2_1}
+N 300 400 300 420 {lab=r2_1}
+C {sky130_fd_pr/res_high_po.sym} 300 450 2 1 {name=R2U2
 W=2.85
 L=20.69
 model=res_high_po
@@ -438,12 +433,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 300 400 0 0 {name=l103 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 300 500 0 0 {name=l104 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 260 450 0 0 {name=l105 sig_type=std_logic lab=AVSS}
-N 300 420 300 400 {lab=r2_2}
-N 300 480 300 500 {lab=r2_1}
+C {lab_pin.sym} 260 450 0 0 {name=l101 sig_type=std_logic lab=AVSS}
 N 280 450 260 450 {lab=AVSS}
+N 300 480 300 500 {lab=r2_2}
+N 300 500 400 500 {lab=r2_2}
+N 400 500 400 480 {lab=r2_2}
 C {sky130_fd_pr/res_high_po.sym} 400 450 0 0 {name=R2U3
 W=2.85
 L=20.69
@@ -452,13 +446,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 400 400 0 0 {name=l106 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 400 500 0 0 {name=l107 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 360 450 0 0 {name=l108 sig_type=std_logic lab=AVSS}
-N 400 420 400 400 {lab=r2_3}
-N 400 480 400 500 {lab=r2_2}
+C {lab_pin.sym} 360 450 0 0 {name=l102 sig_type=std_logic lab=AVSS}
 N 380 450 360 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 500 450 0 0 {name=R2U4
+N 400 420 400 400 {lab=r2_3}
+N 400 400 500 400 {lab=r2_3}
+N 500 400 500 420 {lab=r2_3}
+C {sky130_fd_pr/res_high_po.sym} 500 450 2 1 {name=R2U4
 W=2.85
 L=20.69
 model=res_high_po
@@ -466,12 +459,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 500 400 0 0 {name=l109 sig_type=std_logic lab=r2_4}
-C {lab_pin.sym} 500 500 0 0 {name=l110 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 460 450 0 0 {name=l111 sig_type=std_logic lab=AVSS}
-N 500 420 500 400 {lab=r2_4}
-N 500 480 500 500 {lab=r2_3}
+C {lab_pin.sym} 460 450 0 0 {name=l103 sig_type=std_logic lab=AVSS}
 N 480 450 460 450 {lab=AVSS}
+N 500 480 500 500 {lab=r2_4}
+N 500 500 600 500 {lab=r2_4}
+N 600 500 600 480 {lab=r2_4}
 C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=R2U5
 W=2.85
 L=20.69
@@ -480,13 +472,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 600 400 0 0 {name=l112 sig_type=std_logic lab=r2_5}
-C {lab_pin.sym} 600 500 0 0 {name=l113 sig_type=std_logic lab=r2_4}
-C {lab_pin.sym} 560 450 0 0 {name=l114 sig_type=std_logic lab=AVSS}
-N 600 420 600 400 {lab=r2_5}
-N 600 480 600 500 {lab=r2_4}
+C {lab_pin.sym} 560 450 0 0 {name=l104 sig_type=std_logic lab=AVSS}
 N 580 450 560 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 700 450 0 0 {name=R2U6
+N 600 420 600 400 {lab=r2_5}
+N 600 400 700 400 {lab=r2_5}
+N 700 400 700 420 {lab=r2_5}
+C {sky130_fd_pr/res_high_po.sym} 700 450 2 1 {name=R2U6
 W=2.85
 L=20.69
 model=res_high_po
@@ -494,12 +485,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 700 400 0 0 {name=l115 sig_type=std_logic lab=r2_6}
-C {lab_pin.sym} 700 500 0 0 {name=l116 sig_type=std_logic lab=r2_5}
-C {lab_pin.sym} 660 450 0 0 {name=l117 sig_type=std_logic lab=AVSS}
-N 700 420 700 400 {lab=r2_6}
-N 700 480 700 500 {lab=r2_5}
+C {lab_pin.sym} 660 450 0 0 {name=l105 sig_type=std_logic lab=AVSS}
 N 680 450 660 450 {lab=AVSS}
+N 700 480 700 500 {lab=r2_6}
+N 700 500 800 500 {lab=r2_6}
+N 800 500 800 480 {lab=r2_6}
 C {sky130_fd_pr/res_high_po.sym} 800 450 0 0 {name=R2U7
 W=2.85
 L=20.69
@@ -508,13 +498,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 800 400 0 0 {name=l118 sig_type=std_logic lab=r2_7}
-C {lab_pin.sym} 800 500 0 0 {name=l119 sig_type=std_logic lab=r2_6}
-C {lab_pin.sym} 760 450 0 0 {name=l120 sig_type=std_logic lab=AVSS}
-N 800 420 800 400 {lab=r2_7}
-N 800 480 800 500 {lab=r2_6}
+C {lab_pin.sym} 760 450 0 0 {name=l106 sig_type=std_logic lab=AVSS}
 N 780 450 760 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 900 450 0 0 {name=R2U8
+N 800 420 800 400 {lab=r2_7}
+N 800 400 900 400 {lab=r2_7}
+N 900 400 900 420 {lab=r2_7}
+C {sky130_fd_pr/res_high_po.sym} 900 450 2 1 {name=R2U8
 W=2.85
 L=20.69
 model=res_high_po
@@ -522,12 +511,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 900 400 0 0 {name=l121 sig_type=std_logic lab=r2_8}
-C {lab_pin.sym} 900 500 0 0 {name=l122 sig_type=std_logic lab=r2_7}
-C {lab_pin.sym} 860 450 0 0 {name=l123 sig_type=std_logic lab=AVSS}
-N 900 420 900 400 {lab=r2_8}
-N 900 480 900 500 {lab=r2_7}
+C {lab_pin.sym} 860 450 0 0 {name=l107 sig_type=std_logic lab=AVSS}
 N 880 450 860 450 {lab=AVSS}
+N 900 480 900 500 {lab=r2_8}
+N 900 500 1000 500 {lab=r2_8}
+N 1000 500 1000 480 {lab=r2_8}
 C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=R2U9
 W=2.85
 L=20.69
@@ -536,13 +524,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1000 400 0 0 {name=l124 sig_type=std_logic lab=r2_9}
-C {lab_pin.sym} 1000 500 0 0 {name=l125 sig_type=std_logic lab=r2_8}
-C {lab_pin.sym} 960 450 0 0 {name=l126 sig_type=std_logic lab=AVSS}
-N 1000 420 1000 400 {lab=r2_9}
-N 1000 480 1000 500 {lab=r2_8}
+C {lab_pin.sym} 960 450 0 0 {name=l108 sig_type=std_logic lab=AVSS}
 N 980 450 960 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=R2U10
+N 1000 420 1000 400 {lab=r2_9}
+N 1000 400 1100 400 {lab=r2_9}
+N 1100 400 1100 420 {lab=r2_9}
+C {sky130_fd_pr/res_high_po.sym} 1100 450 2 1 {name=R2U10
 W=2.85
 L=20.69
 model=res_high_po
@@ -550,12 +537,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1100 400 0 0 {name=l127 sig_type=std_logic lab=r2_10}
-C {lab_pin.sym} 1100 500 0 0 {name=l128 sig_type=std_logic lab=r2_9}
-C {lab_pin.sym} 1060 450 0 0 {name=l129 sig_type=std_logic lab=AVSS}
-N 1100 420 1100 400 {lab=r2_10}
-N 1100 480 1100 500 {lab=r2_9}
+C {lab_pin.sym} 1060 450 0 0 {name=l109 sig_type=std_logic lab=AVSS}
 N 1080 450 1060 450 {lab=AVSS}
+N 1100 480 1100 500 {lab=r2_10}
+N 1100 500 1200 500 {lab=r2_10}
+N 1200 500 1200 480 {lab=r2_10}
 C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=R2U11
 W=2.85
 L=20.69
@@ -564,13 +550,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1200 400 0 0 {name=l130 sig_type=std_logic lab=r2_11}
-C {lab_pin.sym} 1200 500 0 0 {name=l131 sig_type=std_logic lab=r2_10}
-C {lab_pin.sym} 1160 450 0 0 {name=l132 sig_type=std_logic lab=AVSS}
-N 1200 420 1200 400 {lab=r2_11}
-N 1200 480 1200 500 {lab=r2_10}
+C {lab_pin.sym} 1160 450 0 0 {name=l110 sig_type=std_logic lab=AVSS}
 N 1180 450 1160 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 450 0 0 {name=R2U12
+N 1200 420 1200 400 {lab=r2_11}
+N 1200 400 1300 400 {lab=r2_11}
+N 1300 400 1300 420 {lab=r2_11}
+C {sky130_fd_pr/res_high_po.sym} 1300 450 2 1 {name=R2U12
 W=2.85
 L=20.69
 model=res_high_po
@@ -578,12 +563,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1300 400 0 0 {name=l133 sig_type=std_logic lab=r2_12}
-C {lab_pin.sym} 1300 500 0 0 {name=l134 sig_type=std_logic lab=r2_11}
-C {lab_pin.sym} 1260 450 0 0 {name=l135 sig_type=std_logic lab=AVSS}
-N 1300 420 1300 400 {lab=r2_12}
-N 1300 480 1300 500 {lab=r2_11}
+C {lab_pin.sym} 1260 450 0 0 {name=l111 sig_type=std_logic lab=AVSS}
 N 1280 450 1260 450 {lab=AVSS}
+N 1300 480 1300 500 {lab=r2_12}
+N 1300 500 1400 500 {lab=r2_12}
+N 1400 500 1400 480 {lab=r2_12}
 C {sky130_fd_pr/res_high_po.sym} 1400 450 0 0 {name=R2U13
 W=2.85
 L=20.69
@@ -592,13 +576,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1400 400 0 0 {name=l136 sig_type=std_logic lab=r2_13}
-C {lab_pin.sym} 1400 500 0 0 {name=l137 sig_type=std_logic lab=r2_12}
-C {lab_pin.sym} 1360 450 0 0 {name=l138 sig_type=std_logic lab=AVSS}
-N 1400 420 1400 400 {lab=r2_13}
-N 1400 480 1400 500 {lab=r2_12}
+C {lab_pin.sym} 1360 450 0 0 {name=l112 sig_type=std_logic lab=AVSS}
 N 1380 450 1360 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 450 0 0 {name=R2U14
+N 1400 420 1400 400 {lab=r2_13}
+N 1400 400 1500 400 {lab=r2_13}
+N 1500 400 1500 420 {lab=r2_13}
+C {sky130_fd_pr/res_high_po.sym} 1500 450 2 1 {name=R2U14
 W=2.85
 L=20.69
 model=res_high_po
@@ -606,12 +589,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1500 400 0 0 {name=l139 sig_type=std_logic lab=r2_14}
-C {lab_pin.sym} 1500 500 0 0 {name=l140 sig_type=std_logic lab=r2_13}
-C {lab_pin.sym} 1460 450 0 0 {name=l141 sig_type=std_logic lab=AVSS}
-N 1500 420 1500 400 {lab=r2_14}
-N 1500 480 1500 500 {lab=r2_13}
+C {lab_pin.sym} 1460 450 0 0 {name=l113 sig_type=std_logic lab=AVSS}
 N 1480 450 1460 450 {lab=AVSS}
+N 1500 480 1500 500 {lab=r2_14}
+N 1500 500 1600 500 {lab=r2_14}
+N 1600 500 1600 480 {lab=r2_14}
 C {sky130_fd_pr/res_high_po.sym} 1600 450 0 0 {name=R2U15
 W=2.85
 L=20.69
@@ -620,13 +602,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1600 400 0 0 {name=l142 sig_type=std_logic lab=r2_15}
-C {lab_pin.sym} 1600 500 0 0 {name=l143 sig_type=std_logic lab=r2_14}
-C {lab_pin.sym} 1560 450 0 0 {name=l144 sig_type=std_logic lab=AVSS}
-N 1600 420 1600 400 {lab=r2_15}
-N 1600 480 1600 500 {lab=r2_14}
+C {lab_pin.sym} 1560 450 0 0 {name=l114 sig_type=std_logic lab=AVSS}
 N 1580 450 1560 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1700 450 0 0 {name=R2U16
+N 1600 420 1600 400 {lab=r2_15}
+N 1600 400 1700 400 {lab=r2_15}
+N 1700 400 1700 420 {lab=r2_15}
+C {sky130_fd_pr/res_high_po.sym} 1700 450 2 1 {name=R2U16
 W=2.85
 L=20.69
 model=res_high_po
@@ -634,12 +615,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1700 400 0 0 {name=l145 sig_type=std_logic lab=r2_16}
-C {lab_pin.sym} 1700 500 0 0 {name=l146 sig_type=std_logic lab=r2_15}
-C {lab_pin.sym} 1660 450 0 0 {name=l147 sig_type=std_logic lab=AVSS}
-N 1700 420 1700 400 {lab=r2_16}
-N 1700 480 1700 500 {lab=r2_15}
+C {lab_pin.sym} 1660 450 0 0 {name=l115 sig_type=std_logic lab=AVSS}
 N 1680 450 1660 450 {lab=AVSS}
+N 1700 480 1700 500 {lab=r2_16}
+N 1700 500 1800 500 {lab=r2_16}
+N 1800 500 1800 480 {lab=r2_16}
 C {sky130_fd_pr/res_high_po.sym} 1800 450 0 0 {name=R2U17
 W=2.85
 L=20.69
@@ -648,13 +628,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1800 400 0 0 {name=l148 sig_type=std_logic lab=r2_17}
-C {lab_pin.sym} 1800 500 0 0 {name=l149 sig_type=std_logic lab=r2_16}
-C {lab_pin.sym} 1760 450 0 0 {name=l150 sig_type=std_logic lab=AVSS}
-N 1800 420 1800 400 {lab=r2_17}
-N 1800 480 1800 500 {lab=r2_16}
+C {lab_pin.sym} 1760 450 0 0 {name=l116 sig_type=std_logic lab=AVSS}
 N 1780 450 1760 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1900 450 0 0 {name=R2U18
+N 1800 420 1800 400 {lab=r2_17}
+N 1800 400 1900 400 {lab=r2_17}
+N 1900 400 1900 420 {lab=r2_17}
+C {sky130_fd_pr/res_high_po.sym} 1900 450 2 1 {name=R2U18
 W=2.85
 L=20.69
 model=res_high_po
@@ -662,12 +641,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 1900 400 0 0 {name=l151 sig_type=std_logic lab=r2_18}
-C {lab_pin.sym} 1900 500 0 0 {name=l152 sig_type=std_logic lab=r2_17}
-C {lab_pin.sym} 1860 450 0 0 {name=l153 sig_type=std_logic lab=AVSS}
-N 1900 420 1900 400 {lab=r2_18}
-N 1900 480 1900 500 {lab=r2_17}
+C {lab_pin.sym} 1860 450 0 0 {name=l117 sig_type=std_logic lab=AVSS}
 N 1880 450 1860 450 {lab=AVSS}
+N 1900 480 1900 500 {lab=r2_18}
+N 1900 500 2000 500 {lab=r2_18}
+N 2000 500 2000 480 {lab=r2_18}
 C {sky130_fd_pr/res_high_po.sym} 2000 450 0 0 {name=R2U19
 W=2.85
 L=20.69
@@ -676,13 +654,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2000 400 0 0 {name=l154 sig_type=std_logic lab=r2_19}
-C {lab_pin.sym} 2000 500 0 0 {name=l155 sig_type=std_logic lab=r2_18}
-C {lab_pin.sym} 1960 450 0 0 {name=l156 sig_type=std_logic lab=AVSS}
-N 2000 420 2000 400 {lab=r2_19}
-N 2000 480 2000 500 {lab=r2_18}
+C {lab_pin.sym} 1960 450 0 0 {name=l118 sig_type=std_logic lab=AVSS}
 N 1980 450 1960 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 450 0 0 {name=R2U20
+N 2000 420 2000 400 {lab=r2_19}
+N 2000 400 2100 400 {lab=r2_19}
+N 2100 400 2100 420 {lab=r2_19}
+C {sky130_fd_pr/res_high_po.sym} 2100 450 2 1 {name=R2U20
 W=2.85
 L=20.69
 model=res_high_po
@@ -690,12 +667,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2100 400 0 0 {name=l157 sig_type=std_logic lab=r2_20}
-C {lab_pin.sym} 2100 500 0 0 {name=l158 sig_type=std_logic lab=r2_19}
-C {lab_pin.sym} 2060 450 0 0 {name=l159 sig_type=std_logic lab=AVSS}
-N 2100 420 2100 400 {lab=r2_20}
-N 2100 480 2100 500 {lab=r2_19}
+C {lab_pin.sym} 2060 450 0 0 {name=l119 sig_type=std_logic lab=AVSS}
 N 2080 450 2060 450 {lab=AVSS}
+N 2100 480 2100 500 {lab=r2_20}
+N 2100 500 2200 500 {lab=r2_20}
+N 2200 500 2200 480 {lab=r2_20}
 C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=R2U21
 W=2.85
 L=20.69
@@ -704,13 +680,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2200 400 0 0 {name=l160 sig_type=std_logic lab=r2_21}
-C {lab_pin.sym} 2200 500 0 0 {name=l161 sig_type=std_logic lab=r2_20}
-C {lab_pin.sym} 2160 450 0 0 {name=l162 sig_type=std_logic lab=AVSS}
-N 2200 420 2200 400 {lab=r2_21}
-N 2200 480 2200 500 {lab=r2_20}
+C {lab_pin.sym} 2160 450 0 0 {name=l120 sig_type=std_logic lab=AVSS}
 N 2180 450 2160 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 450 0 0 {name=R2U22
+N 2200 420 2200 400 {lab=r2_21}
+N 2200 400 2300 400 {lab=r2_21}
+N 2300 400 2300 420 {lab=r2_21}
+C {sky130_fd_pr/res_high_po.sym} 2300 450 2 1 {name=R2U22
 W=2.85
 L=20.69
 model=res_high_po
@@ -718,12 +693,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2300 400 0 0 {name=l163 sig_type=std_logic lab=r2_22}
-C {lab_pin.sym} 2300 500 0 0 {name=l164 sig_type=std_logic lab=r2_21}
-C {lab_pin.sym} 2260 450 0 0 {name=l165 sig_type=std_logic lab=AVSS}
-N 2300 420 2300 400 {lab=r2_22}
-N 2300 480 2300 500 {lab=r2_21}
+C {lab_pin.sym} 2260 450 0 0 {name=l121 sig_type=std_logic lab=AVSS}
 N 2280 450 2260 450 {lab=AVSS}
+N 2300 480 2300 500 {lab=r2_22}
+N 2300 500 2400 500 {lab=r2_22}
+N 2400 500 2400 480 {lab=r2_22}
 C {sky130_fd_pr/res_high_po.sym} 2400 450 0 0 {name=R2U23
 W=2.85
 L=20.69
@@ -732,13 +706,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2400 400 0 0 {name=l166 sig_type=std_logic lab=r2_23}
-C {lab_pin.sym} 2400 500 0 0 {name=l167 sig_type=std_logic lab=r2_22}
-C {lab_pin.sym} 2360 450 0 0 {name=l168 sig_type=std_logic lab=AVSS}
-N 2400 420 2400 400 {lab=r2_23}
-N 2400 480 2400 500 {lab=r2_22}
+C {lab_pin.sym} 2360 450 0 0 {name=l122 sig_type=std_logic lab=AVSS}
 N 2380 450 2360 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2500 450 0 0 {name=R2U24
+N 2400 420 2400 400 {lab=r2_23}
+N 2400 400 2500 400 {lab=r2_23}
+N 2500 400 2500 420 {lab=r2_23}
+C {sky130_fd_pr/res_high_po.sym} 2500 450 2 1 {name=R2U24
 W=2.85
 L=20.69
 model=res_high_po
@@ -746,12 +719,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2500 400 0 0 {name=l169 sig_type=std_logic lab=r2_24}
-C {lab_pin.sym} 2500 500 0 0 {name=l170 sig_type=std_logic lab=r2_23}
-C {lab_pin.sym} 2460 450 0 0 {name=l171 sig_type=std_logic lab=AVSS}
-N 2500 420 2500 400 {lab=r2_24}
-N 2500 480 2500 500 {lab=r2_23}
+C {lab_pin.sym} 2460 450 0 0 {name=l123 sig_type=std_logic lab=AVSS}
 N 2480 450 2460 450 {lab=AVSS}
+N 2500 480 2500 500 {lab=r2_24}
+N 2500 500 2600 500 {lab=r2_24}
+N 2600 500 2600 480 {lab=r2_24}
 C {sky130_fd_pr/res_high_po.sym} 2600 450 0 0 {name=R2U25
 W=2.85
 L=20.69
@@ -760,13 +732,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2600 400 0 0 {name=l172 sig_type=std_logic lab=r2_25}
-C {lab_pin.sym} 2600 500 0 0 {name=l173 sig_type=std_logic lab=r2_24}
-C {lab_pin.sym} 2560 450 0 0 {name=l174 sig_type=std_logic lab=AVSS}
-N 2600 420 2600 400 {lab=r2_25}
-N 2600 480 2600 500 {lab=r2_24}
+C {lab_pin.sym} 2560 450 0 0 {name=l124 sig_type=std_logic lab=AVSS}
 N 2580 450 2560 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2700 450 0 0 {name=R2U26
+N 2600 420 2600 400 {lab=r2_25}
+N 2600 400 2700 400 {lab=r2_25}
+N 2700 400 2700 420 {lab=r2_25}
+C {sky130_fd_pr/res_high_po.sym} 2700 450 2 1 {name=R2U26
 W=2.85
 L=20.69
 model=res_high_po
@@ -774,12 +745,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2700 400 0 0 {name=l175 sig_type=std_logic lab=r2_26}
-C {lab_pin.sym} 2700 500 0 0 {name=l176 sig_type=std_logic lab=r2_25}
-C {lab_pin.sym} 2660 450 0 0 {name=l177 sig_type=std_logic lab=AVSS}
-N 2700 420 2700 400 {lab=r2_26}
-N 2700 480 2700 500 {lab=r2_25}
+C {lab_pin.sym} 2660 450 0 0 {name=l125 sig_type=std_logic lab=AVSS}
 N 2680 450 2660 450 {lab=AVSS}
+N 2700 480 2700 500 {lab=r2_26}
+N 2700 500 2800 500 {lab=r2_26}
+N 2800 500 2800 480 {lab=r2_26}
 C {sky130_fd_pr/res_high_po.sym} 2800 450 0 0 {name=R2U27
 W=2.85
 L=20.69
@@ -788,13 +758,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2800 400 0 0 {name=l178 sig_type=std_logic lab=r2_27}
-C {lab_pin.sym} 2800 500 0 0 {name=l179 sig_type=std_logic lab=r2_26}
-C {lab_pin.sym} 2760 450 0 0 {name=l180 sig_type=std_logic lab=AVSS}
-N 2800 420 2800 400 {lab=r2_27}
-N 2800 480 2800 500 {lab=r2_26}
+C {lab_pin.sym} 2760 450 0 0 {name=l126 sig_type=std_logic lab=AVSS}
 N 2780 450 2760 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2900 450 0 0 {name=R2U28
+N 2800 420 2800 400 {lab=r2_27}
+N 2800 400 2900 400 {lab=r2_27}
+N 2900 400 2900 420 {lab=r2_27}
+C {sky130_fd_pr/res_high_po.sym} 2900 450 2 1 {name=R2U28
 W=2.85
 L=20.69
 model=res_high_po
@@ -802,12 +771,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 2900 400 0 0 {name=l181 sig_type=std_logic lab=r2_28}
-C {lab_pin.sym} 2900 500 0 0 {name=l182 sig_type=std_logic lab=r2_27}
-C {lab_pin.sym} 2860 450 0 0 {name=l183 sig_type=std_logic lab=AVSS}
-N 2900 420 2900 400 {lab=r2_28}
-N 2900 480 2900 500 {lab=r2_27}
+C {lab_pin.sym} 2860 450 0 0 {name=l127 sig_type=std_logic lab=AVSS}
 N 2880 450 2860 450 {lab=AVSS}
+N 2900 480 2900 500 {lab=r2_28}
+N 2900 500 3000 500 {lab=r2_28}
+N 3000 500 3000 480 {lab=r2_28}
 C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=R2U29
 W=2.85
 L=20.69
@@ -816,13 +784,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3000 400 0 0 {name=l184 sig_type=std_logic lab=r2_29}
-C {lab_pin.sym} 3000 500 0 0 {name=l185 sig_type=std_logic lab=r2_28}
-C {lab_pin.sym} 2960 450 0 0 {name=l186 sig_type=std_logic lab=AVSS}
-N 3000 420 3000 400 {lab=r2_29}
-N 3000 480 3000 500 {lab=r2_28}
+C {lab_pin.sym} 2960 450 0 0 {name=l128 sig_type=std_logic lab=AVSS}
 N 2980 450 2960 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 3100 450 0 0 {name=R2U30
+N 3000 420 3000 400 {lab=r2_29}
+N 3000 400 3100 400 {lab=r2_29}
+N 3100 400 3100 420 {lab=r2_29}
+C {sky130_fd_pr/res_high_po.sym} 3100 450 2 1 {name=R2U30
 W=2.85
 L=20.69
 model=res_high_po
@@ -830,12 +797,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3100 400 0 0 {name=l187 sig_type=std_logic lab=r2_30}
-C {lab_pin.sym} 3100 500 0 0 {name=l188 sig_type=std_logic lab=r2_29}
-C {lab_pin.sym} 3060 450 0 0 {name=l189 sig_type=std_logic lab=AVSS}
-N 3100 420 3100 400 {lab=r2_30}
-N 3100 480 3100 500 {lab=r2_29}
+C {lab_pin.sym} 3060 450 0 0 {name=l129 sig_type=std_logic lab=AVSS}
 N 3080 450 3060 450 {lab=AVSS}
+N 3100 480 3100 500 {lab=r2_30}
+N 3100 500 3200 500 {lab=r2_30}
+N 3200 500 3200 480 {lab=r2_30}
 C {sky130_fd_pr/res_high_po.sym} 3200 450 0 0 {name=R2U31
 W=2.85
 L=20.69
@@ -844,13 +810,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3200 400 0 0 {name=l190 sig_type=std_logic lab=r2_31}
-C {lab_pin.sym} 3200 500 0 0 {name=l191 sig_type=std_logic lab=r2_30}
-C {lab_pin.sym} 3160 450 0 0 {name=l192 sig_type=std_logic lab=AVSS}
-N 3200 420 3200 400 {lab=r2_31}
-N 3200 480 3200 500 {lab=r2_30}
+C {lab_pin.sym} 3160 450 0 0 {name=l130 sig_type=std_logic lab=AVSS}
 N 3180 450 3160 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 3300 450 0 0 {name=R2U32
+N 3200 420 3200 400 {lab=r2_31}
+N 3200 400 3300 400 {lab=r2_31}
+N 3300 400 3300 420 {lab=r2_31}
+C {sky130_fd_pr/res_high_po.sym} 3300 450 2 1 {name=R2U32
 W=2.85
 L=20.69
 model=res_high_po
@@ -858,12 +823,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3300 400 0 0 {name=l193 sig_type=std_logic lab=r2_32}
-C {lab_pin.sym} 3300 500 0 0 {name=l194 sig_type=std_logic lab=r2_31}
-C {lab_pin.sym} 3260 450 0 0 {name=l195 sig_type=std_logic lab=AVSS}
-N 3300 420 3300 400 {lab=r2_32}
-N 3300 480 3300 500 {lab=r2_31}
+C {lab_pin.sym} 3260 450 0 0 {name=l131 sig_type=std_logic lab=AVSS}
 N 3280 450 3260 450 {lab=AVSS}
+N 3300 480 3300 500 {lab=r2_32}
+N 3300 500 3400 500 {lab=r2_32}
+N 3400 500 3400 480 {lab=r2_32}
 C {sky130_fd_pr/res_high_po.sym} 3400 450 0 0 {name=R2U33
 W=2.85
 L=20.69
@@ -872,13 +836,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3400 400 0 0 {name=l196 sig_type=std_logic lab=r2_33}
-C {lab_pin.sym} 3400 500 0 0 {name=l197 sig_type=std_logic lab=r2_32}
-C {lab_pin.sym} 3360 450 0 0 {name=l198 sig_type=std_logic lab=AVSS}
-N 3400 420 3400 400 {lab=r2_33}
-N 3400 480 3400 500 {lab=r2_32}
+C {lab_pin.sym} 3360 450 0 0 {name=l132 sig_type=std_logic lab=AVSS}
 N 3380 450 3360 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 3500 450 0 0 {name=R2U34
+N 3400 420 3400 400 {lab=r2_33}
+N 3400 400 3500 400 {lab=r2_33}
+N 3500 400 3500 420 {lab=r2_33}
+C {sky130_fd_pr/res_high_po.sym} 3500 450 2 1 {name=R2U34
 W=2.85
 L=20.69
 model=res_high_po
@@ -886,12 +849,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3500 400 0 0 {name=l199 sig_type=std_logic lab=r2_34}
-C {lab_pin.sym} 3500 500 0 0 {name=l200 sig_type=std_logic lab=r2_33}
-C {lab_pin.sym} 3460 450 0 0 {name=l201 sig_type=std_logic lab=AVSS}
-N 3500 420 3500 400 {lab=r2_34}
-N 3500 480 3500 500 {lab=r2_33}
+C {lab_pin.sym} 3460 450 0 0 {name=l133 sig_type=std_logic lab=AVSS}
 N 3480 450 3460 450 {lab=AVSS}
+N 3500 480 3500 500 {lab=r2_34}
+N 3500 500 3600 500 {lab=r2_34}
+N 3600 500 3600 480 {lab=r2_34}
 C {sky130_fd_pr/res_high_po.sym} 3600 450 0 0 {name=R2U35
 W=2.85
 L=20.69
@@ -900,13 +862,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3600 400 0 0 {name=l202 sig_type=std_logic lab=r2_35}
-C {lab_pin.sym} 3600 500 0 0 {name=l203 sig_type=std_logic lab=r2_34}
-C {lab_pin.sym} 3560 450 0 0 {name=l204 sig_type=std_logic lab=AVSS}
-N 3600 420 3600 400 {lab=r2_35}
-N 3600 480 3600 500 {lab=r2_34}
+C {lab_pin.sym} 3560 450 0 0 {name=l134 sig_type=std_logic lab=AVSS}
 N 3580 450 3560 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 3700 450 0 0 {name=R2U36
+N 3600 420 3600 400 {lab=r2_35}
+N 3600 400 3700 400 {lab=r2_35}
+N 3700 400 3700 420 {lab=r2_35}
+C {sky130_fd_pr/res_high_po.sym} 3700 450 2 1 {name=R2U36
 W=2.85
 L=20.69
 model=res_high_po
@@ -914,12 +875,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3700 400 0 0 {name=l205 sig_type=std_logic lab=r2_36}
-C {lab_pin.sym} 3700 500 0 0 {name=l206 sig_type=std_logic lab=r2_35}
-C {lab_pin.sym} 3660 450 0 0 {name=l207 sig_type=std_logic lab=AVSS}
-N 3700 420 3700 400 {lab=r2_36}
-N 3700 480 3700 500 {lab=r2_35}
+C {lab_pin.sym} 3660 450 0 0 {name=l135 sig_type=std_logic lab=AVSS}
 N 3680 450 3660 450 {lab=AVSS}
+N 3700 480 3700 500 {lab=r2_36}
+N 3700 500 3800 500 {lab=r2_36}
+N 3800 500 3800 480 {lab=r2_36}
 C {sky130_fd_pr/res_high_po.sym} 3800 450 0 0 {name=R2U37
 W=2.85
 L=20.69
@@ -928,13 +888,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3800 400 0 0 {name=l208 sig_type=std_logic lab=r2_37}
-C {lab_pin.sym} 3800 500 0 0 {name=l209 sig_type=std_logic lab=r2_36}
-C {lab_pin.sym} 3760 450 0 0 {name=l210 sig_type=std_logic lab=AVSS}
-N 3800 420 3800 400 {lab=r2_37}
-N 3800 480 3800 500 {lab=r2_36}
+C {lab_pin.sym} 3760 450 0 0 {name=l136 sig_type=std_logic lab=AVSS}
 N 3780 450 3760 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 3900 450 0 0 {name=R2U38
+N 3800 420 3800 400 {lab=r2_37}
+N 3800 400 3900 400 {lab=r2_37}
+N 3900 400 3900 420 {lab=r2_37}
+C {sky130_fd_pr/res_high_po.sym} 3900 450 2 1 {name=R2U38
 W=2.85
 L=20.69
 model=res_high_po
@@ -942,12 +901,11 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 3900 400 0 0 {name=l211 sig_type=std_logic lab=r2_38}
-C {lab_pin.sym} 3900 500 0 0 {name=l212 sig_type=std_logic lab=r2_37}
-C {lab_pin.sym} 3860 450 0 0 {name=l213 sig_type=std_logic lab=AVSS}
-N 3900 420 3900 400 {lab=r2_38}
-N 3900 480 3900 500 {lab=r2_37}
+C {lab_pin.sym} 3860 450 0 0 {name=l137 sig_type=std_logic lab=AVSS}
 N 3880 450 3860 450 {lab=AVSS}
+N 3900 480 3900 500 {lab=r2_38}
+N 3900 500 4000 500 {lab=r2_38}
+N 4000 500 4000 480 {lab=r2_38}
 C {sky130_fd_pr/res_high_po.sym} 4000 450 0 0 {name=R2U39
 W=2.85
 L=20.69
@@ -956,13 +914,12 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 4000 400 0 0 {name=l214 sig_type=std_logic lab=r2_39}
-C {lab_pin.sym} 4000 500 0 0 {name=l215 sig_type=std_logic lab=r2_38}
-C {lab_pin.sym} 3960 450 0 0 {name=l216 sig_type=std_logic lab=AVSS}
-N 4000 420 4000 400 {lab=r2_39}
-N 4000 480 4000 500 {lab=r2_38}
+C {lab_pin.sym} 3960 450 0 0 {name=l138 sig_type=std_logic lab=AVSS}
 N 3980 450 3960 450 {lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 4100 450 0 0 {name=R2U40
+N 4000 420 4000 400 {lab=r2_39}
+N 4000 400 4100 400 {lab=r2_39}
+N 4100 400 4100 420 {lab=r2_39}
+C {sky130_fd_pr/res_high_po.sym} 4100 450 2 1 {name=R2U40
 W=2.85
 L=20.69
 model=res_high_po
@@ -970,12 +927,51 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {lab_pin.sym} 4100 400 0 0 {name=l217 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 4100 500 0 0 {name=l218 sig_type=std_logic lab=r2_39}
-C {lab_pin.sym} 4060 450 0 0 {name=l219 sig_type=std_logic lab=AVSS}
-N 4100 420 4100 400 {lab=FB}
-N 4100 480 4100 500 {lab=r2_39}
+C {lab_pin.sym} 4060 450 0 0 {name=l139 sig_type=std_logic lab=AVSS}
 N 4080 450 4060 450 {lab=AVSS}
+C {lab_wire.sym} 250 400 0 0 {name=l160 sig_type=std_logic lab=r2_1}
+C {lab_wire.sym} 350 500 0 0 {name=l161 sig_type=std_logic lab=r2_2}
+C {lab_wire.sym} 450 400 0 0 {name=l162 sig_type=std_logic lab=r2_3}
+C {lab_wire.sym} 550 500 0 0 {name=l163 sig_type=std_logic lab=r2_4}
+C {lab_wire.sym} 650 400 0 0 {name=l164 sig_type=std_logic lab=r2_5}
+C {lab_wire.sym} 750 500 0 0 {name=l165 sig_type=std_logic lab=r2_6}
+C {lab_wire.sym} 850 400 0 0 {name=l166 sig_type=std_logic lab=r2_7}
+C {lab_wire.sym} 950 500 0 0 {name=l167 sig_type=std_logic lab=r2_8}
+C {lab_wire.sym} 1050 400 0 0 {name=l168 sig_type=std_logic lab=r2_9}
+C {lab_wire.sym} 1150 500 0 0 {name=l169 sig_type=std_logic lab=r2_10}
+C {lab_wire.sym} 1250 400 0 0 {name=l170 sig_type=std_logic lab=r2_11}
+C {lab_wire.sym} 1350 500 0 0 {name=l171 sig_type=std_logic lab=r2_12}
+C {lab_wire.sym} 1450 400 0 0 {name=l172 sig_type=std_logic lab=r2_13}
+C {lab_wire.sym} 1550 500 0 0 {name=l173 sig_type=std_logic lab=r2_14}
+C {lab_wire.sym} 1650 400 0 0 {name=l174 sig_type=std_logic lab=r2_15}
+C {lab_wire.sym} 1750 500 0 0 {name=l175 sig_type=std_logic lab=r2_16}
+C {lab_wire.sym} 1850 400 0 0 {name=l176 sig_type=std_logic lab=r2_17}
+C {lab_wire.sym} 1950 500 0 0 {name=l177 sig_type=std_logic lab=r2_18}
+C {lab_wire.sym} 2050 400 0 0 {name=l178 sig_type=std_logic lab=r2_19}
+C {lab_wire.sym} 2150 500 0 0 {name=l179 sig_type=std_logic lab=r2_20}
+C {lab_wire.sym} 2250 400 0 0 {name=l180 sig_type=std_logic lab=r2_21}
+C {lab_wire.sym} 2350 500 0 0 {name=l181 sig_type=std_logic lab=r2_22}
+C {lab_wire.sym} 2450 400 0 0 {name=l182 sig_type=std_logic lab=r2_23}
+C {lab_wire.sym} 2550 500 0 0 {name=l183 sig_type=std_logic lab=r2_24}
+C {lab_wire.sym} 2650 400 0 0 {name=l184 sig_type=std_logic lab=r2_25}
+C {lab_wire.sym} 2750 500 0 0 {name=l185 sig_type=std_logic lab=r2_26}
+C {lab_wire.sym} 2850 400 0 0 {name=l186 sig_type=std_logic lab=r2_27}
+C {lab_wire.sym} 2950 500 0 0 {name=l187 sig_type=std_logic lab=r2_28}
+C {lab_wire.sym} 3050 400 0 0 {name=l188 sig_type=std_logic lab=r2_29}
+C {lab_wire.sym} 3150 500 0 0 {name=l189 sig_type=std_logic lab=r2_30}
+C {lab_wire.sym} 3250 400 0 0 {name=l190 sig_type=std_logic lab=r2_31}
+C {lab_wire.sym} 3350 500 0 0 {name=l191 sig_type=std_logic lab=r2_32}
+C {lab_wire.sym} 3450 400 0 0 {name=l192 sig_type=std_logic lab=r2_33}
+C {lab_wire.sym} 3550 500 0 0 {name=l193 sig_type=std_logic lab=r2_34}
+C {lab_wire.sym} 3650 400 0 0 {name=l194 sig_type=std_logic lab=r2_35}
+C {lab_wire.sym} 3750 500 0 0 {name=l195 sig_type=std_logic lab=r2_36}
+C {lab_wire.sym} 3850 400 0 0 {name=l196 sig_type=std_logic lab=r2_37}
+C {lab_wire.sym} 3950 500 0 0 {name=l197 sig_type=std_logic lab=r2_38}
+C {lab_wire.sym} 4050 400 0 0 {name=l198 sig_type=std_logic lab=r2_39}
+N 200 480 200 520 {lab=X2}
+C {lab_pin.sym} 200 520 0 0 {name=l150 sig_type=std_logic lab=X2}
+N 4100 480 4100 520 {lab=FB}
+C {lab_pin.sym} 4100 520 0 1 {name=l151 sig_type=std_logic lab=FB}
 C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RD3
 W=2.85
 L=20.69
