@@ -6,13 +6,17 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback
+LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback susmon_driver susmon_ready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+# The leaves that the drawn core instances now; the switch drivers and the ready detector (Susmon
+# architecture, section 11) are netlisted and checked with the rest, and join the core with the second range.
+CORE_LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback
+CORE_NETLISTS := $(CORE_LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup dpi model
 
-.PHONY: all setup netlists layout model layout-png plots ripple table design-benches crossings sizing test pytest signoff pending clean
+.PHONY: all setup netlists layout model layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model table
 
 setup: $(VENV)/.done
@@ -29,9 +33,9 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist.sh
 # The schematic of the drawn core, for LVS and for the rows' benches: the five leaf netlists that xschem
 # writes and the hand-written top level netlist/susmon_core.spice, one after the other (assembled here,
 # not edited).
-build/netlist/susmon_core.spice: netlist/susmon_core.spice $(NETLISTS)
+build/netlist/susmon_core.spice: netlist/susmon_core.spice $(CORE_NETLISTS)
 	{ echo "* susmon_core and its five leaves, assembled by make from build/netlist/susmon_*.spice and netlist/susmon_core.spice"; \
-	  cat $(NETLISTS) netlist/susmon_core.spice; } > $@
+	  cat $(CORE_NETLISTS) netlist/susmon_core.spice; } > $@
 
 # The drawn core: layout/susmon_core.tcl, run by Magic in batch, writes build/gds/susmon_core.gds; its
 # picture doc/layout.png is drawn from the GDS by layout/render.py with KLayout's Python module.
@@ -85,6 +89,19 @@ design-benches: setup netlists layout
 	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
+	$(MAKE) --no-print-directory leaf-benches
+
+# The second range's leaves (Susmon architecture, section 11) on their own: both at tt with 1.8 V
+# supplies, then the switch-gate driver at every corner with AVDD and VCCD of 1.62 and 1.98 V each, and
+# the bias-ready detector at every corner with AVDD of 1.62 and 1.98 V (doc/datasheet_driver_ready.md
+# quotes them).
+leaf-benches: setup netlists
+	signoff sim signoff/susmon.toml driver --corner tt --samples 0 --at vccd=1.8
+	signoff sim signoff/susmon.toml ready --corner tt --samples 0
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/susmon.toml driver --corner $$corner --samples 0 --at vdd=1.62,1.98 --at vccd=1.62,1.98; done
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/susmon.toml ready --corner $$corner --samples 0 --at vdd=1.62,1.98; done
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI), recorded in
 # doc/crossings.md with the date.
@@ -94,7 +111,7 @@ crossings: setup netlists layout
 # The DPI tool's loop-gain tables (doc/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
 # ff_hot, where the RNMC pole pair is least damped. The headers load the models as signoff does.
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
-DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice --iph 0,40u
+DPI_SIZE = $(PY) -m dpi size $(CORE_LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice --iph 0,40u
 sizing: setup netlists
 	mkdir -p build/sizing/tt build/sizing/ff_hot
 	printf '.lib %s/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' "$(KIT)" > build/sizing/tt/header.spice

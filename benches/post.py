@@ -202,5 +202,110 @@ def main(argv=None):
     return 0
 
 
+# ----------------------------------------------------------------------------------------------------
+# The second range's leaves (Susmon architecture, section 11): design benches, no rows.
+# ----------------------------------------------------------------------------------------------------
+
+def _crossing(t, y, level, rising, t_from, t_to):
+    """First time in [t_from, t_to] at which y crosses level upward (rising) or downward, linearly
+    interpolated between the samples; MeasureError if it does not cross there."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    k = np.nonzero((t >= t_from) & (t <= t_to))[0]
+    if len(k) < 2:
+        raise m.MeasureError(f"no samples between {t_from:g} and {t_to:g} s")
+    a, b = y[k[:-1]], y[k[1:]]
+    hit = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    if not len(hit):
+        raise m.MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V "
+                             f"between {t_from:g} and {t_to:g} s")
+    i = k[hit[0]]
+    return float(t[i] + (t[i + 1] - t[i]) * (-y[i]) / (y[i + 1] - y[i]))
+
+
+# driver.sp: A low to 2 us, high from 2 to 4 us, low again to the end (5 us).
+DRIVER_RISE, DRIVER_FALL, DRIVER_END = 2e-6, 4e-6, 5e-6
+
+
+def driver(folder):
+    d = m.read_wrdata(folder / "driver.dat", ["time", "idd", "ia", "va", "vy", "vdd_dut", "vccd_dut"],
+                      min_rows=100)
+    t = d["time"]
+    if t[-1] < DRIVER_END * 0.999:
+        raise m.MeasureError(f"the record ends at {t[-1]:g} s; {DRIVER_END:g} s are needed")
+    vdd, vccd = float(d["vdd_dut"][0]), float(d["vccd_dut"][0])
+    lo = (DRIVER_RISE - 0.5e-6, DRIVER_RISE)
+    hi = (DRIVER_FALL - 0.5e-6, DRIVER_FALL)
+    a_up = _crossing(t, d["va"], vccd / 2, True, DRIVER_RISE - 1e-9, DRIVER_FALL)
+    a_dn = _crossing(t, d["va"], vccd / 2, False, DRIVER_FALL - 1e-9, DRIVER_END)
+    y_up = _crossing(t, d["vy"], vdd / 2, True, a_up, DRIVER_FALL)
+    y_dn = _crossing(t, d["vy"], vdd / 2, False, a_dn, DRIVER_END)
+    y10r = _crossing(t, d["vy"], 0.1 * vdd, True, a_up - 1e-9, DRIVER_FALL)
+    y90r = _crossing(t, d["vy"], 0.9 * vdd, True, y10r, DRIVER_FALL)
+    y90f = _crossing(t, d["vy"], 0.9 * vdd, False, a_dn - 1e-9, DRIVER_END)
+    y10f = _crossing(t, d["vy"], 0.1 * vdd, False, y90f, DRIVER_END)
+    # The charge into A over its rising edge (the buffer's output current through the sense source),
+    # from 1 ns before the edge to 20 ns after it, where A has settled.
+    k = (t >= DRIVER_RISE - 1e-9) & (t <= DRIVER_RISE + 20e-9)
+    if np.count_nonzero(k) < 10:
+        raise m.MeasureError("too few samples over A's rising edge")
+    ia, tk = d["ia"][k], t[k]
+    q_a = float(np.sum(0.5 * (ia[1:] + ia[:-1]) * np.diff(tk)))
+    figs = [
+        ("idd_low_pa", 1e12 * m.mean_over(t, d["idd"], *lo)),
+        ("idd_high_pa", 1e12 * m.mean_over(t, d["idd"], *hi)),
+        ("tpd_rise_ns", 1e9 * (y_up - a_up)),
+        ("tpd_fall_ns", 1e9 * (y_dn - a_dn)),
+        ("y_rise_ns", 1e9 * (y90r - y10r)),
+        ("y_fall_ns", 1e9 * (y10f - y90f)),
+        ("y_low_mv", 1e3 * abs(m.value_at(t, d["vy"], lo[1]))),
+        ("y_high_drop_mv", 1e3 * (vdd - m.value_at(t, d["vy"], hi[1]))),
+        ("cin_a_ff", 1e15 * q_a / vccd),
+    ]
+    return figs, [f"driver: AVDD {vdd:.3f} V, VCCD {vccd:.3f} V"]
+
+
+# ready.sp: the phases of its one transient (s).
+READY_NOBIAS_END = 20e-6          # AVDD ramped at 0 (1 us) with no bias current, held
+READY_UP = (20e-6, 120e-6)        # the bias current ramps from 0 to 10 uA
+READY_HOLD_END = 140e-6           # full bias held
+READY_DOWN = (140e-6, 240e-6)     # the bias current ramps from 10 uA to 0
+READY_RAMP = 260e-6               # AVDD, off from 250 us, ramps again with the full bias (1 us)
+READY_END = 280e-6
+
+
+def ready(folder):
+    d = m.read_wrdata(folder / "ready.dat", ["time", "ib", "vdd_dut", "vrdy", "idd"], min_rows=200)
+    t = d["time"]
+    if t[-1] < READY_END * 0.999:
+        raise m.MeasureError(f"the record ends at {t[-1]:g} s; {READY_END:g} s are needed")
+    vdd = float(m.value_at(t, d["vdd_dut"], READY_NOBIAS_END))
+    half = vdd / 2
+    k0 = t <= READY_NOBIAS_END
+    t_on = _crossing(t, d["vrdy"], half, True, *READY_UP)
+    t_off = _crossing(t, d["vrdy"], half, False, *READY_DOWN)
+    # RDY must rise once and stay up through the hold, and stay down after it falls.
+    up = (t > t_on) & (t < READY_DOWN[0])
+    dn = (t > t_off) & (t < READY_DOWN[1])
+    if np.any(d["vrdy"][up] < half) or np.any(d["vrdy"][dn] > half):
+        raise m.MeasureError("RDY crosses AVDD/2 more than once on a bias ramp")
+    t_ramp = _crossing(t, d["vrdy"], half, True, READY_RAMP, READY_END)
+    figs = [
+        ("rdy_nobias_max_mv", 1e3 * float(np.max(d["vrdy"][k0]))),
+        ("idd_nobias_na", 1e9 * m.mean_over(t, d["idd"], READY_NOBIAS_END - 5e-6, READY_NOBIAS_END)),
+        ("ib_on_ua", 1e6 * float(m.value_at(t, d["ib"], t_on))),
+        ("rdy_bias_drop_mv", 1e3 * float(m.value_at(t, d["vdd_dut"], READY_HOLD_END)
+                                          - m.value_at(t, d["vrdy"], READY_HOLD_END))),
+        ("idd_bias_ua", 1e6 * m.mean_over(t, d["idd"], READY_HOLD_END - 5e-6, READY_HOLD_END)),
+        ("ib_off_ua", 1e6 * float(m.value_at(t, d["ib"], t_off))),
+        ("ramp_rdy_us", 1e6 * (t_ramp - READY_RAMP)),
+        ("ramp_ib_ua", 1e6 * float(m.value_at(t, d["ib"], t_ramp))),
+    ]
+    return figs, [f"ready: AVDD {vdd:.3f} V"]
+
+
+BENCHES.update({"driver": driver, "ready": ready})
+
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -293,18 +293,20 @@ print cf
     assert abs(float(cf.group(1)) / (CF_UNITS * 0.300e-12 - 10e-15) - 1) <= 0.01
 
 
-def test_all_five_leaves_netlist_with_their_ports(tmp_path):
+def test_all_seven_leaves_netlist_with_their_ports(tmp_path):
     """The committed schematics, netlisted as the Makefile does (CELL... DIR)."""
     for sch in XSCHEM_DIR.glob("susmon_*.sch"):
         shutil.copy(sch, tmp_path)
-    out = netlist(tmp_path, f"{tmp_path}/five")
+    out = netlist(tmp_path, f"{tmp_path}/seven")
     assert out.returncode == 0, out.stdout + out.stderr
     heads = {p.stem: p.read_text().split(".subckt ", 1)[1].split("\n", 1)[0]
-             for p in (tmp_path / "five").glob("*.spice")}
+             for p in (tmp_path / "seven").glob("*.spice")}
     assert heads == {
         "susmon_bias": "susmon_bias AVDD AVSS IBIAS VBP VBN VBNC",
         "susmon_stage1": "susmon_stage1 AVDD AVSS INP INN VBP N1",
         "susmon_stage2": "susmon_stage2 AVDD AVSS N1 VBP N2",
         "susmon_stage3": "susmon_stage3 AVDD AVSS N2 VBN VBNC OUT",
         "susmon_feedback": "susmon_feedback IN FB AVSS",
+        "susmon_driver": "susmon_driver AVDD AVSS A Y",
+        "susmon_ready": "susmon_ready AVDD AVSS VBP VBN RDY",
     }

@@ -75,7 +75,7 @@ def run_post(*args, env=None):
 
 
 @pytest.mark.parametrize("bench", ["transfer", "settle", "loop", "psrr", "offset", "supply", "noise",
-                                   "gain", "startup", "tail", "ceiling", "olpsrr"])
+                                   "gain", "startup", "tail", "ceiling", "olpsrr", "driver", "ready"])
 def test_post_fails_on_missing_file(tmp_path, bench):
     r = run_post(bench, "--dir", str(tmp_path))
     assert r.returncode != 0

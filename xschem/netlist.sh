@@ -3,7 +3,8 @@
 # fails unless every netlist is whole (xschem/check_netlist.py reads each one; xschem's exit code
 # alone is trusted neither way: it was seen to exit 0 with open pins and 10 with a missing symbol).
 #
-#   xschem/netlist.sh                 the five leaves, ports as in Susmon architecture, section 2
+#   xschem/netlist.sh                 the seven leaves, ports as in Susmon architecture, sections 2
+#                                     and 11
 #   xschem/netlist.sh CELL...         some of them
 #   xschem/netlist.sh NAME:P1,P2,...  any schematic in SCH_DIR, with the ports it must have
 #   xschem/netlist.sh CELL... DIR/    an argument with a slash in it is the netlists' folder
@@ -24,8 +25,10 @@ declare -A PORTS=(
   [susmon_stage2]="AVDD AVSS N1 VBP N2"
   [susmon_stage3]="AVDD AVSS N2 VBN VBNC OUT"
   [susmon_feedback]="IN FB AVSS"
+  [susmon_driver]="AVDD AVSS A Y"
+  [susmon_ready]="AVDD AVSS VBP VBN RDY"
 )
-LEAVES=(susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback)
+LEAVES=(susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback susmon_driver susmon_ready)
 
 die() { echo "netlist.sh: $*" >&2; exit 1; }
 

@@ -105,14 +105,15 @@ list.
 ## Commands
 
 - `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
-  five leaf cells into `build/netlist/` and assembles the core's schematic there, draws the core
+  leaf cells into `build/netlist/` and assembles the core's schematic there from its five, draws the core
   (`build/gds/susmon_core.gds`), compiles the behavioural model (`build/model/susmon_amp.osdi`), and
   prints every row bench's figures at the typical corner.
 - `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
   pending list. CI (`.ci/run`) runs `make` and then `make test`.
 - Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
   ranges, recorded in doc/crossings.md), `make sizing` (the DPI tool's loop-gain tables, doc/sizing.md),
-  `make design-benches` (the tail's and output device's headroom, the open-loop supply gain),
+  `make design-benches` (the tail's and output device's headroom, the open-loop supply gain, and
+  `make leaf-benches`: the second range's switch driver and bias-ready detector, doc/datasheet_driver_ready.md),
   `make layout-png` (doc/layout.png from the GDS), `make plots` (the datasheet's plots, doc/plot_*.png,
   from benches run at tt) and `make ripple` (the model's long ripple records, doc/ripple.md).
 
@@ -120,7 +121,7 @@ list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | the five leaf cells, drawn; the netlisting script and its netlist check |
+| `xschem/` | the leaf cells, drawn: the core's five, and the second range's switch driver (susmon_driver) and bias-ready detector (susmon_ready), not in the core yet; the netlisting script and its netlist check |
 | `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz) and susmon |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `benches/` | plain ngspice decks sharing `common.inc`, and their measurements (`benches/measure.py`) |

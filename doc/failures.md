@@ -212,3 +212,35 @@ exist yet).
   normal operation. An earlier trial had put a stall with trapezoidal integration down to the supply
   path's ddt of V(AVDD); that was this same cause, and the records now use ngspice's default
   (trapezoidal).
+
+## F15. RDY rose during a supply ramp with no bias (susmon_ready, first two drawings)
+
+- Seen: the ready bench at tt (AVDD 1.8 V), AVDD ramped from 0 in 1 us with no bias current (the
+  10 MOhm across IBIAS alone). First drawing: the copy sunk by an NMOS from VBN, half of it sourced by a
+  PMOS from VBP, and C held high by two always-on PMOS of W/L 0.6/20 in series (RDY = C inverted three
+  times): C followed AVDD at about 40%, and RDY stood at AVDD from 0.65 to 0.9 us into the ramp.
+  Second drawing, the present polarity with an always-on pull-down of eight NMOS of W/L 0.5/20 in
+  series, gates on AVDD: C rose to 1.3 V, and RDY stood at AVDD from 0.6 us into the ramp and was
+  still there at 1.2 us (low again by 5 us).
+- Cause: a long always-on device is a large gate capacitance tied to the rail opposite the one it
+  pulls to. While AVDD rises, the PMOS stack's channel took its holes from C (pulling it down, the
+  ready side in the first drawing), and the NMOS stack's 80 um2 of gate took its channel's electrons
+  from C and the stack's inner nodes (pushing C up, the ready side in the second), faster than the
+  stack's own resistance could restore them; the inverters after C already work at about 1 V.
+- Fix: the pull-down is MND (W/L 0.5/4) on C, mirrored from a diode MNL fed by one long PMOS MPL
+  (W/L 0.5/20, gate on AVSS) that pulls only the diode's node, and a MIM of 5 x 5 um (CC) from C to
+  AVSS holds C low until MPL conducts. RDY's highest voltage during the ramp with no bias is 109 to
+  226 mV at the four corners and AVDD of 1.62 and 1.98 V (`make leaf-benches`); with CC taken out of
+  the netlist it was 1.2 to 1.3 V at tt and ff_hot. A plain ngspice run of the two leaves with ramps of
+  0.1, 10 and 100 us (tt, ss -40 C, ff 85 C) kept RDY under 0.27 V.
+
+## F16. The kit's model stopped the slow corner's run at W = 0.42 um, L = 20 um
+
+- Seen: plain ngspice at ss, -40 C: "Fatal: Pclm = -0.001 is not positive" for pfet_01v8 and
+  nfet_01v8 of W = 0.42 um at L = 20 um (and the NMOS at 19.9 um); the run stopped with no operating
+  point. The same devices run at tt and ff.
+- Cause: the bin of W 0.42 to 0.55 um and L 8 to 20.2 um gives a negative channel-length modulation
+  coefficient at the slow corner near W = 0.42 um. Beyond L = 20.2 um no bin exists (L = 40 and 80 um
+  gave the L = 20 um current).
+- Fix: the long devices are W = 0.5 um (MPL of susmon_ready), which runs at every corner; no device
+  is longer than 20 um.
