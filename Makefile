@@ -6,13 +6,13 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback
+LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback susmon_driver susmon_ready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron dpi model
 
-.PHONY: all setup netlists layout model layout-png plots ripple table design-benches crossings sizing test pytest signoff pending clean
+.PHONY: all setup netlists layout model layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model table
 
 setup: $(VENV)/.done
@@ -85,6 +85,19 @@ design-benches: setup netlists layout
 	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
+	$(MAKE) --no-print-directory leaf-benches
+
+# The second range's leaves (Susmon architecture, section 11) on their own: both at tt with 1.8 V
+# supplies, then the switch-gate driver at every corner with AVDD and VCCD of 1.62 and 1.98 V each, and
+# the bias-ready detector at every corner with AVDD of 1.62 and 1.98 V (doc/datasheet_driver_ready.md
+# quotes them).
+leaf-benches: setup netlists
+	signoff sim signoff/susmon.toml driver --corner tt --samples 0 --at vccd=1.8
+	signoff sim signoff/susmon.toml ready --corner tt --samples 0
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/susmon.toml driver --corner $$corner --samples 0 --at vdd=1.62,1.98 --at vccd=1.62,1.98; done
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/susmon.toml ready --corner $$corner --samples 0 --at vdd=1.62,1.98; done
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI), recorded in
 # doc/crossings.md with the date.

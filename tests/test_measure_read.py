@@ -75,7 +75,8 @@ def run_post(*args, env=None):
 
 
 @pytest.mark.parametrize("bench", ["transfer", "settle", "loop", "psrr", "offset", "supply", "noise",
-                                   "gain", "startup", "poweron", "tail", "ceiling", "olpsrr"])
+                                   "gain", "startup", "poweron", "tail", "ceiling", "olpsrr", "driver",
+                                   "ready", "rangestep"])
 def test_post_fails_on_missing_file(tmp_path, bench):
     r = run_post(bench, "--dir", str(tmp_path))
     assert r.returncode != 0

@@ -31,7 +31,7 @@ T {Cf2: seven units in parallel} 0 560 0 0 0.5 0.5 {}
 T {C2U1..C2U7: Cf2 = 2.1 pF, seven of Cf1's 0.300 pF units, top plate c0 on X2. Not Cf1 scaled by the
 resistor ratio (0.66 pF): the 2 pF of photodiode and about 0.4 pF of stage 1 stay while Rf is five
 times larger, so the feedback pole falls under the crossover. Sized in range 2 on the schematic
-(doc/sizing.md, doc/failures.md F17): 1.5 pF gave 56 deg on the outer loop at ff_hot, 1.22 us settling
+(doc/sizing.md, doc/failures.md F19): 1.5 pF gave 56 deg on the outer loop at ff_hot, 1.22 us settling
 at ss_hot and 8% overshoot (58 mV past the range-2 level in a range change at 8 uA); 2.1 pF gives
 64 and 70 deg at ff_hot and ss_hot, 0.85 to 0.91 us settling (less ringing) and 34 mV} 0 600 0 0 0.3 0.3 {}
 T {Cf1: eleven units in parallel} 300 -380 0 0 0.5 0.5 {}
