@@ -26,11 +26,11 @@ netlists: $(NETLISTS) build/netlist/susmon_core.spice
 build/netlist/%.spice: xschem/%.sch xschem/netlist.sh
 	bash xschem/netlist.sh $* build/netlist
 
-# The schematic of the drawn core, for LVS and for the rows' benches: the five leaf netlists that xschem
+# The schematic of the drawn core, for LVS and for the rows' benches: the seven leaf netlists that xschem
 # writes and the hand-written top level netlist/susmon_core.spice, one after the other (assembled here,
 # not edited).
 build/netlist/susmon_core.spice: netlist/susmon_core.spice $(NETLISTS)
-	{ echo "* susmon_core and its five leaves, assembled by make from build/netlist/susmon_*.spice and netlist/susmon_core.spice"; \
+	{ echo "* susmon_core and its seven leaves, assembled by make from build/netlist/susmon_*.spice and netlist/susmon_core.spice"; \
 	  cat $(NETLISTS) netlist/susmon_core.spice; } > $@
 
 # The drawn core: layout/susmon_core.tcl, run by Magic in batch, writes build/gds/susmon_core.gds; its

@@ -2,7 +2,8 @@ Susmon design review: the project's table
 ==========================================
 
 Every finding of the Susmon design review (R1 to R10, held on the architecture before any circuit existed;
-D1 to D11, its second round on the first cut) and of the project's own second reading of the plan (S1, S2),
+D1 to D11, its second round on the first cut; E1 to E7, its third round on the signed-off core and the
+second range) and of the project's own second reading of the plan (S1, S2),
 with its severity, the fix or the reason for none, and the test or run that covers it. Row names are the
 rows of ``signoff/susmon.toml`` (the locked ones and the project's own) and ``signoff/susmon_core.toml``;
 bench names are ``benches/NAME.sp`` or the command benches named there. Where a part is not built yet the
@@ -176,3 +177,61 @@ measure; *low*, a document or build defect.
      - low
      - doc/ alone; this table is the one review table
      - reading
+   * - E1
+     - a loop whose gain rises again above the crossover: the loop bench printed the first -180 deg
+       crossing's margin (15 dB) where a later one stood at 8.3 dB; the project's test asserted it
+     - high
+     - the upper gain margin is the smallest over every crossing above the crossover, the lower one the
+       crossing nearest 0 dB below it, in the loop bench and in the DPI tool (doc/failures.md, F15)
+     - tests/test_measure_loop.py (the bumped case corrected; hand-worked cases with the smallest margin at
+       the last crossing and at the first; a notch-and-resonance loop), tests/test_dpi_numeric.py
+   * - E2
+     - range 2 with Cf2 of one MIM unit or less: outer loop about 32 deg, 40% overshoot
+     - high
+     - Cf2 = 2.1 pF (seven of Cf1's units), sized in range 2 on the schematic at four corners and by the
+       DPI tool's range-2 table (doc/sizing.md); 1.5 pF gave 56 deg at ff_hot and 8% overshoot
+       (doc/failures.md, F19)
+     - rows outer_phase_margin_r2, phase_margin_r2, rhp_poles_r2, settle_rise_r2, settle_fall_r2 in
+       ``signoff run`` at every corner on the extraction; ``make sizing``
+   * - E3
+     - VALID after a settle count sized at tt rises before OUT is within 1% at ss_hot
+     - high
+     - the range change on transistors at every corner, 10 and 50 MHz, 4 and 8 uA, both directions, prints
+       the recovery that a settle count must cover; the count itself and the row on VALID's rise against
+       OUT's last exit from its band need the range controller, which is not built yet (its rows are in
+       ``signoff/pending``)
+     - bench ``rangestep``, row range_recovery at every corner in ``signoff run``; the VALID row with the
+       controller
+   * - E4
+     - VALID knows nothing of AVDD: with VCCD up and AVDD off the controller would report a valid range
+     - high
+     - susmon_ready (AVDD domain) drives RDY high once the bias runs: a copy of the bias current against
+       half of it, a mirrored pull-down and a MIM that hold RDY low during a supply ramp with no bias
+       (doc/failures.md, F17); RDY is a pin of susmon_core and susmon. The controller's start-up count and
+       the row counting clocks with VALID high and OUT out of its band need the controller (not built yet)
+     - design bench ``ready`` at every corner and AVDD of 1.62 and 1.98 V (``make leaf-benches``): RDY low
+       with no bias, high with it, its switching point in both directions and during a 1 us AVDD ramp
+   * - E5
+     - a sense swap that breaks before it makes floats INA, and the closing force switch dumps about 2.7 pC
+     - high
+     - the switch inputs step in the order force k on, a wait, sense k on, sense j off, force j off, one step
+       a clock; the feet sit within Iph x Ron of IN while both force switches are on, so INA is never left
+       floating
+     - bench ``rangestep`` at 10 and 50 MHz, 4 and 8 uA, every corner: rows range_recovery and
+       range_excursion (the excursion misses its 50 mV at 8 uA: ``signoff/pending``, doc/failures.md,
+       F20)
+   * - E6
+     - per-clock invariants pass a controller that swaps every switch in one clock, and a reset that does
+       the same
+     - high
+     - the transition check and the reset to the overlap belong to the range controller, not built yet; the
+       bench sources of ``rangestep`` change one switch a step and drop a switch only where its partner of
+       the other range is already on
+     - the controller's logic bench and its planted one-clock swap (with the controller)
+   * - E7
+     - the start-up row timed the end of the bench's 10 us REF ramp, never the circuit's own start-up
+     - medium
+     - the power-on bench: AVDD ramps in 1 us with REF present, timed from the ramp's end (doc/failures.md,
+       F16); the startup row stays as it is
+     - bench ``poweron``, the project's row poweron (at most 20 us) at every corner and 0, 20 and 40 uA in
+       ``signoff run``

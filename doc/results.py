@@ -20,6 +20,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+RANGE_2 = re.compile(r"range_2(\.0)?\b")
 VALUE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 
@@ -31,10 +32,13 @@ def rows(config):
     return [(row, "locked") for row in locked] + [(row, "project") for row in data.get("spec", [])]
 
 
-def tt_values(run_dir, bench, name):
+def tt_values(run_dir, bench, name, range2=False):
+    """The figure NAME of each tt run of BENCH: in range 2's runs where range2, else in the others."""
     found = []
     folder = run_dir / "spec" / bench
     for run in sorted(folder.glob("tt*")) if folder.is_dir() else []:
+        if bool(RANGE_2.search(run.name)) != range2:
+            continue
         for log in ("post.log", "command.log"):
             path = run / log
             if path.is_file():
@@ -43,6 +47,13 @@ def tt_values(run_dir, bench, name):
                     if match and match[1] == name:
                         found.append((run.name, float(match[2])))
     return found
+
+
+def run_label(run):
+    """The at-settings of a run folder's name, as the table shows them ("tt_iph_20u_range_2.0" gives
+    "Iph 20u"); the range is the row's own, so it is left out."""
+    parts = RANGE_2.sub("", run[3:]).strip("_")
+    return parts.replace("iph_", "Iph ").replace("tclk_", "clock ").replace("_", ", ")
 
 
 def limit_text(row):
@@ -75,8 +86,9 @@ def table(config):
         elif row.get("samples"):
             at_tt = item["text"].split(" (")[0] + " (mean and 3 sigma of the samples)"
         else:
-            values = tt_values(run_dir, bench, name)
-            at_tt = ", ".join(f"{value:g}" + (f" ({run[3:].replace('iph_', 'Iph ')})" if run != "tt" else "")
+            range2 = "range" in row.get("at", {})
+            values = tt_values(run_dir, bench, name, range2)
+            at_tt = ", ".join(f"{value:g}" + (f" ({label})" if (label := run_label(run)) else "")
                               for run, value in values) or "none"
         verdict = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
         if item.get("pending"):

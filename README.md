@@ -2,9 +2,11 @@
 
 Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a laser power loop: 0 to
 40 uA of photocurrent in, 0.35 V + Iph x 20 kOhm out (0.35 to 1.15 V) into 5 pF and 100 kOhm, from a
-1.62 to 1.98 V AVDD that serializer logic shakes. Its amplifier has three stages with reversed nested
+1.62 to 1.98 V AVDD that serializer logic shakes. A second, sensitive range takes 0 to 8 uA through
+100 kOhm to the same output span, its feedback switched at the input by Kelvin-connected NMOS switches
+(Susmon architecture, section 11); the range controller that sequences the switches is not built yet. Its amplifier has three stages with reversed nested
 Miller compensation (RNMC), sized with the project's driving-point-impedance (DPI) signal-flow-graph tool.
-Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): five leaf cells drawn in
+Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): seven leaf cells drawn in
 xschem, a hand-written SPICE top level, and the whole core drawn flat in Magic, on whose extraction every
 row is simulated. A Verilog-A model of the amplifier (`model/`), fitted at each corner from block
 simulations of the extracted core, runs the long records of serializer ripple on AVDD. The datasheet is
@@ -16,6 +18,8 @@ doc/datasheet.md.
                  AVDD
                   |
  IBIAS 10 uA --> [susmon_bias: self-biased cascode reference, cascoded VBP feed] --VBP, VBN, VBNC-->
+                                     |
+                               [susmon_ready: copy of the bias current against half of it] --> RDY
 
                                   Cm2 3.75 pF   Rz 45 squares
                                  +------||---------/\/\/\-------+
@@ -23,19 +27,32 @@ doc/datasheet.md.
                  +-----------+   |   +-----------+              |   +-----------+
  REF 0.35 V -INN>| stage 1   |   |   | stage 2   |              |   | stage 3   |
                  | PMOS pair |---+---| NMOS CS,  |--------------+---| NMOS gm,  |------> OUT (force:
- IN --------INP->| NMOS load | N1|   | PMOS load |  N2              | PMOS 1:6, |        stage-3 drains)
+ INA -------INP->| NMOS load | N1|   | PMOS load |  N2              | PMOS 1:6, |        stage-3 drains)
   |              +-----------+   |   +-----------+                  | NMOS sink |
   |                              |                                  +-----------+
   |                              +------------------ Cm1 4.5 pF ------------------||----- CM
+  |  susmon_feedback (Kelvin-switched, two ranges):
   |
-  +---- susmon_feedback: Rf 20 kOhm (8 x res_high_po) || Cf 3.3 pF ----------------------- FB (sense)
-  |                                                 (susmon ties OUT, CM and FB at the load)
- photodiode, cathode IN, anode AVSS: the photocurrent leaves IN, so OUT = REF + Iph x Rf
+  +--MS1--+ X1 --- Rf1 20 kOhm (8 units) || Cf1 3.3 pF ----+
+  |       |                                               |
+  |  IN --+--MF1                                          +------------------------------- FB (sense)
+  |  |                                                    |
+  +--MS2--+ X2 --- Rf2 100 kOhm (40 units) || Cf2 2.1 pF --+   (susmon ties OUT, CM and FB at the load)
+     |    |
+     +----+--MF2       MFk: force switch (Xk to IN, carries Iph), MSk: sense switch (Xk to INA, no current)
+     |
+ photodiode, cathode IN, anode AVSS: the photocurrent leaves IN, so OUT = REF + Iph x Rf_k in range k
+
+ F1 S1 F2 S2 (from the controller, VCCD) --> 4 x susmon_driver (AVDD) --> gates of MF1 MS1 MF2 MS2
 ```
 
 OUT, CM and FB are separate pins of susmon_core so that the benches can open every loop through the
 output (OUT against CM+FB, the locked phase-margin row) or the transimpedance loop alone (OUT+CM against
-FB, the project's outer_phase_margin row). Signs, ports and budgets: Susmon architecture, sections 1 to 3.
+FB, the project's outer_phase_margin row). Signs, ports and budgets: Susmon architecture, sections 1 to 3
+and 11. The amplifier holds the selected foot Xk at REF through the sense switch, so the force switch's
+resistance is no part of the transimpedance; a range change makes each path before it breaks its partner
+(force k on, a wait, sense k on, sense j off, force j off), and every bench drives F1 S1 F2 S2 from a
+VCCD source through the kit's standard-cell buffer.
 The leaf cells are xschem schematics in `xschem/`; `netlist/susmon_core.spice` and `netlist/susmon.spice`
 are the hand-written top levels; `layout/susmon_core.tcl` draws the core (picture: doc/layout.png).
 
@@ -105,7 +122,7 @@ list.
 ## Commands
 
 - `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
-  leaf cells into `build/netlist/` and assembles the core's schematic there from its five, draws the core
+  seven leaf cells into `build/netlist/` and assembles the core's schematic there, draws the core
   (`build/gds/susmon_core.gds`), compiles the behavioural model (`build/model/susmon_amp.osdi`), and
   prints every row bench's figures at the typical corner.
 - `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
@@ -121,7 +138,7 @@ list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | the leaf cells, drawn: the core's five, and the second range's switch driver (susmon_driver) and bias-ready detector (susmon_ready), not in the core yet; the netlisting script and its netlist check |
+| `xschem/` | the seven leaf cells, drawn (the amplifier's stages and bias, the two-range feedback network, the switch driver susmon_driver and the bias-ready detector susmon_ready); the netlisting script and its netlist check |
 | `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz) and susmon |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `benches/` | plain ngspice decks sharing `common.inc`, and their measurements (`benches/measure.py`) |

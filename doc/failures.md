@@ -270,3 +270,32 @@ exist yet).
   gave the L = 20 um current).
 - Fix: the long devices are W = 0.5 um (MPL of susmon_ready), which runs at every corner; no device
   is longer than 20 um.
+
+## F19. Cf2 of 1.5 pF: 56 deg at ff_hot and 8% overshoot in range 2
+
+- Seen: `signoff sim signoff/susmon.toml loop --schematic --samples 0 --at range=2 --at iph=0,4u,8u`
+  with Cf2 of five units (1.5 pF, the low end of the Susmon architecture, section 11): outer_pm_deg 60.4
+  at tt and 56.1 at ff_hot; the settle bench in range 2 read 1.22 us at ss_hot (limit 1.5 us) and its
+  1 to 7 uA step overshot by 8.3% (tt); the rangestep bench's 1 -> 2 change at 8 uA overshot the range-2
+  level by 58 mV.
+- Cause: with 100 kOhm the feedback pole of Rf2 with the input's 2.4 pF falls under the outer loop's
+  crossover; 1.5 pF of lead left the loop near the row's 55 deg where the extraction takes a few more.
+- Fix: seven units, 2.1 pF. On the schematic: outer_pm_deg 70.0 (ss_hot) and 63.8 deg (ff_hot); settling
+  0.85 us at ss_hot and 0.91 us at ff_hot (the ringing gone, so faster than with 1.5 pF); the 1 -> 2
+  overshoot 34 mV. Eight units (2.4 pF) gave 66.5 deg at ff_hot but 1.10 us at ss_hot and 37 mV.
+
+## F20. The range change overshoots its two levels by more than 50 mV at 8 uA
+
+- Seen: `signoff sim signoff/susmon.toml rangestep --schematic --samples 0 --at iph=4u,8u --at
+  tclk=100n,20n` at tt: the excursion beyond the two levels is 27 to 28 mV at 4 uA and 58 to 68 mV at
+  8 uA (the project's row range_excursion: at most 50 mV); recovery 1.0 to 1.4 us (row: at most 3 us).
+- Cause: while both force switches are on, OUT reads Iph x (Rf1 || Rf2), 27 mV under the range-1 level at
+  8 uA, by the make-before-break order itself; then the output steps by 0.64 V and the loop's step
+  response overshoots by 5 to 10% (the settle bench shows 5.5% up and 7.6% down in range 1 at tt). In the
+  change 2 -> 1 the closing force switch also dumps Cf1's charge (about 2.6 pC) into IN.
+- Attempts: (1) the wait count, 0 to 20 clocks at 10 and 50 MHz: the change 1 -> 2 stays at 58 mV, the
+  change 2 -> 1 reads 61 to 75 mV, least at the shortest wait. (2) Cf2 from 1.5 to 2.1 pF (kept, F19):
+  1 -> 2 falls from 58 to 34 mV, 2 -> 1 stays at 59 mV. (3) Cf1 from 3.3 to 3.9 and 4.5 pF: 2 -> 1 at
+  55.5 and 52.5 mV, while the locked phase_margin row's ff_hot figure falls (61.0 and 60.0 deg on the
+  schematic, from 61.5); not kept. The row stays unmet and listed in signoff/pending with its best
+  figure; the 1% recovery, which the controller's settle count has to cover, holds.
