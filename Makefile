@@ -89,8 +89,8 @@ design-benches: setup netlists layout
 
 # The second range's leaves (Susmon architecture, section 11) on their own: both at tt with 1.8 V
 # supplies, then the switch-gate driver at every corner with AVDD and VCCD of 1.62 and 1.98 V each, and
-# the bias-ready detector at every corner with AVDD of 1.62 and 1.98 V (doc/datasheet_driver_ready.md
-# quotes them).
+# the bias-ready detector at every corner with AVDD of 1.62 and 1.98 V (the datasheet's section on the
+# driver and the ready detector quotes them).
 leaf-benches: setup netlists
 	signoff sim signoff/susmon.toml driver --corner tt --samples 0 --at vccd=1.8
 	signoff sim signoff/susmon.toml ready --corner tt --samples 0

@@ -28,9 +28,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/susmon_crossings.toml"
 # The shortest bench of each block, and those of the whole loop: stage 1 (tail), stage 3 (ceiling),
 # the bias with the whole circuit (startup, poweron, supply), the loop (transfer, settle, loop, psrr,
-# gain).
+# gain), the switch driver's static current at the crossing's AVDD and VCCD (driver) and the
+# bias-ready detector (ready).
 BENCHES = {"transfer": None, "settle": None, "loop": "0,40u", "psrr": "0,40u", "startup": "0,40u",
-           "poweron": "0,40u", "gain": None, "supply": None, "tail": None, "ceiling": "40u"}
+           "poweron": "0,40u", "gain": None, "supply": None, "tail": None, "ceiling": "40u", "driver": None,
+           "ready": None}
 # Range 2 (Susmon architecture, section 11): the loop's benches again with range = 2 (Iph 0 and 8 uA),
 # the supply current in range 2, and the range change at 8 uA, 10 and 50 MHz steps.
 BENCHES_R2 = {"transfer": None, "settle": None, "loop": "0,8u", "psrr": "0,8u", "supply": None}

@@ -38,6 +38,10 @@ AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
 # first (Kron reduction at each frequency, exact), so the graph stays small on the extracted netlist,
 # whose coupling capacitances would otherwise join every node to every other and multiply the loops.
 KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
+# The nodes that `python -m dpi size` keeps in the closed loop's graph: the dpi bench's, the nodes that
+# the probe's loop gain reads (the supply, the stage-3 sink's cascode nodes, the feedback feet and the
+# resistors' substrate nodes), and no node of the switch drivers, the buffers or Rf2's chain.
+SIZE_KEEP = KEEP + ("avdd", "xdut.vbnc", "xdut.xs3.ns", "xdut.xfb.x1", "xdut.xfb.x2", "xdut.xfb.*.rb")
 
 # The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
 # photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through

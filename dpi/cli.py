@@ -227,7 +227,7 @@ def cmd_size(a):
     every combination of the varied element groups; prints a Markdown table."""
     import fnmatch
     import itertools
-    from .bench import loop_circuit
+    from .bench import SIZE_KEEP, loop_circuit
     from .network import element_value
     from .spice import run_circuit
     header = Path(a.header).resolve()
@@ -270,7 +270,10 @@ def cmd_size(a):
                     shown.append(f"{sum(base[label].values()) * k * units[pattern[0]][1]:.3f}")
             net = from_netlist(netl, op, values)
             opts = Options(max_loops=a.max_loops, max_states=a.max_states)
-            T, _ = loop_gain(net, "vprobe", f, opts)
+            # the graph keeps the loop's own nodes (every other is eliminated first, exactly), as the dpi
+            # bench does: the switch drivers, the buffers and Rf2's forty units would multiply its loops
+            T, _ = loop_gain(net, "vprobe", f, Options(max_loops=a.max_loops, max_states=a.max_states,
+                                                       keep=SIZE_KEEP))
             fc, pm, gm_db = margins(f, T)
             p = natural_frequencies(net, opts)
             worst = least_damped(p.poles)

@@ -130,7 +130,7 @@ list.
 - Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
   ranges, recorded in doc/crossings.md), `make sizing` (the DPI tool's loop-gain tables, doc/sizing.md),
   `make design-benches` (the tail's and output device's headroom, the open-loop supply gain, and
-  `make leaf-benches`: the second range's switch driver and bias-ready detector, doc/datasheet_driver_ready.md),
+  `make leaf-benches`: the second range's switch driver and bias-ready detector, in the datasheet),
   `make layout-png` (doc/layout.png from the GDS), `make plots` (the datasheet's plots, doc/plot_*.png,
   from benches run at tt) and `make ripple` (the model's long ripple records, doc/ripple.md).
 
