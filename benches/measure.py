@@ -550,12 +550,13 @@ def share_density(f, parts, onoise, inoise, fq):
 
 
 def feedback_units(netlist):
-    """Instance names (lower case) of the feedback resistor's units in an extracted netlist.
+    """Instance names (lower case) of the feedback resistors' units in an extracted netlist.
 
     Magic's extraction flattens susmon_feedback, so its units lose the path through xfb; they are the
-    res_high_po devices of the 2.85 um width (sky130_fd_pr__res_high_po_2p85), which only Rf's units
-    and their end dummies have, less the dummies (all three terminals on AVSS). MeasureError on a
-    missing netlist or one with no such unit.
+    res_high_po devices of the 2.85 um width (sky130_fd_pr__res_high_po_2p85), which only the two
+    ranges' Rf units and their end dummies have, less the dummies (all three terminals on AVSS). Both
+    ranges' units are returned: the range not selected has its foot open (its switches off), so its
+    units add next to nothing at OUT. MeasureError on a missing netlist or one with no such unit.
     """
     path = Path(netlist)
     if not path.is_file():

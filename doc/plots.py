@@ -8,13 +8,16 @@ RUN_LABEL names the run in each plot's footnote, e.g. "signoff sim at tt on the 
     DIR/susmon.sim.BENCH/spec/BENCH/CORNER          (a bench with no photocurrent rows)
     DIR/susmon.sim.BENCH/spec/BENCH/CORNER_iph_I    (one for each I of the bench's rows in signoff/)
 
-that `signoff sim signoff/susmon.toml BENCH --corner CORNER` leaves (DIR: build/signoff). The
+that `signoff sim signoff/susmon.toml BENCH --corner CORNER` leaves (DIR: build/signoff). The plots
+are of range 1 (20 kOhm, the benches' default range: Susmon architecture, section 11). The
 photocurrents expected are those of the `at = {iph = [...]}` rows of signoff/susmon.toml and the
-limits it includes; every one must have its folder. Each folder's cells.spice says whether the run
-simulated the extracted layout or the schematic, and the footnote says which.
+limits it includes that name no range; every one must have its folder. The rows of range 2
+(`at = {range = ["2"], ...}`) run in folders of their own, which are not read. Each folder's
+cells.spice says whether the run simulated the extracted layout or the schematic, and the footnote
+says which.
 
 Plots (benches read):
-    plot_transfer.png        transfer   OUT against Iph, and its error against 0.35 V + Iph x Rf
+    plot_transfer.png        transfer   OUT against Iph, and its error against 0.35 V + Iph x Rf (range 1)
     plot_transimpedance.png  model      |V(OUT)/Iph| of the transistors and of the model, 0 and 40 uA
     plot_loop.png            loop       loop gain by the Tian probes, at each photocurrent
     plot_psrr.png            psrr       supply rejection, at each photocurrent, with the rows' limits
@@ -121,16 +124,24 @@ def row(name: str, rows: list[dict]) -> dict:
 
 
 def photocurrents(bench: str, rows: list[dict]) -> list[str | None]:
-    """The photocurrents at which the configuration's rows run BENCH, in ascending order, or [None]
-    when no row of the bench has an `at` list."""
+    """The photocurrents at which the configuration's rows of range 1 run BENCH, in ascending order,
+    or [None] when no such row has an `at` list. A row whose `at` names range 2 alone runs in folders
+    that the plots do not read, and is passed over; one that names range 1 (a folder of its own, not
+    the default one) or any key but iph and range is refused."""
     values: set[str] = set()
     for r in rows:
         if not str(r.get("figure", "")).startswith(bench + "."):
             continue
         at = r.get("at", {})
-        if set(at) - {"iph"}:
-            raise PlotError(f"row {r.get('name')}: at = {at} has keys other than iph; "
+        if set(at) - {"iph", "range"}:
+            raise PlotError(f"row {r.get('name')}: at = {at} has keys other than iph and range; "
                             "doc/plots.py knows only the iph folders")
+        if "range" in at:
+            ranges = at["range"] if isinstance(at["range"], list) else [at["range"]]
+            if any(str(x) != "2" for x in ranges):
+                raise PlotError(f"row {r.get('name')}: at = {at} names a range other than 2; "
+                                "doc/plots.py draws range 1 from the default folders only")
+            continue
         iph = at.get("iph")
         if iph is not None:
             values.update(str(v) for v in (iph if isinstance(iph, list) else [iph]))
@@ -221,7 +232,11 @@ def _source(runs: list[Run], bench: str, kind: str | None = None) -> str:
 
 def load_transfer(runs: list[Run]) -> PlotData:
     (run,) = runs
-    d = m.read_wrdata(run.folder / "transfer.dat", ["iph", "vout"], min_rows=21)
+    d = m.read_wrdata(run.folder / "transfer.dat", ["iph", "vout", "vf1", "vf2"], min_rows=21)
+    # the plot's axes and its 20 kOhm line are range 1's
+    rng = m.selected_range(d["vf1"], d["vf2"])
+    if rng != 1:
+        raise PlotError(f"{run.folder / 'transfer.dat'}: the run is in range {rng}; the plot is of range 1")
     figs = figures("transfer", run.folder)
     return PlotData("transfer", _source(runs, "transfer"),
                     {"iph": d["iph"], "vout": d["vout"]}, figs)
@@ -307,12 +322,13 @@ def load_settle(runs: list[Run]) -> PlotData:
 def load_startup(runs: list[Run], rows: list[dict]) -> PlotData:
     curves, figs = {}, {}
     for run in runs:
-        d = m.read_wrdata(run.folder / "startup.dat", ["time", "iph", "vout", "vfb", "vin", "ifb", "vavdd"],
+        d = m.read_wrdata(run.folder / "startup.dat", ["time", "iph", "vout", "vfb", "vx1", "ifb", "vavdd"],
                           min_rows=200)
         fig = figures("startup", run.folder)
-        # The target as post.startup takes it: REF + Iph x Rf at the record's end (REF below 10 nA).
+        # The target as post.startup takes it: REF + Iph x Rf at the record's end (REF below 10 nA), Rf
+        # from FB to range 1's foot X1.
         iph = float(d["iph"][-1])
-        rf = float((d["vfb"][-1] - d["vin"][-1]) / d["ifb"][-1]) if abs(iph) > 10e-9 else 0.0
+        rf = float((d["vfb"][-1] - d["vx1"][-1]) / d["ifb"][-1]) if abs(iph) > 10e-9 else 0.0
         target = post.REF + iph * rf
         again = 1e6 * m.startup_settle(d["time"], d["vout"], target, tol=STARTUP_TOL)
         if not math.isclose(again, fig["settle_us"], rel_tol=1e-5, abs_tol=1e-5):

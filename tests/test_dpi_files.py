@@ -1,4 +1,5 @@
-"""The DPI tool's inputs: flattened netlists and operating-point files, and what they must refuse.
+"""The DPI tool's inputs: flattened netlists, operating-point files and the range that signoff sets,
+and what they must refuse.
 
 The capcorner cases were made by tests/cases/dpi/make_cases.sh (ngspice and the kit at tt, cap
 nominal and cap high; the command is in each file's first line)."""
@@ -141,3 +142,35 @@ def test_listing_prefix_and_models():
     bad = parse_netlist(text.replace("level=54", "level=1"), "listing")
     with pytest.raises(DpiError, match="BSIM4"):
         bad.mos_type(bad.elements[0])
+
+
+# ---- the range that signoff sets ($SIGNOFF_RANGE) ------------------------------------------------
+
+@pytest.mark.parametrize("text, rng", [(None, 1), ("1", 1), ("2", 2), ("2.0", 2)])
+def test_signoff_range_is_read(monkeypatch, text, rng):
+    from dpi.bench import signoff_range
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RANGE", text)
+    assert signoff_range() == rng
+
+
+@pytest.mark.parametrize("text", ["3", "0", "1.5", "x", ""])
+def test_signoff_range_refuses_what_is_no_range(monkeypatch, text):
+    from dpi.bench import signoff_range
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    with pytest.raises(DpiError, match="SIGNOFF_RANGE"):
+        signoff_range()
+
+
+def test_bench_circuits_carry_their_range():
+    from dpi.bench import circuit, loop_circuit
+    for rng in (1, 2):
+        assert f"\n.param range={rng}\n" in circuit("h.spice", "l.spice", None, "t", rng)
+        assert f"\n.param range={rng}\n" in loop_circuit("h.spice", ["l.spice"], None, 20e-6, rng)
+    for bad in (0, 3):
+        with pytest.raises(DpiError):
+            circuit("h.spice", "l.spice", None, "t", bad)
+        with pytest.raises(DpiError):
+            loop_circuit("h.spice", ["l.spice"], None, 20e-6, bad)

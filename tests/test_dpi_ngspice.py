@@ -90,9 +90,14 @@ def _root_with_core(tmp_path, core=True):
     return root
 
 
-def test_bench_prints_its_figures(tmp_path):
+@pytest.mark.parametrize("rng", [None, "2"])
+def test_bench_prints_its_figures(tmp_path, rng):
     root = _root_with_core(tmp_path)
-    p = subprocess.run([sys.executable, "-m", "dpi", "bench"], cwd=root, env=_bench_env(tmp_path),
+    env = _bench_env(tmp_path)
+    env.pop("SIGNOFF_RANGE", None)
+    if rng is not None:
+        env["SIGNOFF_RANGE"] = rng
+    p = subprocess.run([sys.executable, "-m", "dpi", "bench"], cwd=root, env=env,
                        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert p.returncode == 0, p.stderr
     figs = dict(ln.split(" = ") for ln in p.stdout.splitlines() if " = " in ln and not ln.startswith("*"))
@@ -104,14 +109,19 @@ def test_bench_prints_its_figures(tmp_path):
     deck = (tmp_path / "run" / "op.sp").read_text()
     assert f".include {CASES / 'ideal_leaves.spice'}" in deck
     assert f".include {root / 'netlist' / 'susmon_core.spice'}" in deck
+    # in the range that signoff set (1 where it set none), the switch inputs through the buffers
+    assert f".param range={rng or 1}\n" in deck and deck.splitlines()[0].endswith(f", range {rng or 1}")
+    assert "xbf1 f1_in 0 0 vccd vccd f1 sky130_fd_sc_hd__buf_2" in deck
 
 
-@pytest.mark.parametrize("case", ["no_core", "no_netlist_env", "bad_header"])
+@pytest.mark.parametrize("case", ["no_core", "no_netlist_env", "bad_header", "bad_range"])
 def test_bench_fails_loudly(tmp_path, case):
     root = _root_with_core(tmp_path, core=(case != "no_core"))
     env = _bench_env(tmp_path)
     if case == "no_netlist_env":
         del env["SIGNOFF_NETLIST"]
+    if case == "bad_range":
+        env["SIGNOFF_RANGE"] = "3"
     if case == "bad_header":
         bad = tmp_path / "bad_header.spice"
         bad.write_text("* broken header\n.temp 27\n.param vdd=1.8\n.include /nonexistent/models.spice\n")

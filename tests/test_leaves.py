@@ -25,9 +25,15 @@ KIT_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 MOS_J = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
          "pd='2*int((nf+1)/2) * (W/nf + 0.29)'\n+ ps='2*int((nf+2)/2) * (W/nf + 0.29)'")
 
-# The feedback leaf as drawn (xschem/susmon_feedback.sch).
-RF_UNITS, RF_W, RF_L, RF_DUMMIES = 8, 2.85, 20.69, 2
-CF_UNITS = 11
+# The feedback leaf as drawn (xschem/susmon_feedback.sch): two ranges (Susmon architecture, section 11),
+# each a series chain of equal res_high_po units from FB to its foot Xk with its MIM units across it, and
+# a force switch from Xk to IN and a sense switch from Xk to INA, each gate a port.
+RF_W, RF_L, RF_DUMMIES = 2.85, 20.69, 4
+RANGES = {  # range: (resistor unit prefix, units, Cf unit prefix, units, nominal Rf)
+    1: ("XRF", 8, "XCF", 11, 20e3),
+    2: ("XR2U", 40, "XC2U", 7, 100e3),
+}
+FEEDBACK_PORTS = "FB IN INA AVSS G1F G1S G2F G2S"
 
 GOOD = f"""** a hand-written netlist in xschem's form
 .subckt cell A B AVSS
@@ -244,40 +250,59 @@ def feedback_netlist(tmp_path_factory):
 
 def test_feedback_netlist_is_a_series_chain_with_dummies_and_mim_units(feedback_netlist):
     text = feedback_netlist.read_text()
-    assert ".subckt susmon_feedback IN FB AVSS\n" in text
-    units = re.findall(r"^XRF\d+ (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po W=(\S+) L=(\S+) mult=1$",
-                       text, re.M)
-    assert len(units) == RF_UNITS
-    assert all(b == "AVSS" and float(w) == RF_W and float(l) == RF_L for _, _, b, w, l in units)
-    chain = {a: c for a, c, _, _, _ in units}
-    node, steps = "FB", 0
-    while node in chain:
-        node, steps = chain[node], steps + 1
-    assert (node, steps) == ("IN", RF_UNITS)
+    assert f".subckt susmon_feedback {FEEDBACK_PORTS}\n" in text
+    for k, (rprefix, runits, cprefix, cunits, _) in RANGES.items():
+        units = re.findall(rf"^{rprefix}\d+ (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po W=(\S+) L=(\S+) mult=1$",
+                           text, re.M)
+        assert len(units) == runits, f"range {k}"
+        assert all(b == "AVSS" and float(w) == RF_W and float(l) == RF_L for _, _, b, w, l in units)
+        # one chain from FB to the foot Xk through every unit (either way round)
+        nexts = {}
+        for a, c, _, _, _ in units:
+            nexts.setdefault(a, []).append(c)
+            nexts.setdefault(c, []).append(a)
+        node, came, steps = "FB", None, 0
+        while node != f"X{k}":
+            (step,) = [n for n in nexts[node] if n != came]
+            came, node, steps = node, step, steps + 1
+        assert steps == runits and len(nexts["FB"]) == 1 and len(nexts[f"X{k}"]) == 1
+        assert len(re.findall(rf"^{cprefix}\d+ X{k} FB sky130_fd_pr__cap_mim_m3_1 W=", text, re.M)) == cunits
+        # force switch from the foot to IN, sense switch from the foot to INA, on their own gates
+        assert re.search(rf"^XMF{k} X{k} G{k}F IN AVSS sky130_fd_pr__nfet_01v8 ", text, re.M)
+        assert re.search(rf"^XMS{k} X{k} G{k}S INA AVSS sky130_fd_pr__nfet_01v8 ", text, re.M)
     dummies = re.findall(r"^XRD\d+ AVSS AVSS AVSS sky130_fd_pr__res_high_po ", text, re.M)
     assert len(dummies) == RF_DUMMIES
-    assert len(re.findall(r"^XCF\d+ IN FB sky130_fd_pr__cap_mim_m3_1 W=", text, re.M)) == CF_UNITS
 
 
-def test_feedback_rf_and_cf_at_tt_27c(feedback_netlist, tmp_path):
-    """Rf = 20.00 kOhm +-0.1% and Cf = CF_UNITS x 0.300 pF less about 10 fF (the strips'
-    capacitance to the substrate, seen from IN) within 1% at tt 27 C, in ngspice with the kit's
-    models."""
+@pytest.mark.parametrize("rng", [1, 2])
+def test_feedback_rf_and_cf_at_tt_27c(feedback_netlist, tmp_path, rng):
+    """In each range, with its two switches on (gates at 1.8 V) and the other range's off, the network
+    from FB to the foot Xk, the switches left out: Rf = (V(FB) - V(Xk)) / I(IN) is the nominal
+    20.00 kOhm or 100.0 kOhm +-0.1%; and Cf, the imaginary part of I(IN) / (V(FB) - V(Xk)) at 100 kHz
+    over omega, is the range's MIM units x 0.300 pF less about a sixth of the strips' capacitance to
+    the substrate (as a distributed RC line passes it: 10 fF for range 1's 8 units, so 50 fF for range
+    2's 40), within 1%, in ngspice with the kit's models at tt 27 C. INA is joined to IN, so the sense
+    switch's current reaches IN too. (IN's current over V(FB) alone would read Cf low by 2 Ron / Rf,
+    Ron the on switches' resistance, some 170 Ohm here: 1.7% in range 1, as Ron turns the phase of
+    Rf's current.)"""
+    _, runits, _, cunits, rf_nom = RANGES[rng]
+    g = {"g1f": 1.8 * (rng == 1), "g1s": 1.8 * (rng == 1), "g2f": 1.8 * (rng == 2), "g2s": 1.8 * (rng == 2)}
     deck = tmp_path / "rf.sp"
-    deck.write_text(f"""* susmon_feedback at tt 27 C
+    deck.write_text(f"""* susmon_feedback at tt 27 C, range {rng}
 .lib {KIT_LIB} tt
 .include {feedback_netlist}
-X1 in fb 0 susmon_feedback
+X1 fb in in 0 g1f g1s g2f g2s susmon_feedback
 VIN in 0 dc 0.35
 VFB fb 0 dc 0.75 ac 1
+""" + "".join(f"V{n} {n} 0 dc {v:g}\n" for n, v in g.items()) + f"""
 .temp 27
 .control
 set num_threads=1
 op
-let rf = 0.40/i(vin)
+let rf = (v(fb) - v(x1.x{rng}))/i(vin)
 print rf
 ac lin 1 100k 100k
-let cf = imag(i(vin))/(2*pi*100e3)
+let cf = imag(i(vin)/(v(fb) - v(x1.x{rng})))/(2*pi*100e3)
 print cf
 .endc
 .end
@@ -289,8 +314,8 @@ print cf
     rf = re.search(r"^rf = (\S+)", log, re.M)
     cf = re.search(r"^cf = (\S+)", log, re.M)
     assert rf and cf, log
-    assert abs(float(rf.group(1)) / 20e3 - 1) <= 1e-3
-    assert abs(float(cf.group(1)) / (CF_UNITS * 0.300e-12 - 10e-15) - 1) <= 0.01
+    assert abs(float(rf.group(1)) / rf_nom - 1) <= 1e-3
+    assert abs(float(cf.group(1)) / (cunits * 0.300e-12 - runits * 10e-15 / 8) - 1) <= 0.01
 
 
 def test_all_five_leaves_netlist_with_their_ports(tmp_path):
@@ -306,5 +331,5 @@ def test_all_five_leaves_netlist_with_their_ports(tmp_path):
         "susmon_stage1": "susmon_stage1 AVDD AVSS INP INN VBP N1",
         "susmon_stage2": "susmon_stage2 AVDD AVSS N1 VBP N2",
         "susmon_stage3": "susmon_stage3 AVDD AVSS N2 VBN VBNC OUT",
-        "susmon_feedback": "susmon_feedback IN FB AVSS",
+        "susmon_feedback": f"susmon_feedback {FEEDBACK_PORTS}",
     }

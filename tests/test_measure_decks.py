@@ -23,8 +23,10 @@ KT4 = 4 * 1.380649e-23 * 300.15          # ngspice's default temperature, 27 C
 
 
 def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
-    """Run benches/BENCH.sp with a stand-in in place of netlist/NETLIST; return post.py's figures
-    as a dict and its remark lines."""
+    """Run benches/BENCH.sp with a stand-in in place of netlist/NETLIST (the text of CASES/STANDIN with
+    each (old, new) of subst replaced), the stand-in of the kit's buffer (standin_buf.spice) and the
+    .param lines in params included at the deck's end; return post.py's figures as a dict and its
+    remark lines."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH: these tests need it"
     (tmp_path / "benches").mkdir()
@@ -32,11 +34,14 @@ def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
     run = tmp_path / "run"
     run.mkdir()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    if params:
-        # as the sign-off run does: later .param lines override the deck's defaults
-        deck = re.sub(r"^\.end\s*$", params + "\n.end", deck, flags=re.M)
+    # the stand-in of the kit's buffer (the sign-off run brings the kit's cells), then the parameters:
+    # as the sign-off run does, later .param lines override the deck's defaults
+    extra = f".include {CASES / 'standin_buf.spice'}\n" + (params + "\n" if params else "")
+    deck, n = re.subn(r"^\.end\s*$", extra + ".end", deck, flags=re.M)
+    assert n == 1, f"benches/{bench}.sp has {n} .end lines"
     (tmp_path / "benches" / f"{bench}.sp").write_text(deck)
-    shutil.copy(ROOT / "benches" / "common.inc", tmp_path / "benches" / "common.inc")
+    for inc in ("common.inc", "range.inc"):
+        shutil.copy(ROOT / "benches" / inc, tmp_path / "benches" / inc)
     text = (CASES / standin).read_text()
     for old, new in subst:
         assert old in text
@@ -69,20 +74,74 @@ def supply_and_ibias():
     return v, i
 
 
+RON = 210.0       # the stand-ins' switches (transfer, gain, noise, startup): 1% of the transfer stand-in's rf1
+
+
+# IN's load at DC besides the photocurrent: the bench's photodiode junction (is = 1 pA), reverse-biased
+# by about 0.35 V, leaks its is out of IN as a photocurrent would, and ngspice puts its gmin of 1e-12 S
+# across the junction, in parallel with Rsh. Through 103 kOhm, is alone moves V(OUT) by 0.1 uV.
+IS_PD, GMIN = 1e-12, 1e-12
+RSH_DC = 1 / (1 / RSH + GMIN)
+
+
+def kelvin_vout(i, rf, a=100.0, ron=RON):
+    """V(OUT) of the transfer stand-in at Iph = i in the range whose resistor is rf, sensed at its
+    foot (the stand-in's comment derives it), with IN's load as above: Rs = Rsh + ron,
+    Vout (1 + (1 + Rf/Rs)/A) = REF (1 + Rf/Rs) + Rf (Rsh/Rs) (Iph + is)."""
+    rs = RSH_DC + ron
+    return (REF * (1 + rf / rs) + rf * RSH_DC / rs * (i + IS_PD)) / (1 + (1 + rf / rs) / a)
+
+
+def kelvin_slope(rf, a=100.0, ron=RON):
+    """dV(OUT)/dIph of the same: Rf (Rsh/Rs) / (1 + (1 + Rf/Rs)/A)."""
+    rs = RSH_DC + ron
+    return rf * RSH_DC / rs / (1 + (1 + rf / rs) / a)
+
+
+def check_transfer(figs, rf, r_nominal, full, vout, slope):
+    """The transfer figures against a stand-in's V(OUT) (a straight line in Iph, so its worst
+    distances from the two lines are at the sweep's ends) and its slope."""
+    assert figs["rf_kohm"] == pytest.approx(rf / 1e3, abs=1e-6)
+    assert figs["slope_error_pct"] == pytest.approx(100 * (slope / rf - 1), abs=1e-5)
+    assert figs["abs_error_mv"] == pytest.approx(
+        1e3 * max(abs(vout(i) - (REF + r_nominal * i)) for i in (0, full)), abs=1e-4)
+    assert figs["rel_error_mv"] == pytest.approx(
+        1e3 * max(abs(vout(i) - (REF + rf * i)) for i in (0, full)), abs=1e-4)
+
+
 def test_transfer(tmp_path):
-    figs, _ = run_bench(tmp_path, "transfer", "standin_transfer_core.spice", "susmon_core.spice")
-    a, rf = 100.0, 21e3
-    k = 1 + (1 + rf / RSH) / a
+    # range 1 (the deck's default): 21 kOhm from FB to X1, 0 to 40 uA, against 20 kOhm
+    figs, notes = run_bench(tmp_path, "transfer", "standin_transfer_core.spice", "susmon_core.spice")
+    rf = 21e3
+    check_transfer(figs, rf, 20e3, 40e-6, lambda i: kelvin_vout(i, rf), kelvin_slope(rf))
+    assert "transfer: range 1, Rf measured from FB to X1" in notes
+
+
+def test_transfer_range_2(tmp_path):
+    # range 2 from the parameter: 103 kOhm from FB to X2, 0 to 8 uA, against 100 kOhm
+    figs, notes = run_bench(tmp_path, "transfer", "standin_transfer_core.spice", "susmon_core.spice",
+                            params=".param range=2")
+    rf = 103e3
+    check_transfer(figs, rf, 100e3, 8e-6, lambda i: kelvin_vout(i, rf), kelvin_slope(rf))
+    assert "transfer: range 2, Rf measured from FB to X2" in notes
+
+
+def test_transfer_without_kelvin_reads_the_force_switch(tmp_path):
+    """The amplifier on IN instead of INA: the force switch's 210 Ohm enters the transimpedance but not
+    Rf (FB to X1), and the slope error rises by about ron/Rf = 1% over the Kelvin stand-in's."""
+    subst = [("eamp OUT AVSS REF INA 100", "eamp OUT AVSS REF IN 100")]
+    figs, _ = run_bench(tmp_path, "transfer", "standin_transfer_core.spice", "susmon_core.spice",
+                        subst=subst)
+    rf, a = 21e3, 100.0
+    rt = rf + RON
+    k2 = 1 + (1 + rt / RSH_DC) / a
 
     def vout(i):
-        return (REF * (1 + rf / RSH) + rf * i) / k
+        return (REF * (1 + rt / RSH_DC) + rt * (i + IS_PD)) / k2
 
-    assert figs["rf_kohm"] == pytest.approx(21.0, abs=1e-6)
-    assert figs["slope_error_pct"] == pytest.approx(100 * (1 / k - 1), abs=1e-5)
-    assert figs["abs_error_mv"] == pytest.approx(
-        1e3 * max(abs(vout(i) - (REF + 20e3 * i)) for i in (0, 40e-6)), abs=1e-4)
-    assert figs["rel_error_mv"] == pytest.approx(
-        1e3 * max(abs(vout(i) - (REF + rf * i)) for i in (0, 40e-6)), abs=1e-4)
+    check_transfer(figs, rf, 20e3, 40e-6, vout, rt / k2)
+    kelvin = 100 * (kelvin_slope(rf) / rf - 1)
+    assert figs["slope_error_pct"] - kelvin == pytest.approx(100 * RON / rf, rel=0.02)
 
 
 def settle_time(tau, tr=10e-9):
@@ -97,6 +156,29 @@ def test_settle(tmp_path, tau_up, tau_dn):
                                 f".param tau_up={tau_up} tau_dn={tau_dn}")])
     assert figs["rise_us"] == pytest.approx(1e6 * settle_time(tau_up), abs=3e-3)
     assert figs["fall_us"] == pytest.approx(1e6 * settle_time(tau_dn), abs=3e-3)
+
+
+@pytest.mark.parametrize("tau_up, tau_dn, bump", [(300e-9, 100e-9, 20e-3), (100e-9, 300e-9, -20e-3)])
+def test_rangestep(tmp_path, tau_up, tau_dn, bump):
+    """The deck steps the inputs a clock (100 ns) apart: 1 -> 2 from F2's rise at 2 us, S1 falling
+    300 ns later; 2 -> 1 from F1's rise at 8 us, S1 rising 200 ns later (1 ns edges, crossing 0.9 V
+    half-way). The stand-in's target moves when S1 crosses, then settles to 1% in tau ln 100: rising
+    from 0.43 to 0.75 V (4 uA, 20 then 100 kOhm), falling back. Its bump, while F1 and F2 are both
+    high, lies beyond the old level in one change only: below 0.43 V in 1 -> 2 where it is negative,
+    above 0.75 V in 2 -> 1 where it is positive. The two cases swap which change is worse, and the
+    worse recovery and the worse excursion come from different changes."""
+    figs, _ = run_bench(tmp_path, "rangestep", "standin_rangestep_top.spice", "susmon.spice",
+                        subst=[(".param tau_up=300n tau_dn=100n bump=20m",
+                                f".param tau_up={tau_up} tau_dn={tau_dn} bump={bump}")])
+    r12 = 300.5e-9 + tau_up * math.log(100)
+    r21 = 200.5e-9 + tau_dn * math.log(100)
+    x12, x21 = (abs(bump), 0.0) if bump < 0 else (0.0, bump)
+    assert figs["recovery_12_us"] == pytest.approx(1e6 * r12, abs=3e-3)
+    assert figs["recovery_21_us"] == pytest.approx(1e6 * r21, abs=3e-3)
+    assert figs["excursion_12_mv"] == pytest.approx(1e3 * x12, abs=1e-3)
+    assert figs["excursion_21_mv"] == pytest.approx(1e3 * x21, abs=1e-3)
+    assert figs["recovery_us"] == pytest.approx(1e6 * max(r12, r21), abs=3e-3)
+    assert figs["excursion_mv"] == pytest.approx(1e3 * abs(bump), abs=1e-3)
 
 
 def bench_load(f):
@@ -267,18 +349,25 @@ def test_ceiling(tmp_path):
 
 def test_noise(tmp_path):
     figs, _ = run_bench(tmp_path, "noise", "standin_noise_top.spice", "susmon.spice")
-    # ideal amplifier: Rf's and the shunt's current noise, and REF's 1 kOhm through 1/Rf + Y(IN)
+    # ideal amplifier: Rf's and the shunt's current noise, and REF's 1 kOhm through the stand-in's
+    # (1 + ron Y)/Rf + Y (its comment derives it), Rf's referred to the input by |1 + ron Y|; with
+    # Y = 1/Rsh + j w Cpd each |.|^2 is a constant plus a term in f^2
     rf, rref, f1, f2 = 20e3, 1e3, 1e3, 2e6
-    white = KT4 * (1 / rf + 1 / RSH) + KT4 * rref * (1 / rf + 1 / RSH) ** 2
-    rising = KT4 * rref * (2 * math.pi * CPD) ** 2
+    w = 2 * math.pi * CPD
+    white = (KT4 * rref * (1 / rf + 1 / RSH + RON / (rf * RSH)) ** 2 + KT4 / RSH
+             + KT4 / rf * (1 + RON / RSH) ** 2)
+    rising = w ** 2 * (KT4 * rref * (1 + RON / rf) ** 2 + KT4 / rf * RON ** 2)
     want = math.sqrt(white * (f2 - f1) + rising * (f2 ** 3 - f1 ** 3) / 3)
     assert figs["in_rms_na"] == pytest.approx(1e9 * want, rel=1e-3)
-    assert figs["rf_noise_pa"] == pytest.approx(1e12 * math.sqrt(KT4 / rf), rel=1e-3)
+    # the feedback's share at 10 kHz: Rf's alone (the switches are noiseless, range 2's foot is open)
+    share = math.sqrt(KT4 / rf * ((1 + RON / RSH) ** 2 + (w * 1e4 * RON) ** 2))
+    assert figs["rf_noise_pa"] == pytest.approx(1e12 * share, rel=1e-3)
 
 
 def test_gain(tmp_path):
     figs, _ = run_bench(tmp_path, "gain", "standin_gain_core.spice", "susmon_core.spice")
-    assert figs["dc_db"] == pytest.approx(20 * math.log10(3e5), abs=1e-3)
+    # a0 from INA; the bench reads from IN, and V(X1) = V(IN) (1 + ron / Rsh) (the stand-in's comment)
+    assert figs["dc_db"] == pytest.approx(20 * math.log10(3e5 * (1 + RON / RSH_DC)), abs=1e-3)
 
 
 def test_olpsrr(tmp_path):
@@ -294,7 +383,9 @@ RF_STARTUP = 23e3   # the startup stand-in's feedback resistor
 def startup_time(iph, a=1e4, rf=RF_STARTUP):
     """When the stand-in's output, following its reference's 10 us ramp to 0.35 V, comes within
     8 mV of 0.35 V + Iph Rf: V(OUT) = V(IN) (1 + Rf/Rsh) + Rf Iph + Rf Cpd dV(IN)/dt, with
-    V(IN) = ref - V(OUT)/a."""
+    V(IN) = ref - V(OUT)/a (V(IN) stands for V(X1), which the amplifier senses: the two differ by the
+    force switch's 210 Ohm x a current that is constant while the output ramps, which moves V(OUT) by
+    under 3 uV, 0.1 ns on the ramp)."""
     slope = REF / 10e-6
     out = REF + iph * rf - 8e-3
     ref = (REF - 8e-3 - rf * CPD * slope) / (1 + rf / RSH) + out / a

@@ -76,7 +76,7 @@ def test_feedback_units_are_found_in_an_extracted_netlist(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text("\n".join([
         "* susmon_core, extracted by Magic",
-        ".subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB",
+        ".subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY",
         "X13 vbnc IBIAS AVSS sky130_fd_pr__res_high_po_0p69 l=21",
         "X29 FB net_1 AVSS sky130_fd_pr__res_high_po_2p85 l=20.69",
         "X111 IN net_1 AVSS sky130_fd_pr__res_high_po_2p85 l=20.69",

@@ -75,7 +75,8 @@ def run_post(*args, env=None):
 
 
 @pytest.mark.parametrize("bench", ["transfer", "settle", "loop", "psrr", "offset", "supply", "noise",
-                                   "gain", "startup", "poweron", "tail", "ceiling", "olpsrr"])
+                                   "gain", "startup", "poweron", "tail", "ceiling", "olpsrr",
+                                   "rangestep"])
 def test_post_fails_on_missing_file(tmp_path, bench):
     r = run_post(bench, "--dir", str(tmp_path))
     assert r.returncode != 0
@@ -83,7 +84,7 @@ def test_post_fails_on_missing_file(tmp_path, bench):
     assert " = " not in r.stdout
 
 
-@pytest.mark.parametrize("bench", ["settle", "supply", "offset", "poweron"])
+@pytest.mark.parametrize("bench", ["settle", "supply", "offset", "poweron", "rangestep"])
 def test_post_fails_on_garbled_file(tmp_path, bench):
     (tmp_path / f"{bench}.dat").write_text((CASES / "garbled.dat").read_text())
     r = run_post(bench, "--dir", str(tmp_path))
@@ -129,4 +130,37 @@ def test_post_fails_on_a_file_without_the_new_columns(tmp_path, bench, case, mis
     r = run_post(bench, "--dir", str(tmp_path))
     assert r.returncode != 0
     assert missing in r.stderr
+    assert " = " not in r.stdout
+
+
+def test_post_fails_on_a_garbled_rangestep_row(tmp_path):
+    # a whole rangestep.dat but for one field
+    t = np.arange(600) * 1e-9
+    rows = [f" {x:.6e} 0.43 1.8 1.8 0 0" for x in t]
+    rows[300] = rows[300].replace("0.43", "0.4x3")
+    (tmp_path / "rangestep.dat").write_text(" time vout vf1 vs1 vf2 vs2\n" + "\n".join(rows) + "\n")
+    r = run_post("rangestep", "--dir", str(tmp_path))
+    assert r.returncode != 0 and "line 302 is not numeric" in r.stderr
+    assert " = " not in r.stdout
+
+
+def one_range_file(bench):
+    """A file as the one-range decks wrote it: V(IN) as vin where the two-range decks write the foot's
+    V(X1) (and, in transfer.dat, V(X2) and the switch inputs)."""
+    if bench == "transfer":
+        iph = np.arange(0.0, 40.25e-6, 0.5e-6)
+        v = 0.35 + 20e3 * iph
+        return " iph vout vfb vin ifb\n" + "".join(f" {i:.6e} {x:.6e} {x:.6e} 0.35 {i:.6e}\n"
+                                                   for i, x in zip(iph, v))
+    head, *rows = (CASES / "startup_no_bias.dat").read_text().splitlines()
+    return (head.replace("vx1", "vin") + " vibias vavdd\n"
+            + "".join(f"{r} 0.7 1.8\n" for r in rows))
+
+
+@pytest.mark.parametrize("bench", ["transfer", "startup"])
+def test_post_fails_on_a_file_of_the_one_range_decks(tmp_path, bench):
+    (tmp_path / f"{bench}.dat").write_text(one_range_file(bench))
+    r = run_post(bench, "--dir", str(tmp_path))
+    assert r.returncode != 0
+    assert "vx1" in r.stderr
     assert " = " not in r.stdout

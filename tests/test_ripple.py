@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model import ModelError
+from model import bench as model_bench
 from model import ripple
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -241,8 +242,21 @@ def test_decks_are_the_model_benchs_closed_loops(tmp_path):
         assert "set num_threads=1" in d and "save v(out) v(avdd)" in d
         assert "ravdd avdd_src avdd 1" in d and "vavdd avdd_dc 0 dc {vdd}" in d
         assert "rref ref_src ref 1k" in d and "common.inc" in d
-    assert "namp avdd 0 ref in ibias out susmon_amp_fit" in va and "xfb in out 0 susmon_feedback" in va
+    # both in range 1, the switch inputs from the common bench's buffers as range.inc sets them
+    for d in (va, tr):
+        assert ".param range=1" in d and "range.inc" in d
+        assert d.index("common.inc") < d.index(".param range=1") < d.index("range.inc")
+    # the model bench's two loops, written once in model/bench.py
+    assert model_bench.MODEL_LOOP in va and model_bench.TRANSISTOR_LOOP not in va
+    assert model_bench.TRANSISTOR_LOOP in tr and model_bench.MODEL_LOOP not in tr
+    # the model's inverting input on INA, behind the feedback leaf's sense switches, the leaf's FB
+    # on OUT, and a driver on each switch gate from its buffered input
+    assert "namp avdd 0 ref ina ibias out susmon_amp_fit" in va
+    assert "xfb out in ina 0 g1f g1s g2f g2s susmon_feedback" in va
+    for inp, gate in (("f1", "g1f"), ("s1", "g1s"), ("f2", "g2f"), ("s2", "g2s")):
+        assert re.search(rf"^xd\S+ avdd 0 {inp} {gate} susmon_driver$", va, re.M)
+    assert "susmon_feedback.spice" in va and "susmon_driver.spice" in va
     assert "pre_osdi" in va and "cells.spice" not in va
-    assert "xdut avdd 0 in ref ibias out out out susmon_core" in tr and "pre_osdi" not in tr
+    assert "xdut avdd 0 in ref ibias out out out f1 s1 f2 s2 rdy susmon_core" in tr and "pre_osdi" not in tr
     with pytest.raises(ModelError):
         ripple.deck(cf, 40e-6, "xx", tmp_path / "p.inc", 5e-6, "x.raw")

@@ -1,8 +1,9 @@
 * DPI test case: an ideal stand-in for susmon_core (same ports), for the bench's own test.
 * Three transconductors in the architecture's signs (IN->N1 +, N1->N2 -, N2->OUT +), RNMC capacitors
-* (Cm1 from CM to N1, Cm2 across stage 2), Rf || Cf from FB to IN. Ideal elements: it is a test
-* fixture, not the IP.
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
+* (Cm1 from CM to N1, Cm2 across stage 2), Rf || Cf from FB to IN: one range, with no switches, so the
+* switch inputs F1 S1 F2 S2 and RDY each end in 1 MOhm to AVSS. Ideal elements: it is a test fixture,
+* not the IP.
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY
 g1 AVSS N1 IN REF 0.2m
 r1 N1 AVSS 10meg
 c1 N1 AVSS 50f
@@ -18,4 +19,9 @@ rf IN FB 20k
 cf IN FB 2.5p
 rib IBIAS AVSS 100k
 rdd AVDD AVSS 10k
+rf1in F1 AVSS 1meg
+rs1in S1 AVSS 1meg
+rf2in F2 AVSS 1meg
+rs2in S2 AVSS 1meg
+rrdy RDY AVSS 1meg
 .ends susmon_core

@@ -6,9 +6,12 @@
 * phase below -180 deg between fp and fz, where |H| is still large, and back above it before the
 * crossover. 10 kOhm loads FB; nothing inside the stand-in hangs on CM, so both probes read H k,
 * k = Z/(2 kOhm + Z), Z the bench load on OUT in parallel with the 10 kOhm.
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
+* The switch inputs F1 S1 F2 S2 go nowhere (the stand-in has one feedback path); RDY is held at
+* AVSS through 1 MOhm.
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY
 .param a0=1e7 fp=100 fz=10k f4=1meg f5=50meg
 .param rb={1/(6.283185307179586*fz*1p)} ra={1/(6.283185307179586*fp*1p) - 1/(6.283185307179586*fz*1p)}
+rrdy RDY AVSS 1meg
 rib IBIAS AVSS 70k
 rfb FB AVSS 10k
 e1 n1 AVSS FB AVSS 1

@@ -6,8 +6,11 @@
 * feedback from the output that the first probe opens and the second leaves closed. 10 kOhm loads FB.
 * With Z the bench load on OUT in parallel with the CM path and the 10 kOhm, k = Z/(rout + Z) and
 * beta = kcm s/(s + 2 pi fcm), probe 1 reads (1 + beta) H k and probe 2 H k/(1 + beta H k).
-.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB
+* The switch inputs F1 S1 F2 S2 go nowhere (the stand-in has one feedback path); RDY is held at
+* AVSS through 1 MOhm.
+.subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY
 .param a0=1e4 f1=100 f2=2meg f3=1e15 rout=2k kcm=0.5 fcm=1meg
+rrdy RDY AVSS 1meg
 rib IBIAS AVSS 70k
 rfb FB AVSS 10k
 ccm CM hp {1/(6.283185307179586*fcm*10k)}
