@@ -331,11 +331,7 @@ def test_all_seven_leaves_netlist_with_their_ports(tmp_path):
         "susmon_stage1": "susmon_stage1 AVDD AVSS INP INN VBP N1",
         "susmon_stage2": "susmon_stage2 AVDD AVSS N1 VBP N2",
         "susmon_stage3": "susmon_stage3 AVDD AVSS N2 VBN VBNC OUT",
-<<<<<<< HEAD
-        "susmon_feedback": "susmon_feedback IN FB AVSS",
+        "susmon_feedback": f"susmon_feedback {FEEDBACK_PORTS}",
         "susmon_driver": "susmon_driver AVDD AVSS A Y",
         "susmon_ready": "susmon_ready AVDD AVSS VBP VBN RDY",
-=======
-        "susmon_feedback": f"susmon_feedback {FEEDBACK_PORTS}",
->>>>>>> h-tests
     }
