@@ -41,7 +41,8 @@ KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
 # The nodes that `python -m dpi size` keeps in the closed loop's graph: the dpi bench's, the nodes that
 # the probe's loop gain reads (the supply, the stage-3 sink's cascode nodes, the feedback feet and the
 # resistors' substrate nodes), and no node of the switch drivers, the buffers or Rf2's chain.
-SIZE_KEEP = KEEP + ("avdd", "xdut.vbnc", "xdut.xs3.ns", "xdut.xfb.x1", "xdut.xfb.x2", "xdut.xfb.*.rb")
+SIZE_KEEP = KEEP + ("avdd", "xdut.vbnc", "xdut.xs3.ns", "xdut.xfb.x1", "xdut.xfb.x2", "xdut.xfb.xrf1.rb",
+                     "xdut.xfb.xr2u40.rb")
 
 # The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
 # photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through
