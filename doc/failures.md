@@ -295,7 +295,9 @@ exist yet).
   change 2 -> 1 the closing force switch also dumps Cf1's charge (about 2.6 pC) into IN.
 - Attempts: (1) the wait count, 0 to 20 clocks at 10 and 50 MHz: the change 1 -> 2 stays at 58 mV, the
   change 2 -> 1 reads 61 to 75 mV, least at the shortest wait. (2) Cf2 from 1.5 to 2.1 pF (kept, F19):
-  1 -> 2 falls from 58 to 34 mV, 2 -> 1 stays at 59 mV. (3) Cf1 from 3.3 to 3.9 and 4.5 pF: 2 -> 1 at
-  55.5 and 52.5 mV, while the locked phase_margin row's ff_hot figure falls (61.0 and 60.0 deg on the
-  schematic, from 61.5); not kept. The row stays unmet and listed in signoff/pending with its best
+  1 -> 2 falls from 58 to 34 mV, 2 -> 1 stays at 59 mV. (3) Cf1 from 3.3 to 3.9, 4.5 and 5.7 pF (13, 15 and 19 units): 2 -> 1 at 55.5,
+  52.5 and 47.5 mV with 50 MHz steps at tt, but 59.4 mV with 10 MHz steps (5.7 pF; the overlap then
+  lasts 300 ns or more, and the loop with both resistors and both capacitors overshoots on its own),
+  while the locked phase_margin row's ff_hot figure falls (61.0, 60.0 and 58.5 deg on the schematic,
+  from 61.5); not kept. The row stays unmet and listed in signoff/pending with its best
   figure; the 1% recovery, which the controller's settle count has to cover, holds.
