@@ -244,3 +244,14 @@ exist yet).
   gave the L = 20 um current).
 - Fix: the long devices are W = 0.5 um (MPL of susmon_ready), which runs at every corner; no device
   is longer than 20 um.
+
+## F17. Slips while drawing the second range into the core (each caught by DRC, LVS or the extraction before it landed)
+
+- X2 open: LVS found Rf2's foot and Cf2 on one net and the switches' X2 on another. Cause: the metal2
+  run along the gap between the ring's rows began at R2U1's head, east of where X2 rises out of the
+  ring. Fix: the run starts at the rise.
+- capm.2b_a (KLayout) and capm.11 (Magic): the drivers' AVDD drop ran down between CDN and CDC, whose
+  bottom plates' metal3 leave 2.1 um between them, less than the 1.2 um each side and the drop need.
+  Fix: AVDD comes down beside AVSS, between Cf2 and CDN.
+- The ready detector's VBP gate track first ran the whole PMOS row beside MPL's AVSS gate track: VBP
+  read 6.4 fF to AVSS (3.8 fF once the track ends just past MPC).
