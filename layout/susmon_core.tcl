@@ -561,16 +561,16 @@ drop $cf_fb $fb_y $spine(FB) 2 3
 lappend span(FB) $cf_fb
 rect metal2 [expr {[rfx 1]-0.2}] [expr {$x1_y-0.2}] [expr {$cf_in+0.2}] [expr {$x1_y+0.2}]
 rect metal2 [expr {[rfx 8.5]-0.2}] [expr {$fb_y-0.2}] [expr {$cf_fb+0.2}] [expr {$fb_y+0.2}]
-# Cf2 (5 of the same units, X2-FB) continues the array downwards, below the resistors' line: a column
-# of two under Cfc and one of three under Cfd (whose third place Cf1 leaves free), 1.6 um below them
+# Cf2 (7 of the same units, X2-FB) continues the array downwards, below the resistors' line: a column
+# of three under Cfc and one of four under Cfd (whose third place Cf1 leaves free), 1.6 um below them
 # (their top plates' metal4 clear of Cf1's). Their bottom plates join Cf1's through the metal4 strips
 # at the columns' right edges, which the generator ties to them; their top plates meet on a metal4 bar
 # under them, which runs west to X2's drop beside the ring and the gap between its rows.
 # (A column of k units is k x 16.45 - 1.2 um tall: Cfc ends at 0.85, Cfd at 17.3; both of Cf2's
 # columns end at c2_y.)
-set c2_y [expr {$cf_y - 3 * 16.45 + 1.2 - 1.6 - 2 * 16.45 + 1.2}]
+set c2_y [expr {$cf_y - 3 * 16.45 + 1.2 - 1.6 - 3 * 16.45 + 1.2}]
 set c2_xt {}
-foreach {name k x} {C2a 2 99.175 C2b 3 112.085} {
+foreach {name k x} {C2a 3 99.175 C2b 4 112.085} {
     lassign [mim $name 9.85 14.85 $k $x $c2_y -1 "" 3.2 0] xt xb yt yb
     lappend c2_xt $xt
     set top [expr {$c2_y + $k * 16.45 - 1.2}]
