@@ -226,6 +226,7 @@ def cmd_size(a):
     """Closed loop at each photocurrent (ngspice operating point), then the loop gain by DPI for
     every combination of the varied element groups; prints a Markdown table."""
     import fnmatch
+    import gc
     import itertools
     from .bench import SIZE_KEEP, loop_circuit
     from .network import element_value
@@ -281,6 +282,9 @@ def cmd_size(a):
                    f"{gm_db:.1f}" if gm_db is not None else "none", str(p.rhp),
                    f"{worst[0]:.3f}" if worst else "none", f"{worst[1] / 1e6:.1f}" if worst else "-"]
             print("| " + " | ".join(row) + " |", flush=True)
+            # each row's graph and its partial sums hold reference cycles; freed now, not at the end
+            del net, T, p
+            gc.collect()
 
 
 def cmd_bench(a):
