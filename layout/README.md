@@ -72,8 +72,8 @@ space under the pair holds only the switches and the feet's lines.
   metal3, and east along the gap to Cf2.
 - Extracted (capacitance only): X1 198.4 fF, of which 167.6 to FB (the Cf1 units' own plate-to-strip
   fringe, 15 fF a unit), AVSS 16.8, X2 5.4, IBIAS 2.6 (X1's drop beside RBC's IBIAS drop); X2 103.8 fF,
-  of which 72.4 to FB (the same fringe of Cf2's five units), AVSS 16.9 (the gap run and Cf2's bar), X1
-  5.4, IN 2.5, G2S 1.7.
+  of which 72.4 to FB (the same fringe of Cf2's units), AVSS 16.9 (the gap run and Cf2's bar), X1
+  5.4, IN 2.5, G2S 1.7 (read with Cf2 of five units, before its sixth and seventh were drawn).
 
 ### The band
 
@@ -85,8 +85,8 @@ space under the pair holds only the switches and the feet's lines.
   for even k, in both rows). Rf2 turns at the right end onto the lower row over the end dummies (metal2
   across RD2's head, metal3 down RD2, metal2 back over RD4's head). Nothing but the feedback network's
   own nets runs inside the ring; the ring joins the pair's AVSS ring with a metal1 strap.
-- **Cf2** (5 of Cf1's units, X2-FB) continues Cf1's array downwards: a column of two under Cfc and one of
-  three under Cfd (in Cf1's free place and below it), 1.6 um below Cf1's columns so that the top plates'
+- **Cf2** (7 of Cf1's units, X2-FB) continues Cf1's array downwards: a column of three under Cfc and one
+  of four under Cfd (in Cf1's free place and below it), 1.6 um below Cf1's columns so that the top plates'
   metal4 stays clear. The bottom plates join Cf1's through the metal4 strips at the columns' right edges
   (which the generator ties to them), the top plates meet on a metal4 bar under the columns, which runs
   west to X2's drop beside the ring.
