@@ -109,9 +109,12 @@ crossings: setup netlists layout
 # the models as signoff does, and the kit's standard cells that buffer the switch inputs.
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-DPI_SIZE = $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice
+# ngspice's start-up lines as signoff sets them for sky130 (HSPICE-compatible parameters, no fatal model
+# check: the kit's nshort bins fail it at ff 85 C for the 3 um fingers of the force switches)
+DPI_SIZE = SPICE_USERINIT_DIR=$(CURDIR)/build/sizing $(PY) -m dpi size $(LEAVES:%=--leaves build/netlist/%.spice) --core netlist/susmon_core.spice
 sizing: setup netlists
 	mkdir -p build/sizing/tt build/sizing/ff_hot build/sizing/tt_r2 build/sizing/ff_hot_r2
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/sizing/.spiceinit
 	printf '.lib %s/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8 vccd=1.8\n.include %s\n' "$(KIT)" "$(STDCELLS)" > build/sizing/tt/header.spice
 	{ printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
 	  for f in continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
