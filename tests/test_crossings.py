@@ -72,6 +72,16 @@ def test_table_has_a_line_for_each_crossing_and_a_column_for_each_row():
     assert len(table) == 4
 
 
+def test_a_verdict_with_a_qualifier_is_bold_only_when_missed():
+    """signoff qualifies a verdict where a bench's cell has no layout ("met on the schematic"): a row
+    met with a qualifier is not a miss, one missed with it is."""
+    runs = [("transfer", "x_a", True, [
+        "row slope, met on the schematic: -0.00098 % (at least -0.2, at most 0.2) at x_a",
+        "row transfer, missed on the schematic: 9.1 mV (at most 8) at x_a"])]
+    table = record.row_table(runs, bound=set(), stretch=set())
+    assert table[2] == "| x_a | -0.00098 met on the schematic | **9.1 missed on the schematic** |"
+
+
 def test_document_keeps_the_lines_outside_the_table_and_reads_back(tmp_path):
     text = record.render(RUNS, bound={"transfer_typical"}, stretch=set(), date="2026-12-25")
     table = [ln for ln in text.splitlines() if ln.startswith("|")]

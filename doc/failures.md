@@ -312,3 +312,17 @@ exist yet).
   Fix: AVDD comes down beside AVSS, between Cf2 and CDN.
 - The ready detector's VBP gate track first ran the whole PMOS row beside MPL's AVSS gate track: VBP
   read 6.4 fF to AVSS (3.8 fF once the track ends just past MPC).
+
+## F22. The two-range core's operating points need ngspice's gmin stepping
+
+- Seen: in the transfer bench's DC sweep at tt on the two-range schematic, 45 of the 81 points log
+  "Dynamic gmin stepping failed", then "True gmin stepping completed" (`signoff sim
+  signoff/susmon.toml transfer --corner tt --schematic --samples 0`, run.log); the core before the
+  second range logged none (the same command on commit 9ff305a). Every figure still comes from a
+  converged operating point, and the figures match the stand-in tests' known answers.
+- Cause: the four switch drivers. With each driver replaced by an ideal copy of its input (a scratch
+  netlist, not committed) the same sweep logs no gmin stepping at all: Newton's first step from zero
+  does not settle the two inverters between VCCD's input and AVDD's rails, and ngspice's true gmin
+  stepping does.
+- Not changed: the operating point is found at every corner, sample and crossing run so far; a
+  `.nodeset` on the drivers' inner nodes would need the nets' names inside the flat extraction.
