@@ -59,52 +59,81 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 ## Results
 
 Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
-(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 0372608,
-2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that run's reports by
-`doc/results.py`. The model bench's rows (model_bw, model_psrr_1m, model_psrr_error) compare the
-behavioural model's closed loop with the extracted core's in the same run; the datasheet
-(doc/datasheet.md) has its figures at each corner and photocurrent.
+(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that
+run's reports by `doc/results.py`. signoff's own lines say "on the schematic" for these rows because the
+benches' standard-cell buffer of the switch inputs (the kit's sky130_fd_sc_hd__buf_2) is simulated from
+its SPICE netlist with no layout; the core is the extraction. The rows named `..._r2` are range 2's
+(100 kOhm, 0 to 8 uA), judged at every corner with the specification's limits; range_recovery and
+range_excursion are the range change's. The model bench's rows (model_bw, model_psrr_1m,
+model_psrr_error) compare the behavioural model's closed loop with the extracted core's in the same run,
+in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and photocurrent.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
-| slope | -0.2 to 0.2 % | -0.000301 | -0.00047 % at ff_hot; 4 values from -0.00047 to -0.000188 | extracted | met |
-| settle_rise | <= 1.5 us | 0.628864 | 0.829835 us at ss_hot; 4 values from 0.53165 to 0.82983 | extracted | met |
-| settle_fall | <= 1.5 us | 0.646052 | 0.819326 us at ss_hot; 4 values from 0.53685 to 0.81933 | extracted | met |
-| phase_margin | >= 55 deg | 73.3827 (Iph 0), 72.5692 (Iph 20u), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 12 values from 61.512 to 74.302 | extracted | met |
-| psrr_10k | >= 46 dB | 82.184 (Iph 0), 81.2756 (Iph 20u), 79.8348 (Iph 40u) | 73.09473 dB at ss_hot iph=40u; 12 values from 73.095 to 82.848 | extracted | met |
-| psrr_1m | >= 20 dB | 40.0569 (Iph 0), 39.1999 (Iph 20u), 37.8278 (Iph 40u) | 30.91392 dB at ss_hot iph=40u; 12 values from 30.914 to 40.71 | extracted | met |
-| offset | -15 to 15 mV | -3.364247 mV (mean and 3 sigma of the samples) | -3.364247 mV at tt, 3sigma of 30 samples; 2 values from -3.3642 to 3.0934 | extracted | met |
-| supply_current | <= 220 uA | 159.684 | 159.6838 uA at tt | extracted | met |
-| noise (stretch) | <= 4 nA rms | 6.23103 | 6.231032 nA rms (at most 4) at tt | extracted | not met |
-| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7671 dB at ss_cold | extracted | met |
-| transfer_typical | <= 8 mV | 0.037833 | 0.037833 mV at tt | extracted | met |
-| transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
-| startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
-| dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
-| model_bw | -10 to 10 % | 2.24 | 3.552 % at ss_cold; 4 values from 0.5868 to 3.552 | model, against the extracted core | met |
-| outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
-| psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
+| slope | -0.2 to 0.2 % | -0.000646 | -0.00104 % at ss_hot; 4 values from -0.00104 to -0.000606 | extracted | met |
+| settle_rise | <= 1.5 us | 0.629774 | 0.830548 us at ss_hot; 4 values from 0.53247 to 0.83055 | extracted | met |
+| settle_fall | <= 1.5 us | 0.647073 | 0.820704 us at ss_hot; 4 values from 0.53751 to 0.8207 | extracted | met |
+| phase_margin | >= 55 deg | 74.5025 (Iph 0), 74.0444 (Iph 20u), 73.7564 (Iph 40u) | 61.32681 deg at ff_hot iph=0; 12 values from 61.327 to 76.36 | extracted | met |
+| psrr_10k | >= 46 dB | 84.5738 (Iph 0), 82.3534 (Iph 20u), 79.927 (Iph 40u) | 71.92767 dB at ss_hot iph=40u; 12 values from 71.928 to 85.258 | extracted | met |
+| psrr_1m | >= 20 dB | 40.6946 (Iph 0), 39.528 (Iph 20u), 37.8182 (Iph 40u) | 30.41819 dB at ss_hot iph=40u; 12 values from 30.418 to 41.366 | extracted | met |
+| offset | -15 to 15 mV | -3.189194 mV (mean and 3 sigma of the samples) | -3.189194 mV at tt, 3sigma of 30 samples; 2 values from -3.1892 to 2.9682 | extracted | met |
+| supply_current | <= 220 uA | 161.401 | 161.4012 uA at tt | extracted | met |
+| noise (stretch) | <= 4 nA rms | 6.24936 | 6.249361 nA rms (at most 4) at tt | extracted | not met |
+| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7665 dB at ss_cold | extracted | met |
+| transfer_typical | <= 8 mV | 0.040579 | 0.040579 mV at tt | extracted | met |
+| transfer | <= 8 mV | 0.020046 | 0.079482 mV at ff_hot; 4 values from 0.008576 to 0.079482 | extracted | met |
+| startup | <= 30 us | 9.75139 (Iph 0), 9.74855 (Iph 20u), 9.74574 (Iph 40u) | 9.756884 us at ss_hot iph=40u; 12 values from 9.7328 to 9.7569 | extracted | met |
+| dpi_ugf | -15 to 15 % | -0.011 | -0.0359 % at ff_hot; 4 values from -0.0359 to 0.0066 | extracted | met |
+| model_bw | -10 to 10 % | 3.068 | 5.805 % at ss_cold; 4 values from -1.701 to 5.805 | model, against the extracted core | met |
+| logic_failures | <= 0 failures | none | there is no [[bench]] named logic yet | none (no bench) | not met (pending) |
+| reset_unknowns | <= 0 outputs | none | there is no [[bench]] named reset yet | none (no bench) | not met (pending) |
+| route_violations | <= 0 violations | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| setup_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| hold_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| setup_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| hold_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| outer_phase_margin (project's own row) | >= 55 deg | 61.2712 (Iph 0), 62.0553 (Iph 20u), 62.6493 (Iph 40u) | 57.42518 deg at ff_hot iph=0; 12 values from 57.425 to 65.904 | extracted | met |
+| psrr_hf (stretch) | >= 20 dB | 21.9309 (Iph 0), 21.0549 (Iph 20u), 20.3241 (Iph 40u) | 17.81352 dB (at least 20) at ss_cold iph=40u; 12 values from 17.814 to 21.931, 6 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
-| model_psrr_1m (project's own row) | >= 20 dB | 37.55 | 30.74 dB at ss_hot; 4 values from 30.74 to 39.03 | model, against the extracted core | met |
-| model_psrr_error (project's own row) | -3 to 3 dB | -0.2794 | -0.2794 dB at tt; 4 values from -0.2794 to -0.06616 | model, against the extracted core | met |
+| poweron (project's own row) | <= 20 us | 0.596435 (Iph 0), 0.254511 (Iph 20u), 0.486366 (Iph 40u) | 0.832371 us at ss_cold iph=40u; 12 values from 0.18014 to 0.83237 | extracted | met |
+| slope_r2 (project's own row) | -0.2 to 0.2 % | -0.000457 | -0.000776 % at ss_hot range=2; 4 values from -0.000776 to -0.000457 | extracted | met |
+| transfer_r2 (project's own row) | <= 8 mV | 0.580175 | 0.822932 mV at ss_hot range=2; 4 values from 0.58017 to 0.82293 | extracted | met |
+| settle_rise_r2 (project's own row) | <= 1.5 us | 1.03137 | 1.031372 us at tt range=2; 4 values from 0.88203 to 1.0314 | extracted | met |
+| settle_fall_r2 (project's own row) | <= 1.5 us | 1.06574 | 1.065743 us at tt range=2; 4 values from 0.81188 to 1.0657 | extracted | met |
+| phase_margin_r2 (project's own row) | >= 55 deg | 74.0791 (Iph 0), 73.8678 (Iph 4u), 74.0251 (Iph 8u) | 63.6501 deg at ff_hot iph=0 range=2; 12 values from 63.65 to 76.113 | extracted | met |
+| outer_phase_margin_r2 (project's own row) | >= 55 deg | 66.8966 (Iph 0), 66.9635 (Iph 4u), 67.0887 (Iph 8u) | 62.93726 deg at ff_hot iph=0 range=2; 12 values from 62.937 to 70.933 | extracted | met |
+| rhp_poles_r2 (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 4u), 0 (Iph 8u) | 0 poles at tt iph=0 range=2; 12 values from 0 to 0 | extracted | met |
+| psrr_10k_r2 (project's own row) | >= 46 dB | 88.6623 (Iph 0), 92.2044 (Iph 4u), 94.8604 (Iph 8u) | 77.52719 dB at ss_cold iph=0 range=2; 12 values from 77.527 to 99.074 | extracted | met |
+| psrr_1m_r2 (project's own row) | >= 20 dB | 34.8015 (Iph 0), 34.505 (Iph 4u), 33.799 (Iph 8u) | 28.98494 dB at ss_hot iph=8u range=2; 12 values from 28.985 to 34.819 | extracted | met |
+| psrr_hf_r2 (stretch) | >= 20 dB | 21.4646 (Iph 0), 21.098 (Iph 4u), 20.7786 (Iph 8u) | 18.39842 dB (at least 20) at ss_cold iph=8u range=2; 12 values from 18.398 to 21.465, 4 outside | extracted | not met |
+| noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
+| supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
+| range_recovery (project's own row) | <= 3 us | 1.3593 (Iph 4u, clock 100n), 1.05688 (Iph 4u, clock 20n), 1.45836 (Iph 8u, clock 100n), 1.15399 (Iph 8u, clock 20n) | 1.45836 us at tt iph=8u tclk=100n; 16 values from 0.94791 to 1.4584 | extracted | met |
+| range_excursion (project's own row) | <= 50 mV | 31.1149 (Iph 4u, clock 100n), 30.8205 (Iph 4u, clock 20n), 73.6516 (Iph 8u, clock 100n), 65.7983 (Iph 8u, clock 20n) | 74.60646 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.778 to 74.606, 8 outside | extracted | not met (pending) |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.17 | 29.15 dB at ss_hot; 4 values from 29.15 to 39.53 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | 0.8137 | -1.347 dB at ss_cold; 4 values from -1.347 to 0.8137 | model, against the extracted core | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
-| phase_margin_core (project's own row) | >= 55 deg | 73.3827 (Iph 0), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 6 values from 61.512 to 73.383 | extracted | met |
+| phase_margin_core (project's own row) | >= 55 deg | 74.5025 (Iph 0), 73.7564 (Iph 40u) | 61.32681 deg at ff_hot iph=0; 6 values from 61.327 to 74.503 | extracted | met |
 
-That run ended `SIGNOFF PASS` for signoff/susmon.toml and for signoff/susmon_core.toml (DRC in KLayout
-and Magic, LVS, extraction and its row). Its planted faults were all caught: rz_too_small (rows
-phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin), vbp_decoupling_to_avss (VBP's
-decoupling on AVSS: row model_psrr_1m, 12.1 to 19.0 dB) and, on the drawn core, pair_unit_wrong_side
-(LVS). The stretch rows noise and psrr_hf, which gate nothing, read under their limits and are listed in
-`signoff/pending` with their causes (doc/failures.md, F8 to F10). At the eleven crossings of the
-specification's ranges every locked row held (doc/crossings.md, `make crossings`). The long ripple
-records on the model are in doc/ripple.md (`make ripple`, outside CI). `make test` prints the pending
-list.
+That run ended `SIGNOFF OPEN` for signoff/susmon.toml and `SIGNOFF PASS` for signoff/susmon_core.toml
+(DRC in KLayout and Magic, LVS, extraction and its row). Open, and listed in `signoff/pending`: the range
+controller's seven locked rows (not built yet) and the project's row range_excursion, which the range
+change misses at 8 uA at every corner after three recorded attempts (doc/failures.md, F20). Its planted
+faults were all caught: rz_too_small (rows phase_margin and rhp_poles), cm2_across_stage3 (row
+phase_margin), vbp_decoupling_to_avss (VBP's decoupling on AVSS: row model_psrr_1m), sense1_at_in
+(range 1's sense switch on IN instead of X1, in the layout and the schematic: the locked slope row read
+0.88 to 1.28% at the four corners) and, on the drawn core, pair_unit_wrong_side (LVS). The stretch rows
+noise and psrr_hf (both ranges' psrr_hf), which gate nothing, read under their limits and are listed in
+`signoff/pending` with their causes (doc/failures.md, F8 to F10); range 2's noise_r2 meets its 4 nA rms.
+The crossings of the specification's ranges, both ranges and VCCD apart from AVDD, are in
+doc/crossings.md (`make crossings`). The long ripple records on the model are in doc/ripple.md (`make
+ripple`, outside CI, recorded before the second range). `make test` prints the pending list.
 
 ## Tools the project needs
 

@@ -4,7 +4,10 @@ Susmon turns the current of a laser's monitor photodiode, 0 to 40 uA, into 0.35 
 (0.35 to 1.15 V) for the laser power loop, and keeps that voltage clean while serializer logic beside it
 shakes the 1.8 V analog supply. It is a three-stage amplifier with reversed nested Miller compensation
 around a res_high_po feedback resistor and its MIM phase-lead capacitor, built of the kit's nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 alone, drawn in one Magic script (162.4 x 157.0 um).
+pfet_01v8, res_high_po and cap_mim_m3_1 alone, drawn in one Magic script (162.6 x 220.6 um). A second,
+sensitive range turns 0 to 8 uA into the same 0.35 to 1.15 V through 100 kOhm, its feedback resistor and
+capacitor switched at the input by Kelvin-connected NMOS switches (a force switch that carries the
+photocurrent, a sense switch that carries none), their gates driven from AVDD.
 
 Every figure in this sheet says where it comes from: **extracted** (ngspice on Magic's capacitance
 extraction of the drawn core, the netlist that every row is judged on), **schematic** (the xschem
@@ -13,14 +16,21 @@ from block simulations of the extracted core); and it names the run that made it
 
 In the CI run named under Characteristics (extracted, every corner unless named):
 
-- Transimpedance 20.0 kOhm at tt (res_high_po, 8 units); slope within 0.0005% of the resistor's own value
-- Loop phase margin at least 61.5 deg at the output, 57.9 deg on the transimpedance loop alone
-- Supply rejection at least 73.1 dB at 10 kHz and 30.9 dB at 1 MHz
-- 1% settling of 30 uA steps in 0.83 us or less; start-up 9.75 us from the start of a 10 us AVDD ramp
-- 160 uA from AVDD at Iph = 0 and tt, the 10 uA bias included
-- Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 3.6% of the extracted core's
+- Range 1: transimpedance 20.0 kOhm at tt (res_high_po, 8 units); slope within 0.0011% of the resistor's
+  own value (measured from FB to its foot X1, not through the force switch)
+- Range 2: 100 kOhm at tt (40 of the same units); slope within 0.0008% of Rf2's own value
+- Loop phase margin at least 61.3 deg at the output (63.7 deg in range 2), 57.4 deg on the
+  transimpedance loop alone (62.9 deg in range 2)
+- Supply rejection at least 71.9 dB at 10 kHz and 30.4 dB at 1 MHz (77.5 and 29.0 dB in range 2)
+- 1% settling of 30 uA steps in 0.83 us or less, of 6 uA steps in range 2 in 1.07 us or less; power-on in
+  0.83 us or less after a 1 us AVDD ramp
+- Range change (bench sources in the controller's order): back within 1% in 1.46 us or less; it
+  overshoots the two levels by 31 to 33 mV at 4 uA and 64 to 75 mV at 8 uA (the project's 50 mV row is
+  missed at 8 uA)
+- 161 uA from AVDD at Iph = 0 and tt in either range, the 10 uA bias included
+- Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 5.8% of the extracted core's
 - Under a 40 mV serializer pattern on AVDD: at most 7.2 mV p-p of error at OUT (model, ss_hot, 40 uA;
-  `make ripple`, below)
+  `make ripple`, below, recorded on the core before the second range)
 
 ## Pins
 
@@ -70,47 +80,73 @@ equals AVDD at each corner, and the crossings set them apart (doc/crossings.md).
 
 ## Characteristics
 
-Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run on a
-clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`; both configurations ended
-SIGNOFF PASS; every planted fault was caught: Rz cut to a sixth, on rows phase_margin and rhp_poles;
-Cm2 across stage 3, on phase_margin; VBP's decoupling on AVSS, on model_psrr_1m; and a pair unit wired to
-the wrong side, by LVS). "Figure at tt" is
-the typical corner (at 0, 20 and 40 uA where the row is judged at each); "worst" is over the four corners,
-as signoff prints it. The tables are typed out from that run's reports by `doc/results.py`. Netlist
-"extracted": ngspice on Magic's extraction of the drawn core; "model": the Verilog-A model's closed loop
-against the extracted core's, both in the same run. The specification names the offset row on the
-schematic with mismatch and the dc_gain row on the schematic; here both run on the extraction.
+Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`)
+(signoff/susmon.toml ended SIGNOFF OPEN, its open items the range controller's seven rows, which are not
+built yet, and the project's row range_excursion; signoff/susmon_core.toml ended SIGNOFF PASS). Every
+planted fault was caught: Rz cut to a sixth, on rows phase_margin and rhp_poles; Cm2 across stage 3, on
+phase_margin; VBP's decoupling on AVSS, on model_psrr_1m; range 1's sense switch on IN instead of X1, on
+slope (0.88 to 1.28%); and a pair unit wired to the wrong side, by LVS. "Figure at tt" is the typical
+corner (at each photocurrent and, for the range change, each clock where the row is judged at each);
+"worst" is over the four corners, as signoff prints it. The rows named `..._r2` are range 2's, with the
+specification's limits. The tables are typed out from that run's reports by `doc/results.py`. Netlist
+"extracted": ngspice on Magic's extraction of the drawn core (signoff's own lines say "on the schematic"
+because the benches' standard-cell buffer of the switch inputs has no layout); "model": the Verilog-A
+model's closed loop against the extracted core's, both in the same run, in range 1. The specification
+names the offset row on the schematic with mismatch and the dc_gain row on the schematic; here both run
+on the extraction.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
-| slope | -0.2 to 0.2 % | -0.000301 | -0.00047 % at ff_hot; 4 values from -0.00047 to -0.000188 | extracted | met |
-| settle_rise | <= 1.5 us | 0.628864 | 0.829835 us at ss_hot; 4 values from 0.53165 to 0.82983 | extracted | met |
-| settle_fall | <= 1.5 us | 0.646052 | 0.819326 us at ss_hot; 4 values from 0.53685 to 0.81933 | extracted | met |
-| phase_margin | >= 55 deg | 73.3827 (Iph 0), 72.5692 (Iph 20u), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 12 values from 61.512 to 74.302 | extracted | met |
-| psrr_10k | >= 46 dB | 82.184 (Iph 0), 81.2756 (Iph 20u), 79.8348 (Iph 40u) | 73.09473 dB at ss_hot iph=40u; 12 values from 73.095 to 82.848 | extracted | met |
-| psrr_1m | >= 20 dB | 40.0569 (Iph 0), 39.1999 (Iph 20u), 37.8278 (Iph 40u) | 30.91392 dB at ss_hot iph=40u; 12 values from 30.914 to 40.71 | extracted | met |
-| offset | -15 to 15 mV | -3.364247 mV (mean and 3 sigma of the samples) | -3.364247 mV at tt, 3sigma of 30 samples; 2 values from -3.3642 to 3.0934 | extracted | met |
-| supply_current | <= 220 uA | 159.684 | 159.6838 uA at tt | extracted | met |
-| noise (stretch) | <= 4 nA rms | 6.23103 | 6.231032 nA rms (at most 4) at tt | extracted | not met |
-| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7671 dB at ss_cold | extracted | met |
-| transfer_typical | <= 8 mV | 0.037833 | 0.037833 mV at tt | extracted | met |
-| transfer | <= 8 mV | 0.019983 | 0.079229 mV at ff_hot; 4 values from 0.003484 to 0.079229 | extracted | met |
-| startup | <= 30 us | 9.7504 (Iph 0), 9.74823 (Iph 20u), 9.74609 (Iph 40u) | 9.7504 us at tt iph=0; 12 values from 9.7218 to 9.7504 | extracted | met |
-| dpi_ugf | -15 to 15 % | -0.0081 | -0.032 % at ff_hot; 4 values from -0.032 to 0.0093 | extracted | met |
-| model_bw | -10 to 10 % | 2.24 | 3.552 % at ss_cold; 4 values from 0.5868 to 3.552 | model, against the extracted core | met |
-| outer_phase_margin (project's own row) | >= 55 deg | 61.7284 (Iph 0), 62.4565 (Iph 20u), 63.0033 (Iph 40u) | 57.9017 deg at ff_hot iph=0; 12 values from 57.902 to 66.21 | extracted | met |
-| psrr_hf (stretch) | >= 20 dB | 21.9947 (Iph 0), 21.0201 (Iph 20u), 20.2179 (Iph 40u) | 17.4989 dB (at least 20) at ss_cold iph=40u; 12 values from 17.499 to 21.995, 5 outside | extracted | not met |
+| slope | -0.2 to 0.2 % | -0.000646 | -0.00104 % at ss_hot; 4 values from -0.00104 to -0.000606 | extracted | met |
+| settle_rise | <= 1.5 us | 0.629774 | 0.830548 us at ss_hot; 4 values from 0.53247 to 0.83055 | extracted | met |
+| settle_fall | <= 1.5 us | 0.647073 | 0.820704 us at ss_hot; 4 values from 0.53751 to 0.8207 | extracted | met |
+| phase_margin | >= 55 deg | 74.5025 (Iph 0), 74.0444 (Iph 20u), 73.7564 (Iph 40u) | 61.32681 deg at ff_hot iph=0; 12 values from 61.327 to 76.36 | extracted | met |
+| psrr_10k | >= 46 dB | 84.5738 (Iph 0), 82.3534 (Iph 20u), 79.927 (Iph 40u) | 71.92767 dB at ss_hot iph=40u; 12 values from 71.928 to 85.258 | extracted | met |
+| psrr_1m | >= 20 dB | 40.6946 (Iph 0), 39.528 (Iph 20u), 37.8182 (Iph 40u) | 30.41819 dB at ss_hot iph=40u; 12 values from 30.418 to 41.366 | extracted | met |
+| offset | -15 to 15 mV | -3.189194 mV (mean and 3 sigma of the samples) | -3.189194 mV at tt, 3sigma of 30 samples; 2 values from -3.1892 to 2.9682 | extracted | met |
+| supply_current | <= 220 uA | 161.401 | 161.4012 uA at tt | extracted | met |
+| noise (stretch) | <= 4 nA rms | 6.24936 | 6.249361 nA rms (at most 4) at tt | extracted | not met |
+| dc_gain (stretch) | >= 100 dB | (row judged at ss_cold only) | 124.7665 dB at ss_cold | extracted | met |
+| transfer_typical | <= 8 mV | 0.040579 | 0.040579 mV at tt | extracted | met |
+| transfer | <= 8 mV | 0.020046 | 0.079482 mV at ff_hot; 4 values from 0.008576 to 0.079482 | extracted | met |
+| startup | <= 30 us | 9.75139 (Iph 0), 9.74855 (Iph 20u), 9.74574 (Iph 40u) | 9.756884 us at ss_hot iph=40u; 12 values from 9.7328 to 9.7569 | extracted | met |
+| dpi_ugf | -15 to 15 % | -0.011 | -0.0359 % at ff_hot; 4 values from -0.0359 to 0.0066 | extracted | met |
+| model_bw | -10 to 10 % | 3.068 | 5.805 % at ss_cold; 4 values from -1.701 to 5.805 | model, against the extracted core | met |
+| logic_failures | <= 0 failures | none | there is no [[bench]] named logic yet | none (no bench) | not met (pending) |
+| reset_unknowns | <= 0 outputs | none | there is no [[bench]] named reset yet | none (no bench) | not met (pending) |
+| route_violations | <= 0 violations | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| setup_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| hold_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| setup_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| hold_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| outer_phase_margin (project's own row) | >= 55 deg | 61.2712 (Iph 0), 62.0553 (Iph 20u), 62.6493 (Iph 40u) | 57.42518 deg at ff_hot iph=0; 12 values from 57.425 to 65.904 | extracted | met |
+| psrr_hf (stretch) | >= 20 dB | 21.9309 (Iph 0), 21.0549 (Iph 20u), 20.3241 (Iph 40u) | 17.81352 dB (at least 20) at ss_cold iph=40u; 12 values from 17.814 to 21.931, 6 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
-| model_psrr_1m (project's own row) | >= 20 dB | 37.55 | 30.74 dB at ss_hot; 4 values from 30.74 to 39.03 | model, against the extracted core | met |
-| model_psrr_error (project's own row) | -3 to 3 dB | -0.2794 | -0.2794 dB at tt; 4 values from -0.2794 to -0.06616 | model, against the extracted core | met |
+| poweron (project's own row) | <= 20 us | 0.596435 (Iph 0), 0.254511 (Iph 20u), 0.486366 (Iph 40u) | 0.832371 us at ss_cold iph=40u; 12 values from 0.18014 to 0.83237 | extracted | met |
+| slope_r2 (project's own row) | -0.2 to 0.2 % | -0.000457 | -0.000776 % at ss_hot range=2; 4 values from -0.000776 to -0.000457 | extracted | met |
+| transfer_r2 (project's own row) | <= 8 mV | 0.580175 | 0.822932 mV at ss_hot range=2; 4 values from 0.58017 to 0.82293 | extracted | met |
+| settle_rise_r2 (project's own row) | <= 1.5 us | 1.03137 | 1.031372 us at tt range=2; 4 values from 0.88203 to 1.0314 | extracted | met |
+| settle_fall_r2 (project's own row) | <= 1.5 us | 1.06574 | 1.065743 us at tt range=2; 4 values from 0.81188 to 1.0657 | extracted | met |
+| phase_margin_r2 (project's own row) | >= 55 deg | 74.0791 (Iph 0), 73.8678 (Iph 4u), 74.0251 (Iph 8u) | 63.6501 deg at ff_hot iph=0 range=2; 12 values from 63.65 to 76.113 | extracted | met |
+| outer_phase_margin_r2 (project's own row) | >= 55 deg | 66.8966 (Iph 0), 66.9635 (Iph 4u), 67.0887 (Iph 8u) | 62.93726 deg at ff_hot iph=0 range=2; 12 values from 62.937 to 70.933 | extracted | met |
+| rhp_poles_r2 (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 4u), 0 (Iph 8u) | 0 poles at tt iph=0 range=2; 12 values from 0 to 0 | extracted | met |
+| psrr_10k_r2 (project's own row) | >= 46 dB | 88.6623 (Iph 0), 92.2044 (Iph 4u), 94.8604 (Iph 8u) | 77.52719 dB at ss_cold iph=0 range=2; 12 values from 77.527 to 99.074 | extracted | met |
+| psrr_1m_r2 (project's own row) | >= 20 dB | 34.8015 (Iph 0), 34.505 (Iph 4u), 33.799 (Iph 8u) | 28.98494 dB at ss_hot iph=8u range=2; 12 values from 28.985 to 34.819 | extracted | met |
+| psrr_hf_r2 (stretch) | >= 20 dB | 21.4646 (Iph 0), 21.098 (Iph 4u), 20.7786 (Iph 8u) | 18.39842 dB (at least 20) at ss_cold iph=8u range=2; 12 values from 18.398 to 21.465, 4 outside | extracted | not met |
+| noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
+| supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
+| range_recovery (project's own row) | <= 3 us | 1.3593 (Iph 4u, clock 100n), 1.05688 (Iph 4u, clock 20n), 1.45836 (Iph 8u, clock 100n), 1.15399 (Iph 8u, clock 20n) | 1.45836 us at tt iph=8u tclk=100n; 16 values from 0.94791 to 1.4584 | extracted | met |
+| range_excursion (project's own row) | <= 50 mV | 31.1149 (Iph 4u, clock 100n), 30.8205 (Iph 4u, clock 20n), 73.6516 (Iph 8u, clock 100n), 65.7983 (Iph 8u, clock 20n) | 74.60646 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.778 to 74.606, 8 outside | extracted | not met (pending) |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.17 | 29.15 dB at ss_hot; 4 values from 29.15 to 39.53 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | 0.8137 | -1.347 dB at ss_cold; 4 values from -1.347 to 0.8137 | model, against the extracted core | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 0372608, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
-| phase_margin_core (project's own row) | >= 55 deg | 73.3827 (Iph 0), 72.0926 (Iph 40u) | 61.51197 deg at ff_hot iph=0; 6 values from 61.512 to 73.383 | extracted | met |
+| phase_margin_core (project's own row) | >= 55 deg | 74.5025 (Iph 0), 73.7564 (Iph 40u) | 61.32681 deg at ff_hot iph=0; 6 values from 61.327 to 74.503 | extracted | met |
 
 ## The behavioural model against the transistors
 
@@ -120,26 +156,27 @@ model and on the transistors. Its figures in the CI run named above, typed out b
 
 | corner | Iph | bandwidth, transistors (MHz) | bandwidth, model (MHz) | error (%) | 1 MHz rejection, transistors (dB) | 1 MHz rejection, model (dB) | error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 uA | 2.2108 | 2.2566 | 2.07 | 40.06 | 39.79 | -0.2659 |
-| tt | 20 uA | 2.1723 | 2.2189 | 2.146 | 39.2 | 38.93 | -0.274 |
-| tt | 40 uA | 2.1441 | 2.1921 | 2.24 | 37.83 | 37.55 | -0.2794 |
-| ss_cold | 0 uA | 1.858 | 1.924 | 3.552 | 40.2 | 40.24 | 0.03556 |
-| ss_cold | 20 uA | 1.8375 | 1.9012 | 3.468 | 38.78 | 38.76 | -0.02279 |
-| ss_cold | 40 uA | 1.8203 | 1.8807 | 3.318 | 36.02 | 35.95 | -0.06616 |
-| ss_hot | 0 uA | 1.6896 | 1.7267 | 2.196 | 36.19 | 36.08 | -0.1057 |
-| ss_hot | 20 uA | 1.665 | 1.7012 | 2.177 | 34.85 | 34.71 | -0.1376 |
-| ss_hot | 40 uA | 1.6389 | 1.6754 | 2.23 | 30.91 | 30.74 | -0.1755 |
-| ff_hot | 0 uA | 2.8523 | 2.8372 | -0.5286 | 40.71 | 40.6 | -0.109 |
-| ff_hot | 20 uA | 2.7687 | 2.7744 | 0.2064 | 40.06 | 39.94 | -0.117 |
-| ff_hot | 40 uA | 2.7148 | 2.7307 | 0.5868 | 39.16 | 39.03 | -0.1277 |
+| tt | 0 uA | 2.2223 | 2.27 | 2.144 | 40.69 | 41.51 | 0.8137 |
+| tt | 20 uA | 2.1832 | 2.2403 | 2.619 | 39.53 | 39.48 | -0.05203 |
+| tt | 40 uA | 2.1539 | 2.22 | 3.068 | 37.82 | 37.17 | -0.6463 |
+| ss_cold | 0 uA | 1.8676 | 1.9591 | 4.9 | 40.79 | 42.09 | 1.301 |
+| ss_cold | 20 uA | 1.8457 | 1.9452 | 5.391 | 38.68 | 37.99 | -0.6915 |
+| ss_cold | 40 uA | 1.8274 | 1.9335 | 5.805 | 35.26 | 33.92 | -1.347 |
+| ss_hot | 0 uA | 1.7004 | 1.7559 | 3.264 | 36.46 | 36.72 | 0.2512 |
+| ss_hot | 20 uA | 1.6742 | 1.7427 | 4.09 | 34.68 | 33.72 | -0.9619 |
+| ss_hot | 40 uA | 1.6477 | 1.7269 | 4.804 | 30.42 | 29.15 | -1.268 |
+| ff_hot | 0 uA | 2.8713 | 2.8225 | -1.701 | 41.37 | 42.14 | 0.7729 |
+| ff_hot | 20 uA | 2.7845 | 2.7708 | -0.4893 | 40.54 | 40.97 | 0.4272 |
+| ff_hot | 40 uA | 2.73 | 2.7355 | 0.2043 | 39.45 | 39.53 | 0.07555 |
 
-The model's bandwidth reads -0.5 to +3.6% from the transistors' on the extraction and within 0.2% on the schematic (`signoff
-sim ... model --corner tt --schematic`, 2026-12-25): the difference is the drawn feedback network's wiring
-and resistor capacitance, which the model's loop (the feedback leaf's Rf and Cf) does not have. The rows:
+The model's bandwidth reads -1.7 to +5.8% from the transistors' on the extraction of the two-range core
+(-0.5 to +3.6% on the core before the second range, within 0.2% on the schematic there): the difference
+is the drawn feedback network's wiring and resistor capacitance, now with range 2's forty units and
+switches on the same nets, which the model's loop (the feedback leaf's schematic) does not have. The rows:
 model_bw (locked, within 10%), model_psrr_1m (the model's least 1 MHz rejection, at least 20 dB) and
 model_psrr_error (within 3 dB of the transistors'); all met at every corner. The planted fault
-vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 MHz rejection to 12.1 to
-19.0 dB in that run and is caught by model_psrr_1m; it moves the bandwidth figure by under 0.02 points.
+vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 MHz rejection to 11.6 to
+18.5 dB in that run and is caught by model_psrr_1m.
 
 ## Crossings and mismatch
 
@@ -170,11 +207,13 @@ by `layout/render.py`.
 | ![noise](plot_noise.png) | ![ripple spectrum](ripple_spectrum.png) |
 | Input-referred noise density (extracted) | Spectrum of a ripple record's output error (model and extracted) |
 | ![layout](layout.png) | |
-| The drawn core, 162.4 x 157.0 um | |
+| The drawn core, 162.6 x 220.6 um (both ranges) | |
 
 ## Serializer ripple on AVDD
 
-`make ripple` (model/ripple.py; the run of 2026-12-25 that doc/ripple.md records, 35.5 min, no failure)
+These records were made on the core before the second range (commit 0372608; the amplifier, its bias,
+Cf1 and Rf1 are the same, range 2, the switches and the drivers were not there) and have not been run
+again. `make ripple` (model/ripple.py; the run of 2026-12-25 that doc/ripple.md records, 35.5 min, no failure)
 puts a seeded serializer pattern on the AVDD source: random NRZ data at 312.5 MHz in frames of 0.8 us
 (bursts of 40 to 90% of a frame, then idle), drooping the source 15 mV in a burst and 40 mV in a symbol
 with a data transition, with 0.4 ns edges (16.4 mV ac rms; its largest line 13.1 mV at the 1.25 MHz frame
@@ -303,14 +342,22 @@ controller's start-up count after RDY then covers the amplifier's own start-up.
 ## Not built, and not met
 
 - The range controller (Susmon architecture, section 11) is not built: its seven locked rows are pending,
-  and the range change is driven by bench sources in the controller's order.
-- Stretch row noise (at most 4 nA rms from 1 kHz to 2 MHz, tt): 6.23 nA rms on the extracted core. The
-  larger Cm1 and Cm2 that the phase margin at the stage-3 drains needs refer stage 2's and the bias's
-  noise to the input through less stage-1 gain (doc/failures.md, F9, three attempts).
-- The project's stretch row psrr_hf (at least 20 dB from 1 to 200 MHz): 17.5 dB at ss_cold, 40 uA on the
-  extracted core; AVDD reaches N2 through the stage-2 load and N2's wiring (doc/failures.md, F8 and F10).
+  and the range change is driven by bench sources in the controller's order. RDY and the switch inputs
+  are the pins it will use.
+- The project's row range_excursion (at most 50 mV beyond the two ranges' levels in a range change):
+  64 to 75 mV at 8 uA at every corner (worst 74.6 mV at ff_hot with 10 MHz steps, extracted), 31 to 33 mV
+  at 4 uA. While both force switches are on, OUT reads Iph x (Rf1 || Rf2), 27 mV under range 1's level
+  at 8 uA, and the 0.64 V step that follows overshoots by 5 to 10% (doc/failures.md, F20, three attempts).
+- Stretch row noise (at most 4 nA rms from 1 kHz to 2 MHz, tt): 6.25 nA rms in range 1 on the extracted
+  core (3.81 nA rms in range 2). The larger Cm1 and Cm2 that the phase margin at the stage-3 drains needs
+  refer stage 2's and the bias's noise to the input through less stage-1 gain (doc/failures.md, F9, three
+  attempts).
+- The project's stretch rows psrr_hf and psrr_hf_r2 (at least 20 dB from 1 to 200 MHz): 17.8 dB at
+  ss_cold, 40 uA, and 18.4 dB at ss_cold, 8 uA in range 2, on the extracted core; AVDD reaches N2 through
+  the stage-2 load and N2's wiring (doc/failures.md, F8 and F10).
 - The behavioural model has no noise, and its supply path is one gain, one zero and one pole, fitted up
   to ten times the open-loop unity-gain frequency: above about 30 MHz its supply rejection is not the
-  transistors' (the ripple records compare the two on the same input).
+  transistors' (the ripple records compare the two on the same input). It is fitted and compared in
+  range 1 only.
 
 signoff/pending lists each of these; `make test` prints it.
