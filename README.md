@@ -131,8 +131,9 @@ phase_margin), vbp_decoupling_to_avss (VBP's decoupling on AVSS: row model_psrr_
 0.88 to 1.28% at the four corners) and, on the drawn core, pair_unit_wrong_side (LVS). The stretch rows
 noise and psrr_hf (both ranges' psrr_hf), which gate nothing, read under their limits and are listed in
 `signoff/pending` with their causes (doc/failures.md, F8 to F10); range 2's noise_r2 meets its 4 nA rms.
-The crossings of the specification's ranges, both ranges and VCCD apart from AVDD, are in
-doc/crossings.md (`make crossings`). The long ripple records on the model are in doc/ripple.md (`make
+At the thirteen crossings of the specification's ranges (both ranges, and VCCD apart from AVDD at two
+of them) every locked row held; range_excursion and the stretch rows psrr_hf and psrr_hf_r2 missed there
+as at the corners (doc/crossings.md, `make crossings`, 2026-12-25, on the extracted core). The long ripple records on the model are in doc/ripple.md (`make
 ripple`, outside CI, recorded before the second range). `make test` prints the pending list.
 
 ## Tools the project needs

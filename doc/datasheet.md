@@ -181,14 +181,24 @@ vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 
 ## Crossings and mismatch
 
 The corners above are the signed-off ones. Outside CI, each block's shortest bench ran once at the
-eleven crossings of the specification's ranges (`make crossings`, 2026-12-25, on the extracted core;
-doc/crossings.md holds every line): every locked row held at every crossing; the phase margins stayed at
-61.2 deg or more (outer loop 57.8 deg or more); settling at 0.82 us or less. The project's stretch row
-psrr_hf (20 dB from 1 to 200 MHz) read 17.1 to 19.8 dB at eight of them (below).
+thirteen crossings of the specification's ranges (`make crossings`, 2026-12-25, on the extracted
+two-range core, each bench at its rows' photocurrents in both ranges; doc/crossings.md holds the table
+and every line): eleven crossings of process, supply, temperature and passives with VCCD equal to AVDD,
+and two at ff, 85 C with VCCD apart from AVDD (1.98 V against 1.62 V, and the other way round). Every
+locked row held at every crossing (171 runs, none without figures; transfer_typical, a tt-only row, is
+judged there too and misses as the resistor moves). The phase margins stayed at 58.7 deg or more (outer
+loop 56.9 deg; range 2 61.2 and 62.6 deg); settling at 0.82 us or less (range 2 0.97 us); power-on at
+0.86 us or less; the range change recovered in 1.38 us or less. Missed: the project's range_excursion at
+8 uA at all thirteen (66.2 to 76.1 mV), and the stretch rows psrr_hf (17.3 to 20.6 dB, under 20 dB at
+ten) and psrr_hf_r2 (18.1 to 21.1 dB, under at eight).
+
+With VCCD apart from AVDD, the switch driver (its own bench) drew 19.5 pA with A low and 64.7 pA with A
+high at AVDD 1.98 V and VCCD 1.62 V, and 13.9 and 8.3 pA at AVDD 1.62 V and VCCD 1.98 V (budget 1 uA a
+driver); the whole core drew 162.4 and 161.1 uA there in either range.
 
 Mismatch: the offset row runs 30 fixed-seed samples of the kit's mismatch models on the extracted core.
-In the CI run named above, mean and three sigma reached -3.36 mV at tt; in `make crossings` the same 30
-samples at ss_cold and ff_hot gave -3.22 mV and -3.33 mV (sigma 1.03 and 1.08 mV), against 15 mV.
+In the CI run named above, mean and three sigma reached -3.19 mV at tt; in `make crossings` the same 30
+samples at ss_cold and ff_hot gave -3.02 and -3.15 mV, against 15 mV.
 
 ## Plots
 

@@ -324,5 +324,6 @@ exist yet).
   netlist, not committed) the same sweep logs no gmin stepping at all: Newton's first step from zero
   does not settle the two inverters between VCCD's input and AVDD's rails, and ngspice's true gmin
   stepping does.
-- Not changed: the operating point is found at every corner, sample and crossing run so far; a
+- Not changed: the operating point is found at every corner, sample and crossing (the CI run of
+  2c320da and `make crossings` of 2026-12-25: no run without figures); a
   `.nodeset` on the drivers' inner nodes would need the nets' names inside the flat extraction.
