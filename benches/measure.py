@@ -166,8 +166,8 @@ def transfer_figures(iph, vout, vfb, vfoot, ifb, ref=0.35, r_nominal=20e3,
     """Figures of the transfer bench.
 
     Rf is the least-squares slope of V(FB) - V(foot) against the feedback current I(FB) over the span,
-    the resistor's own value in the circuit (its foot Xk inside the feedback network, never IN). slope_error_pct compares the least-squares slope of
-    V(OUT) against Iph over the same span with it; abs_error_mv is the worst distance from
+    the resistor's own value in the circuit (its foot Xk inside the feedback network, never IN).
+    slope_error_pct compares the least-squares slope of V(OUT) against Iph over the same span with it; abs_error_mv is the worst distance from
     0.35 V + Iph x 20 kOhm over the full sweep, rel_error_mv from 0.35 V + Iph x Rf.
     """
     iph, vout, vfb, vfoot, ifb = (np.asarray(a, dtype=float) for a in (iph, vout, vfb, vfoot, ifb))

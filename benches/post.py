@@ -26,8 +26,8 @@ R_NOMINAL = 20e3    # Ohm, the nominal transimpedance (Susmon specification, sec
 PSRR_HF_BAND = (1e6, 200e6)   # Hz, the band of worst_db (the project's row psrr_hf)
 # The two ranges (Susmon architecture, section 11): nominal Rf, the slope's span and the full sweep.
 RANGES = {
-    1: {"rf": 20e3, "span": (5e-6, 35e-6), "full": (0.0, 40e-6), "step": (5e-6, 35e-6)},
-    2: {"rf": 100e3, "span": (1e-6, 7e-6), "full": (0.0, 8e-6), "step": (1e-6, 7e-6)},
+    1: {"rf": 20e3, "span": (5e-6, 35e-6), "full": (0.0, 40e-6)},
+    2: {"rf": 100e3, "span": (1e-6, 7e-6), "full": (0.0, 8e-6)},
 }
 
 
@@ -149,8 +149,8 @@ def _start_target(d):
 
     Rf in the same circuit: (V(FB) - V(X1)) / I(FB) at the record's end, through the 0 V sense
     source from OUT to FB, X1 the foot of range 1's resistor (not IN: the force switch between X1
-    and IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under 0.3 mV for Rf up to
-    30 kOhm, and the target is REF alone.
+    and IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under
+    0.3 mV for Rf up to 30 kOhm, and the target is REF alone.
     """
     iph = float(d["iph"][-1])
     if abs(iph) > 10e-9:
