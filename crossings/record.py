@@ -4,8 +4,8 @@
     python crossings/record.py --from-doc doc/crossings.md
 
 Each bench runs once at each crossing through `signoff sim`, at its rows' own photocurrents and ranges
-(the ceiling bench at 40 uA alone), and the offset bench's 30 mismatch samples run at ss_cold and ff_hot. The document's table has a
-line for each crossing and a column for each row that signoff judged: a cell is the figure that signoff
+(the ceiling bench at 40 uA alone), and the offset bench's 30 mismatch samples run at ss_cold and
+ff_hot. The document's table has a line for each crossing and a column for each row that signoff judged: a cell is the figure that signoff
 printed on that row's line (the worst of the crossing's runs) and its verdict. Under the table, a plain
 code block keeps every line that signoff printed for each run, as it printed them: the bench's figures
 and its rows' verdicts. A run that prints no figures is recorded as failed. The date heads the file.
@@ -42,13 +42,18 @@ def crossings() -> list[str]:
     return re.findall(r'^name = "(x_[a-z0-9_]+)"', text, flags=re.M)
 
 
-def corner_bound_rows() -> set[str]:
-    """Rows that the specification sets at named corners only (a `corners` key): `signoff sim` judges
-    them at any corner it is given, so their verdicts at a crossing are printed but not counted."""
+def spec_rows() -> list[dict]:
+    """Every [[spec]] row of the locked limits and of the configuration."""
     rows = []
     for name in ("signoff/susmon.limits.toml", "signoff/susmon.toml"):
         rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return {row["name"] for row in rows if "corners" in row}
+    return rows
+
+
+def corner_bound_rows() -> set[str]:
+    """Rows that the specification sets at named corners only (a `corners` key): `signoff sim` judges
+    them at any corner it is given, so their verdicts at a crossing are printed but not counted."""
+    return {row["name"] for row in spec_rows() if "corners" in row}
 
 
 def is_miss(line: str, bound: set) -> bool:
@@ -60,10 +65,7 @@ def is_miss(line: str, bound: set) -> bool:
 
 def stretch_rows() -> set[str]:
     """Rows marked stretch in the configuration: they gate nothing, but their misses are counted."""
-    rows = []
-    for name in ("signoff/susmon.limits.toml", "signoff/susmon.toml"):
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return {row["name"] for row in rows if row.get("stretch")}
+    return {row["name"] for row in spec_rows() if row.get("stretch")}
 
 
 ROW_LINE = re.compile(r"row (\w+), (met|missed|not measured)([^:]*): (.*)$")
@@ -201,10 +203,10 @@ def run_group(jobs):
 
 
 def run(config, bench, corner, at, samples):
-    """One `signoff sim` run; at is None, a photocurrent list ("0,40u") or a list of --at settings."""
+    """One `signoff sim` run; at is None (the rows' own photocurrents) or a photocurrent list ("40u")."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
-    for setting in ([f"iph={at}"] if isinstance(at, str) else at or []):
-        cmd += ["--at", setting]
+    if at:
+        cmd += ["--at", f"iph={at}"]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     lines = [ln.strip() for ln in proc.stdout.splitlines()
              if ln.startswith(f"{bench} ") or ln.startswith("row ")]

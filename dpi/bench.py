@@ -38,9 +38,10 @@ AC = (50, 1.0, 1e10)      # points per decade, start, stop (Hz)
 # first (Kron reduction at each frequency, exact), so the graph stays small on the extracted netlist,
 # whose coupling capacitances would otherwise join every node to every other and multiply the loops.
 KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
-# The nodes that `python -m dpi size` keeps in the closed loop's graph: the dpi bench's, the nodes that
-# the probe's loop gain reads (the supply, the stage-3 sink's cascode nodes, the feedback feet and the
-# resistors' substrate nodes), and no node of the switch drivers, the buffers or Rf2's chain.
+# The nodes that `python -m dpi size` keeps in the closed loop's graph: the dpi bench's and the probe's
+# neighbours that its loop gain reads (the supply, the stage-3 sink's cascode nodes, the feedback feet,
+# and the substrate nodes of the two resistor units on FB, RF1 and R2U40); no node of the switch
+# drivers or the buffers, and none inside the resistors' chains.
 SIZE_KEEP = KEEP + ("avdd", "xdut.vbnc", "xdut.xs3.ns", "xdut.xfb.x1", "xdut.xfb.x2", "xdut.xfb.xrf1.rb",
                      "xdut.xfb.xr2u40.rb")
 
