@@ -12,8 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep dpi stability model
 
-.PHONY: all setup netlists layout model layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
-all: setup netlists layout model table
+.PHONY: all setup netlists layout model logic layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
+all: setup netlists layout model logic table
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -53,6 +53,13 @@ build/model/susmon_amp.osdi: model/susmon_amp.va
 	mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	test -s $@
+
+# The range controller (logic/susmon_ctrl.sv) compiled by Icarus for ngspice's d_cosim: the benches in
+# which the controller acts load build/logic/susmon_ctrl_cosim.vvp.
+logic: build/logic/susmon_ctrl_cosim.vvp
+build/logic/susmon_ctrl_cosim.vvp: logic/susmon_ctrl.sv logic/susmon_ctrl_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ -s susmon_ctrl_cosim $^
 
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
