@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep dpi stability model
 
-.PHONY: all setup netlists layout model logic layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
+.PHONY: all setup netlists layout model logic reset flow layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model logic table
 
 setup: $(VENV)/.done
@@ -60,6 +60,19 @@ logic: build/logic/susmon_ctrl_cosim.vvp
 build/logic/susmon_ctrl_cosim.vvp: logic/susmon_ctrl.sv logic/susmon_ctrl_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ -s susmon_ctrl_cosim $^
+
+# The controller's reset test in Icarus (signoff's bench reset runs logic/reset.sh, which compiles it here):
+# random asynchronous inputs and resets, X or Z outputs counted.
+reset:
+	bash logic/reset.sh
+build/logic/susmon_ctrl_reset_tb.vvp: logic/susmon_ctrl.sv logic/susmon_ctrl_reset_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ -s susmon_ctrl_reset_tb $^
+
+# The controller on the stock OpenROAD flow (sky130hd, slow and fast corners), built in build/flow; prints
+# each corner's slack, the routing violations, the cells and their area.
+flow: setup
+	bash logic/flow.sh
 
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
