@@ -4,7 +4,9 @@ from block simulations of the transistors, and the `model` bench that compares t
 Modules:
     fit      parameters from block simulations; the figures that compare model and transistors
     bench    the `model` bench of the sign-off configuration: block simulations at 0, 20 and 40 uA,
-             the fit, and the closed loop on the model and on the transistors
+             the fit, and the closed loop on the model and on the transistors in both ranges
+    logic    the `logic` bench: the range controller (d_cosim) around the fitted model, checked at
+             every clock
 """
 
 

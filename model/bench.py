@@ -14,12 +14,15 @@ drawn core's extraction, or its schematic with --schematic) and the common bench
 2. the fit (model/fit.py) of every parameter of model/susmon_amp.va from those runs, nothing typed in;
 3. the closed loop as in susmon, once on the transistors and once on the model with the kit's Rf and
    Cf (the susmon_feedback leaf), the photodiode and the load: the transimpedance V(OUT) / Iph and the
-   supply rejection V(AVDD) / V(OUT).
+   supply rejection V(AVDD) / V(OUT);
+4. the same closed loops in range 2 (the range-2 switch inputs) at 0, 4 and 8 uA, with the card of
+   step 2 (the amplifier is the same in both ranges): the transimpedance alone.
 
 It prints, at each photocurrent, the closed-loop -3 dB bandwidth of both and its error, and the 1 MHz
-supply-rejection error in dB, then
+supply-rejection error in dB; in range 2 the bandwidths and their error; then
 
     bw_error_pct       the bandwidth error of largest magnitude of the three (row model_bw)
+    bw_error_r2_pct    range 2's bandwidth error of largest magnitude of its three (row model_bw_r2)
     psrr_1m_error_db   the 1 MHz rejection error of largest magnitude (model less transistors)
     psrr_1m_db         the model's least 1 MHz rejection of the three
 
@@ -43,12 +46,13 @@ from . import ModelError
 from .fit import Block, bandwidth_3db, fit_point, model_card, model_parameters, rejection_db, worst
 
 IPH = (0.0, 20e-6, 40e-6)
+IPH_R2 = (0.0, 4e-6, 8e-6)     # range 2's bandwidth comparison (0 to 8 uA)
 COMMON = Path("benches") / "common.inc"
 RANGE_INC = Path("benches") / "range.inc"
 FEEDBACK = Path("build") / "netlist" / "susmon_feedback.spice"
 DRIVER = Path("build") / "netlist" / "susmon_driver.spice"
-# The model is fitted and compared in range 1 (20 kOhm): the switch inputs as range.inc sets them, from
-# VCCD through the standard-cell buffers of the common bench.
+# The model is fitted in range 1 (20 kOhm) and compared in both ranges: the switch inputs as range.inc
+# sets them, from VCCD through the standard-cell buffers of the common bench.
 RANGE = 1
 OSDI = Path("build") / "model" / "susmon_amp.osdi"
 C_LOAD, R_LOAD, C_PD, R_PD = 5e-12, 100e3, 2e-12, 50e6     # as benches/common.inc writes them
@@ -130,15 +134,16 @@ class Inputs:
                 raise ModelError(f"{what} is not at {p}")
         self.vdd = _env_float("SIGNOFF_VDD")
 
-    def includes(self, transistors=True):
+    def includes(self, transistors=True, rng=RANGE):
         lines = [f".include {self.header}"]
         if transistors:
             lines.append(f".include {self.netlist}")
             if self.core:
                 lines.append(f".include {self.core}")
         lines.append(f".include {self.common}")
-        lines.append(f".param range={RANGE}")
-        lines.append(f".include {self.range_inc}")
+        if rng is not None:
+            lines.append(f".param range={rng}")
+            lines.append(f".include {self.range_inc}")
         return "\n".join(lines)
 
 
@@ -218,38 +223,40 @@ def swing_deck(inp: Inputs) -> str:
     ])
 
 
-def loop_control(tag: str) -> str:
-    return "\n".join([
-        AC_LOOP,
-        f"wrdata {tag}_zt.dat v(out)",
-        "alter ipd ac=0",
-        "alter vavdd ac=1",
-        AC_LOOP,
-        f"wrdata {tag}_sup.dat v(out) v(avdd)",
-    ])
+def loop_control(tag: str, supply: bool = True) -> str:
+    lines = [AC_LOOP, f"wrdata {tag}_zt.dat v(out)"]
+    if supply:
+        lines += ["alter ipd ac=0", "alter vavdd ac=1", AC_LOOP, f"wrdata {tag}_sup.dat v(out) v(avdd)"]
+    return "\n".join(lines)
 
 
-def transistor_loop_deck(inp: Inputs, iph: float) -> str:
-    tag = f"tr_{_label(iph)}"
+def _loop_tag(kind: str, iph: float, rng: int) -> str:
+    return f"{kind}_{_label(iph)}" if rng == RANGE else f"{kind}_r{rng}_{_label(iph)}"
+
+
+def transistor_loop_deck(inp: Inputs, iph: float, rng: int = RANGE) -> str:
+    tag = _loop_tag("tr", iph, rng)
     return "\n".join([
-        f"* model bench: the closed loop on the transistors (OUT, CM and FB joined), Iph = {iph:g} A",
-        inp.includes(),
+        f"* model bench: the closed loop on the transistors (OUT, CM and FB joined), range {rng}, "
+        f"Iph = {iph:g} A",
+        inp.includes(rng=rng),
         f".param iph={iph:g} iph_ac=1",
         SOURCES,
         TRANSISTOR_LOOP,
         CONTROL_HEAD + "op",
-        loop_control(tag),
+        loop_control(tag, supply=rng == RANGE),
         ".endc",
         ".end",
         "",
     ])
 
 
-def model_loop_deck(inp: Inputs, iph: float, card: str) -> str:
-    tag = f"va_{_label(iph)}"
+def model_loop_deck(inp: Inputs, iph: float, card: str, rng: int = RANGE) -> str:
+    tag = _loop_tag("va", iph, rng)
     return "\n".join([
-        f"* model bench: the closed loop on susmon_amp with the kit's Rf and Cf, Iph = {iph:g} A",
-        inp.includes(transistors=False),
+        f"* model bench: the closed loop on susmon_amp with the kit's Rf and Cf, range {rng}, "
+        f"Iph = {iph:g} A",
+        inp.includes(transistors=False, rng=rng),
         f".include {inp.feedback}",
         f".include {inp.driver}",
         f".param iph={iph:g} iph_ac=1",
@@ -259,7 +266,7 @@ def model_loop_deck(inp: Inputs, iph: float, card: str) -> str:
         ".control",
         f"pre_osdi {inp.osdi}",
         CONTROL_HEAD.replace(".control\n", "") + "op",
-        loop_control(tag),
+        loop_control(tag, supply=rng == RANGE),
         ".endc",
         ".end",
         "",
@@ -321,18 +328,23 @@ def swing(inp: Inputs):
     return lo, hi
 
 
-def closed_loop(inp: Inputs, tag: str):
+def closed_loop(inp: Inputs, tag: str, supply: bool = True):
+    """(bandwidth, 1 MHz rejection, (f, transimpedance, supply gain)); without the supply run (range 2)
+    the rejection and the supply gain are None."""
     f, zt = _read(inp, f"{tag}_zt.dat", ["v(out)"])
+    bw = bandwidth_3db(f, zt["v(out)"], F_REF)
+    if not supply:
+        return bw, None, (f, zt["v(out)"], None)
     f2, sup = _read(inp, f"{tag}_sup.dat", ["v(out)", "v(avdd)"])
     if not np.array_equal(f, f2):
         raise ModelError(f"the closed-loop runs {tag} are not on one frequency grid")
-    bw = bandwidth_3db(f, zt["v(out)"], F_REF)
     psrr = rejection_db(f2, sup["v(out)"], sup["v(avdd)"], F_PSRR)
     return bw, psrr, (f, zt["v(out)"], sup["v(out)"] / sup["v(avdd)"])
 
 
-def run(out=sys.stdout):
-    inp = Inputs()
+def fit(inp: Inputs):
+    """The block simulations at 0, 20 and 40 uA and the swing, and the fit: (points, parameters, card).
+    The card is also written to $SIGNOFF_DIR/susmon_amp.model."""
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     points, ops = [], []
     for iph in IPH:
@@ -346,15 +358,29 @@ def run(out=sys.stdout):
     (inp.workdir / "susmon_amp.model").write_text(
         f"* susmon_amp's parameters fitted by the model bench at corner {corner} (generated; "
         f"model/bench.py)\n{card}\n")
+    return points, par, card
+
+
+def compare_loops(inp: Inputs, card: str, iph: float, rng: int = RANGE):
+    """The closed loop on the transistors and on the model at one photocurrent and range:
+    (bandwidth of each, 1 MHz rejection of each; in range 2 the rejection is not run and is None)."""
+    tr, va = _loop_tag("tr", iph, rng), _loop_tag("va", iph, rng)
+    _fresh(inp, f"{tr}_zt.dat", f"{tr}_sup.dat", f"{va}_zt.dat", f"{va}_sup.dat")
+    _run(inp, transistor_loop_deck(inp, iph, rng), f"loop_{tr}")
+    _run(inp, model_loop_deck(inp, iph, card, rng), f"loop_{va}")
+    bw_tr, ps_tr, _ = closed_loop(inp, tr, supply=rng == RANGE)
+    bw_va, ps_va, _ = closed_loop(inp, va, supply=rng == RANGE)
+    return bw_tr, bw_va, ps_tr, ps_va
+
+
+def run(out=sys.stdout):
+    inp = Inputs()
+    points, par, card = fit(inp)
+    vlo, vhi = par["vlo"], par["vhi"]
     bw_err, psrr_err, psrr_model = [], [], []
     for iph, p in zip(IPH, points):
         tag = _label(iph)
-        for kind in ("tr", "va"):
-            _fresh(inp, f"{kind}_{tag}_zt.dat", f"{kind}_{tag}_sup.dat")
-        _run(inp, transistor_loop_deck(inp, iph), f"loop_tr_{tag}")
-        _run(inp, model_loop_deck(inp, iph, card), f"loop_va_{tag}")
-        bw_tr, ps_tr, _ = closed_loop(inp, f"tr_{tag}")
-        bw_va, ps_va, _ = closed_loop(inp, f"va_{tag}")
+        bw_tr, bw_va, ps_tr, ps_va = compare_loops(inp, card, iph)
         e_bw = 100 * (bw_va - bw_tr) / bw_tr
         e_ps = ps_va - ps_tr
         bw_err.append(e_bw)
@@ -369,9 +395,20 @@ def run(out=sys.stdout):
         print(f"psrr_1m_db_transistors_{tag} = {ps_tr:.4g}", file=out)
         print(f"psrr_1m_db_model_{tag} = {ps_va:.4g}", file=out)
         print(f"psrr_1m_error_db_{tag} = {e_ps:.4g}", file=out)
+    # range 2: the same fitted amplifier, the range-2 switch inputs, the bandwidth alone
+    bw_err_r2 = []
+    for iph in IPH_R2:
+        tag = f"r2_{_label(iph)}"
+        bw_tr, bw_va, _, _ = compare_loops(inp, card, iph, rng=2)
+        e_bw = 100 * (bw_va - bw_tr) / bw_tr
+        bw_err_r2.append(e_bw)
+        print(f"bw_mhz_transistors_{tag} = {bw_tr / 1e6:.5g}", file=out)
+        print(f"bw_mhz_model_{tag} = {bw_va / 1e6:.5g}", file=out)
+        print(f"bw_error_pct_{tag} = {e_bw:.4g}", file=out)
     print(f"swing_lo_v = {vlo:.4g}", file=out)
     print(f"swing_hi_v = {vhi:.4g}", file=out)
     print(f"bw_error_pct = {worst(bw_err):.4g}", file=out)
+    print(f"bw_error_r2_pct = {worst(bw_err_r2):.4g}", file=out)
     print(f"psrr_1m_error_db = {worst(psrr_err):.4g}", file=out)
     print(f"psrr_1m_db = {min(psrr_model):.4g}", file=out)
     return par

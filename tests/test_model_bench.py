@@ -3,6 +3,7 @@ fails, and so does a run without signoff's environment."""
 
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from model import ModelError
@@ -64,3 +65,31 @@ def test_bench_needs_signoffs_environment(monkeypatch):
         bench.Inputs()
     with pytest.raises(ModelError):
         bench.main(["fit"])
+
+
+def _zt(path, f, h):
+    path.write_text(" frequency v(out) v(out)\n" + "".join(f" {x:.9e} {z.real:.9e} {z.imag:.9e}\n"
+                                                         for x, z in zip(f, h)))
+
+
+def test_range_2_loop_reads_its_bandwidth_without_the_supply_run(tmp_path):
+    # a one-pole transimpedance of 100 kOhm with its pole at 0.9 MHz: the -3 dB point is 0.9 MHz
+    f = np.logspace(2, 9, 351)
+    _zt(tmp_path / "va_r2_4u_zt.dat", f, 1e5 / (1 + 1j * f / 0.9e6))
+    bw, psrr, (_, _, sup) = bench.closed_loop(inputs(tmp_path), "va_r2_4u", supply=False)
+    assert bw == pytest.approx(0.9e6, rel=2e-3) and psrr is None and sup is None
+    # range 1's reading wants its supply run too
+    with pytest.raises(ModelError):
+        bench.closed_loop(inputs(tmp_path), "va_r2_4u")
+
+
+def test_range_2_decks_set_range_2_and_skip_the_supply(tmp_path):
+    inp = SimpleNamespace(header="h.spice", netlist="n.spice", core=None, common="c.inc",
+                          range_inc="r.inc", feedback="fb.spice", driver="drv.spice", osdi="a.osdi")
+    inp.includes = lambda transistors=True, rng=1: bench.Inputs.includes(inp, transistors, rng)
+    for deck in (bench.transistor_loop_deck(inp, 4e-6, rng=2), bench.model_loop_deck(inp, 4e-6, "*", rng=2)):
+        assert ".param range=2" in deck and ".param range=1" not in deck
+        assert "_r2_4u_zt.dat" in deck and "_sup.dat" not in deck
+    for kind, deck in (("tr", bench.transistor_loop_deck(inp, 20e-6)),
+                       ("va", bench.model_loop_deck(inp, 20e-6, "*"))):
+        assert ".param range=1" in deck and f"{kind}_20u_sup.dat" in deck

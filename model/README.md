@@ -47,18 +47,47 @@ pole and zero pairs and for the supply path), then runs the closed loop on the t
 model with the kit's Rf and Cf, the photodiode and the load. It prints, at each photocurrent, both
 closed-loop -3 dB bandwidths and their error, and the 1 MHz supply-rejection error; then the error of
 largest magnitude (`bw_error_pct`, row model_bw; `psrr_1m_error_db`, row model_psrr_error) and the
-model's least 1 MHz rejection (`psrr_1m_db`, row model_psrr_1m). The fitted card is left in the run's
-folder as `susmon_amp.model`.
+model's least 1 MHz rejection (`psrr_1m_db`, row model_psrr_1m). The fit is made in range 1 only, since
+the amplifier is the same in both ranges; with the same card the bench then runs both closed loops in
+range 2 (the range-2 switch inputs, at 0, 4 and 8 uA, the transimpedance alone, no supply run) and
+prints their bandwidths and the error of largest magnitude (`bw_error_r2_pct`, row model_bw_r2). The
+fitted card is left in the run's folder as `susmon_amp.model`.
 
 On the extraction the model's closed-loop bandwidth reads -0.5 to +3.6% from the transistors' (the CI run
 that the datasheet names, every corner and photocurrent); on the schematic (`signoff sim
 signoff/susmon.toml model --corner tt --schematic`, 2026-12-25) it reads within 0.2%. The
 difference is the drawn feedback network's wiring and resistor capacitance, which the model's loop (the
-leaf's Rf and Cf) does not have.
+leaf's Rf and Cf) does not have. In range 2 the model is faster still: +7.4% at tt, +8.8% at ss_cold,
++8.3% at ss_hot and +6.5% at ff_hot on the extraction (`signoff sim signoff/susmon.toml model --corner
+C --samples 0`, 2026-12-25, the error of largest magnitude of 0, 4 and 8 uA), and +2.1 to +2.7% at tt on
+the schematic (with `--schematic`; range 1 read +0.6 to +1.1% in the same run): Rf2's forty drawn units
+and their wiring carry five times range 1's resistance, so the same parasitic capacitance slows the
+extracted range-2 loop more. Range 2's row model_bw_r2 holds the error within 10%.
 
 The planted fault tests/faults/vbp_decoupling_to_avss.patch (VBP's decoupling capacitor tied to AVSS) is
 aimed at the printed supply-rejection figure, which it moves by 17 to 23 dB; the bandwidth figure alone
 would not catch it.
+
+## The range controller's logic bench
+
+`python -m model logic` (`model/logic.py`, the signoff bench `logic`, at tt) fits the card as the model
+bench does, measures Rf1 and Rf2 on the susmon_feedback leaf at that corner (an operating point with
+0.8 V from FB to the selected foot), and runs one transient of about 100 us: the controller
+(build/logic/susmon_ctrl_cosim.vvp through ngspice's d_cosim and Icarus) on a 50 MHz clock, its f1 s1 f2
+s2 through dac_bridges into the kit's sky130_fd_sc_hd__buf_2, the four susmon_driver leaves and the
+feedback leaf as transistors around susmon_amp, with the common bench's photodiode, REF, IBIAS and load.
+The stimulus is seeded (numpy's default_rng): range requests (written again to the same range, and
+changed during a sequence), resets (some a few clocks into a sequence, one shorter than a clock), RDY
+dropping and returning, and photocurrent steps (range 1: 8 to 40 uA, range 2 and every change: 0 to
+8 uA). The record is sampled 1 ns before each rising edge, and every clock is checked: the invariants, the
+transition from the clock before (one switch at most, a switch falls only where its partner of the other
+range was on, only closing across a reset), the reset state while rst_n is low, valid (one range's pair,
+range_ack naming it, the switches unchanged for SETTLE_COUNT clocks, RDY high for START_COUNT clocks up to
+the synchronisers' latency), OUT within 8 mV of REF + Iph x Rf_k at each rise of valid, and, where the
+inputs have been steady long enough, valid high for the range requested. The counts are read from the
+RTL's parameter defaults. It prints `failures` (row logic_failures), `checks` (row logic_checks) and
+each kind's counts; the first failures go to the log. tests/faults/one_clock_swap.patch (every switch
+decoded from the range register) is its planted fault.
 
 ## Long records
 
