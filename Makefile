@@ -10,7 +10,7 @@ LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
-TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep dpi stability model
+TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep dpi stability model logic
 
 .PHONY: all setup netlists layout model logic layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model logic table

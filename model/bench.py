@@ -147,9 +147,10 @@ class Inputs:
         return "\n".join(lines)
 
 
-def _run(inp: Inputs, deck: str, stem: str):
+def _run(inp: Inputs, deck: str, stem: str) -> str:
+    """Run a deck in the run's folder; its log's text."""
     try:
-        run_deck(deck, inp.workdir, stem)
+        return run_deck(deck, inp.workdir, stem)
     except DpiError as exc:
         raise ModelError(str(exc)) from None
 

@@ -268,3 +268,24 @@ def test_reset_between_samples_holds_the_served_check(tmp_path):
     s.rst_seen[100] = True
     r = logic.check(s, C, RF)
     assert r.failures["served"] == 0 and r.failures["transition"] == 0, r.messages
+
+
+@pytest.mark.parametrize("line", [
+    "/work/x/build/logic/susmon_ctrl_cosim.vvp: Unable to open input file.",
+    "Instance: actl   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+])
+def test_cosim_that_did_not_run_fails(line):
+    good = "Circuit: * logic bench\nInstance: actl   Message: WARNING: output scheduled with impossible " \
+           "delay (-2e-15) at 1.002e-12/0.\nNo. of Data Rows : 162163\n"
+    logic.cosim_check(good)
+    with pytest.raises(ModelError):
+        logic.cosim_check(good + line + "\n")
+
+
+def test_logic_bench_needs_signoffs_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ModelError):
+        logic.run()
+    with pytest.raises(ModelError):
+        logic.main(["bench"])
