@@ -311,7 +311,7 @@ def logic_deck(inp: bench.Inputs, card: str, stim: Stimulus, vvp: Path) -> str:
         pwl_logic("vrst", "rst_n", stim.rst_n),
         pwl_logic("vreq", "range_req", stim.range_req),
         pwl_logic("vrdy", "rdy", stim.rdy),
-        "* bridges with set delays (XSPICE defaults to 1 ns); d_cosim takes one vector each way, MSB first",
+        "* bridges with set delays (XSPICE's default is 1 ns); d_cosim: one vector each way, MSB first",
         "ain [clk rst_n range_req rdy] [d_clk d_rst_n d_req d_rdy] a2d",
         ".model a2d adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=1p fall_delay=1p)",
         "actl [d_clk d_rst_n d_req d_rdy] [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] ctl",

@@ -275,8 +275,8 @@ def test_reset_between_samples_holds_the_served_check(tmp_path):
     "Instance: actl   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
 ])
 def test_cosim_that_did_not_run_fails(line):
-    good = "Circuit: * logic bench\nInstance: actl   Message: WARNING: output scheduled with impossible " \
-           "delay (-2e-15) at 1.002e-12/0.\nNo. of Data Rows : 162163\n"
+    good = ("Circuit: * logic bench\nInstance: actl   Message: WARNING: output scheduled with "
+            "impossible delay (-2e-15) at 1.002e-12/0.\nNo. of Data Rows : 162163\n")
     logic.cosim_check(good)
     with pytest.raises(ModelError):
         logic.cosim_check(good + line + "\n")
