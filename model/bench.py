@@ -62,6 +62,7 @@ F_REF = 1e3            # the transimpedance's low-frequency reference for the -3
 F_PSRR = 1e6           # the supply-rejection figure's frequency (row psrr_1m)
 SWING_DRIVE = 0.1      # IN against REF in the open-loop swing runs (V)
 CARD = "susmon_amp_fit"
+INA = "xdut.ina"       # stage 1's inverting input inside the core (labelled in the layout)
 
 # REF from 0.35 V through 1 kOhm; AVDD from its source through the bench's 1 Ohm
 REF_SOURCE = """\
@@ -188,7 +189,7 @@ def block_deck(inp: Inputs, iph: float) -> str:
         "vstim stim 0 dc 0 ac 1",
         "iinj 0 out dc 0 ac 0",
         CONTROL_HEAD + "op",
-        f"wrdata op_{tag}.dat v(out) v(in) v(ref) i(vmdd) v(ibias_core) i(vmib)",
+        f"wrdata op_{tag}.dat v(out) v(in) v(ref) i(vmdd) v(ibias_core) i(vmib) v({INA})",
         AC_BLOCK,
         f"wrdata gain_{tag}.dat v(out) v(in) v(ref) i(vstim)",
         "alter vstim ac=0",
@@ -298,12 +299,20 @@ def _read_op(inp, name, vectors):
     return out
 
 
+def offset(op) -> float:
+    """The amplifier's input offset: V(INA) - V(REF). Not V(IN): the photocurrent's drop across the
+    force switch lies between IN and the selected foot, which the amplifier holds at REF through the
+    sense switch."""
+    return op[f"v({INA})"] - op["v(ref)"]
+
+
 def blocks(inp: Inputs, iph: float):
     tag = _label(iph)
     files = [f"op_{tag}.dat", f"gain_{tag}.dat", f"supply_{tag}.dat", f"zout_{tag}.dat"]
     _fresh(inp, *files)
     _run(inp, block_deck(inp, iph), f"block_{tag}")
-    op = _read_op(inp, files[0], ["v(out)", "v(in)", "v(ref)", "i(vmdd)", "v(ibias_core)", "i(vmib)"])
+    op = _read_op(inp, files[0], ["v(out)", "v(in)", "v(ref)", "i(vmdd)", "v(ibias_core)", "i(vmib)",
+                                  f"v({INA})"])
     f, g = _read(inp, files[1], ["v(out)", "v(in)", "v(ref)", "i(vstim)"])
     f2, s = _read(inp, files[2], ["v(out)", "v(avdd)"])
     f3, z = _read(inp, files[3], ["v(out)"])
@@ -311,7 +320,7 @@ def blocks(inp: Inputs, iph: float):
         raise ModelError(f"the block simulations at {tag} are not on one frequency grid")
     block = Block(f=f, gain=g["v(out)"] / (g["v(ref)"] - g["v(in)"]),
                   supply=s["v(out)"] / s["v(avdd)"], z_out=z["v(out)"],
-                  y_in=-g["i(vstim)"] / g["v(in)"], vo=op["v(out)"], vos=op["v(in)"] - op["v(ref)"],
+                  y_in=-g["i(vstim)"] / g["v(in)"], vo=op["v(out)"], vos=offset(op),
                   c_load=C_LOAD, r_load=R_LOAD, c_pd=C_PD,
                   # the current OUT sources (load, and the photocurrent and the photodiode's shunt
                   # through Rf) is the model's output current: the quiescent current is the rest

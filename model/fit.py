@@ -162,7 +162,7 @@ class Block:
     z_out: np.ndarray
     y_in: np.ndarray
     vo: float           # V(OUT) at the operating point
-    vos: float          # V(IN) - V(REF) at the operating point
+    vos: float          # V(INA) - V(REF) at the operating point (INA: the model's INN in the loop)
     c_load: float       # the load on OUT in these runs (F and Ohm)
     r_load: float
     c_pd: float         # the photodiode's capacitance on IN (F)

@@ -87,9 +87,19 @@ def test_range_2_decks_set_range_2_and_skip_the_supply(tmp_path):
     inp = SimpleNamespace(header="h.spice", netlist="n.spice", core=None, common="c.inc",
                           range_inc="r.inc", feedback="fb.spice", driver="drv.spice", osdi="a.osdi")
     inp.includes = lambda transistors=True, rng=1: bench.Inputs.includes(inp, transistors, rng)
-    for deck in (bench.transistor_loop_deck(inp, 4e-6, rng=2), bench.model_loop_deck(inp, 4e-6, "*", rng=2)):
+    for deck in (bench.transistor_loop_deck(inp, 4e-6, rng=2),
+                 bench.model_loop_deck(inp, 4e-6, "*", rng=2)):
         assert ".param range=2" in deck and ".param range=1" not in deck
         assert "_r2_4u_zt.dat" in deck and "_sup.dat" not in deck
     for kind, deck in (("tr", bench.transistor_loop_deck(inp, 20e-6)),
                        ("va", bench.model_loop_deck(inp, 20e-6, "*"))):
         assert ".param range=1" in deck and f"{kind}_20u_sup.dat" in deck
+
+
+def test_offset_is_taken_at_ina_not_at_in():
+    # 40 uA through a 180 Ohm force switch puts IN 7.2 mV under the foot; the amplifier's own offset is
+    # the 0.12 mV between INA and REF
+    op = {"v(in)": 0.35 - 0.12e-3 - 7.2e-3, "v(xdut.ina)": 0.35 - 0.12e-3, "v(ref)": 0.35}
+    assert bench.offset(op) == pytest.approx(-0.12e-3, abs=1e-9)
+    op["v(xdut.ina)"], op["v(ref)"] = 0.35, 0.35 - 0.12e-3
+    assert bench.offset(op) == pytest.approx(0.12e-3, abs=1e-9)

@@ -57,12 +57,17 @@ On the extraction the model's closed-loop bandwidth reads -0.5 to +3.6% from the
 that the datasheet names, every corner and photocurrent); on the schematic (`signoff sim
 signoff/susmon.toml model --corner tt --schematic`, 2026-12-25) it reads within 0.2%. The
 difference is the drawn feedback network's wiring and resistor capacitance, which the model's loop (the
-leaf's Rf and Cf) does not have. In range 2 the model is faster still: +7.4% at tt, +8.8% at ss_cold,
-+8.3% at ss_hot and +6.5% at ff_hot on the extraction (`signoff sim signoff/susmon.toml model --corner
-C --samples 0`, 2026-12-25, the error of largest magnitude of 0, 4 and 8 uA), and +2.1 to +2.7% at tt on
-the schematic (with `--schematic`; range 1 read +0.6 to +1.1% in the same run): Rf2's forty drawn units
-and their wiring carry five times range 1's resistance, so the same parasitic capacitance slows the
-extracted range-2 loop more. Range 2's row model_bw_r2 holds the error within 10%.
+leaf's Rf and Cf) does not have. In range 2 the model is faster still: +6.3% at tt, +7.3% at ss_cold,
++6.5% at ss_hot and +5.5% at ff_hot on the extraction (`signoff sim signoff/susmon.toml model --corner C
+--samples 0`, 2026-12-25, the error of largest magnitude of 0, 4 and 8 uA; range 1 read +2.2, +4.8,
++3.5 and -2.4% in the same runs), and +0.9 to +1.5% at tt on the schematic (with `--schematic`; range 1
+-0.4 to +0.1%): Rf2's forty drawn units and their wiring carry five times range 1's resistance, so the
+same parasitic capacitance slows the extracted range-2 loop more.
+
+The offset vos is taken at INA, stage 1's inverting input (`v(xdut.ina)`, labelled in the layout), not at
+IN: IN sits Iph x R_on of the force switch under the selected foot, and an offset read at IN (-0.1 to
+-7.1 mV from 0 to 40 uA at tt) put that drop into the model a second time, in front of the feedback
+leaf's own switch; the closed loop's OUT then read up to 6.7 mV under REF + Iph x Rf1 at 40 uA.
 
 The planted fault tests/faults/vbp_decoupling_to_avss.patch (VBP's decoupling capacitor tied to AVSS) is
 aimed at the printed supply-rejection figure, which it moves by 17 to 23 dB; the bandwidth figure alone
