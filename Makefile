@@ -10,7 +10,7 @@ LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
-TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep dpi stability model
+TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep ctrlstart dpi stability model
 
 .PHONY: all setup netlists layout model logic layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
 all: setup netlists layout model logic table
@@ -55,7 +55,8 @@ build/model/susmon_amp.osdi: model/susmon_amp.va
 	test -s $@
 
 # The range controller (logic/susmon_ctrl.sv) compiled by Icarus for ngspice's d_cosim: the benches in
-# which the controller acts load build/logic/susmon_ctrl_cosim.vvp.
+# which the controller acts (rangestep, ctrlstart) load build/logic/susmon_ctrl_cosim.vvp, so every target
+# that runs them needs it (where ngspice cannot open it, it warns and runs on with the outputs undriven).
 logic: build/logic/susmon_ctrl_cosim.vvp
 build/logic/susmon_ctrl_cosim.vvp: logic/susmon_ctrl.sv logic/susmon_ctrl_cosim.sv
 	mkdir -p build/logic
@@ -64,7 +65,7 @@ build/logic/susmon_ctrl_cosim.vvp: logic/susmon_ctrl.sv logic/susmon_ctrl_cosim.
 # One bench at the typical corner each, as signoff simulates it: its figures ("BENCH tt...: name=value,
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
 # stops make.
-table: setup netlists layout
+table: setup netlists layout logic
 	@for bench in $(TABLE_BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  out=$$(signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 2>&1) || true; \
@@ -108,7 +109,7 @@ leaf-benches: setup netlists
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI), recorded in
 # doc/crossings.md with the date.
-crossings: setup netlists layout
+crossings: setup netlists layout logic
 	$(PY) crossings/record.py --jobs 3
 
 # The DPI tool's loop-gain tables (doc/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
@@ -141,10 +142,10 @@ sizing: setup netlists
 
 test: pytest signoff pending
 
-pytest: setup netlists
+pytest: setup netlists logic
 	$(PY) -m pytest -q
 
-signoff: setup netlists layout model
+signoff: setup netlists layout model logic
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:

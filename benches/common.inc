@@ -1,14 +1,16 @@
 * Common bench of Susmon (Susmon architecture, section 4), included by every deck. AVSS is node 0.
 * The deck itself sets AVDD (its source avdd_src through 1 Ohm into node avdd), REF, the switch
-* inputs f1_in s1_in f2_in s2_in (range.inc sets them from the parameter range) and the parameters vdd,
-* vccd, iph and, where they differ from the defaults below, iph_ac and bias_ramp.
+* inputs f1_in s1_in f2_in s2_in (range.inc sets them from the parameter range; in rangestep and
+* ctrlstart the range controller drives them) and the parameters vdd, vccd, iph and, where they differ
+* from the defaults below, iph_ac, bias_ramp and bias_t0.
 *
 * IBIAS: 10 uA from AVDD into the pin, with 10 MOhm across the source, and the compliance of a real
 * reference: its current falls to zero as the pin rises to AVDD (tanh over 50 mV), so no bias state
 * can lift the pin above the supply. Where bias_ramp > 0 the current rises with time over bias_ramp
-* (the start-up bench); in DC and AC analyses time is 0 and bias_ramp is 0, so the full 10 uA flows.
-.param iph_ac=0 bias_ramp=0
-bibias avdd ibias i = {10u} * (bias_ramp > 0 ? min(time / max(bias_ramp, 1e-12), 1) : 1)
+* from bias_t0 (the start-up benches); in DC and AC analyses time is 0 and bias_ramp is 0, so the full
+* 10 uA flows.
+.param iph_ac=0 bias_ramp=0 bias_t0=0
+bibias avdd ibias i = {10u} * (bias_ramp > 0 ? min(max(time - bias_t0, 0) / max(bias_ramp, 1e-12), 1) : 1)
 + * tanh(max(v(avdd) - v(ibias), 0) / 0.05)
 ribias avdd ibias 10meg
 * Photodiode, cathode IN: the photocurrent leaves IN (vpd senses it), 2 pF and 50 MOhm, and its

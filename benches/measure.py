@@ -275,10 +275,11 @@ def settle_figures(t, iph, vout, band=0.01, min_step=1e-3):
     return {"rise_us": 1e6 * rise, "fall_us": 1e6 * fall}
 
 
-def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3):
+def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3, t_level=None):
     """Recovery (s) and excursion (V) of OUT after a range change that starts at t0, up to t_end.
 
-    The two levels are OUT at t0 (settled in the old range) and at t_end (settled in the new one).
+    The two levels are OUT at t_level (default t0; settled in the old range) and at t_end (settled in
+    the new one).
     The recovery is the time from t0 until OUT last enters +- band x the step between the levels
     around the new level; the excursion is how far OUT goes beyond the two levels (0 if it stays
     between them).
@@ -288,7 +289,7 @@ def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3):
     if not t[0] <= t0 < t_end <= t[-1]:
         raise MeasureError(f"the change's window {t0:g} to {t_end:g} s is not inside the record "
                            f"({t[0]:g} to {t[-1]:g} s)")
-    v_from = value_at(t, vout, t0)
+    v_from = value_at(t, vout, t0 if t_level is None else t_level)
     v_to = value_at(t, vout, t_end)
     step = v_to - v_from
     if abs(step) < min_step:
@@ -300,28 +301,166 @@ def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3):
     return recovery, excursion
 
 
-def rangestep_figures(t, vout, vf1, vf2):
-    """Figures of the rangestep bench: a change 1 -> 2 starting at F2's rise, then 2 -> 1 starting at
-    F1's rise (each switch input starts and ends in its own state: F1 high-low-high, F2 low-high-low);
-    each change's recovery and excursion, and the worse of the two."""
-    e2 = edge_starts(t, vf2)
-    e1 = edge_starts(t, vf1)
-    if [d for _, d in e2] != [1, -1] or [d for _, d in e1] != [-1, 1]:
-        raise MeasureError(f"expected F2 to rise then fall and F1 to fall then rise, found F2 {e2}, "
-                           f"F1 {e1}")
-    ta, tb = e2[0][0], e1[1][0]
-    if not ta < tb:
-        raise MeasureError(f"the change back to range 1 ({tb:g} s) starts before the change to range 2 "
-                           f"({ta:g} s)")
-    r12, x12 = range_change(t, vout, ta, tb)
-    r21, x21 = range_change(t, vout, tb, float(t[-1]))
+def logic_threshold(vccd):
+    """Half of VCCD, the controller's logic threshold, from a record of VCCD (its median)."""
+    vccd = np.asarray(vccd, dtype=float)
+    if vccd.size == 0:
+        raise MeasureError("no record of VCCD")
+    v = float(np.median(vccd))
+    if not 1.0 < v < 2.5:
+        raise MeasureError(f"VCCD reads {v:g} V: not a logic supply")
+    return 0.5 * v
+
+
+def crossings(t, x, level):
+    """Every crossing of level by x: a list of (time, +1 upward or -1 downward), the time linearly
+    interpolated between the samples on either side."""
+    t = _check_increasing(t, "time")
+    x = np.asarray(x, dtype=float)
+    if x.shape != t.shape:
+        raise MeasureError("a record does not match the time record")
+    above = x > level
+    out = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        frac = (level - x[k]) / (x[k + 1] - x[k])
+        out.append((float(t[k] + frac * (t[k + 1] - t[k])), 1 if above[k + 1] else -1))
+    return out
+
+
+def check_record_end(t, t_stop, rel=1e-6):
+    """MeasureError unless the record reaches the deck's stop time (t_stop: the level a deck records
+    for it, one value throughout): a run that stopped early is not measured as if it were whole."""
+    t = _check_increasing(t, "time")
+    t_stop = np.asarray(t_stop, dtype=float)
+    if t_stop.size == 0 or np.ptp(t_stop) > rel * abs(float(t_stop[0])) or not t_stop[0] > 0:
+        raise MeasureError("the deck's stop time is not one positive value throughout the record")
+    ts = float(t_stop[0])
+    if t[-1] < ts * (1 - rel):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the deck's stop time {ts:g} s")
+    return ts
+
+
+def _switch_edges(t, x, level):
+    """Crossings of a controller output; a first rise from a record that starts low (the outputs
+    before the reset has acted) is left out."""
+    e = crossings(t, x, level)
+    if e and float(np.asarray(x)[0]) <= level and e[0][1] > 0:
+        e = e[1:]
+    return e
+
+
+def rangestep_figures(t, vout, vf1, vs1, vf2, vs2, vvalid, vccd, t_stop, band=0.01, hold=1e-6):
+    """Figures of the rangestep bench, the range controller driving the switch inputs.
+
+    The record: the controller's reset sequence (F2 falls: range 1), the change 1 -> 2 from F2's rise,
+    then 2 -> 1 from F1's rise (after any first rise from a record that starts low, F1 falls and rises
+    once, F2 falls, rises and falls). Each change lasts until the next change's first step or the
+    record's end, which must be the deck's stop time. The old level is read at the last sample before
+    the change's first step crosses VCCD/2, and the change 1 -> 2 ends at the last sample before the
+    change back's (the circuit may follow an edge at once). For each change: its recovery and excursion
+    as range_change measures them from its first step; settle, from its last switch step (the latest edge
+    of F1 S1 F2 S2 in the change) to OUT's last moment outside the band; valid_early, the time from
+    valid's rise to that moment (positive when valid rises first). valid must rise exactly once in
+    each change, and OUT must stay inside its band for hold before the change's end (else the record
+    is too short to show that it settled). Thresholds at VCCD/2.
+    """
+    t = _check_increasing(t, "time")
+    check_record_end(t, t_stop)
+    th = logic_threshold(vccd)
+    e1 = _switch_edges(t, vf1, th)
+    e2 = _switch_edges(t, vf2, th)
+    if [d for _, d in e1] != [-1, 1] or [d for _, d in e2] != [-1, 1, -1]:
+        raise MeasureError(f"expected F1 to fall and rise once and F2 to fall (reset), rise and fall, "
+                           f"found F1 {e1}, F2 {e2}")
+    ta, tb = e2[1][0], e1[1][0]
+    if not e2[0][0] < ta < e1[0][0] < tb < e2[2][0]:
+        raise MeasureError(f"the switch inputs are out of order: F2 {e2}, F1 {e1}")
+    steps = sorted(tc for x in (vf1, vs1, vf2, vs2) for tc, _ in _switch_edges(t, x, th))
+    ups = [tc for tc, d in crossings(t, vvalid, th) if d > 0]
+    figs = {}
+    worst = {"recovery_us": -math.inf, "excursion_mv": -math.inf, "settle_us": -math.inf,
+             "valid_early": -math.inf}
+    def before(tc):
+        return float(t[np.searchsorted(t, tc, side="left") - 1])
+
+    for name, t0, t_end in (("12", ta, before(tb)), ("21", tb, float(t[-1]))):
+        rec, exc = range_change(t, vout, t0, t_end, band=band, t_level=before(t0))
+        t_out = t0 + rec
+        if t_out > t_end - hold:
+            raise MeasureError(f"change {name[0]} -> {name[1]}: OUT is outside its band until "
+                               f"{t_out:g} s, less than {hold:g} s before the change's end at "
+                               f"{t_end:g} s: not seen settled")
+        t_last = max(tc for tc in steps if t0 <= tc < t_end)
+        rises = [tc for tc in ups if t0 < tc <= t_end]
+        if not rises:
+            raise MeasureError(f"change {name[0]} -> {name[1]}: valid never rises after it")
+        if len(rises) > 1:
+            raise MeasureError(f"change {name[0]} -> {name[1]}: valid rises {len(rises)} times "
+                               f"(at {rises})")
+        early = t_out - rises[0]
+        settle = max(t_out - t_last, 0.0)
+        figs.update({f"recovery_{name}_us": 1e6 * rec, f"excursion_{name}_mv": 1e3 * exc,
+                     f"settle_{name}_us": 1e6 * settle, f"valid_early_{name}_us": 1e6 * early})
+        for key, v in (("recovery_us", 1e6 * rec), ("excursion_mv", 1e3 * exc),
+                       ("settle_us", 1e6 * settle), ("valid_early", 1e6 * early)):
+            worst[key] = max(worst[key], v)
+    # the row's figure: how much earlier than OUT's settling valid rose, 0 where it rose after (a
+    # negative figure would meet the row's lone maximum only by its sign); the signed ones are above
+    return {"recovery_us": worst["recovery_us"], "excursion_mv": worst["excursion_mv"],
+            "valid_early_us": max(worst["valid_early"], 0.0),
+            "valid_margin_us": -worst["valid_early"], "settle_us": worst["settle_us"], **figs}
+
+
+def ctrlstart_figures(t, vout, target, vrdy, vvalid, vclk, vccd, t_stop, tol=8e-3, hold=2e-6):
+    """Figures of the ctrlstart bench, the range controller acting through start-up.
+
+    Cycles run from one rising clock edge to the next (those before the first edge are one more).
+    valid_bad_cycles: cycles holding a sample with valid high and OUT more than tol from target;
+    valid_cycles: cycles holding a sample with valid high. t_out is OUT's last moment outside
+    target +- tol; rdy_settle_us is t_out less RDY's last rise (as the controller sees it),
+    valid_margin_us valid's first rise less t_out (positive when valid rises after OUT has settled),
+    valid_delay_us valid's first rise less RDY's last rise. Thresholds at VCCD/2. MeasureError if the
+    record does not reach the deck's stop time, valid never rises, RDY never rises or is low at the
+    end, OUT is outside its band at the end, or the record ends less than hold after t_out or after
+    valid's rise.
+    """
+    t = _check_increasing(t, "time")
+    vout = np.asarray(vout, dtype=float)
+    check_record_end(t, t_stop)
+    th = logic_threshold(vccd)
+    edges = np.array([tc for tc, d in crossings(t, vclk, th) if d > 0])
+    if edges.size < 2:
+        raise MeasureError(f"the clock has {edges.size} rising edges in the record")
+    ups = [tc for tc, d in crossings(t, vvalid, th) if d > 0]
+    if not ups:
+        raise MeasureError("valid never rises")
+    rdy_ups = [tc for tc, d in crossings(t, vrdy, th) if d > 0]
+    if not rdy_ups:
+        raise MeasureError("RDY never rises")
+    if float(np.asarray(vrdy)[-1]) <= th:
+        raise MeasureError("RDY is low at the record's end")
+    err = np.abs(vout - target)
+    if err[-1] > tol:
+        raise MeasureError(f"V(OUT) is {1e3 * (vout[-1] - target):.2f} mV from its target "
+                           f"{target:.4f} V at the record's end: not settled")
+    outside = np.nonzero(err > tol)[0]
+    if outside.size:
+        i = outside[-1]
+        t_out = float(t[i] + (err[i] - tol) / (err[i] - err[i + 1]) * (t[i + 1] - t[i]))
+    else:
+        t_out = float(t[0])
+    for what, tq in (("OUT's last moment outside its band", t_out), ("valid's rise", ups[0])):
+        if t[-1] - tq < hold:
+            raise MeasureError(f"the record ends {1e6 * (t[-1] - tq):.3f} us after {what}; "
+                               f"at least {1e6 * hold:g} us are needed")
+    cycle = np.searchsorted(edges, t, side="right")
+    high = np.asarray(vvalid, dtype=float) > th
     return {
-        "recovery_us": 1e6 * max(r12, r21),
-        "excursion_mv": 1e3 * max(x12, x21),
-        "recovery_12_us": 1e6 * r12,
-        "excursion_12_mv": 1e3 * x12,
-        "recovery_21_us": 1e6 * r21,
-        "excursion_21_mv": 1e3 * x21,
+        "valid_bad_cycles": float(np.unique(cycle[high & (err > tol)]).size),
+        "valid_cycles": float(np.unique(cycle[high]).size),
+        "rdy_settle_us": 1e6 * (t_out - rdy_ups[-1]),
+        "valid_margin_us": 1e6 * (ups[0] - t_out),
+        "valid_delay_us": 1e6 * (ups[0] - rdy_ups[-1]),
     }
 
 

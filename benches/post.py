@@ -175,9 +175,22 @@ def startup(folder):
 
 
 def rangestep(folder):
-    d = m.read_wrdata(folder / "rangestep.dat", ["time", "vout", "vf1", "vs1", "vf2", "vs2"], min_rows=500)
-    fig = m.rangestep_figures(d["time"], d["vout"], d["vf1"], d["vf2"])
-    return list(fig.items()), []
+    names = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop"]
+    d = m.read_wrdata(folder / "rangestep.dat", names, min_rows=500)
+    fig = m.rangestep_figures(d["time"], d["vout"], d["vf1"], d["vs1"], d["vf2"], d["vs2"],
+                              d["vvalid"], d["vvccd"], d["tstop"])
+    notes = ["rangestep: valid_early_us is the worse change's valid_early_12_us or valid_early_21_us, "
+             "or 0 where valid rose after OUT had settled in both (valid_margin_us: by how much)"]
+    return list(fig.items()), notes
+
+
+def ctrlstart(folder):
+    names = ["time", "iph", "vout", "vfb", "vx1", "ifb", "vrdy", "vvalid", "vclk", "vvccd", "tstop"]
+    d = m.read_wrdata(folder / "ctrlstart.dat", names, min_rows=500)
+    target, note = _start_target(d)
+    fig = m.ctrlstart_figures(d["time"], d["vout"], target, d["vrdy"], d["vvalid"], d["vclk"],
+                              d["vvccd"], d["tstop"])
+    return list(fig.items()), [f"ctrlstart: target {target:.4f} V ({note})"]
 
 
 def poweron(folder):
@@ -207,7 +220,7 @@ def ceiling(folder):
 BENCHES = {
     "transfer": transfer, "settle": settle, "loop": loop, "psrr": psrr, "offset": offset,
     "supply": supply, "noise": noise, "gain": gain, "startup": startup, "poweron": poweron,
-    "tail": tail, "ceiling": ceiling, "olpsrr": olpsrr, "rangestep": rangestep,
+    "tail": tail, "ceiling": ceiling, "olpsrr": olpsrr, "rangestep": rangestep, "ctrlstart": ctrlstart,
 }
 
 

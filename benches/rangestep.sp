@@ -1,14 +1,15 @@
-* Susmon rangestep bench: the range changes 1 -> 2 and then 2 -> 1 at a steady photocurrent Iph = {iph}
-* (4 or 8 uA), the switch inputs stepping in the order of the Susmon architecture, section 11, one step
-* a clock period tclk (100 ns or 20 ns: the controller's 10 and 50 MHz): the new range's force switch
-* on, nwait clocks of wait while the charge that the closing switch dumps settles, the new sense switch
-* on, the old sense switch off, the old force switch off. The inputs come from bench sources at VCCD
-* levels through the kit's buffers (common.inc); the range controller takes their place later.
-* post.py prints, for each change, the recovery time from its first step until OUT stays within 1% of
-* the step between the two levels (REF + Iph x Rf1 and REF + Iph x Rf2, each the value that OUT has
-* settled to before the next change) and the excursion of OUT beyond the two levels; recovery_us and
-* excursion_mv are the worse of the two changes (the project's rows).
-.param vdd=1.8 vccd=1.8 iph=4u tclk=100n nwait=1
+* Susmon rangestep bench: the range controller (Icarus through d_cosim) changes the range 1 -> 2 and back.
+* Iph = {iph} (4 or 8 uA) is steady; the controller's clock has a period of tclk (100 ns or 20 ns: 10 and
+* 50 MHz, 1 ns edges). Its reset is released at trst; range_req rises early, so that the change 1 -> 2
+* starts as soon as the controller is ready, and falls some time after that change's count has run, for
+* the change 2 -> 1. RDY comes from the core through an adc_bridge; f1 s1 f2 s2
+* leave the controller through a dac_bridge at VCCD levels into the kit's buffers (common.inc), and valid
+* and range_ack are bridged the same way and recorded.
+* post.py prints, for each change, the recovery from its first switch step until OUT stays within 1% of
+* the step between the two levels, the excursion of OUT beyond the two levels, the settling from the last
+* switch step, and the time from valid's rise to OUT's last moment outside that band (valid_early_us,
+* positive when valid rises first); recovery_us, excursion_mv and valid_early_us are the worse of the two.
+.param vdd=1.8 vccd=1.8 iph=4u tclk=100n
 .include ../netlist/susmon.spice
 .include common.inc
 
@@ -18,32 +19,55 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-* The switch inputs, all in one place: range 1 until ta, the change to range 2 from ta, the change
-* back from tb; each step a clock period after the last, with 1 ns edges at the buffers' inputs.
-.param ta=2u tb=8u te=1n
-.param tck = {tclk}
-.param nw = {nwait}
-.param t2 = {(1 + nw) * tck}
-.param t3 = {(2 + nw) * tck}
-.param t4 = {(3 + nw) * tck}
-vf2in f2_in 0 pwl(0 0 {ta} 0 {ta+te} {vccd} {tb+t4} {vccd} {tb+t4+te} 0)
-vs2in s2_in 0 pwl(0 0 {ta+t2} 0 {ta+t2+te} {vccd} {tb+t3} {vccd} {tb+t3+te} 0)
-vs1in s1_in 0 pwl(0 {vccd} {ta+t3} {vccd} {ta+t3+te} 0 {tb+t2} 0 {tb+t2+te} {vccd})
-vf1in f1_in 0 pwl(0 {vccd} {ta+t4} {vccd} {ta+t4+te} 0 {tb} 0 {tb+te} {vccd})
+* The request times. nsettle is the controller's settle count as this deck assumes it (logic/susmon_ctrl.sv,
+* SETTLE_COUNT). range_req rises 10 clocks after the reset's release, while the reset sequence counts,
+* but not before 3 us, by when OUT has left the rail that it starts on (the switches are all off at the
+* operating point, before the reset acts); the change 1 -> 2 starts at tch1 or a few clocks later.
+* range_req falls 30 clocks and 2 us after valid's nominal rise, and the run ends 20 clocks and 3 us
+* after the change back's. A longer count in the logic leaves valid low until range_req falls, and
+* post.py then fails the run.
+.param trst=0.2u nsettle=80
+.param treq_up = {max(trst + 10 * tclk, 3u)}
+.param tch1 = {max(treq_up, trst + (nsettle + 8) * tclk)}
+.param treq_dn = {tch1 + (nsettle + 30) * tclk + 2u}
+.param tstop = {treq_dn + (nsettle + 20) * tclk + 3u}
+
+* The controller's inputs at VCCD levels: clock (rising edges at tclk/2 + k tclk), reset, request.
+vclk clk 0 pulse(0 {vccd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
+vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 1n} {vccd})
+vreq req 0 pwl(0 0 {treq_up} 0 {treq_up + 1n} {vccd} {treq_dn} {vccd} {treq_dn + 1n} 0)
+* The deck's stop time as a recorded level, so that post.py can tell a cut record from a whole one.
+vtstop tstop_rec 0 dc {tstop}
+
+* The controller: inputs [clk rst_n range_req rdy], outputs [f1 s1 f2 s2 valid range_ack], most
+* significant first. Threshold VCCD/2; 1 ps bridge and logic delays (the buffers give the real ones);
+* 200 ps output edges, as a flip-flop's into a buffer's input.
+abin [clk rst_n req rdy] [d_clk d_rst_n d_req d_rdy] bridge_in
+.model bridge_in adc_bridge(in_low={vccd / 2} in_high={vccd / 2} rise_delay=1p fall_delay=1p)
+actl [d_clk d_rst_n d_req d_rdy] [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] susmon_ctrl
+.model susmon_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/susmon_ctrl_cosim.vvp"]
++ delay=1e-12
+about [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] [f1_in s1_in f2_in s2_in valid ack] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vccd} t_rise=200p t_fall=200p)
 
 xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
 
+.tran 1n {tstop} 0 5n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in)
-tran 1n 14u 0 5n
+save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in) v(valid) v(ack) v(vccd) v(tstop_rec)
+run
 let vout = v(out)
 let vf1 = v(f1_in)
 let vs1 = v(s1_in)
 let vf2 = v(f2_in)
 let vs2 = v(s2_in)
-wrdata rangestep.dat vout vf1 vs1 vf2 vs2
+let vvalid = v(valid)
+let vack = v(ack)
+let vvccd = v(vccd)
+let tstop = v(tstop_rec)
+wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop
 .endc
 .end

@@ -22,12 +22,12 @@ module susmon_ctrl #(
     // only lengthens the overlap, in which OUT reads Iph x (Rf1 || Rf2) (the shortest wait gave the
     // smallest excursion at 10 and 50 MHz).
     parameter int WAIT_COUNT   = 1,
-    // 150 clocks (3.0 us at 50 MHz): the range change's slowest 1% settling, 1.75 us from the last
-    // switch step (range 2 to 1 at 8 uA, ss_hot, extracted), with 70% margin.
-    parameter int SETTLE_COUNT = 150,
-    // 250 clocks (5.0 us at 50 MHz): RDY rises while the bias starts; OUT enters its 1% band at most
-    // 2.9 us later (AVDD ramped after VCCD, ss_cold, 40 uA, extracted), with 70% margin.
-    parameter int START_COUNT  = 250
+    // 80 clocks (valid 82 clocks, 1.64 us at 50 MHz, after the last switch step): rangestep's slowest
+    // settle_us, 1.07 us (tt, 8 uA, 1 -> 2, 50 MHz, extracted; ss_hot and ss_cold 0.94 us), +50%.
+    parameter int SETTLE_COUNT = 80,
+    // 100 clocks (valid about 104 clocks, 2.1 us at 50 MHz, after RDY's rise): ctrlstart's slowest
+    // rdy_settle_us, 0.81 us (ss_cold, 40 uA, extracted), 2.5 times, as its AVDD ramp is the bench's.
+    parameter int START_COUNT  = 100
 ) (
     input  logic clk,
     input  logic rst_n,

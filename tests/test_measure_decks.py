@@ -17,6 +17,7 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
+VVP = ROOT / "build" / "logic" / "susmon_ctrl_cosim.vvp"
 
 REF, RSH, CPD = 0.35, 50e6, 2e-12
 KT4 = 4 * 1.380649e-23 * 300.15          # ngspice's default temperature, 27 C
@@ -34,6 +35,10 @@ def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
     run = tmp_path / "run"
     run.mkdir()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if "$ROOT" in deck:
+        # the range controller for d_cosim, as `make logic` compiles it (signoff gives $ROOT)
+        assert VVP.is_file(), f"{VVP} is missing: run `make logic` first"
+        deck = deck.replace("$ROOT", str(ROOT))
     # the stand-in of the kit's buffer (the sign-off run brings the kit's cells), then the parameters:
     # as the sign-off run does, later .param lines override the deck's defaults
     extra = f".include {CASES / 'standin_buf.spice'}\n" + (params + "\n" if params else "")
@@ -158,20 +163,36 @@ def test_settle(tmp_path, tau_up, tau_dn):
     assert figs["fall_us"] == pytest.approx(1e6 * settle_time(tau_dn), abs=3e-3)
 
 
+def ctrl_count(name):
+    """A count parameter of the range controller, as logic/susmon_ctrl.sv sets it."""
+    text = (ROOT / "logic" / "susmon_ctrl.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    assert len(found) == 1, f"{name} is set {len(found)} times in logic/susmon_ctrl.sv"
+    return int(found[0])
+
+
+def test_rangestep_assumes_the_controllers_settle_count():
+    deck = (ROOT / "benches" / "rangestep.sp").read_text()
+    assert re.findall(r"nsettle=(\d+)", deck) == [str(ctrl_count("SETTLE_COUNT"))]
+
+
 @pytest.mark.parametrize("tau_up, tau_dn, bump", [(300e-9, 100e-9, 20e-3), (100e-9, 300e-9, -20e-3)])
 def test_rangestep(tmp_path, tau_up, tau_dn, bump):
-    """The deck steps the inputs a clock (100 ns) apart: 1 -> 2 from F2's rise at 2 us, S1 falling
-    300 ns later; 2 -> 1 from F1's rise at 8 us, S1 rising 200 ns later (1 ns edges, crossing 0.9 V
-    half-way). The stand-in's target moves when S1 crosses, then settles to 1% in tau ln 100: rising
-    from 0.43 to 0.75 V (4 uA, 20 then 100 kOhm), falling back. Its bump, while F1 and F2 are both
-    high, lies beyond the old level in one change only: below 0.43 V in 1 -> 2 where it is negative,
-    above 0.75 V in 2 -> 1 where it is positive. The two cases swap which change is worse, and the
-    worse recovery and the worse excursion come from different changes."""
+    """The range controller (Icarus, d_cosim) steps the inputs one a clock (100 ns): 1 -> 2 from F2's
+    rise, S2 on WAIT_COUNT + 1 clocks later, S1 off one clock after that, F1 off one more; 2 -> 1 from
+    F1's rise, S1 on WAIT_COUNT + 1 clocks later. valid rises SETTLE_COUNT + 2 clocks after each
+    change's last step. The stand-in's target moves when S1 crosses, then settles to 1% in tau ln 100:
+    rising from 0.43 to 0.75 V (4 uA, 20 then 100 kOhm), falling back. Its bump, while F1 and F2 are
+    both high, lies beyond the old level in one change only: below 0.43 V in 1 -> 2 where it is
+    negative, above 0.75 V in 2 -> 1 where it is positive. The two cases swap which change is worse,
+    and the worse recovery and the worse excursion come from different changes."""
     figs, _ = run_bench(tmp_path, "rangestep", "standin_rangestep_top.spice", "susmon.spice",
                         subst=[(".param tau_up=300n tau_dn=100n bump=20m",
                                 f".param tau_up={tau_up} tau_dn={tau_dn} bump={bump}")])
-    r12 = 300.5e-9 + tau_up * math.log(100)
-    r21 = 200.5e-9 + tau_dn * math.log(100)
+    tck, wait, settle = 100e-9, ctrl_count("WAIT_COUNT"), ctrl_count("SETTLE_COUNT")
+    r12 = (wait + 2) * tck + tau_up * math.log(100)
+    r21 = (wait + 1) * tck + tau_dn * math.log(100)
+    last = (wait + 3) * tck                      # the old force switch off, from the change's first step
     x12, x21 = (abs(bump), 0.0) if bump < 0 else (0.0, bump)
     assert figs["recovery_12_us"] == pytest.approx(1e6 * r12, abs=3e-3)
     assert figs["recovery_21_us"] == pytest.approx(1e6 * r21, abs=3e-3)
@@ -179,6 +200,13 @@ def test_rangestep(tmp_path, tau_up, tau_dn, bump):
     assert figs["excursion_21_mv"] == pytest.approx(1e3 * x21, abs=1e-3)
     assert figs["recovery_us"] == pytest.approx(1e6 * max(r12, r21), abs=3e-3)
     assert figs["excursion_mv"] == pytest.approx(1e3 * abs(bump), abs=1e-3)
+    assert figs["settle_12_us"] == pytest.approx(1e6 * (r12 - last), abs=3e-3)
+    assert figs["settle_21_us"] == pytest.approx(1e6 * (r21 - last), abs=3e-3)
+    valid = last + (settle + 2) * tck
+    assert figs["valid_early_12_us"] == pytest.approx(1e6 * (r12 - valid), abs=3e-3)
+    assert figs["valid_early_21_us"] == pytest.approx(1e6 * (r21 - valid), abs=3e-3)
+    assert figs["valid_early_us"] == 0.0
+    assert figs["valid_margin_us"] == pytest.approx(1e6 * (valid - max(r12, r21)), abs=3e-3)
 
 
 def bench_load(f):

@@ -3,6 +3,8 @@ answers: the range that a run's switch inputs selected, and the recovery and exc
 range change, each change's and the worse of the two."""
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -126,7 +128,21 @@ def test_range_change_refuses_a_window_outside_the_record_or_no_change():
 
 # ---- rangestep_figures -------------------------------------------------------------------------
 
-TA, TB, T_END, TCK, TE = 2e-6, 8e-6, 14e-6, 100e-9, 1e-9
+TA, TB, T_END, TCK = 2e-6, 8e-6, 14e-6, 100e-9
+POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
+
+def logic(t, edges, start=0.0):
+    """A controller output at VCCD levels: start, then toggling at each time of edges, each edge a
+    1 ns ramp centred on its time (so that it crosses VCCD/2 there)."""
+    pts = [(0.0, start * VCCD)]
+    level = start
+    for te in edges:
+        pts += [(te - 0.5e-9, level * VCCD), (te + 0.5e-9, (1 - level) * VCCD)]
+        level = 1 - level
+    pts.append((T_END + 1e-6, level * VCCD))
+    return pwl(t, pts)
 
 
 def pwl(t, points):
@@ -134,26 +150,43 @@ def pwl(t, points):
     return np.interp(t, tp, vp)
 
 
-def rangestep_record(tau12, tau21, x12, x21, d12=300e-9, d21=200e-9):
-    """The rangestep deck's switch inputs (one step a clock of 100 ns, one clock of wait) and an OUT
-    that starts to move d12 after F2's rise (d21 after F1's rise back), approaches the new level with
-    tau12 (tau21), and goes x12 (x21) beyond the old level 100 ns into the change."""
-    t = np.arange(0.0, T_END + DT / 2, DT)
-    t2, t4 = 2 * TCK, 4 * TCK
-    vf2 = pwl(t, [(0, 0), (TA, 0), (TA + TE, VCCD), (TB + t4, VCCD), (TB + t4 + TE, 0), (T_END, 0)])
-    vf1 = pwl(t, [(0, VCCD), (TA + t4, VCCD), (TA + t4 + TE, 0), (TB, 0), (TB + TE, VCCD),
-                  (T_END, VCCD)])
-    assert t2 < d12 and t2 <= d21
+def rangestep_record(tau12=200e-9, tau21=200e-9, x12=0.0, x21=0.0, d12=350e-9, d21=250e-9,
+                     dv12=1.5e-6, dv21=1.5e-6, valid=None, t_end=T_END):
+    """The rangestep deck's record as the controller makes it: its outputs low until the reset closes
+    every switch (10 ns), the reset sequence (S2 off at 0.5 us, F2 off at 0.6 us), 1 -> 2 from F2's
+    rise at TA (S2 on 2 clocks later, S1 off 3, F1 off 4), 2 -> 1 from F1's rise at TB (S1 on 2 clocks
+    later, S2 off 3, F2 off 4). valid rises dv12 after F1's fall and dv21 after F2's fall and falls at
+    TB (or the edges given in valid). OUT starts to move d12 after TA (d21 after TB), approaches the new
+    level with tau12 (tau21), and goes x12 (x21) beyond the old level 100 ns into the change."""
+    t = np.arange(0.0, t_end + DT / 2, DT)
+    r = 10e-9
+    vf1 = logic(t, [r, TA + 4 * TCK, TB])
+    vs1 = logic(t, [r, TA + 3 * TCK, TB + 2 * TCK])
+    vf2 = logic(t, [r, 0.6e-6, TA, TB + 4 * TCK])
+    vs2 = logic(t, [r, 0.5e-6, TA + 2 * TCK, TB + 3 * TCK])
+    if valid is None:
+        valid = [TA + 4 * TCK + dv12, TB, TB + 4 * TCK + dv21]
+    vvalid = logic(t, valid)
     v = np.full_like(t, V1)
-    a = (t >= TA + d12) & (t < TB)
+    a = (t >= TA + d12) & (t < TB + d21)
     v[a] = V2 + (V1 - V2) * np.exp(-(t[a] - TA - d12) / tau12)
-    v[(t >= TB) & (t < TB + d21)] = V2 + (V1 - V2) * math.exp(-(TB - TA - d12) / tau12)
+    v_b = V2 + (V1 - V2) * math.exp(-(TB - TA + d21 - d12) / tau12)
     b = t >= TB + d21
-    v_b = V2 + (V1 - V2) * math.exp(-(TB - TA - d12) / tau12)
     v[b] = V1 + (v_b - V1) * np.exp(-(t[b] - TB - d21) / tau21)
     v -= x12 * np.clip(1 - np.abs(t - TA - 100e-9) / 10e-9, 0, None)
     v += x21 * np.clip(1 - np.abs(t - TB - 100e-9) / 10e-9, 0, None)
-    return t, v, vf1, vf2
+    return {"t": t, "vout": v, "vf1": vf1, "vs1": vs1, "vf2": vf2, "vs2": vs2, "vvalid": vvalid,
+            "vccd": np.full_like(t, VCCD), "t_stop": np.full_like(t, T_END)}
+
+
+def figures(rec):
+    return m.rangestep_figures(rec["t"], rec["vout"], rec["vf1"], rec["vs1"], rec["vf2"], rec["vs2"],
+                               rec["vvalid"], rec["vccd"], rec["t_stop"])
+
+
+def settled(d, tau):
+    """OUT's last moment outside 1% of the step, after the change's first step."""
+    return d + tau * math.log(100)
 
 
 @pytest.mark.parametrize("tau12, tau21, x12, x21", [
@@ -161,36 +194,143 @@ def rangestep_record(tau12, tau21, x12, x21, d12=300e-9, d21=200e-9):
     (100e-9, 300e-9, 15e-3, 5e-3),      # and the other way round
 ])
 def test_rangestep_figures_of_each_change_and_the_worse(tau12, tau21, x12, x21):
-    t, v, vf1, vf2 = rangestep_record(tau12, tau21, x12, x21)
-    f = m.rangestep_figures(t, v, vf1, vf2)
-    r12 = 300e-9 + tau12 * math.log(100)
-    r21 = 200e-9 + tau21 * math.log(100)
+    f = figures(rangestep_record(tau12, tau21, x12, x21))
+    r12, r21 = settled(350e-9, tau12), settled(250e-9, tau21)
     assert f["recovery_12_us"] == pytest.approx(1e6 * r12, abs=2e-3)
     assert f["recovery_21_us"] == pytest.approx(1e6 * r21, abs=2e-3)
     assert f["excursion_12_mv"] == pytest.approx(1e3 * x12, abs=1e-6)
     assert f["excursion_21_mv"] == pytest.approx(1e3 * x21, abs=1e-6)
     assert f["recovery_us"] == pytest.approx(1e6 * max(r12, r21), abs=2e-3)
     assert f["excursion_mv"] == pytest.approx(15.0, abs=1e-6)
+    # settling from each change's last step, 4 clocks after its first
+    assert f["settle_12_us"] == pytest.approx(1e6 * (r12 - 4 * TCK), abs=2e-3)
+    assert f["settle_21_us"] == pytest.approx(1e6 * (r21 - 4 * TCK), abs=2e-3)
+    assert f["settle_us"] == pytest.approx(1e6 * (max(r12, r21) - 4 * TCK), abs=2e-3)
 
 
 def test_rangestep_times_each_change_from_its_own_first_step():
     # each change from the first input that moves in it (F2's rise, then F1's rise), not from the
-    # last (F1's fall, F2's fall 400 ns later): a recovery 400 ns short would show
-    t, v, vf1, vf2 = rangestep_record(200e-9, 200e-9, 0.0, 0.0)
-    f = m.rangestep_figures(t, v, vf1, vf2)
-    assert f["recovery_12_us"] == pytest.approx(0.3 + 0.2 * math.log(100), abs=2e-3)
-    assert f["recovery_21_us"] == pytest.approx(0.2 + 0.2 * math.log(100), abs=2e-3)
+    # last (F1's fall, F2's fall 400 ns later), nor from the reset sequence's F2 fall
+    f = figures(rangestep_record())
+    assert f["recovery_12_us"] == pytest.approx(1e6 * settled(350e-9, 200e-9), abs=2e-3)
+    assert f["recovery_21_us"] == pytest.approx(1e6 * settled(250e-9, 200e-9), abs=2e-3)
+
+
+@pytest.mark.parametrize("early12, early21", [
+    (0.3e-6, -0.5e-6),       # valid early in 1 -> 2 only
+    (-0.5e-6, 0.2e-6),       # in 2 -> 1 only
+    (0.3e-6, 0.1e-6),        # in both, the larger in 1 -> 2
+    (0.1e-6, 0.3e-6),        # in both, the larger in 2 -> 1
+])
+def test_valid_early_by_a_known_time(early12, early21):
+    # valid rises early (positive) or late (negative) against OUT's last moment outside its band
+    r12, r21 = settled(350e-9, 200e-9), settled(250e-9, 200e-9)
+    rec = rangestep_record(dv12=r12 - 4 * TCK - early12, dv21=r21 - 4 * TCK - early21)
+    f = figures(rec)
+    assert f["valid_early_12_us"] == pytest.approx(1e6 * early12, abs=2e-3)
+    assert f["valid_early_21_us"] == pytest.approx(1e6 * early21, abs=2e-3)
+    assert f["valid_early_us"] == pytest.approx(1e6 * max(early12, early21), abs=2e-3)
+    assert f["valid_margin_us"] == pytest.approx(-1e6 * max(early12, early21), abs=2e-3)
+
+
+@pytest.mark.parametrize("late12, late21", [(0.4e-6, 0.9e-6), (0.9e-6, 0.4e-6)])
+def test_valid_late_in_both_reads_zero_and_the_least_margin(late12, late21):
+    r12, r21 = settled(350e-9, 200e-9), settled(250e-9, 200e-9)
+    f = figures(rangestep_record(dv12=r12 - 4 * TCK + late12, dv21=r21 - 4 * TCK + late21))
+    assert f["valid_early_us"] == 0.0
+    assert f["valid_margin_us"] == pytest.approx(0.4, abs=2e-3)
+    assert f["valid_early_12_us"] == pytest.approx(-1e6 * late12, abs=2e-3)
+    assert f["valid_early_21_us"] == pytest.approx(-1e6 * late21, abs=2e-3)
+
+
+@pytest.mark.parametrize("valid", [
+    [],                                          # valid never rises
+    [TA + 1e-6, TB],                             # never after the change back
+    [TA + 1e-6],                                 # rises once and stays high through the change back
+])
+def test_valid_that_never_rises_after_a_change_fails(valid):
+    with pytest.raises(m.MeasureError, match="never rises"):
+        figures(rangestep_record(valid=valid))
+
+
+def test_valid_that_rises_twice_in_a_change_fails():
+    valid = [TA + 1e-6, TA + 1.2e-6, TA + 1.5e-6, TB, TB + 2e-6]
+    with pytest.raises(m.MeasureError, match="rises 2 times"):
+        figures(rangestep_record(valid=valid))
+
+
+def test_a_cut_record_fails():
+    # the run stopped at 12 us; the deck's stop time is 14 us
+    rec = rangestep_record(t_end=12e-6)
+    rec["t_stop"] = np.full_like(rec["t"], T_END)
+    with pytest.raises(m.MeasureError, match="stop time"):
+        figures(rec)
+
+
+def test_out_not_settled_before_the_record_ends_fails():
+    # 2 -> 1 with tau 1.2 us: OUT is outside 1% of the step until 8.25 + 5.5 = 13.8 us, within 1 us of
+    # the record's end, so the level it reads there is not known to be settled
+    with pytest.raises(m.MeasureError, match="not seen settled"):
+        figures(rangestep_record(tau21=1.2e-6))
 
 
 def test_rangestep_refuses_inputs_out_of_order():
-    t, v, vf1, vf2 = rangestep_record(200e-9, 200e-9, 0.0, 0.0)
-    with pytest.raises(m.MeasureError):
-        m.rangestep_figures(t, v, np.full_like(t, VCCD), vf2)     # F1 never moves
+    rec = rangestep_record()
+    bad = dict(rec, vf1=rec["vf2"], vf2=rec["vf1"])             # F1 and F2 swapped
     with pytest.raises(m.MeasureError, match="expected"):
-        m.rangestep_figures(t, v, vf2, vf1)                        # F1 and F2 swapped
+        figures(bad)
     with pytest.raises(m.MeasureError, match="expected"):
-        m.rangestep_figures(t, v, VCCD - vf1, vf2)                 # F1 rises then falls
-    # the change back (F1's rise) before the change to range 2 (F2's rise)
-    late_f2 = pwl(t, [(0, 0), (11e-6, 0), (11e-6 + TE, VCCD), (12e-6, VCCD), (12e-6 + TE, 0), (T_END, 0)])
-    with pytest.raises(m.MeasureError, match="before"):
-        m.rangestep_figures(t, v, vf1, late_f2)
+        figures(dict(rec, vf1=np.full_like(rec["t"], VCCD)))   # F1 never moves
+    with pytest.raises(m.MeasureError, match="expected"):
+        figures(dict(rec, vf1=VCCD - rec["vf1"]))               # F1 rises then falls
+
+
+def test_rangestep_refuses_a_record_without_vccd():
+    rec = rangestep_record()
+    with pytest.raises(m.MeasureError, match="VCCD"):
+        figures(dict(rec, vccd=np.zeros_like(rec["t"])))
+
+
+def write_record(path, rec, names):
+    cols = [rec[n] for n in names]
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in zip(*cols):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+RS_NAMES = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop"]
+
+
+def rangestep_file(path):
+    rec = rangestep_record()
+    rec = dict(rec, time=rec["t"], vack=rec["vf2"], vvccd=rec["vccd"], tstop=rec["t_stop"])
+    write_record(path / "rangestep.dat", rec, RS_NAMES)
+
+
+def run_post(folder, bench):
+    return subprocess.run([sys.executable, str(POST), bench, "--dir", str(folder)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_post_reads_the_record(tmp_path):
+    rangestep_file(tmp_path)
+    res = run_post(tmp_path, "rangestep")
+    assert res.returncode == 0, res.stderr
+    figs = dict(line.split(" = ") for line in res.stdout.splitlines() if " = " in line)
+    assert float(figs["recovery_12_us"]) == pytest.approx(1e6 * settled(350e-9, 200e-9), abs=2e-3)
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing_column", "missing_file"])
+def test_post_fails_on_a_garbled_or_missing_record(tmp_path, case):
+    if case == "garbled":
+        shutil.copy(CASES / "garbled.dat", tmp_path / "rangestep.dat")
+    elif case == "missing_column":
+        rangestep_file(tmp_path)
+        lines = (tmp_path / "rangestep.dat").read_text().splitlines()
+        # the old bench's record: no valid, range_ack, VCCD or stop time
+        cut = [" ".join(ln.split()[:6]) for ln in lines]
+        (tmp_path / "rangestep.dat").write_text("\n".join(cut) + "\n")
+    res = run_post(tmp_path, "rangestep")
+    assert res.returncode != 0
+    assert "cannot measure" in res.stderr

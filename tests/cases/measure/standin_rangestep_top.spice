@@ -4,10 +4,10 @@
 * inputs select: 20 kOhm while S1 is high, else 100 kOhm while S2 is high, else none (OUT falls to REF,
 * as a break in the sense path would show). While both force inputs F1 and F2 are high, a step of bump
 * is added to OUT, outside the lag: the excursion of the range change is |bump| where it points away
-* from the new level, 0 where it points towards it. RDY is held at AVSS through 1 MOhm.
+* from the new level, 0 where it points towards it. RDY is held at AVDD through 1 MOhm (the bias runs).
 .subckt susmon AVDD AVSS IN REF IBIAS OUT F1 S1 F2 S2 RDY
 .param tau_up=300n tau_dn=100n bump=20m
-rrdy RDY AVSS 1meg
+rrdy RDY AVDD 1meg
 rib IBIAS AVSS 70k
 ehold hold AVSS REF AVSS 1
 vsns hold IN dc 0
