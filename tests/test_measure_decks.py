@@ -209,6 +209,39 @@ def test_rangestep(tmp_path, tau_up, tau_dn, bump):
     assert figs["valid_margin_us"] == pytest.approx(1e6 * (valid - max(r12, r21)), abs=3e-3)
 
 
+CLK_EDGE0, TCK = 10.5e-9, 20e-9      # ctrlstart's clock: its rising edges cross 0.9 V at 10.5 + 20 k ns
+
+
+def clock_cycle(t):
+    """The cycle that time t lies in: the number of the ctrlstart clock's rising edges up to t."""
+    return 0 if t < CLK_EDGE0 else math.floor((t - CLK_EDGE0) / TCK) + 1
+
+
+@pytest.mark.parametrize("tx, iph", [(12e-6, 40e-6), (14e-6, 0.0)])
+def test_ctrlstart(tmp_path, tx, iph):
+    """The stand-in's RDY crosses 0.9 V at 11.5005 us; the controller (Icarus, d_cosim) synchronises it
+    (two clocks), counts START_COUNT clocks, sets its started flag on the next and valid on the one after:
+    valid rises START_COUNT + 3 clocks after the first rising edge past RDY's rise, plus half of the
+    output bridge's 200 ps edge. While the stand-in's reference ramps (0.35 V in 10 ns from tx) the
+    photodiode's 2 pF draws 70 uA through Rf (1.61 V at OUT), which decays through the force switch
+    (210 Ohm x 2 pF) once the ramp ends: OUT enters its band (8 mV, around 0.35 V + Iph x 23 kOhm as
+    measured) 0.42 ns x ln(1.61 V / 8 mV) after the ramp: before valid at 12 us, after it at 14 us."""
+    figs, notes = run_bench(tmp_path, "ctrlstart", "standin_ctrlstart_core.spice", "susmon_core.spice",
+                            subst=[(".param tx=14u", f".param tx={tx}")], params=f".param iph={iph}")
+    t_rdy = 11.5005e-6
+    first = CLK_EDGE0 + TCK * math.ceil((t_rdy - CLK_EDGE0) / TCK)
+    t_valid = first + (ctrl_count("START_COUNT") + 3) * TCK + 0.1e-9
+    t_out = tx + 10e-9 + 210 * 2e-12 * math.log(23e3 * 2e-12 * 0.35 / 10e-9 / 8e-3)
+    assert figs["valid_delay_us"] == pytest.approx(1e6 * (t_valid - t_rdy), abs=1e-3)
+    assert figs["rdy_settle_us"] == pytest.approx(1e6 * (t_out - t_rdy), abs=1e-3)
+    assert figs["valid_margin_us"] == pytest.approx(1e6 * (t_valid - t_out), abs=1e-3)
+    bad = clock_cycle(t_out) - clock_cycle(t_valid) + 1 if t_out > t_valid else 0
+    assert figs["valid_bad_cycles"] == bad
+    assert figs["valid_cycles"] == clock_cycle(20e-6) - clock_cycle(t_valid) + 1
+    target = 0.35 + iph * 23e3
+    assert any(f"target {target:.4f} V" in n for n in notes)
+
+
 def bench_load(f):
     """Admittance of the common bench's load on OUT: 5 pF and 100 kOhm."""
     return 1 / 100e3 + 2j * math.pi * f * 5e-12

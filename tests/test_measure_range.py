@@ -116,6 +116,18 @@ def test_overshoot_beyond_the_new_level(sign):
     assert rec == pytest.approx(100e-9 + tau * math.log(over / (0.01 * abs(V2 - V1))), abs=2e-9)
 
 
+@pytest.mark.parametrize("v_from, v_to", [(V1, V2), (V2, V1)])
+def test_old_level_read_before_the_first_step(v_from, v_to):
+    # OUT jumps 20 mV away from the new level at t0 itself (a circuit that follows the edge at once):
+    # read at t0 the old level would be 20 mV off, read a sample before it is the level that was settled
+    t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6)
+    away = math.copysign(20e-3, v_from - v_to)
+    v[(t >= 1e-6 - DT / 2) & (t < 1.3e-6)] += away
+    rec, exc = m.range_change(t, v, 1e-6, 6e-6, t_level=1e-6 - DT)
+    assert exc == pytest.approx(20e-3, abs=1e-9)
+    assert rec == pytest.approx(300e-9 + 200e-9 * math.log(100), abs=2e-9)
+
+
 def test_range_change_refuses_a_window_outside_the_record_or_no_change():
     t, v = change(V1, V2, 1e-6, 300e-9, 200e-9, 6e-6)
     with pytest.raises(m.MeasureError, match="window"):
