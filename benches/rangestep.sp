@@ -19,15 +19,16 @@ ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
-* The request times. nsettle is the controller's settle count as this deck assumes it (logic/susmon_ctrl.sv,
-* SETTLE_COUNT). range_req rises 10 clocks after the reset's release, while the reset sequence counts,
-* but not before 3 us, by when OUT has left the rail that it starts on (the switches are all off at the
-* operating point, before the reset acts); the change 1 -> 2 starts at tch1 or a few clocks later.
-* range_req falls 30 clocks and 2 us after valid's nominal rise, and the run ends 20 clocks and 3 us
-* after the change back's. A longer count in the logic leaves valid low until range_req falls, and
-* post.py then fails the run.
-.param trst=0.2u nsettle=80
-.param treq_up = {max(trst + 10 * tclk, 3u)}
+* The request times. nsettle and nstart are the controller's settle and start-up counts as this deck
+* assumes them (logic/susmon_ctrl.sv, SETTLE_COUNT and START_COUNT). range_req rises 10 clocks after the
+* start-up count has run (RDY is up at once), so that valid after each change waits on the settle count
+* alone, but not before 3 us, by when OUT has left the rail that it starts on (the switches are all off
+* at the operating point, before the reset acts); the change 1 -> 2 starts at tch1 or a few clocks
+* later. range_req falls 30 clocks and 2 us after valid's nominal rise, and the run ends 20 clocks and
+* 3 us after the change back's. A longer settle count in the logic leaves valid low until range_req
+* falls, and post.py then fails the run.
+.param trst=0.2u nsettle=80 nstart=100
+.param treq_up = {max(trst + (nstart + 10) * tclk, 3u)}
 .param tch1 = {max(treq_up, trst + (nsettle + 8) * tclk)}
 .param treq_dn = {tch1 + (nsettle + 30) * tclk + 2u}
 .param tstop = {treq_dn + (nsettle + 20) * tclk + 3u}

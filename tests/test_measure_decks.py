@@ -171,9 +171,10 @@ def ctrl_count(name):
     return int(found[0])
 
 
-def test_rangestep_assumes_the_controllers_settle_count():
+def test_rangestep_assumes_the_controllers_counts():
     deck = (ROOT / "benches" / "rangestep.sp").read_text()
     assert re.findall(r"nsettle=(\d+)", deck) == [str(ctrl_count("SETTLE_COUNT"))]
+    assert re.findall(r"nstart=(\d+)", deck) == [str(ctrl_count("START_COUNT"))]
 
 
 @pytest.mark.parametrize("tau_up, tau_dn, bump", [(300e-9, 100e-9, 20e-3), (100e-9, 300e-9, -20e-3)])
