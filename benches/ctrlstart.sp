@@ -1,7 +1,7 @@
 * Susmon ctrlstart bench: start-up with the range controller (Icarus through d_cosim) acting. VCCD is up
 * from t = 0 and the controller's reset is released at 0.2 us, its clock at 50 MHz (tclk = 20 ns, 1 ns
 * edges: the highest clock, where its counts are shortest in time), range_req low (range 1). AVDD ramps
-* from 0 to {vdd} in 1 us from 10 us, the bench's bias current rising with it (bias_t0, bias_ramp), REF
+* from 0 to {vdd} in tramp (1 us unless set) from 10 us, the bench's bias current rising with it (bias_t0, bias_ramp), REF
 * at 0.35 V through 1 kOhm from t = 0, Iph = {iph} throughout. RDY goes from the core into the
 * controller through an adc_bridge at VCCD/2; f1 s1 f2 s2 leave it through a dac_bridge at VCCD levels
 * into the kit's buffers (common.inc); valid is bridged the same way and recorded. The loop is closed
@@ -12,11 +12,12 @@
 .param vdd=1.8 vccd=1.8 iph=0 tclk=20n
 .include ../netlist/susmon_core.spice
 .include common.inc
-.param bias_ramp=1u bias_t0=10u
-.param trst=0.2u tstop=20u
+.param tramp=1u
+.param bias_ramp={tramp} bias_t0=10u
+.param trst=0.2u tstop={19u + tramp}
 
-* AVDD ramped from 0 to {vdd} in 1 us from 10 us through 1 Ohm; REF at 0.35 V through 1 kOhm from t = 0.
-vavdd avdd_src 0 pwl(0 0 10u 0 11u {vdd})
+* AVDD ramped from 0 to {vdd} in tramp from 10 us through 1 Ohm; REF at 0.35 V through 1 kOhm from t = 0.
+vavdd avdd_src 0 pwl(0 0 10u 0 {10u + tramp} {vdd})
 ravdd avdd_src avdd 1
 vref ref_src 0 dc 0.35
 rref ref_src ref 1k

@@ -27,7 +27,7 @@ rref ref_src ref 1k
 * later. range_req falls 30 clocks and 2 us after valid's nominal rise, and the run ends 20 clocks and
 * 3 us after the change back's. A longer settle count in the logic leaves valid low until range_req
 * falls, and post.py then fails the run.
-.param trst=0.2u nsettle=80 nstart=100
+.param trst=0.2u nsettle=80 nstart=300
 .param treq_up = {max(trst + (nstart + 10) * tclk, 3u)}
 .param tch1 = {max(treq_up, trst + (nsettle + 8) * tclk)}
 .param treq_dn = {tch1 + (nsettle + 30) * tclk + 2u}

@@ -25,9 +25,9 @@ module susmon_ctrl #(
     // 80 clocks (valid 82 clocks, 1.64 us at 50 MHz, after the last switch step): rangestep's slowest
     // settle_us, 1.07 us (tt, 8 uA, 1 -> 2, 50 MHz, extracted; ss_hot and ss_cold at most 0.96), +50%.
     parameter int SETTLE_COUNT = 80,
-    // 100 clocks (valid about 104 clocks, 2.1 us at 50 MHz, after RDY's rise): ctrlstart's slowest
-    // rdy_settle_us, 0.81 us (ss_cold, 40 uA, extracted), 2.5 times, as its AVDD ramp is the bench's.
-    parameter int START_COUNT  = 100
+    // 300 clocks (valid about 304 clocks, 6.1 us at 50 MHz, after RDY's rise): ctrlstart's slowest
+    // rdy_settle_us, 3.69 us (ss_hot, 40 uA, AVDD ramped over 10 us, extracted), +65%.
+    parameter int START_COUNT  = 300
 ) (
     input  logic clk,
     input  logic rst_n,

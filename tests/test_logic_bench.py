@@ -1,5 +1,6 @@
 """The logic bench's checks and record reader (model/logic.py) on records with known answers."""
 
+import re
 import shutil
 from pathlib import Path
 
@@ -62,8 +63,8 @@ def test_counts_are_read_from_the_rtl():
 
 @pytest.mark.parametrize("edit", [
     lambda s: s.replace("SETTLE_COUNT = ", "SETTLE_CNT = "),                       # missing
-    lambda s: s.replace("parameter int START_COUNT  = 250",
-                        "parameter int START_COUNT = 250,\n parameter int START_COUNT = 9"),  # twice
+    lambda s: re.sub(r"parameter int START_COUNT\s*=\s*\d+",
+                     lambda m: m[0] + ",\n    parameter int START_COUNT = 9", s),      # twice
 ])
 def test_counts_missing_or_twice_fail(tmp_path, edit):
     src = (ROOT / "logic" / "susmon_ctrl.sv").read_text()
