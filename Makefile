@@ -2,6 +2,7 @@
 # table; `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
 SHELL := bash
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
 VENV := .venv

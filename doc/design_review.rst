@@ -196,38 +196,45 @@ measure; *low*, a document or build defect.
    * - E3
      - VALID after a settle count sized at tt rises before OUT is within 1% at ss_hot
      - high
-     - the range change on transistors at every corner, 10 and 50 MHz, 4 and 8 uA, both directions, prints
-       the recovery that a settle count must cover; the count itself and the row on VALID's rise against
-       OUT's last exit from its band need the range controller, which is not built yet (its rows are in
-       ``signoff/pending``)
-     - bench ``rangestep``, row range_recovery at every corner in ``signoff run``; the VALID row with the
-       controller
+     - SETTLE_COUNT (80 clocks) sized from rangestep with the range controller acting through d_cosim at
+       every corner, at 10 and 50 MHz, 4 and 8 uA, both directions: the slowest settling after the last
+       switch step, 1.07 us (tt, 8 uA, 50 MHz), +50%. The project's row range_valid_early (at most 0 us)
+       judges valid's rise against OUT's last exit from its 1% band; its signed margin is printed beside
+       it (doc/failures.md, F26)
+     - bench ``rangestep``, rows range_valid_early and range_recovery at every corner in ``signoff run``;
+       planted fault tests/faults/settle_count_short.patch (SETTLE_COUNT 20), caught by
+       range_valid_early
    * - E4
      - VALID knows nothing of AVDD: with VCCD up and AVDD off the controller would report a valid range
      - high
-     - susmon_ready (AVDD domain) drives RDY high once the bias runs: a copy of the bias current against
-       half of it, a mirrored pull-down and a MIM that hold RDY low during a supply ramp with no bias
-       (doc/failures.md, F17); RDY is a pin of susmon_core and susmon. The controller's start-up count and
-       the row counting clocks with VALID high and OUT out of its band need the controller (not built yet)
-     - design bench ``ready`` at every corner and AVDD of 1.62 and 1.98 V (``make leaf-benches``): RDY low
-       with no bias, high with it, its switching point in both directions and during a 1 us AVDD ramp
+     - susmon_ready (AVDD domain) drives RDY high once the bias runs (doc/failures.md, F17); the
+       controller synchronises RDY and raises valid only after RDY has been high for START_COUNT clocks
+       (300, from ctrlstart's slowest settling after RDY's rise, 3.69 us at ss_hot, 40 uA, with AVDD
+       ramped over 10 us; doc/failures.md, F23), and drops it within three clocks of RDY's fall
+     - bench ``ctrlstart`` (VCCD up, reset released, AVDD ramped over 1 and 10 us from 10 us, 50 MHz):
+       the project's row start_valid_bad_cycles (cycles with valid high and OUT out of its band, at most
+       0) at every corner, 0 and 40 uA; the logic bench's RDY drops; design bench ``ready`` (``make
+       leaf-benches``)
    * - E5
      - a sense swap that breaks before it makes floats INA, and the closing force switch dumps about 2.7 pC
      - high
-     - the switch inputs step in the order force k on, a wait, sense k on, sense j off, force j off, one step
-       a clock; the feet sit within Iph x Ron of IN while both force switches are on, so INA is never left
-       floating
-     - bench ``rangestep`` at 10 and 50 MHz, 4 and 8 uA, every corner: rows range_recovery and
-       range_excursion (the excursion misses its 50 mV at 8 uA: ``signoff/pending``, doc/failures.md,
-       F20)
+     - the controller steps the switches in the order force k on, a wait (WAIT_COUNT, 1 clock), sense k
+       on, sense j off, force j off, one switch a clock; the feet sit within Iph x Ron of IN while both
+       force switches are on, so INA is never left floating
+     - bench ``rangestep`` with the controller acting, at 10 and 50 MHz, 4 and 8 uA, every corner: rows
+       range_recovery and range_excursion (the excursion misses its 50 mV at 8 uA: ``signoff/pending``,
+       doc/failures.md, F20); the logic bench's transition check at every clock
    * - E6
      - per-clock invariants pass a controller that swaps every switch in one clock, and a reset that does
        the same
      - high
-     - the transition check and the reset to the overlap belong to the range controller, not built yet; the
-       bench sources of ``rangestep`` change one switch a step and drop a switch only where its partner of
-       the other range is already on
-     - the controller's logic bench and its planted one-clock swap (with the controller)
+     - the logic bench checks at every clock that at most one switch changes and that a switch falls only
+       where its partner of the other range was already on; reset closes every switch (reached from any
+       state by closing switches only) and then steps to range 1 one switch a clock
+     - bench ``logic`` (rows logic_failures and logic_checks at tt) with the planted fault
+       tests/faults/one_clock_swap.patch (each switch decoded from the range register), caught by
+       logic_failures; bench ``reset`` (rows reset_unknowns, reset_state and reset_samples) with the
+       planted fault tests/faults/cur_not_reset.patch, caught by reset_unknowns
    * - E7
      - the start-up row timed the end of the bench's 10 us REF ramp, never the circuit's own start-up
      - medium

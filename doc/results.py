@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out the README's tables of results from the last `signoff run` of each configuration.
 
-    python3 doc/results.py RUN-NAME [--model]
+    python3 doc/results.py RUN-NAME [--model | --controller]
 
 For each of signoff/susmon.toml and signoff/susmon_core.toml, reads build/signoff/NAME/report.json (each
 row's verdict and its worst figure over the corners, and the files the run read) and, for the figure at
@@ -11,7 +11,8 @@ model bench's rows are marked model, against the core that the run simulated.
 Prints Markdown; a row whose tt figure can't be found is printed as 'none', never as a number, and a row
 missing from a report stops the script. With --model it prints instead the model bench's figures at each
 corner and photocurrent (bandwidths, 1 MHz rejections and their errors), from the bench's command.log of
-each corner; a corner or a figure missing stops the script.
+each corner; with --controller, each run's figures of the benches in which the range controller acts on
+the core (rangestep, ctrlstart), from their post.log; a corner or a figure missing stops the script.
 """
 import json
 import re
@@ -53,7 +54,14 @@ def run_label(run):
     """The at-settings of a run folder's name, as the table shows them ("tt_iph_20u_range_2.0" gives
     "Iph 20u"); the range is the row's own, so it is left out."""
     parts = RANGE_2.sub("", run[3:]).strip("_")
-    return parts.replace("iph_", "Iph ").replace("tclk_", "clock ").replace("_", ", ")
+    return (parts.replace("iph_", "Iph ").replace("tclk_", "clock ").replace("tramp_", "AVDD ramp ")
+            .replace("_", ", "))
+
+
+# The controller's own benches simulate no core: what each runs instead.
+LOGIC_MARKS = {"logic": "controller (Icarus) around the model fitted at tt",
+               "reset": "controller's RTL (Icarus)",
+               "flow": "controller through the stock OpenROAD flow"}
 
 
 def limit_text(row):
@@ -100,6 +108,8 @@ def table(config):
         if bench == "model" and mark == netlist:
             # the model bench's figures compare the model's closed loop with the transistors'
             mark = f"model, against the {netlist} core"
+        elif bench in LOGIC_MARKS and mark == netlist:
+            mark = LOGIC_MARKS[bench]
         out.append(f"| {row['name']}{kind} | {limit_text(row)} | {at_tt} | {worst} | {mark} | {verdict} |")
     return "\n".join(out)
 
@@ -133,14 +143,65 @@ def model_table(config="susmon"):
     return "\n".join(out)
 
 
+# The controller acting on the extracted core: each run's figures, by bench, with the at-settings that
+# name its folders and the columns (figure name, title).
+CONTROLLER = {
+    "rangestep": (("iph", "tclk"), ("Iph", "clock period"),
+                  [("recovery_12_us", "recovery 1 -> 2 (us)"), ("recovery_21_us", "recovery 2 -> 1 (us)"),
+                   ("excursion_mv", "excursion (mV)"), ("settle_us", "settling after the last step (us)"),
+                   ("valid_margin_us", "valid after OUT settled (us)"), ("valid_early_us", "valid early (us)")]),
+    "ctrlstart": (("iph", "tramp"), ("Iph", "AVDD ramp"),
+                  [("rdy_settle_us", "OUT settled after RDY (us)"), ("valid_delay_us", "valid after RDY (us)"),
+                   ("valid_margin_us", "valid after OUT settled (us)"), ("valid_cycles", "cycles with valid"),
+                   ("valid_bad_cycles", "cycles with valid, OUT out of band")]),
+}
+
+
+def controller_table(bench, config="susmon"):
+    """Each run of BENCH in the run's folder, one line a corner and setting, from its post.log."""
+    folder = ROOT / "build" / "signoff" / config / "spec" / bench
+    keys, titles, columns = CONTROLLER[bench]
+    corners = [c["name"] for c in tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())["corner"]]
+    out = ["| corner | " + " | ".join(titles) + " | " + " | ".join(t for _, t in columns) + " |",
+           "|---" * (1 + len(titles) + len(columns)) + "|"]
+    runs = sorted(folder.glob("*")) if folder.is_dir() else []
+    for corner in corners:
+        mine = [r for r in runs if re.fullmatch(corner + "_" + "_".join(k + r"_[^_]+" for k in keys), r.name)]
+        if not mine:
+            sys.exit(f"{folder}: no run at {corner}")
+        for run in mine:
+            log = run / "post.log"
+            values = {}
+            for line in log.read_text().splitlines() if log.is_file() else []:
+                match = VALUE.match(line)
+                if match:
+                    values[match[1]] = float(match[2])
+            missing = [n for n, _ in columns if n not in values]
+            if missing:
+                sys.exit(f"{log}: {', '.join(missing)} not printed")
+            settings = re.findall("|".join(k + r"_([^_]+)" for k in keys), run.name[len(corner):])
+            cells = ["".join(s) for s in settings]
+            out.append(f"| {corner} | " + " | ".join(cells) + " | "
+                       + " | ".join(f"{values[n]:.4g}" for n, _ in columns) + " |")
+    return "\n".join(out)
+
+
 def main(argv):
     if len(argv) == 3 and argv[2] == "--model":
         print(f"The model bench of `signoff run signoff/susmon.toml`, {argv[1]}:")
         print()
         print(model_table())
         return
+    if len(argv) == 3 and argv[2] == "--controller":
+        for bench in CONTROLLER:
+            print(f"The bench {bench} of `signoff run signoff/susmon.toml`, {argv[1]}:")
+            print()
+            print(controller_table(bench))
+            print()
+        return
     if len(argv) != 2:
-        sys.exit("usage: python3 doc/results.py RUN-NAME [--model] (the run that made the reports, named in the tables)")
+        sys.exit("usage: python3 doc/results.py RUN-NAME [--model | --controller] (the run that made the "
+                 "reports, named in the tables)")
     for config in ("susmon", "susmon_core"):
         print(f"`signoff run signoff/{config}.toml`, {argv[1]}:")
         print()

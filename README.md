@@ -4,8 +4,9 @@ Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a la
 40 uA of photocurrent in, 0.35 V + Iph x 20 kOhm out (0.35 to 1.15 V) into 5 pF and 100 kOhm, from a
 1.62 to 1.98 V AVDD that serializer logic shakes. A second, sensitive range takes 0 to 8 uA through
 100 kOhm to the same output span, its feedback switched at the input by Kelvin-connected NMOS switches
-(Susmon architecture, section 11); the range controller that sequences the switches is not built yet. Its amplifier has three stages with reversed nested
-Miller compensation (RNMC), sized with the project's driving-point-impedance (DPI) signal-flow-graph tool.
+(Susmon architecture, section 11), sequenced by a range controller in SystemVerilog on the kit's standard
+cells (`logic/`). Its amplifier has three stages with reversed nested Miller compensation (RNMC), sized
+with the project's driving-point-impedance (DPI) signal-flow-graph tool.
 Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): seven leaf cells drawn in
 xschem, a hand-written SPICE top level, and the whole core drawn flat in Magic, on whose extraction every
 row is simulated. A Verilog-A model of the amplifier (`model/`), fitted at each corner from block
@@ -44,6 +45,10 @@ doc/datasheet.md.
  photodiode, cathode IN, anode AVSS: the photocurrent leaves IN, so OUT = REF + Iph x Rf_k in range k
 
  F1 S1 F2 S2 (from the controller, VCCD) --> 4 x susmon_driver (AVDD) --> gates of MF1 MS1 MF2 MS2
+
+ susmon_ctrl (VCCD, sky130_fd_sc_hd, clk 10 to 50 MHz):
+   rst_n, range_req, RDY --[two-stage synchronisers]--> [sequencer: WAIT 1, SETTLE 80, START 300 clocks]
+     --> F1 S1 F2 S2 (one switch a clock, each path made before its partner breaks), valid, range_ack
 ```
 
 OUT, CM and FB are separate pins of susmon_core so that the benches can open every loop through the
@@ -51,8 +56,13 @@ output (OUT against CM+FB, the locked phase-margin row) or the transimpedance lo
 FB, the project's outer_phase_margin row). Signs, ports and budgets: Susmon architecture, sections 1 to 3
 and 11. The amplifier holds the selected foot Xk at REF through the sense switch, so the force switch's
 resistance is no part of the transimpedance; a range change makes each path before it breaks its partner
-(force k on, a wait, sense k on, sense j off, force j off), and every bench drives F1 S1 F2 S2 from a
-VCCD source through the kit's standard-cell buffer.
+(force k on, a wait, sense k on, sense j off, force j off). The controller susmon_ctrl
+(logic/susmon_ctrl.sv) does that one switch a clock, resets to the overlap of both ranges and then to
+range 1, and raises valid only after RDY has been high for its start-up count and, after a change, its
+settle count has run. The benches of the range change (rangestep), of the start-up with the controller
+(ctrlstart) and the logic bench run it in Icarus through ngspice's d_cosim; the other benches drive
+F1 S1 F2 S2 from a VCCD source. Either way each input reaches the core through the kit's standard-cell
+buffer (sky130_fd_sc_hd__buf_2).
 The leaf cells are xschem schematics in `xschem/`; `netlist/susmon_core.spice` and `netlist/susmon.spice`
 are the hand-written top levels; `layout/susmon_core.tcl` draws the core (picture: doc/layout.png).
 
@@ -148,15 +158,25 @@ ripple`, outside CI, recorded before the second range). `make test` prints the p
   commands that is missing.
 - OpenVAF (`openvaf`), which compiles the behavioural model for ngspice's OSDI. It has no Debian package:
   `.ci/run` stops with a message where it is not installed.
+- Icarus Verilog (`iverilog`, `vvp`; a Debian package) for the controller's reset test and, through
+  ngspice's code model library `ivlng.so` (beside ngspice's own libraries), for d_cosim.
+- OpenROAD with the stock OpenROAD flow scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) and Yosys with
+  its built-in read_slang, for the controller's flow (`logic/flow.sh`); no Debian package: `.ci/run` stops
+  with a message where OpenROAD or the flow is missing.
 
 ## Commands
 
 - `make`: sets up a Python virtual environment with the pinned packages (`pyproject.toml`), netlists the
   seven leaf cells into `build/netlist/` and assembles the core's schematic there, draws the core
-  (`build/gds/susmon_core.gds`), compiles the behavioural model (`build/model/susmon_amp.osdi`), and
-  prints every row bench's figures at the typical corner.
+  (`build/gds/susmon_core.gds`), compiles the behavioural model (`build/model/susmon_amp.osdi`) and the
+  controller for d_cosim (`build/logic/susmon_ctrl_cosim.vvp`), and prints every row bench's figures at
+  the typical corner.
 - `make test`: the unit tests (pytest), `signoff run` on every configuration in `signoff/`, then the
   pending list. CI (`.ci/run`) runs `make` and then `make test`.
+- `make logic` (the controller for d_cosim), `make reset` (the controller's reset test in Icarus) and
+  `make flow` (the controller through the stock OpenROAD flow on sky130hd, its build in build/flow/;
+  slack at the slow and fast corners, routing violations, cells and area): each also runs as a bench
+  of `signoff run`.
 - Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's
   ranges, recorded in doc/crossings.md), `make sizing` (the DPI tool's loop-gain tables, doc/sizing.md),
   `make design-benches` (the tail's and output device's headroom, the open-loop supply gain, and
@@ -171,10 +191,11 @@ ripple`, outside CI, recorded before the second range). `make test` prints the p
 | `xschem/` | the seven leaf cells, drawn (the amplifier's stages and bias, the two-range feedback network, the switch driver susmon_driver and the bias-ready detector susmon_ready); the netlisting script and its netlist check |
 | `netlist/` | the SPICE top levels susmon_core (leaves, Cm1, Cm2 with Rz) and susmon |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
+| `logic/` | the range controller `susmon_ctrl.sv` (SystemVerilog), its d_cosim wrapper, its reset test bench and script, and the flow script with its configuration (`flow.sh`, `flow/`) |
 | `benches/` | plain ngspice decks sharing `common.inc`, and their measurements (`benches/measure.py`) |
 | `dpi/` | the DPI tool: operating point in, signal flow graph and Mason's rule out (`python -m dpi --help`) |
 | `signoff/` | the configurations (susmon: every row; susmon_core: the drawn core), the equal copy of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings and the script that records them |
 | `tests/` | pytest cases; `tests/cases/` test inputs; `tests/faults/` planted faults (patches) |
 | `doc/` | the datasheet (`datasheet.md`) and its plots (`plots.py`, `plot_*.png`), review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), ripple records (`ripple.md`), the layout's picture |
-| `model/` | the behavioural model `susmon_amp.va` (Verilog-A), its fit and the model bench (`fit.py`, `bench.py`), the ripple records (`ripple.py`) |
+| `model/` | the behavioural model `susmon_amp.va` (Verilog-A), its fit and the model bench (`fit.py`, `bench.py`), the logic bench around it (`logic.py`), the ripple records (`ripple.py`) |

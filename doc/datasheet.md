@@ -349,11 +349,86 @@ it, against the amplifier's 220 uA limit (about 160 uA drawn now). With the bias
 RDY rises 0.60 to 0.83 us into the 1 us ramp, as the bias's current passes the switching point; the
 controller's start-up count after RDY then covers the amplifier's own start-up.
 
+## Range controller
+
+susmon_ctrl (logic/susmon_ctrl.sv) is synthesisable SystemVerilog for the kit's sky130_fd_sc_hd cells on
+VCCD. It sequences the four Kelvin switches of a range change, resets them to a known range, and tells
+the laser power loop when OUT may be used.
+
+| port | direction | what it is |
+|---|---|---|
+| clk | input | clock, 10 to 50 MHz; timed at 50 MHz (20 ns) |
+| rst_n | input | reset, low active: asserted at once, released on the second rising clock edge after it rises (two-stage reset synchroniser) |
+| range_req | input, asynchronous | the range asked for: low range 1 (20 kOhm), high range 2 (100 kOhm); two-stage synchroniser |
+| rdy | input, asynchronous | the core's RDY (AVDD logic; the bias runs); two-stage synchroniser |
+| f1, s1, f2, s2 | outputs | the core's F1 S1 F2 S2: force and sense switch of each range, high = on |
+| valid | output | high: OUT equals REF + Iph x Rf of the range that range_ack names, within 1% of full scale |
+| range_ack | output | the range that the switches select (low range 1, high range 2), when the last sequence ended |
+
+Sequence, one switch a clock, each path made before its partner breaks. A change from range j to range
+k starts on the clock edge at which the synchronised range_req differs from range_ack while the
+controller is idle (two to three clocks after range_req moves); on that edge valid falls and force k
+closes. WAIT_COUNT clocks later (one, plus one to leave the count) sense k closes; on the next edge sense j
+opens, on the next force j opens and range_ack takes k; then SETTLE_COUNT clocks run, and valid rises 82
+clocks after force j opened (1.64 us at 50 MHz), if RDY is still high. A request that arrives or moves
+during a sequence is served when it ends, from the range it ended in; one that returns to the current
+range before it is seen starts nothing.
+
+Reset. While rst_n is low, and for the two clocks of its synchroniser, all four switches are on (both
+ranges in parallel: OUT reads Iph x (Rf1 || Rf2), about 16.7 kOhm), valid is low and range_ack is high;
+the asynchronous assertion reaches that state from any other by closing switches only. Then sense 2 opens,
+force 2 opens and range_ack falls: range 1. valid rises only once RDY has been high, as the controller
+samples it, for START_COUNT clocks in a row (about 304 clocks from RDY's rise, 6.1 us at 50 MHz), and falls
+within three clocks of RDY's fall.
+
+| count (parameter) | clocks | at 50 MHz | why |
+|---|---|---|---|
+| WAIT_COUNT | 1 | 20 ns | the closing force switch dumps its charge into IN; a longer wait only lengthens the overlap in which OUT reads Iph x (Rf1 \|\| Rf2): the excursion was least at the shortest wait at 10 and 50 MHz (doc/failures.md, F20) |
+| SETTLE_COUNT | 80 | 1.6 us | rangestep's slowest settling after the last switch step, 1.07 us (tt, 8 uA, 1 -> 2, 50 MHz, extracted), +50% |
+| START_COUNT | 300 | 6.0 us | ctrlstart's slowest settling of OUT after RDY's rise, 3.69 us (ss_hot, 40 uA, AVDD ramped over 10 us, extracted), +65% (doc/failures.md, F23) |
+
+The counts are clocks of the highest clock. At a slower clock they last longer in time, and an integrator
+may shorten them in proportion (at 10 MHz: SETTLE_COUNT 16, START_COUNT 60). START_COUNT covers an AVDD
+that ramps over 10 us or less after the controller's reset; a slower supply needs a longer count, or
+rst_n held low until AVDD is up.
+
+### The controller acting on the extracted core
+
+In the CI run named under Characteristics, rangestep and ctrlstart run the controller in Icarus through
+ngspice's d_cosim, its outputs through the kit's sky130_fd_sc_hd__buf_2 (transistors) into the extracted
+core, and RDY back through a threshold at VCCD/2. rangestep: the controller's reset, then range_req
+rises after the start-up count (range 1 -> 2) and falls after valid (2 -> 1), with the clock at 10 and
+50 MHz (periods 100 and 20 ns). "valid after OUT settled" is the time from OUT's last exit from its 1%
+band (8 mV) to valid's rise, the worse of the two changes (negative would be valid early; the row
+range_valid_early, at most 0 us, holds its early part). ctrlstart: VCCD up and the controller's reset
+released at 0.2 us, clock at 50 MHz, AVDD ramped from 10 us over 1 or 10 us, Iph 0 or 40 uA throughout;
+the row start_valid_bad_cycles (cycles of valid high with OUT outside 8 mV of its level, at most 0).
+Typed out by `doc/results.py --controller` from that run:
+
+@@CONTROLLER_TABLES@@
+
+### Logic benches and the flow
+
+In the same run (figures from the benches' own lines):
+
+- logic (model/logic.py): the controller through d_cosim around the Verilog-A model fitted at tt, the
+  feedback leaf and the four drivers as transistors (schematic), seeded range requests (repeated, and
+  during a sequence), resets, RDY dropping and returning, and photocurrent steps in each range, at
+  50 MHz. At every clock it checks the logic levels, the reset state, the switch invariants (a force switch on and a sense
+  switch on at every clock; a sense switch only with its own force switch; both sense switches only with
+  both force switches), the transition check (at most
+  one switch changes, and one falls only where its partner of the other range was already on), valid
+  against its counts, that every request is served, and, at each rise of valid, OUT against REF + Iph x
+  Rf_k within 8 mV. @@LOGIC@@
+- reset (logic/reset.sh, Icarus alone): random inputs before, during and after reset, with rst_n
+  asserted at random points mid-sequence. @@RESET@@
+- flow (logic/flow.sh): the stock OpenROAD flow on sky130hd, clk at 20 ns, the slow (ss, -40 C, 1.60 V)
+  and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, build under build/flow/. @@FLOW@@
+
 ## Not built, and not met
 
-- The range controller (Susmon architecture, section 11) is not built: its seven locked rows are pending,
-  and the range change is driven by bench sources in the controller's order. RDY and the switch inputs
-  are the pins it will use.
+- Power-down, the filtered bias line and the supply-quiet stage 2 of the architecture's section 12, and
+  the core's LEF view, are not built yet.
 - The project's row range_excursion (at most 50 mV beyond the two ranges' levels in a range change):
   64 to 75 mV at 8 uA at every corner (worst 74.6 mV at ff_hot with 10 MHz steps, extracted), 31 to 33 mV
   at 4 uA. While both force switches are on, OUT reads Iph x (Rf1 || Rf2), 27 mV under range 1's level

@@ -327,3 +327,52 @@ exist yet).
 - Not changed: the operating point is found at every corner, sample and crossing (the CI run of
   2c320da and `make crossings` of 2026-12-25: no run without figures); a
   `.nodeset` on the drivers' inner nodes would need the nets' names inside the flat extraction.
+
+## F23. The start-up count, sized on a 1 us AVDD ramp, let valid rise early after a 10 us ramp
+
+- Seen: with START_COUNT 100 (about 2.1 us at 50 MHz after RDY's rise, 2.5 times ctrlstart's slowest
+  rdy_settle_us of 0.81 us, which the bench then read with AVDD ramped over 1 us), ctrlstart with AVDD
+  ramped over 10 us read 3 cycles of valid high while OUT was outside its 8 mV band at ss_cold, 0 uA,
+  and 81 at ss_hot, 40 uA, where OUT settled 3.69 us after RDY rose (`signoff sim signoff/susmon.toml
+  ctrlstart --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at iph=0,40u --at tramp=1u,10u`, extracted).
+- Cause: RDY rises once the bias current passes the detector's switching point, 1.6 to 5.5 uA of the
+  10 uA, which on a slow ramp is several microseconds before AVDD and the bias are at their final
+  levels; the amplifier settles only after that. A count sized on the fastest ramp alone is short.
+- Fix: START_COUNT 300 (about 6.1 us at 50 MHz), 3.69 us with 65% to spare, and the row
+  start_valid_bad_cycles judged at both ramps, 1 and 10 us: all 16 runs read 0 cycles, valid rising
+  about 6.07 us after RDY, at least 2.38 us after OUT settled (ss_hot, 40 uA, 10 us ramp). A supply that
+  ramps more slowly than 10 us needs a longer count, or rst_n held low until AVDD is up; the datasheet
+  says so.
+
+## F24. The model bench took the amplifier's offset at IN, counting the force switch's drop twice
+
+- Seen: once the model bench fitted susmon_amp on the two-range core, its closed loop sat a few
+  millivolts off the transistors' at 40 uA, and its bandwidth error at tt read 3.07%.
+- Cause: the fit read the amplifier's input offset between REF and IN. With the Kelvin switches, IN
+  carries the force switch's drop (Iph x Ron, -7.1 mV at 40 uA), which the model's closed loop (with the
+  feedback network on its own) adds again; the amplifier's own input is INA, behind the sense switch.
+- Fix: the offset is taken at INA. model_bw at tt from 3.07 to 2.24%; in range 1 ss_cold 4.76%, ss_hot
+  3.48%, ff_hot -2.38% (`signoff sim signoff/susmon.toml model`, each corner).
+
+## F25. A co-simulation that never ran the controller passed in silence
+
+- Seen: with build/logic/susmon_ctrl_cosim.vvp missing (a bench run before `make logic`), ngspice's
+  d_cosim warned that it could not open the file and ran on with the controller's outputs held at 0;
+  ngspice's exit status was 0, and the logic bench read a record of switches that never moved.
+- Cause: d_cosim reports a missing or mismatched co-simulator only in its log.
+- Fix: the logic bench refuses to run without the compiled controller and fails the run on any of
+  d_cosim's trouble lines in ngspice's log; every make target whose benches run the controller builds
+  it first (`make logic`). rangestep fails on a record whose switch inputs do not follow the reset
+  sequence, and ctrlstart on one in which valid never rises.
+
+## F26. Slips in the controller's measurements (each caught by a test of known answer or a bench run before it landed)
+
+- The logic bench read a request as unserved where a short reset had restarted the sequence: its
+  "served" check now starts counting only once no reset has come and rdy and range_req have been steady
+  for the counts that the RTL's parameters give.
+- rangestep read the old level at the sample where the change's first step crossed VCCD/2, where OUT
+  may already follow the edge; it now reads the last sample before that crossing (a test with an
+  output that moves on the edge).
+- The row range_valid_early is a lone maximum of 0: a signed figure (valid rising after OUT settled
+  reads negative) would meet it by its sign alone however large it is, so the row's figure is clamped at
+  0 and the signed margin is printed beside it as valid_margin_us.
