@@ -220,35 +220,29 @@ def stimulus(c: Counts, seed: int = SEED) -> Stimulus:
     return s
 
 
-def pwl_logic(name: str, node: str, steps) -> str:
-    """A PWL voltage source of logic steps [(t, 0/1)] at VCCD levels (T_LOGIC_EDGE edges); the first
-    step must be at time 0."""
+def _pwl(name: str, nodes: str, steps, level, edge: float) -> str:
+    """A PWL source between NODES of steps [(t, value)] with EDGE-long edges, each value typed out by
+    LEVEL; the first step must be at time 0."""
     if not steps or steps[0][0] != 0.0:
         raise ModelError(f"{name}: the first step must be at time 0")
-    lvl = lambda v: "{vccd}" if v else "0"  # noqa: E731
-    pts = [f"0 {lvl(steps[0][1])}"]
-    prev = steps[0][1]
-    last_t = 0.0
+    pts = [f"0 {level(steps[0][1])}"]
+    prev, last_t = steps[0][1], 0.0
     for t, v in sorted(steps[1:]):
-        if t <= last_t + T_LOGIC_EDGE:
+        if t <= last_t + edge:
             raise ModelError(f"{name}: steps at {last_t:g} and {t:g} s overlap")
-        pts.append(f"{t:.12g} {lvl(prev)} {t + T_LOGIC_EDGE:.12g} {lvl(v)}")
+        pts.append(f"{t:.12g} {level(prev)} {t + edge:.12g} {level(v)}")
         prev, last_t = v, t
-    return f"{name} {node} 0 pwl(" + "\n+ ".join(pts) + ")"
+    return f"{name} {nodes} pwl(" + "\n+ ".join(pts) + ")"
+
+
+def pwl_logic(name: str, node: str, steps) -> str:
+    """A PWL voltage source of logic steps [(t, 0/1)] at VCCD levels (T_LOGIC_EDGE edges)."""
+    return _pwl(name, f"{node} 0", steps, lambda v: "{vccd}" if v else "0", T_LOGIC_EDGE)
 
 
 def pwl_current(name: str, n1: str, n2: str, steps) -> str:
-    """A PWL current source of steps [(t, A)] with T_IPH_EDGE edges; the first step at time 0."""
-    if not steps or steps[0][0] != 0.0:
-        raise ModelError(f"{name}: the first step must be at time 0")
-    pts = [f"0 {steps[0][1]:.6g}"]
-    prev, last_t = steps[0][1], 0.0
-    for t, v in sorted(steps[1:]):
-        if t <= last_t + T_IPH_EDGE:
-            raise ModelError(f"{name}: steps at {last_t:g} and {t:g} s overlap")
-        pts.append(f"{t:.12g} {prev:.6g} {t + T_IPH_EDGE:.12g} {v:.6g}")
-        prev, last_t = v, t
-    return f"{name} {n1} {n2} pwl(" + "\n+ ".join(pts) + ")"
+    """A PWL current source of steps [(t, A)] with T_IPH_EDGE edges."""
+    return _pwl(name, f"{n1} {n2}", steps, lambda v: f"{v:.6g}", T_IPH_EDGE)
 
 
 # ---------------------------------------------------------------------------------------------------

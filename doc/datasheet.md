@@ -413,13 +413,12 @@ In the same run (figures from the benches' own lines):
 
 - logic (model/logic.py): the controller through d_cosim around the Verilog-A model fitted at tt, the
   feedback leaf and the four drivers as transistors (schematic), seeded range requests (repeated, and
-  during a sequence), resets, RDY dropping and returning, and photocurrent steps in each range, at
-  50 MHz. At every clock it checks the logic levels, the reset state, the switch invariants (a force switch on and a sense
-  switch on at every clock; a sense switch only with its own force switch; both sense switches only with
-  both force switches), the transition check (at most
-  one switch changes, and one falls only where its partner of the other range was already on), valid
-  against its counts, that every request is served, and, at each rise of valid, OUT against REF + Iph x
-  Rf_k within 8 mV. @@LOGIC@@
+  during a sequence), resets, RDY dropping and returning, and photocurrent steps in each range, at 50 MHz.
+  At every clock it checks the logic levels, the reset state, the switch invariants (a force switch on and
+  a sense switch on at every clock; a sense switch only with its own force switch; both sense switches
+  only with both force switches), the transition check (at most one switch changes, and one falls only
+  where its partner of the other range was already on), valid against its counts, that every request is
+  served, and, at each rise of valid, OUT against REF + Iph x Rf_k within 8 mV. @@LOGIC@@
 - reset (logic/reset.sh, Icarus alone): random inputs before, during and after reset, with rst_n
   asserted at random points mid-sequence. @@RESET@@
 - flow (logic/flow.sh): the stock OpenROAD flow on sky130hd, clk at 20 ns, the slow (ss, -40 C, 1.60 V)
