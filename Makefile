@@ -10,7 +10,8 @@ PY := $(VENV)/bin/python
 LEAVES := susmon_bias susmon_stage1 susmon_stage2 susmon_stage3 susmon_feedback susmon_driver susmon_ready
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The rows' benches, run at the typical corner by `make table` (mismatch samples left out there).
+# The rows' benches, run side by side at the typical corner by `make table` in one signoff sim (mismatch
+# samples left out there).
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep ctrlstart dpi stability model logic reset
 
 .PHONY: all setup netlists layout model logic reset flow layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
@@ -80,13 +81,13 @@ flow: setup
 # ...") and its rows' lines, not a verdict. A bench that prints no figures, or a run that gave no value,
 # stops make.
 table: setup netlists layout logic
-	@for bench in $(TABLE_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  out=$$(signoff sim signoff/susmon.toml $$bench --corner tt --samples 0 2>&1) || true; \
-	  if ! grep -qE "^$$bench tt[ :]" <<<"$$out" || grep -qE "not measured|gave no value|SIGNOFF ERROR" <<<"$$out"; then \
-	    echo "$$out"; echo "bench $$bench failed at tt"; exit 1; fi; \
-	  grep -E "^($$bench tt[ :]|row )" <<<"$$out"; \
-	done
+	@out=$$(signoff sim signoff/susmon.toml $(TABLE_BENCHES) --corner tt --samples 0 --out build/signoff/table 2>&1) || true; \
+	if grep -qE "not measured|gave no value|SIGNOFF ERROR" <<<"$$out"; then echo "$$out"; echo "a bench failed at tt"; exit 1; fi; \
+	for bench in $(TABLE_BENCHES); do \
+	  if ! grep -qE "^$$bench tt[ :]" <<<"$$out"; then echo "$$out"; echo "bench $$bench failed at tt"; exit 1; fi; \
+	  echo "== $$bench at tt"; grep -E "^$$bench tt[ :]" <<<"$$out"; \
+	done; \
+	echo "== rows at tt"; grep -E "^row " <<<"$$out"
 
 # The datasheet's plots (doc/plot_*.png): the benches they read, each run once at tt on the extracted
 # core by signoff sim, then doc/plots.py, which draws from the run folders and names the run.
