@@ -69,16 +69,22 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 ## Results
 
 Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
-(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`); the tables are typed out from that
+(Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit
+51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 18 min 31 s); the tables are typed out from that
 run's reports by `doc/results.py`. signoff's own lines say "on the schematic" for these rows because the
 benches' standard-cell buffer of the switch inputs (the kit's sky130_fd_sc_hd__buf_2) is simulated from
 its SPICE netlist with no layout; the core is the extraction. The rows named `..._r2` are range 2's
 (100 kOhm, 0 to 8 uA), judged at every corner with the specification's limits; range_recovery and
-range_excursion are the range change's. The model bench's rows (model_bw, model_psrr_1m,
+range_excursion are the range change's, range_valid_early and start_valid_bad_cycles valid's timing
+with the controller acting on the extracted core. The controller's own rows name what they ran instead
+of a core: logic_failures and logic_checks its logic bench (Icarus through d_cosim around the model),
+reset_unknowns, reset_state and reset_samples its reset test in Icarus, and the slack and route rows
+the stock OpenROAD flow (signoff prints these commands' figures "at tt", the one run they make). The
+model bench's rows (model_bw, model_psrr_1m,
 model_psrr_error) compare the behavioural model's closed loop with the extracted core's in the same run,
 in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and photocurrent.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -96,14 +102,14 @@ in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and 
 | transfer | <= 8 mV | 0.020046 | 0.079482 mV at ff_hot; 4 values from 0.008576 to 0.079482 | extracted | met |
 | startup | <= 30 us | 9.75139 (Iph 0), 9.74855 (Iph 20u), 9.74574 (Iph 40u) | 9.756884 us at ss_hot iph=40u; 12 values from 9.7328 to 9.7569 | extracted | met |
 | dpi_ugf | -15 to 15 % | -0.011 | -0.0359 % at ff_hot; 4 values from -0.0359 to 0.0066 | extracted | met |
-| model_bw | -10 to 10 % | 3.068 | 5.805 % at ss_cold; 4 values from -1.701 to 5.805 | model, against the extracted core | met |
-| logic_failures | <= 0 failures | none | there is no [[bench]] named logic yet | none (no bench) | not met (pending) |
-| reset_unknowns | <= 0 outputs | none | there is no [[bench]] named reset yet | none (no bench) | not met (pending) |
-| route_violations | <= 0 violations | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| setup_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| hold_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| setup_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| hold_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| model_bw | -10 to 10 % | 2.239 | 4.761 % at ss_cold; 4 values from -2.38 to 4.761 | model, against the extracted core | met |
+| logic_failures | <= 0 failures | 0 | 0 failures at tt | controller (Icarus) around the model fitted at tt | met |
+| reset_unknowns | <= 0 outputs | 0 | 0 outputs at tt | controller's RTL (Icarus) | met |
+| route_violations | <= 0 violations | 0 | 0 violations at tt | controller through the stock OpenROAD flow | met |
+| setup_slack_slow | >= 0 ns | 6.8693 | 6.8693 ns at tt | controller through the stock OpenROAD flow | met |
+| hold_slack_slow | >= 0 ns | 0.5265 | 0.5265 ns at tt | controller through the stock OpenROAD flow | met |
+| setup_slack_fast | >= 0 ns | 9.0973 | 9.0973 ns at tt | controller through the stock OpenROAD flow | met |
+| hold_slack_fast | >= 0 ns | 0.1623 | 0.1623 ns at tt | controller through the stock OpenROAD flow | met |
 | outer_phase_margin (project's own row) | >= 55 deg | 61.2712 (Iph 0), 62.0553 (Iph 20u), 62.6493 (Iph 40u) | 57.42518 deg at ff_hot iph=0; 12 values from 57.425 to 65.904 | extracted | met |
 | psrr_hf (stretch) | >= 20 dB | 21.9309 (Iph 0), 21.0549 (Iph 20u), 20.3241 (Iph 40u) | 17.81352 dB (at least 20) at ss_cold iph=40u; 12 values from 17.814 to 21.931, 6 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
@@ -120,31 +126,42 @@ in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and 
 | psrr_hf_r2 (stretch) | >= 20 dB | 21.4646 (Iph 0), 21.098 (Iph 4u), 20.7786 (Iph 8u) | 18.39842 dB (at least 20) at ss_cold iph=8u range=2; 12 values from 18.398 to 21.465, 4 outside | extracted | not met |
 | noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
 | supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
-| range_recovery (project's own row) | <= 3 us | 1.3593 (Iph 4u, clock 100n), 1.05688 (Iph 4u, clock 20n), 1.45836 (Iph 8u, clock 100n), 1.15399 (Iph 8u, clock 20n) | 1.45836 us at tt iph=8u tclk=100n; 16 values from 0.94791 to 1.4584 | extracted | met |
-| range_excursion (project's own row) | <= 50 mV | 31.1149 (Iph 4u, clock 100n), 30.8205 (Iph 4u, clock 20n), 73.6516 (Iph 8u, clock 100n), 65.7983 (Iph 8u, clock 20n) | 74.60646 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.778 to 74.606, 8 outside | extracted | not met (pending) |
-| model_psrr_1m (project's own row) | >= 20 dB | 37.17 | 29.15 dB at ss_hot; 4 values from 29.15 to 39.53 | model, against the extracted core | met |
-| model_psrr_error (project's own row) | -3 to 3 dB | 0.8137 | -1.347 dB at ss_cold; 4 values from -1.347 to 0.8137 | model, against the extracted core | met |
+| range_recovery (project's own row) | <= 3 us | 1.3587 (Iph 4u, clock 100n), 1.05616 (Iph 4u, clock 20n), 1.45781 (Iph 8u, clock 100n), 1.15337 (Iph 8u, clock 20n) | 1.457813 us at tt iph=8u tclk=100n; 16 values from 0.94712 to 1.4578 | extracted | met |
+| range_excursion (project's own row) | <= 50 mV | 31.1127 (Iph 4u, clock 100n), 30.7858 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58431 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.584, 8 outside | extracted | not met (pending) |
+| range_valid_early (project's own row) | <= 0 us | 0 (Iph 4u, clock 100n), 0 (Iph 4u, clock 20n), 0 (Iph 8u, clock 100n), 0 (Iph 8u, clock 20n) | 0 us at tt iph=4u tclk=100n; 16 values from 0 to 0 | extracted | met |
+| start_valid_bad_cycles (project's own row) | <= 0 cycles | 0 (Iph 0, AVDD ramp 10u), 0 (Iph 0, AVDD ramp 1u), 0 (Iph 40u, AVDD ramp 10u), 0 (Iph 40u, AVDD ramp 1u) | 0 cycles at tt iph=0 tramp=1u; 16 values from 0 to 0 | extracted | met |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.12 | 29.11 dB at ss_hot; 4 values from 29.11 to 39.5 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | 0.8149 | -1.474 dB at ss_cold; 4 values from -1.474 to 0.8149 | model, against the extracted core | met |
+| reset_state (project's own row) | <= 0 samples | 0 | 0 samples at tt | controller's RTL (Icarus) | met |
+| reset_samples (project's own row) | >= 2000 samples | 60786 | 60786 samples at tt | controller's RTL (Icarus) | met |
+| model_bw_r2 (project's own row) | -10 to 10 % | 6.274 | 7.319 % at ss_cold; 4 values from 5.54 to 7.319 | model, against the extracted core | met |
+| logic_checks (project's own row) | >= 200 checks | 15543 | 15543 checks at tt | controller (Icarus) around the model fitted at tt | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
 | phase_margin_core (project's own row) | >= 55 deg | 74.5025 (Iph 0), 73.7564 (Iph 40u) | 61.32681 deg at ff_hot iph=0; 6 values from 61.327 to 74.503 | extracted | met |
 
 That run ended `SIGNOFF OPEN` for signoff/susmon.toml and `SIGNOFF PASS` for signoff/susmon_core.toml
-(DRC in KLayout and Magic, LVS, extraction and its row). Open, and listed in `signoff/pending`: the range
-controller's seven locked rows (not built yet) and the project's row range_excursion, which the range
-change misses at 8 uA at every corner after three recorded attempts (doc/failures.md, F20). Its planted
-faults were all caught: rz_too_small (rows phase_margin and rhp_poles), cm2_across_stage3 (row
-phase_margin), vbp_decoupling_to_avss (VBP's decoupling on AVSS: row model_psrr_1m), sense1_at_in
-(range 1's sense switch on IN instead of X1, in the layout and the schematic: the locked slope row read
-0.88 to 1.28% at the four corners) and, on the drawn core, pair_unit_wrong_side (LVS). The stretch rows
-noise and psrr_hf (both ranges' psrr_hf), which gate nothing, read under their limits and are listed in
-`signoff/pending` with their causes (doc/failures.md, F8 to F10); range 2's noise_r2 meets its 4 nA rms.
-At the thirteen crossings of the specification's ranges (both ranges, and VCCD apart from AVDD at two
-of them) every locked row held; range_excursion and the stretch rows psrr_hf and psrr_hf_r2 missed there
-as at the corners (doc/crossings.md, `make crossings`, 2026-12-25, on the extracted core). The long ripple records on the model are in doc/ripple.md (`make
-ripple`, outside CI, recorded before the second range). `make test` prints the pending list.
+(DRC in KLayout and Magic, LVS, extraction and its row). Open, and listed in `signoff/pending`: the
+project's row range_excursion alone, which the range change misses at 8 uA at every corner after three
+recorded attempts (doc/failures.md, F20). Its eight planted faults were all caught: rz_too_small (rows
+phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin), vbp_decoupling_to_avss (VBP's
+decoupling on AVSS: row model_psrr_1m, 11.6 to 18.5 dB), sense1_at_in (range 1's sense switch on IN
+instead of X1, in the layout and the schematic: the slope row read 0.88 to 1.28%), and the controller's
+three: one_clock_swap (every switch decoded from the range register: 22 logic_failures), settle_count_short
+(SETTLE_COUNT 20: valid 0.63 us before OUT settled, row range_valid_early, 8 of 16 runs) and
+cur_not_reset (the range register left out of the reset: 10 unknown outputs, row reset_unknowns); and,
+on the drawn core, pair_unit_wrong_side (LVS). The stretch rows noise and psrr_hf (both ranges'
+psrr_hf), which gate nothing, read under their limits and are listed in `signoff/pending` with their
+causes (doc/failures.md, F8 to F10); range 2's noise_r2 meets its 4 nA rms. At the thirteen crossings of
+the specification's ranges (both ranges, and VCCD apart from AVDD at two of them) every locked row held;
+range_excursion and the stretch rows psrr_hf and psrr_hf_r2 missed there as at the corners
+(doc/crossings.md, `make crossings`, 2026-12-25, on the extracted core, with the range change then driven
+by bench sources in the controller's order). The long ripple records on the model are in doc/ripple.md
+(`make ripple`, outside CI, recorded before the second range). `make test` prints the pending list, which
+also names the parts not built yet (the quiet bias, power-down and the LEF view).
 
 ## Tools the project needs
 

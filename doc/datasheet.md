@@ -24,11 +24,15 @@ In the CI run named under Characteristics (extracted, every corner unless named)
 - Supply rejection at least 71.9 dB at 10 kHz and 30.4 dB at 1 MHz (77.5 and 29.0 dB in range 2)
 - 1% settling of 30 uA steps in 0.83 us or less, of 6 uA steps in range 2 in 1.07 us or less; power-on in
   0.83 us or less after a 1 us AVDD ramp
-- Range change (bench sources in the controller's order): back within 1% in 1.46 us or less; it
-  overshoots the two levels by 31 to 33 mV at 4 uA and 64 to 75 mV at 8 uA (the project's 50 mV row is
-  missed at 8 uA)
+- Range change, sequenced by the range controller at 10 and 50 MHz: back within 1% in 1.46 us or less;
+  valid rises 0.57 us or more after OUT has settled; it overshoots the two levels by 31 to 33 mV at 4 uA
+  and 64 to 75 mV at 8 uA (the project's 50 mV row is missed at 8 uA)
+- Start-up with the controller: valid about 6.1 us after RDY at 50 MHz, never while OUT is outside 8 mV
+  of its level (AVDD ramped over 1 or 10 us); the controller routed by the stock OpenROAD flow with
+  6.87 ns setup and 0.16 ns hold slack or more at 50 MHz (204 cells, 1845.5 um2)
 - 161 uA from AVDD at Iph = 0 and tt in either range, the 10 uA bias included
-- Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 5.8% of the extracted core's
+- Behavioural model in Verilog-A (OpenVAF): closed-loop bandwidth within 4.8% of the extracted core's in
+  range 1, 7.3% in range 2
 - Under a 40 mV serializer pattern on AVDD: at most 7.2 mV p-p of error at OUT (model, ss_hot, 40 uA;
   `make ripple`, below, recorded on the core before the second range)
 
@@ -57,7 +61,8 @@ so no VCCD node reaches a switch gate. Range 1 is F1 = S1 = 1, F2 = S2 = 0; rang
 A range change makes each path before it breaks its partner, one step a clock: the new range's force
 switch on, a wait, its sense switch on, the old sense switch off, the old force switch off (Susmon
 architecture, section 11). While both force switches are on, OUT reads Iph x (Rf1 || Rf2), about
-16.7 kOhm. The benches drive the four inputs from a VCCD source through sky130_fd_sc_hd__buf_2. The behavioural model susmon_amp has the pins `avdd avss inp inn
+16.7 kOhm. The benches drive the four inputs from a VCCD source, or from the range controller in Icarus
+(rangestep, ctrlstart and the logic bench), through sky130_fd_sc_hd__buf_2. The behavioural model susmon_amp has the pins `avdd avss inp inn
 ibias out` (INP the core's REF, INN its IN) and leaves out the feedback network.
 
 ## Operating conditions
@@ -80,22 +85,27 @@ equals AVDD at each corner, and the crossings set them apart (doc/crossings.md).
 
 ## Characteristics
 
-Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`)
-(signoff/susmon.toml ended SIGNOFF OPEN, its open items the range controller's seven rows, which are not
-built yet, and the project's row range_excursion; signoff/susmon_core.toml ended SIGNOFF PASS). Every
-planted fault was caught: Rz cut to a sixth, on rows phase_margin and rhp_poles; Cm2 across stage 3, on
-phase_margin; VBP's decoupling on AVSS, on model_psrr_1m; range 1's sense switch on IN instead of X1, on
-slope (0.88 to 1.28%); and a pair unit wired to the wrong side, by LVS. "Figure at tt" is the typical
+Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run
+on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 18 min 31 s)
+(signoff/susmon.toml ended SIGNOFF OPEN, its one open item the project's row range_excursion;
+signoff/susmon_core.toml ended SIGNOFF PASS). Every planted fault was caught: Rz cut to a sixth, on rows
+phase_margin and rhp_poles; Cm2 across stage 3, on phase_margin; VBP's decoupling on AVSS, on
+model_psrr_1m; range 1's sense switch on IN instead of X1, on slope (0.88 to 1.28%); the controller
+swapping a range in one clock, on logic_failures (22); its settle count cut to 20 clocks, on
+range_valid_early (0.63 us early); its range register left out of the reset, on reset_unknowns (10
+outputs); and a pair unit wired to the wrong side, by LVS. "Figure at tt" is the typical
 corner (at each photocurrent and, for the range change, each clock where the row is judged at each);
 "worst" is over the four corners, as signoff prints it. The rows named `..._r2` are range 2's, with the
 specification's limits. The tables are typed out from that run's reports by `doc/results.py`. Netlist
 "extracted": ngspice on Magic's extraction of the drawn core (signoff's own lines say "on the schematic"
 because the benches' standard-cell buffer of the switch inputs has no layout); "model": the Verilog-A
-model's closed loop against the extracted core's, both in the same run, in range 1. The specification
+model's closed loop against the extracted core's, both in the same run (model_bw_r2 in range 2, the
+others in range 1); the controller's rows name what they ran in place of a core, and signoff prints
+their one run "at tt". The specification
 names the offset row on the schematic with mismatch and the dc_gain row on the schematic; here both run
 on the extraction.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -113,14 +123,14 @@ on the extraction.
 | transfer | <= 8 mV | 0.020046 | 0.079482 mV at ff_hot; 4 values from 0.008576 to 0.079482 | extracted | met |
 | startup | <= 30 us | 9.75139 (Iph 0), 9.74855 (Iph 20u), 9.74574 (Iph 40u) | 9.756884 us at ss_hot iph=40u; 12 values from 9.7328 to 9.7569 | extracted | met |
 | dpi_ugf | -15 to 15 % | -0.011 | -0.0359 % at ff_hot; 4 values from -0.0359 to 0.0066 | extracted | met |
-| model_bw | -10 to 10 % | 3.068 | 5.805 % at ss_cold; 4 values from -1.701 to 5.805 | model, against the extracted core | met |
-| logic_failures | <= 0 failures | none | there is no [[bench]] named logic yet | none (no bench) | not met (pending) |
-| reset_unknowns | <= 0 outputs | none | there is no [[bench]] named reset yet | none (no bench) | not met (pending) |
-| route_violations | <= 0 violations | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| setup_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| hold_slack_slow | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| setup_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
-| hold_slack_fast | >= 0 ns | none | there is no [[bench]] named flow yet | none (no bench) | not met (pending) |
+| model_bw | -10 to 10 % | 2.239 | 4.761 % at ss_cold; 4 values from -2.38 to 4.761 | model, against the extracted core | met |
+| logic_failures | <= 0 failures | 0 | 0 failures at tt | controller (Icarus) around the model fitted at tt | met |
+| reset_unknowns | <= 0 outputs | 0 | 0 outputs at tt | controller's RTL (Icarus) | met |
+| route_violations | <= 0 violations | 0 | 0 violations at tt | controller through the stock OpenROAD flow | met |
+| setup_slack_slow | >= 0 ns | 6.8693 | 6.8693 ns at tt | controller through the stock OpenROAD flow | met |
+| hold_slack_slow | >= 0 ns | 0.5265 | 0.5265 ns at tt | controller through the stock OpenROAD flow | met |
+| setup_slack_fast | >= 0 ns | 9.0973 | 9.0973 ns at tt | controller through the stock OpenROAD flow | met |
+| hold_slack_fast | >= 0 ns | 0.1623 | 0.1623 ns at tt | controller through the stock OpenROAD flow | met |
 | outer_phase_margin (project's own row) | >= 55 deg | 61.2712 (Iph 0), 62.0553 (Iph 20u), 62.6493 (Iph 40u) | 57.42518 deg at ff_hot iph=0; 12 values from 57.425 to 65.904 | extracted | met |
 | psrr_hf (stretch) | >= 20 dB | 21.9309 (Iph 0), 21.0549 (Iph 20u), 20.3241 (Iph 40u) | 17.81352 dB (at least 20) at ss_cold iph=40u; 12 values from 17.814 to 21.931, 6 outside | extracted | not met |
 | rhp_poles (project's own row) | <= 0 poles | 0 (Iph 0), 0 (Iph 20u), 0 (Iph 40u) | 0 poles at tt iph=0; 12 values from 0 to 0 | extracted | met |
@@ -137,12 +147,18 @@ on the extraction.
 | psrr_hf_r2 (stretch) | >= 20 dB | 21.4646 (Iph 0), 21.098 (Iph 4u), 20.7786 (Iph 8u) | 18.39842 dB (at least 20) at ss_cold iph=8u range=2; 12 values from 18.398 to 21.465, 4 outside | extracted | not met |
 | noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
 | supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
-| range_recovery (project's own row) | <= 3 us | 1.3593 (Iph 4u, clock 100n), 1.05688 (Iph 4u, clock 20n), 1.45836 (Iph 8u, clock 100n), 1.15399 (Iph 8u, clock 20n) | 1.45836 us at tt iph=8u tclk=100n; 16 values from 0.94791 to 1.4584 | extracted | met |
-| range_excursion (project's own row) | <= 50 mV | 31.1149 (Iph 4u, clock 100n), 30.8205 (Iph 4u, clock 20n), 73.6516 (Iph 8u, clock 100n), 65.7983 (Iph 8u, clock 20n) | 74.60646 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.778 to 74.606, 8 outside | extracted | not met (pending) |
-| model_psrr_1m (project's own row) | >= 20 dB | 37.17 | 29.15 dB at ss_hot; 4 values from 29.15 to 39.53 | model, against the extracted core | met |
-| model_psrr_error (project's own row) | -3 to 3 dB | 0.8137 | -1.347 dB at ss_cold; 4 values from -1.347 to 0.8137 | model, against the extracted core | met |
+| range_recovery (project's own row) | <= 3 us | 1.3587 (Iph 4u, clock 100n), 1.05616 (Iph 4u, clock 20n), 1.45781 (Iph 8u, clock 100n), 1.15337 (Iph 8u, clock 20n) | 1.457813 us at tt iph=8u tclk=100n; 16 values from 0.94712 to 1.4578 | extracted | met |
+| range_excursion (project's own row) | <= 50 mV | 31.1127 (Iph 4u, clock 100n), 30.7858 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58431 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.584, 8 outside | extracted | not met (pending) |
+| range_valid_early (project's own row) | <= 0 us | 0 (Iph 4u, clock 100n), 0 (Iph 4u, clock 20n), 0 (Iph 8u, clock 100n), 0 (Iph 8u, clock 20n) | 0 us at tt iph=4u tclk=100n; 16 values from 0 to 0 | extracted | met |
+| start_valid_bad_cycles (project's own row) | <= 0 cycles | 0 (Iph 0, AVDD ramp 10u), 0 (Iph 0, AVDD ramp 1u), 0 (Iph 40u, AVDD ramp 10u), 0 (Iph 40u, AVDD ramp 1u) | 0 cycles at tt iph=0 tramp=1u; 16 values from 0 to 0 | extracted | met |
+| model_psrr_1m (project's own row) | >= 20 dB | 37.12 | 29.11 dB at ss_hot; 4 values from 29.11 to 39.5 | model, against the extracted core | met |
+| model_psrr_error (project's own row) | -3 to 3 dB | 0.8149 | -1.474 dB at ss_cold; 4 values from -1.474 to 0.8149 | model, against the extracted core | met |
+| reset_state (project's own row) | <= 0 samples | 0 | 0 samples at tt | controller's RTL (Icarus) | met |
+| reset_samples (project's own row) | >= 2000 samples | 60786 | 60786 samples at tt | controller's RTL (Icarus) | met |
+| model_bw_r2 (project's own row) | -10 to 10 % | 6.274 | 7.319 % at ss_cold; 4 values from 5.54 to 7.319 | model, against the extracted core | met |
+| logic_checks (project's own row) | >= 200 checks | 15543 | 15543 checks at tt | controller (Icarus) around the model fitted at tt | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 2c320da, 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -156,24 +172,26 @@ model and on the transistors. Its figures in the CI run named above, typed out b
 
 | corner | Iph | bandwidth, transistors (MHz) | bandwidth, model (MHz) | error (%) | 1 MHz rejection, transistors (dB) | 1 MHz rejection, model (dB) | error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 uA | 2.2223 | 2.27 | 2.144 | 40.69 | 41.51 | 0.8137 |
-| tt | 20 uA | 2.1832 | 2.2403 | 2.619 | 39.53 | 39.48 | -0.05203 |
-| tt | 40 uA | 2.1539 | 2.22 | 3.068 | 37.82 | 37.17 | -0.6463 |
-| ss_cold | 0 uA | 1.8676 | 1.9591 | 4.9 | 40.79 | 42.09 | 1.301 |
-| ss_cold | 20 uA | 1.8457 | 1.9452 | 5.391 | 38.68 | 37.99 | -0.6915 |
-| ss_cold | 40 uA | 1.8274 | 1.9335 | 5.805 | 35.26 | 33.92 | -1.347 |
-| ss_hot | 0 uA | 1.7004 | 1.7559 | 3.264 | 36.46 | 36.72 | 0.2512 |
-| ss_hot | 20 uA | 1.6742 | 1.7427 | 4.09 | 34.68 | 33.72 | -0.9619 |
-| ss_hot | 40 uA | 1.6477 | 1.7269 | 4.804 | 30.42 | 29.15 | -1.268 |
-| ff_hot | 0 uA | 2.8713 | 2.8225 | -1.701 | 41.37 | 42.14 | 0.7729 |
-| ff_hot | 20 uA | 2.7845 | 2.7708 | -0.4893 | 40.54 | 40.97 | 0.4272 |
-| ff_hot | 40 uA | 2.73 | 2.7355 | 0.2043 | 39.45 | 39.53 | 0.07555 |
+| tt | 0 uA | 2.2223 | 2.2516 | 1.319 | 40.69 | 41.51 | 0.8149 |
+| tt | 20 uA | 2.1832 | 2.2223 | 1.791 | 39.53 | 39.46 | -0.07191 |
+| tt | 40 uA | 2.1539 | 2.2022 | 2.239 | 37.82 | 37.12 | -0.6964 |
+| ss_cold | 0 uA | 1.8676 | 1.9395 | 3.848 | 40.79 | 42.1 | 1.305 |
+| ss_cold | 20 uA | 1.8457 | 1.9258 | 4.339 | 38.68 | 37.94 | -0.7449 |
+| ss_cold | 40 uA | 1.8274 | 1.9144 | 4.761 | 35.26 | 33.79 | -1.474 |
+| ss_hot | 0 uA | 1.7004 | 1.7352 | 2.047 | 36.46 | 36.96 | 0.4911 |
+| ss_hot | 20 uA | 1.6742 | 1.721 | 2.793 | 34.68 | 33.81 | -0.8728 |
+| ss_hot | 40 uA | 1.6477 | 1.7051 | 3.483 | 30.42 | 29.11 | -1.305 |
+| ff_hot | 0 uA | 2.8713 | 2.8029 | -2.38 | 41.37 | 42.14 | 0.7736 |
+| ff_hot | 20 uA | 2.7845 | 2.7515 | -1.185 | 40.54 | 40.96 | 0.4162 |
+| ff_hot | 40 uA | 2.73 | 2.7153 | -0.5379 | 39.45 | 39.5 | 0.04719 |
 
-The model's bandwidth reads -1.7 to +5.8% from the transistors' on the extraction of the two-range core
-(-0.5 to +3.6% on the core before the second range, within 0.2% on the schematic there): the difference
+The model's bandwidth reads -2.4 to +4.8% from the transistors' on the extraction of the two-range core
+in range 1, and +5.5 to +7.3% in range 2 (row model_bw_r2, every corner; about 1% on the schematic in
+range 2), with the amplifier's offset fitted at INA (doc/failures.md, F24); -0.5 to +3.6% on the core
+before the second range, within 0.2% on the schematic there. The difference
 is the drawn feedback network's wiring and resistor capacitance, now with range 2's forty units and
 switches on the same nets, which the model's loop (the feedback leaf's schematic) does not have. The rows:
-model_bw (locked, within 10%), model_psrr_1m (the model's least 1 MHz rejection, at least 20 dB) and
+model_bw (locked, within 10%), model_bw_r2 (range 2, within 10%), model_psrr_1m (the model's least 1 MHz rejection, at least 20 dB) and
 model_psrr_error (within 3 dB of the transistors'); all met at every corner. The planted fault
 vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 MHz rejection to 11.6 to
 18.5 dB in that run and is caught by model_psrr_1m.
@@ -368,8 +386,7 @@ the laser power loop when OUT may be used.
 Sequence, one switch a clock, each path made before its partner breaks. A change from range j to range
 k starts on the clock edge at which the synchronised range_req differs from range_ack while the
 controller is idle (two to three clocks after range_req moves); on that edge valid falls and force k
-closes. WAIT_COUNT clocks later (one, plus one to leave the count) sense k closes; on the next edge sense j
-opens, on the next force j opens and range_ack takes k; then SETTLE_COUNT clocks run, and valid rises 82
+closes. WAIT_COUNT + 1 clocks later (two) sense k closes; on the next edge sense j opens, on the next force j opens and range_ack takes k; then SETTLE_COUNT clocks run, and valid rises 82
 clocks after force j opened (1.64 us at 50 MHz), if RDY is still high. A request that arrives or moves
 during a sequence is served when it ends, from the range it ended in; one that returns to the current
 range before it is seen starts nothing.
@@ -405,7 +422,47 @@ released at 0.2 us, clock at 50 MHz, AVDD ramped from 10 us over 1 or 10 us, Iph
 the row start_valid_bad_cycles (cycles of valid high with OUT outside 8 mV of its level, at most 0).
 Typed out by `doc/results.py --controller` from that run:
 
-@@CONTROLLER_TABLES@@
+rangestep, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+
+| corner | Iph | clock period | recovery 1 -> 2 (us) | recovery 2 -> 1 (us) | excursion (mV) | settling after the last step (us) | valid after OUT settled (us) | valid early (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4u | 100n | 1.359 | 0.5837 | 31.11 | 0.9587 | 7.241 | 0 |
+| tt | 4u | 20n | 1.056 | 0.5046 | 30.79 | 0.9762 | 0.6638 | 0 |
+| tt | 8u | 100n | 1.458 | 0.6494 | 73.65 | 1.058 | 7.142 | 0 |
+| tt | 8u | 20n | 1.153 | 0.6397 | 65.77 | 1.073 | 0.5666 | 0 |
+| ss_cold | 4u | 100n | 1.346 | 0.6239 | 32.33 | 0.9457 | 7.254 | 0 |
+| ss_cold | 4u | 20n | 1.035 | 0.5723 | 32.78 | 0.9551 | 0.6849 | 0 |
+| ss_cold | 8u | 100n | 1.263 | 0.7627 | 66.65 | 0.8632 | 7.337 | 0 |
+| ss_cold | 8u | 20n | 0.9471 | 0.7605 | 64.3 | 0.8671 | 0.7729 | 0 |
+| ss_hot | 4u | 100n | 1.33 | 0.6745 | 33.01 | 0.9298 | 7.27 | 0 |
+| ss_hot | 4u | 20n | 1.023 | 0.6363 | 32.47 | 0.9434 | 0.6966 | 0 |
+| ss_hot | 8u | 100n | 1.276 | 0.822 | 70.54 | 0.8761 | 7.324 | 0 |
+| ss_hot | 8u | 20n | 0.9681 | 0.8204 | 68.48 | 0.8881 | 0.7519 | 0 |
+| ff_hot | 4u | 100n | 1.334 | 0.54 | 30.77 | 0.9338 | 7.266 | 0 |
+| ff_hot | 4u | 20n | 1.021 | 0.4265 | 30.87 | 0.9408 | 0.6992 | 0 |
+| ff_hot | 8u | 100n | 1.362 | 0.5659 | 74.58 | 0.9617 | 7.238 | 0 |
+| ff_hot | 8u | 20n | 1.05 | 0.5232 | 68.88 | 0.9698 | 0.6702 | 0 |
+
+ctrlstart, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+
+| corner | Iph | AVDD ramp | OUT settled after RDY (us) | valid after RDY (us) | valid after OUT settled (us) | cycles with valid | cycles with valid, OUT out of band |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 10u | 1.625 | 6.072 | 4.447 | 335 | 0 |
+| tt | 0 | 1u | 0.6165 | 6.071 | 5.455 | 148 | 0 |
+| tt | 40u | 10u | 1.694 | 6.076 | 4.381 | 335 | 0 |
+| tt | 40u | 1u | 0.5148 | 6.06 | 5.545 | 149 | 0 |
+| ss_cold | 0 | 10u | 2.125 | 6.065 | 3.94 | 271 | 0 |
+| ss_cold | 0 | 1u | 0.7345 | 6.065 | 5.33 | 145 | 0 |
+| ss_cold | 40u | 10u | 1.802 | 6.071 | 4.269 | 271 | 0 |
+| ss_cold | 40u | 1u | 0.8112 | 6.07 | 5.259 | 146 | 0 |
+| ss_hot | 0 | 10u | 1.892 | 6.07 | 4.178 | 324 | 0 |
+| ss_hot | 0 | 1u | 0.7033 | 6.078 | 5.375 | 146 | 0 |
+| ss_hot | 40u | 10u | 3.689 | 6.073 | 2.384 | 324 | 0 |
+| ss_hot | 40u | 1u | 0.5647 | 6.078 | 5.513 | 146 | 0 |
+| ff_hot | 0 | 10u | 1.191 | 6.063 | 4.872 | 384 | 0 |
+| ff_hot | 0 | 1u | 0.4934 | 6.072 | 5.579 | 150 | 0 |
+| ff_hot | 40u | 10u | 1.463 | 6.078 | 4.615 | 383 | 0 |
+| ff_hot | 40u | 1u | 0.2957 | 6.074 | 5.778 | 150 | 0 |
 
 ### Logic benches and the flow
 
@@ -418,11 +475,17 @@ In the same run (figures from the benches' own lines):
   a sense switch on at every clock; a sense switch only with its own force switch; both sense switches
   only with both force switches), the transition check (at most one switch changes, and one falls only
   where its partner of the other range was already on), valid against its counts, that every request is
-  served, and, at each rise of valid, OUT against REF + Iph x Rf_k within 8 mV. @@LOGIC@@
+  served, and, at each rise of valid, OUT against REF + Iph x Rf_k within 8 mV. Seed 1226, 4206 clocks
+  (84 us): 15543 checks, 0 failures (11 rises of valid checked against OUT, worst 0.58 mV; 1230 clocks
+  served; 1677 with valid high).
 - reset (logic/reset.sh, Icarus alone): random inputs before, during and after reset, with rst_n
-  asserted at random points mid-sequence. @@RESET@@
+  asserted at random points mid-sequence: 21 resets (the first, then 4 each in a sequence, in the settle
+  count, with valid high, in the start-up count, and shorter than a clock), 60786 output samples, 0 unknown outputs,
+  0 errors of the reset state.
 - flow (logic/flow.sh): the stock OpenROAD flow on sky130hd, clk at 20 ns, the slow (ss, -40 C, 1.60 V)
-  and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, build under build/flow/. @@FLOW@@
+  and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate, build under build/flow/: setup slack 6.869 ns
+  (slow) and 9.097 ns (fast), hold slack 0.527 ns (slow) and 0.162 ns (fast), 0 routing violations,
+  204 cells (taps included) of 1845.5 um2 on a die of 4054.5 um2.
 
 ## Not built, and not met
 
