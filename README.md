@@ -146,7 +146,7 @@ in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and 
 That run ended `SIGNOFF OPEN` for signoff/susmon.toml and `SIGNOFF PASS` for signoff/susmon_core.toml
 (DRC in KLayout and Magic, LVS, extraction and its row). Open, and listed in `signoff/pending`: the
 project's row range_excursion alone, which the range change misses at 8 uA at every corner after three
-recorded attempts (doc/failures.md, F20). Its eight planted faults were all caught: rz_too_small (rows
+recorded attempts (doc/failures.md, F20). Its eight fault entries, seven planted faults, were all caught: rz_too_small (rows
 phase_margin and rhp_poles), cm2_across_stage3 (row phase_margin), vbp_decoupling_to_avss (VBP's
 decoupling on AVSS: row model_psrr_1m, 11.6 to 18.5 dB), sense1_at_in (range 1's sense switch on IN
 instead of X1, in the layout and the schematic: the slope row read 0.88 to 1.28%), and the controller's
