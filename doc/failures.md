@@ -376,3 +376,24 @@ exist yet).
 - The row range_valid_early is a lone maximum of 0: a signed figure (valid rising after OUT settled
   reads negative) would meet it by its sign alone however large it is, so the row's figure is clamped at
   0 and the signed margin is printed beside it as valid_margin_us.
+
+## F27. The model's bandwidth error grew with the second range on the extraction (not mended)
+
+- Seen: model_bw read 3.6% at ss_cold on the extraction of the core before the second range and 5.8%
+  on the two-range core (the CI run of 2c320da); with the offset taken at INA (F24), 4.76% at ss_cold,
+  3.48% at ss_hot, 2.24% at tt and -2.38% at ff_hot, and model_bw_r2 5.54 to 7.32% (the CI run of
+  51cba33).
+- Cause: the model's closed loop carries the feedback leaf's schematic, the transistors' loop the drawn
+  feedback network, whose extraction puts the wiring and resistor capacitance of Rf2's forty units and
+  the four switches on FB, X1 and X2. On the schematic the two loops agree more closely: `signoff sim
+  signoff/susmon.toml model --corner C --schematic --samples 0` read model_bw -0.42% at tt, 1.14% at
+  ss_hot and -2.85% at ff_hot, and model_bw_r2 1.47%, 1.99% and 0.96% (2026-12-26, on commit 6a3e0f1).
+  The drawn network's capacitance slows the transistors' loop a little less than the model's more at
+  the slow corners, and range 2's 100 kOhm feels it most.
+- Not mended: the flat extraction does not part the feedback network from the amplifier, so the model's
+  loop cannot take the drawn network alone; an estimated capacitance in the model's loop would be a fit
+  to the answer. The rows (within 10%) hold at every corner with 2.7% or more to spare.
+- Also seen: on the schematic at ss_cold the model bench stops at 0 uA with "the pole pair's fit is not
+  stable" (its open-loop phase passes -180 deg near 30 MHz, the top of the fitted band, and the
+  two-by-two rational fit returns a negative damping term); on the extraction, which CI runs, the fit
+  holds at every corner. Not mended yet.
