@@ -388,8 +388,9 @@ exist yet).
   the four switches on FB, X1 and X2. On the schematic the two loops agree more closely: `signoff sim
   signoff/susmon.toml model --corner C --schematic --samples 0` read model_bw -0.42% at tt, 1.14% at
   ss_hot and -2.85% at ff_hot, and model_bw_r2 1.47%, 1.99% and 0.96% (2026-12-26, on commit 6a3e0f1).
-  The drawn network's capacitance slows the transistors' loop a little less than the model's more at
-  the slow corners, and range 2's 100 kOhm feels it most.
+  The drawn network's capacitance slows the transistors' loop, and the model's loop does not see it: the
+  error rises by 2.3 to 2.7 points in range 1 and by 4.6 to 4.8 in range 2 at tt and ss_hot, where range
+  2's 100 kOhm feels it most; at ff_hot the schematic and the extraction read alike in range 1.
 - Not mended: the flat extraction does not part the feedback network from the amplifier, so the model's
   loop cannot take the drawn network alone; an estimated capacitance in the model's loop would be a fit
   to the answer. The rows (within 10%) hold at every corner with 2.7% or more to spare.
