@@ -3,14 +3,15 @@
 Susmon is a monitor-photodiode transimpedance amplifier (TIA) on SKY130 for a laser power loop: 0 to
 40 uA of photocurrent in, 0.35 V + Iph x 20 kOhm out (0.35 to 1.15 V) into 5 pF and 100 kOhm, from a
 1.62 to 1.98 V AVDD that serializer logic shakes. A second, sensitive range takes 0 to 8 uA through
-100 kOhm to the same output span, its feedback switched at the input by Kelvin-connected NMOS switches
-(Susmon architecture, section 11), sequenced by a range controller in SystemVerilog on the kit's standard
-cells (`logic/`). Its amplifier has three stages with reversed nested Miller compensation (RNMC), sized
-with the project's driving-point-impedance (DPI) signal-flow-graph tool.
+100 kOhm to the same output span, its feedback switched at the input by Kelvin-connected NMOS switches,
+sequenced by a range controller in SystemVerilog on the kit's standard cells (`logic/`). Its amplifier
+has three stages with reversed nested Miller compensation (RNMC), sized with the project's
+driving-point-impedance (DPI) signal-flow-graph tool.
 Every block is transistors (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1): seven leaf cells drawn in
 xschem, a hand-written SPICE top level, and the whole core drawn flat in Magic, on whose extraction every
 row is simulated. A Verilog-A model of the amplifier (`model/`), fitted at each corner from block
-simulations of the extracted core, runs the long records of serializer ripple on AVDD. The datasheet is
+simulations of the extracted core, runs the long records of serializer ripple on AVDD. The design is
+described in doc/design.md (signs, ports, budgets, the two ranges' switching, the bias), the datasheet is
 doc/datasheet.md.
 
 ## Block diagram
@@ -53,11 +54,11 @@ doc/datasheet.md.
 
 OUT, CM and FB are separate pins of susmon_core so that the benches can open every loop through the
 output (OUT against CM+FB, the locked phase-margin row) or the transimpedance loop alone (OUT+CM against
-FB, the project's outer_phase_margin row). Signs, ports and budgets: Susmon architecture, sections 1 to 3
-and 11. The amplifier holds the selected foot Xk at REF through the sense switch, so the force switch's
-resistance is no part of the transimpedance; a range change makes each path before it breaks its partner
-(force k on, a wait, sense k on, sense j off, force j off). The controller susmon_ctrl
-(logic/susmon_ctrl.sv) does that one switch a clock, resets to the overlap of both ranges and then to
+FB, the project's outer_phase_margin row; doc/design.md, "Ports"). The amplifier holds the selected
+foot Xk at REF through the sense switch, so the force switch's resistance is no part of the
+transimpedance (doc/design.md, "Two ranges and their switching"); a range change makes each path
+before it breaks its partner (force k on, a wait, sense k on, sense j off, force j off). The controller
+susmon_ctrl (logic/susmon_ctrl.sv) does that one switch a clock, resets to the overlap of both ranges and then to
 range 1, and raises valid only after RDY has been high for its start-up count and, after a change, its
 settle count has run. The benches of the range change (rangestep), of the start-up with the controller
 (ctrlstart) and the logic bench run it in Icarus through ngspice's d_cosim; the other benches drive
@@ -214,5 +215,5 @@ also names the parts not built yet (the quiet bias, power-down and the LEF view)
 | `signoff/` | the configurations (susmon: every row; susmon_core: the drawn core), the equal copy of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings and the script that records them |
 | `tests/` | pytest cases; `tests/cases/` test inputs; `tests/faults/` planted faults (patches) |
-| `doc/` | the datasheet (`datasheet.md`) and its plots (`plots.py`, `plot_*.png`), review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), ripple records (`ripple.md`), the layout's picture |
+| `doc/` | the design description (`design.md`), the datasheet (`datasheet.md`) and its plots (`plots.py`, `plot_*.png`), review table (`design_review.rst`), design failures (`failures.md`), sizing (`sizing.md`), crossings (`crossings.md`), ripple records (`ripple.md`), the layout's picture |
 | `model/` | the behavioural model `susmon_amp.va` (Verilog-A), its fit and the model bench (`fit.py`, `bench.py`), the logic bench around it (`logic.py`), the ripple records (`ripple.py`) |

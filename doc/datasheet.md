@@ -54,16 +54,16 @@ In the CI run named under Characteristics (extracted, every corner unless named)
 | S2 | susmon, susmon_core | input (VCCD logic) | range 2's sense switch MS2 (X2 to INA) on when high |
 | RDY | susmon, susmon_core | output (AVDD logic) | high once the bias current runs; low while AVDD is off or the bias has not started |
 
-susmon ties OUT, CM and FB inside; susmon_core brings them out apart so that a bench can open each
-loop (Susmon architecture, section 2). F1 S1 F2 S2 come from the range controller's standard cells on
-VCCD (1.62 to 1.98 V, independent of AVDD); each drives one switch gate through a susmon_driver on AVDD,
-so no VCCD node reaches a switch gate. Range 1 is F1 = S1 = 1, F2 = S2 = 0; range 2 the other way round.
-A range change makes each path before it breaks its partner, one step a clock: the new range's force
-switch on, a wait, its sense switch on, the old sense switch off, the old force switch off (Susmon
-architecture, section 11). While both force switches are on, OUT reads Iph x (Rf1 || Rf2), about
-16.7 kOhm. The benches drive the four inputs from a VCCD source, or from the range controller in Icarus
-(rangestep, ctrlstart and the logic bench), through sky130_fd_sc_hd__buf_2. The behavioural model susmon_amp has the pins `avdd avss inp inn
-ibias out` (INP the core's REF, INN its IN) and leaves out the feedback network.
+susmon ties OUT, CM and FB inside; susmon_core brings them out apart so that a bench can open each loop
+(doc/design.md, "Ports"). F1 S1 F2 S2 come from the range controller's standard cells on VCCD (1.62 to
+1.98 V, independent of AVDD); each drives one switch gate through a susmon_driver on AVDD, so no VCCD
+node reaches a switch gate. Range 1 is F1 = S1 = 1, F2 = S2 = 0; range 2 the other way round. A range
+change makes each path before it breaks its partner, one step a clock: the new range's force switch on, a
+wait, its sense switch on, the old sense switch off, the old force switch off (doc/design.md, "Make
+before break"). While both force switches are on, OUT reads Iph x (Rf1 || Rf2), about 16.7 kOhm. The
+benches drive the four inputs from a VCCD source, or from the range controller in Icarus (rangestep,
+ctrlstart and the logic bench), through sky130_fd_sc_hd__buf_2. The behavioural model susmon_amp has the
+pins `avdd avss inp inn ibias out` (INP the core's REF, INN its IN) and leaves out the feedback network.
 
 ## Operating conditions
 
@@ -80,7 +80,7 @@ ibias out` (INP the core's REF, INN its IN) and leaves out the feedback network.
 | load on OUT | | 5 pF and 100 kOhm | | |
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C), with the
-kit's resistor and capacitor corners moving with the process (Susmon specification, section 10); VCCD
+kit's resistor and capacitor corners moving with the process (the corners of the locked limits); VCCD
 equals AVDD at each corner, and the crossings set them apart (doc/crossings.md).
 
 ## Characteristics
@@ -266,10 +266,10 @@ against 15 to 23 s, wall clock in the same run), and a 500 us record in 135 to 1
 
 ## Switch-gate driver and bias-ready detector
 
-Two leaf cells of the second range (Susmon architecture, section 11), drawn in xschem: susmon_driver
-(AVDD AVSS A Y), one a range switch, which takes a logic level from the controller's standard cells in
-VCCD and drives the switch's gate rail to rail in AVDD; and susmon_ready (AVDD AVSS VBP VBN RDY), beside
-susmon_bias, which drives RDY high once the bias runs.
+Two leaf cells of the second range (doc/design.md, "Drivers" and "Ready detector"), drawn in xschem:
+susmon_driver (AVDD AVSS A Y), one a range switch, which takes a logic level from the controller's
+standard cells in VCCD and drives the switch's gate rail to rail in AVDD; and susmon_ready (AVDD AVSS VBP
+VBN RDY), beside susmon_bias, which drives RDY high once the bias runs.
 
 Every figure below is **schematic** (the two leaves' xschem netlists on their own benches), from
 the design benches `driver` and `ready` as `make leaf-benches` ran them on 2026-12-25, on commit 9ff305a
@@ -489,8 +489,8 @@ In the same run (figures from the benches' own lines):
 
 ## Not built, and not met
 
-- Power-down, the filtered bias line and the supply-quiet stage 2 of the architecture's section 12, and
-  the core's LEF view, are not built yet.
+- Power-down, the filtered bias line VBPF (doc/design.md, "Bias filter"), a supply-quiet stage 2 and the
+  core's LEF view are not built yet.
 - The project's row range_excursion (at most 50 mV beyond the two ranges' levels in a range change):
   64 to 75 mV at 8 uA at every corner (worst 74.6 mV at ff_hot with 10 MHz steps, extracted), 31 to 33 mV
   at 4 uA. While both force switches are on, OUT reads Iph x (Rf1 || Rf2), 27 mV under range 1's level
