@@ -1,7 +1,7 @@
 Susmon design review: the project's table
 ==========================================
 
-Every finding of the Susmon design review (R1 to R10, held on the architecture before any circuit existed;
+Every finding of the Susmon design review (R1 to R10, held on the plan before any circuit existed;
 D1 to D11, its second round on the first cut; E1 to E7, its third round on the signed-off core and the
 second range) and of the project's own second reading of the plan (S1, S2),
 with its severity, the fix or the reason for none, and the test or run that covers it. Row names are the
@@ -76,9 +76,10 @@ measure; *low*, a document or build defect.
    * - R10
      - second range: a transmission gate at OUT has a dead band at ss_cold
      - medium
-     - none yet: the second range is later work (Susmon specification, section 8); the plan puts its
-       switches at the input, Kelvin style
-     - not built (pending ``second_range``)
+     - the switches at the input, Kelvin style: NMOS force and sense switches with their sources near
+       0.35 V, their gates driven from AVDD (doc/design.md, "Kelvin force and sense")
+     - rows slope_r2, transfer_r2, settle_rise_r2 and settle_fall_r2 at every corner on the extraction;
+       planted fault tests/faults/sense1_at_in.patch (range 1's sense switch on IN), caught by row slope
    * - S1
      - the RNMC pole pair's damping term was negative at the budgeted currents, and a probe that leaves a
        loop closed reads its right-half-plane pair as phase lead

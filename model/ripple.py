@@ -552,7 +552,7 @@ def doc_text(date, started, minutes, pattern_stats, corners, points, check, ngsp
         f"{date}; not edited by hand. The run started at {started} UTC and took {minutes:.1f} min on one "
         f"core, one ngspice ({ngspice_version}) at a time. Failures: {fail_note}.",
         "",
-        "Figures marked *model* are susmon_amp (model/susmon_amp.va, Susmon specification, section 7) "
+        "Figures marked *model* are susmon_amp (model/susmon_amp.va) "
         "with its card fitted by the model bench at that corner, in the closed loop with the kit's Rf and "
         "Cf (the susmon_feedback leaf), the photodiode, the load and the IBIAS source of the common bench. "
         "Figures marked *extracted* are the drawn core's extraction (Magic, capacitance only) in the same "

@@ -1,7 +1,7 @@
 # Sizing of Cm1, Cm2, Rz, Cf and Cf2
 
-The compensation (Cm1, Cm2 with Rz) and the feedback capacitor Cf are sized on two loop gains, as the
-Susmon architecture, sections 2 and 3, asks:
+The compensation (Cm1, Cm2 with Rz) and the feedback capacitor Cf are sized on two loop gains
+(doc/design.md, "Ports" and "Phase margins"):
 
 - at the stage-3 drains, with every loop through the output open (OUT against CM+FB): the loop bench's
   first Tian probe, `pm_deg`, the locked row phase_margin. It crosses over in the Cm1 loop at tens of MHz,

@@ -1,14 +1,13 @@
 # Layout: susmon_core drawn flat in Magic
 
-The whole core of the Susmon specification, section 6 (the amplifier, its bias, the two-range feedback
-network with its switches, the four switch drivers and the bias-ready detector; netlist/susmon_core.spice
-and its seven leaves), drawn as the Susmon architecture, sections 7 and 11, asks: one short Magic Tcl
-script, `susmon_core.tcl`, in which every device comes from the kit's own generators
-(`magic::gencell sky130::...`, the ones Magic's device menu calls) and is placed and wired by explicit
-`paint` commands. There is no router and no schematic writer; the script's procedures are small helpers
-(`rect`, `via`, `place`, `tap`, `ring`, `drop`, `tie`, `mim`, `mimcol`, `rstrip`, `pair_fingers`, `rfx`,
-`rjoin`, `dext`) and one procedure a row of transistors (`row`, which also takes fingers of their own
-sizes, one device a finger, and any number of gate tracks).
+The whole core (the amplifier, its bias, the two-range feedback network with its switches, the four
+switch drivers and the bias-ready detector; netlist/susmon_core.spice and its seven leaves; see
+doc/design.md) is drawn by one short Magic Tcl script, `susmon_core.tcl`, in which every device comes
+from the kit's own generators (`magic::gencell sky130::...`, the ones Magic's device menu calls) and is
+placed and wired by explicit `paint` commands. There is no router and no schematic writer; the script's
+procedures are small helpers (`rect`, `via`, `place`, `tap`, `ring`, `drop`, `tie`, `mim`, `mimcol`,
+`rstrip`, `pair_fingers`, `rfx`, `rjoin`, `dext`) and one procedure a row of transistors (`row`, which
+also takes fingers of their own sizes, one device a finger, and any number of gate tracks).
 
 ![layout](../doc/layout.png)
 

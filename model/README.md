@@ -1,12 +1,11 @@
 # Behavioural model: susmon_amp
 
-`susmon_amp.va` is the Verilog-A model of the Susmon amplifier, susmon_core less its feedback network
-(Susmon specification, section 7; Susmon architecture, section 6). `make` compiles it with OpenVAF into
-`build/model/susmon_amp.osdi`, which ngspice loads with `pre_osdi`. It is continuous time only: every pole
-is an internal node with `ddt`, the output's limits are smooth tanh knees, and the dominant pole's state
-is held within the swing's span by a one-sided conductance that is exactly zero inside it (doc/failures.md,
-F13 and F14). Cross, timer, transition, idtmod and absdelay compile in OpenVAF and are wrong, so none is
-used.
+`susmon_amp.va` is the Verilog-A model of the Susmon amplifier, susmon_core less its feedback network.
+`make` compiles it with OpenVAF into `build/model/susmon_amp.osdi`, which ngspice loads with `pre_osdi`.
+It is continuous time only: every pole is an internal node with `ddt`, the output's limits are smooth
+tanh knees, and the dominant pole's state is held within the swing's span by a one-sided conductance that
+is exactly zero inside it (doc/failures.md, F13 and F14). Cross, timer, transition, idtmod and absdelay
+compile in OpenVAF and are wrong, so none is used.
 
 Pins as the core's: `avdd avss inp inn ibias out`, with INP the core's REF pin and INN its IN pin; OUT is
 the stage-3 drains with Cm1's top plate on them (as susmon ties OUT and CM). The closed loop puts the
