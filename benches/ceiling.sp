@@ -1,7 +1,4 @@
-* Susmon ceiling design bench (no row): the output PMOS's headroom at the top of the range,
-* Iph = {iph}, 40 uA unless the run sets it. post.py prints out_vsd_mv = (V(AVDD at the device) -
-* V(OUT)) x 1000, for the budget of the Susmon architecture, section 3 (at least 330 mV at the slow,
-* hot, low-supply corner).
+* Susmon ceiling design bench (no row): the output PMOS's headroom at the top of the range.
 .param vdd=1.8 vccd=1.8 range=1 iph=40u
 .include ../netlist/susmon.spice
 
@@ -24,6 +21,7 @@ save v(avdd) v(out)
 op
 let vdd_dut = v(avdd)
 let vout = v(out)
+* post.py prints out_vsd_mv = (V(AVDD at the device) - V(OUT)) x 1000; target at least 330 mV at ss_hot.
 wrdata ceiling.dat vdd_dut vout
 .endc
 .end

@@ -1,15 +1,10 @@
-* Common bench of Susmon (Susmon architecture, section 4), included by every deck. AVSS is node 0.
-* The deck itself sets AVDD (its source avdd_src through 1 Ohm into node avdd), REF, the switch
-* inputs f1_in s1_in f2_in s2_in (range.inc sets them from the parameter range; in rangestep and
-* ctrlstart the range controller drives them) and the parameters vdd, vccd, iph and, where they differ
-* from the defaults below, iph_ac, bias_ramp and bias_t0.
-*
-* IBIAS: 10 uA from AVDD into the pin, with 10 MOhm across the source, and the compliance of a real
-* reference: its current falls to zero as the pin rises to AVDD (tanh over 50 mV), so no bias state
-* can lift the pin above the supply. Where bias_ramp > 0 the current rises with time over bias_ramp
-* from bias_t0 (the start-up benches); in DC and AC analyses time is 0 and bias_ramp is 0, so the full
-* 10 uA flows.
+* Susmon common bench, included by every deck; AVSS is node 0.
+
+* The deck sets AVDD (avdd_src through 1 Ohm into avdd), REF, the switch inputs f1_in..s2_in (range.inc
+* or the controller), vdd, vccd, iph, and where they differ from these defaults:
 .param iph_ac=0 bias_ramp=0 bias_t0=0
+* IBIAS: 10 uA from AVDD with 10 MOhm across it, falling to zero as the pin nears AVDD (a real reference's
+* compliance), rising over bias_ramp from bias_t0 where bias_ramp > 0 (start-up benches).
 bibias avdd ibias i = {10u} * (bias_ramp > 0 ? min(max(time - bias_t0, 0) / max(bias_ramp, 1e-12), 1) : 1)
 + * tanh(max(v(avdd) - v(ibias), 0) / 0.05)
 ribias avdd ibias 10meg
@@ -27,7 +22,7 @@ rload out 0 100k
 * The controller's digital supply VCCD (1.62 to 1.98 V, independent of AVDD: the corner's vccd) and
 * the core's switch inputs F1 S1 F2 S2, each from its bench input (f1_in ...) through the kit's
 * standard-cell buffer sky130_fd_sc_hd__buf_2 as transistors on VCCD, as the range controller's
-* output cells drive them (Susmon architecture, section 11). RDY is loaded as a flip-flop's input.
+* output cells drive them. RDY is loaded as a flip-flop's input.
 vvccd vccd 0 dc {vccd}
 xbf1 f1_in 0 0 vccd vccd f1 sky130_fd_sc_hd__buf_2
 xbs1 s1_in 0 0 vccd vccd s1 sky130_fd_sc_hd__buf_2

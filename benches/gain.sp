@@ -1,10 +1,4 @@
 * Susmon gain bench: open-loop DC gain, the loop closed at DC only.
-* A 1 TH bench inductor from OUT to FB closes the loop for the operating point and opens it for AC;
-* the AC drive enters FB through a 1 kF bench capacitor, so it reaches IN through the feedback
-* resistor while OUT is free. At 1 mHz (well below the dominant pole; post.py checks that the gain is
-* flat over the first decade) the leak of OUT into FB, Z(C)/Z(L) = 2.5e-11, times a gain of 1e6 to
-* 1e7, moves the gain by under 0.01%.
-* post.py prints dc_db = 20 log10 |V(OUT)/V(IN)|: row dc_gain (Susmon specification, section 5).
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
@@ -18,6 +12,8 @@ vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
 xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
+* 1 TH closes the loop for the operating point and opens it for AC; the drive enters FB through 1 kF
+* and reaches IN through Rf. At 1 mHz OUT's leak into FB, 2.5e-11, moves the gain by under 0.01%.
 lbig out fb 1e12
 cbig fb ac_in 1e3
 vac ac_in 0 dc 0 ac 1
@@ -32,6 +28,7 @@ let vout_re = real(v(out))
 let vout_im = imag(v(out))
 let vin_re = real(v(in))
 let vin_im = imag(v(in))
+* post.py prints dc_db = 20 log10 |V(OUT)/V(IN)| (row dc_gain), and checks it flat over the first decade.
 wrdata gain.dat vout_re vout_im vin_re vin_im
 .endc
 .end

@@ -1,15 +1,4 @@
-* Susmon loop bench: loop gain by two Tian probes at the amplifier output, Iph = {iph}, with the
-* photodiode and the full load in place. The core's three output pins OUT (the stage-3 drains), CM
-* (Cm1's top plate) and FB (the top of Rf and Cf) are joined through two probe sources in a chain,
-* OUT -vt1- CM -vt2- FB, each with a current source into its amplifier side:
-*   probe 1 breaks OUT from CM+FB (vt2 stays a short): every loop through the output is open, the
-*     Cm1 loop and the Rf loop together; post.py prints pm_deg, ugf_mhz, gm_upper_db and gm_lower_db
-*     (row phase_margin, Susmon specification, section 5);
-*   probe 2 breaks OUT+CM from FB (vt1 stays a short): the transimpedance loop alone; post.py prints
-*     outer_pm_deg, outer_ugf_mhz, outer_gm_upper_db and outer_gm_lower_db (the project's row
-*     outer_phase_margin).
-* Each probe takes two AC runs: voltage injection (its vt = 1, V(b) - V(a) across it) and current
-* injection (its it = 1 into the amplifier side a).
+* Susmon loop bench: loop gain by two Tian probes at the amplifier output, photodiode and load in place.
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 .include common.inc
@@ -22,7 +11,9 @@ vref ref_src 0 dc 0.35
 rref ref_src ref 1k
 
 xdut avdd 0 in ref ibias out cm fb f1 s1 f2 s2 rdy susmon_core
-* Probe 1: a = out, b = cm. Probe 2: a = cm, b = fb.
+* The probes in a chain OUT -vt1- CM -vt2- FB, each with a current source into its amplifier side a.
+* Probe 1 (a = out, b = cm) breaks OUT from CM+FB: every loop through the output, the Cm1 and Rf loops.
+* Probe 2 (a = cm, b = fb) breaks OUT+CM from FB: the transimpedance loop alone.
 vt1 cm out dc 0 ac 0
 it1 0 out dc 0 ac 0
 vt2 fb cm dc 0 ac 0
@@ -33,6 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(cm) v(fb) i(vt1) i(vt2)
+* Each probe takes two AC runs: voltage injection (its vt = 1) and current injection (its it = 1 into a).
 alter @vt1[acmag] = 1
 ac dec 40 1 10g
 set p1v = $curplot
@@ -61,6 +53,8 @@ let ovb1_re = real({$p2v}.v(fb))
 let ovb1_im = imag({$p2v}.v(fb))
 let oix2_re = real(-i(vt2))
 let oix2_im = imag(-i(vt2))
+* post.py prints pm_deg, ugf_mhz, gm_upper_db, gm_lower_db (probe 1, row phase_margin) and the same
+* with outer_ (probe 2, row outer_phase_margin).
 wrdata loop.dat va1_re va1_im vb1_re vb1_im ix2_re ix2_im ova1_re ova1_im ovb1_re ovb1_im oix2_re oix2_im
 .endc
 .end

@@ -1,6 +1,4 @@
 * Susmon offset bench: operating point at zero photocurrent.
-* post.py prints out_mv = (V(OUT) - 0.35 V) x 1000: row offset (Susmon specification, section 5),
-* over the mismatch samples that the sign-off run draws.
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 
@@ -22,6 +20,7 @@ set wr_vecnames
 save v(out)
 op
 let vout = v(out)
+* post.py prints out_mv = (V(OUT) - 0.35 V) x 1000 (row offset, over the sign-off run's mismatch samples).
 wrdata offset.dat vout
 .endc
 .end

@@ -1,8 +1,4 @@
-* Susmon psrr bench: AC of 1 V on the AVDD source, Iph = {iph}, 10 Hz to 1 GHz.
-* post.py prints at_10k_db and at_1m_db = -20 log10 |V(OUT)/V(AVDD)|, AVDD taken at the device's
-* pin: rows psrr_10k and psrr_1m (Susmon specification, section 5), at 0, 20 and 40 uA; and
-* worst_db with worst_mhz, the least rejection from 1 MHz to 200 MHz, where the serializer's ripple
-* sits (the project's stretch row psrr_hf).
+* Susmon psrr bench: AC of 1 V on the AVDD source, 10 Hz to 1 GHz.
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 
@@ -27,6 +23,8 @@ let vout_re = real(v(out))
 let vout_im = imag(v(out))
 let vdd_re = real(v(avdd))
 let vdd_im = imag(v(avdd))
+* post.py prints at_10k_db and at_1m_db = -20 log10 |V(OUT)/V(AVDD)|, AVDD at the device's pin (rows
+* psrr_10k, psrr_1m), and worst_db at worst_mhz, the least from 1 to 200 MHz (stretch row psrr_hf).
 wrdata psrr.dat vout_re vout_im vdd_re vdd_im
 .endc
 .end

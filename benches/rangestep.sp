@@ -1,14 +1,6 @@
-* Susmon rangestep bench: the range controller (Icarus through d_cosim) changes the range 1 -> 2 and back.
-* Iph = {iph} (4 or 8 uA) is steady; the controller's clock has a period of tclk (100 ns or 20 ns: 10 and
-* 50 MHz, 1 ns edges). Its reset is released at trst; range_req rises early, so that the change 1 -> 2
-* starts as soon as the controller is ready, and falls some time after that change's count has run, for
-* the change 2 -> 1. RDY comes from the core through an adc_bridge; f1 s1 f2 s2
-* leave the controller through a dac_bridge at VCCD levels into the kit's buffers (common.inc), and valid
-* and range_ack are bridged the same way and recorded.
-* post.py prints, for each change, the recovery from its first switch step until OUT stays within 1% of
-* the step between the two levels, the excursion of OUT beyond the two levels, the settling from the last
-* switch step, and the time from valid's rise to OUT's last moment outside that band (valid_early_us,
-* positive when valid rises first); recovery_us, excursion_mv and valid_early_us are the worse of the two.
+* Susmon rangestep bench: the range controller changes the range 1 -> 2 and back.
+
+* Iph steady (4 or 8 uA); clock period tclk, 100 or 20 ns (10 and 50 MHz), 1 ns edges.
 .param vdd=1.8 vccd=1.8 iph=4u tclk=100n
 .include ../netlist/susmon.spice
 .include common.inc
@@ -40,9 +32,9 @@ vreq req 0 pwl(0 0 {treq_up} 0 {treq_up + 1n} {vccd} {treq_dn} {vccd} {treq_dn +
 * The deck's stop time as a recorded level, so that post.py can tell a cut record from a whole one.
 vtstop tstop_rec 0 dc {tstop}
 
-* The controller: inputs [clk rst_n range_req rdy], outputs [f1 s1 f2 s2 valid range_ack], most
-* significant first. Threshold VCCD/2; 1 ps bridge and logic delays (the buffers give the real ones);
-* 200 ps output edges, as a flip-flop's into a buffer's input.
+* The controller in Icarus through d_cosim: inputs [clk rst_n range_req rdy], outputs [f1 s1 f2 s2
+* valid range_ack], most significant first. Threshold VCCD/2; 1 ps bridge and logic delays (the buffers
+* give the real ones); 200 ps output edges, as a flip-flop's into common.inc's buffers.
 abin [clk rst_n req rdy] [d_clk d_rst_n d_req d_rdy] bridge_in
 .model bridge_in adc_bridge(in_low={vccd / 2} in_high={vccd / 2} rise_delay=1p fall_delay=1p)
 actl [d_clk d_rst_n d_req d_rdy] [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] susmon_ctrl
@@ -69,6 +61,9 @@ let vvalid = v(valid)
 let vack = v(ack)
 let vvccd = v(vccd)
 let tstop = v(tstop_rec)
+* post.py prints, for each change and as the worse of the two: recovery_us (first switch step until OUT
+* stays within 1% of the step), excursion_mv (beyond the two levels), the settling from the last switch
+* step, and valid_early_us (valid's rise before OUT's last moment outside that band, positive if early).
 wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop
 .endc
 .end

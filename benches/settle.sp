@@ -1,8 +1,4 @@
-* Susmon settle bench: photocurrent steps 5 -> 35 -> 5 uA in range 1 (1 -> 7 -> 1 uA in range 2,
-* parameter range, Susmon architecture, section 11) with 10 ns edges, each level held 5 us.
-* Prints (through post.py) rise_us and fall_us, from the start of each edge to the last entry into
-* +-1% of the step around the value settled at the end of that level: rows settle_rise and
-* settle_fall (Susmon specification, section 5), and in range 2 the project's own rows.
+* Susmon settle bench: photocurrent steps 5 -> 35 -> 5 uA (1 -> 7 -> 1 uA in range 2), 10 ns edges.
 .param vdd=1.8 vccd=1.8 range=1
 .param iph = {range == 2 ? 1u : 5u}
 .param istep = {range == 2 ? 6u : 30u}
@@ -30,6 +26,8 @@ save v(out) i(vpd)
 tran 2n 15u 0 2n
 let iph = i(vpd)
 let vout = v(out)
+* post.py prints rise_us and fall_us, from the start of each edge to the last entry into +-1% of the
+* step around the level settled at its end (rows settle_rise, settle_fall; _r2 in range 2).
 wrdata settle.dat iph vout
 .endc
 .end

@@ -1,7 +1,4 @@
-* Susmon supply bench: AVDD current at zero photocurrent from a transient (a failed operating point
-* would silently become a transient one; this deck runs the transient itself), averaged over its last
-* 5 us by post.py: idd_ua, row supply_current (Susmon specification, section 5), the bench's 10 uA
-* bias included (it is drawn from AVDD).
+* Susmon supply bench: AVDD current at zero photocurrent, the bench's 10 uA bias included.
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon.spice
 .include common.inc
@@ -20,9 +17,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vavdd)
+* A transient, not an operating point: a failed operating point would silently become a transient one.
 tran 20n 20u 0 20n
 * i(vavdd) flows into the source's positive terminal; the current drawn from AVDD is its negative.
 let idd = -i(vavdd)
+* post.py prints idd_ua, its mean over the last 5 us (row supply_current).
 wrdata supply.dat idd
 .endc
 .end

@@ -1,6 +1,4 @@
-* Susmon tail design bench (no row): the stage-1 tail device's headroom at the operating point,
-* Iph = {iph}. post.py prints tail_vsd_mv = (V(AVDD at the device) - V(xdut.xs1.tail)) x 1000, for the
-* budget of the Susmon architecture, section 3 (at least 150 mV at the slow, cold, low-supply corner).
+* Susmon tail design bench (no row): the stage-1 tail device's headroom at the operating point.
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
@@ -23,6 +21,8 @@ save v(avdd) v(xdut.xs1.tail)
 op
 let vdd_dut = v(avdd)
 let vtail = v(xdut.xs1.tail)
+* post.py prints tail_vsd_mv = (V(AVDD at the device) - V(xdut.xs1.tail)) x 1000; target at least
+* 150 mV at ss_cold.
 wrdata tail.dat vdd_dut vtail
 .endc
 .end

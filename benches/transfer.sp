@@ -1,11 +1,4 @@
-* Susmon transfer bench: DC sweep of the photocurrent over the range's span, 0 to 40 uA in range 1 and
-* 0 to 8 uA in range 2 (parameter range, Susmon architecture, section 11).
-* Prints (through post.py) slope_error_pct, abs_error_mv, rel_error_mv and rf_kohm: rows slope,
-* transfer_typical and transfer (Susmon specification, section 5), and in range 2 the project's own
-* rows. The loop is closed through a 0 V sense source from OUT to FB, so the selected feedback
-* resistor's own value in the circuit is measured as the slope of V(FB) - V(Xk) against I(FB), Xk its
-* foot inside susmon_feedback (never IN: the force switch between Xk and IN is no part of the
-* transimpedance). post.py reads the range from the switch inputs that the run applied.
+* Susmon transfer bench: DC sweep of the photocurrent, 0 to 40 uA (0 to 8 uA in range 2).
 .param vdd=1.8 vccd=1.8 range=1 iph=0
 .include ../netlist/susmon_core.spice
 
@@ -23,7 +16,8 @@ vfs fs 0 dc 0
 gfs pd_i 0 fs 0 {ifs}
 
 xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
-* Sense source: I(vsense) is the current into the feedback resistor.
+* Sense source: I(vsense) is the current into the feedback resistor. Rf_k is measured as the slope of
+* V(FB) - V(Xk) against it, Xk its foot, never IN (the force switch is no part of the transimpedance).
 vsense out fb dc 0
 
 .control
@@ -40,6 +34,8 @@ let vx2 = v(xdut.xfb.x2)
 let ifb = i(vsense)
 let vf1 = v(f1)
 let vf2 = v(f2)
+* post.py prints slope_error_pct, abs_error_mv, rel_error_mv and rf_kohm (rows slope, transfer_typical,
+* transfer; _r2 in range 2), reading the range from the switch inputs that the run applied.
 wrdata transfer.dat iph vout vfb vx1 vx2 ifb vf1 vf2
 .endc
 .end
