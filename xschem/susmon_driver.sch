@@ -5,35 +5,18 @@ V {}
 S {}
 E {}
 T {susmon_driver} -240 -520 0 0 0.8 0.8 {}
-T {Gate driver of one range switch (Susmon architecture, section 11): A, a logic level from the controller's
-standard cells in VCCD, in; Y, the switch's gate, out, rail to rail in AVDD and high when A is high.
-VCCD and AVDD are independent (1.62 to 1.98 V each), so the input stage takes a high of 1.62 V under an
-AVDD of 1.98 V, and a high of 1.98 V under 1.62 V. No VCCD node reaches Y.} -240 -440 0 0 0.3 0.3 {}
+T {Gate driver of one range switch: A in VCCD, Y rail to rail in AVDD.} -240 -440 0 0 0.3 0.3 {}
 T {input stage} -140 -260 0 0 0.5 0.5 {}
 T {output stage} 120 -260 0 0 0.5 0.5 {}
-T {MP1: input pull-up, W/L 0.42/1. With A at
-VCCD = 1.62 V under AVDD = 1.98 V it is left with
-Vsg = 0.36 V: the bench reads 65 pA from AVDD
-then (ff 85 C), where a one-device run gave
-0.29 uA for a minimum-length 0.42/0.15 in its
-place. At L = 1 um it still raises X fast
-enough: A's fall reaches Y in 0.9 to 1.8 ns.
-MN1: input pull-down, W/L 0.42/0.15, the
-smallest gate: VCCD >= 1.62 V on it overpowers
-MP1 at any AVDD; 15 pA off at ff 85 C.
-A sees only these two gates: the buffer
-delivers the charge of 2.2 to 3.3 fF into A
-on a rising edge (driver bench).} -240 260 0 0 0.3 0.3 {}
-T {MP2, MN2: output inverter, W/L 1/0.5 and
-0.5/0.5, rail to rail in AVDD into the force
-switch's gate (nfet 10/0.5): Y's edges take
-0.5 to 1.6 ns (10 to 90%); A's rise reaches Y
-in 0.4 to 0.7 ns.
-L = 0.5 um: a PMOS of W = 1 um at L = 0.15 um
-passes 57 nA with Vsg = 0 at ff 85 C and
-1.98 V across it (one-device run); at 0.5 um,
-4 pA. X swings rail to rail in AVDD, so this
-stage leaks only as an off device.} 160 260 0 0 0.3 0.3 {}
+T {MP1: input pull-up, 0.42/1: with A at 1.62 V
+under AVDD 1.98 V it passes 65 pA at ff 85 C
+(0.29 uA at L 0.15).
+MN1: input pull-down, 0.42/0.15, the smallest
+gate; it overpowers MP1 at any AVDD.} -240 260 0 0 0.3 0.3 {}
+T {MP2, MN2: output inverter, 1/0.5 and 0.5/0.5,
+rail to rail in AVDD into the switch's gate.
+L = 0.5 um: a 1/0.15 PMOS passes 57 nA off at
+ff 85 C, at 0.5 um 4 pA.} 160 260 0 0 0.3 0.3 {}
 C {iopin.sym} -240 -200 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -240 200 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -240 0 0 0 {name=p3 lab=A}

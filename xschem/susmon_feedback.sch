@@ -5,46 +5,28 @@ V {}
 S {}
 E {}
 T {susmon_feedback} -200 -1300 0 0 0.8 0.8 {}
-T {Two-range feedback network of the transimpedance amplifier, Kelvin-switched at the input (Susmon
-architecture, section 11). Range k has Rf_k with Cf_k from FB (the output's sense) to its own foot Xk, a
-force switch MFk from Xk to IN (the photodiode's pin; it carries the photocurrent) and a sense switch MSk
-from Xk to INA (stage 1's inverting input; it carries no current). The amplifier holds the selected foot
-at REF, so OUT = REF + Iph x Rf_k whatever the force switch's resistance; IN sits Iph x Ron below REF.
-Range 1: Rf1 = 20 kOhm (8 res_high_po units) with Cf1 = 3.3 pF; range 2: Rf2 = 100 kOhm (40 of the same
-units, so the ratio is set by construction) with Cf2 = 2.1 pF. An unselected foot floats up to OUT
-through its resistor. Every substrate terminal, and every terminal of a dummy, is on AVSS.
-The res_high_po instances keep their own format without m= (in ngspice an m on the instance replaces the
-m=0.5 of the kit's substrate capacitors inside the model, doubling the strip's capacitance).} -200 -1220 0 0 0.3 0.3 {}
+T {Two-range feedback network, Kelvin-switched at the input.} -200 -1220 0 0 0.3 0.3 {}
 T {Switches: NMOS, sources near REF = 0.35 V, gates from AVDD through susmon_driver} -200 -860 0 0 0.5 0.5 {}
-T {MF1, MF2: force switches, W/L 6/0.15 (two fingers). Ron about 180 Ohm at tt, 340 Ohm at ss 85 C with a
-1.62 V gate and the source at 0.35 V (one-device runs), under the 500 Ohm budget of Susmon architecture,
-section 11: with 2 pF at IN its pole stays above 90 MHz. Minimum L: Ron x C grows with L squared, and
-every fF at IN adds to the input-referred noise. Ron is no part of the transimpedance (the sense is
-Kelvin), but it stays near its budget so that a sense wired to IN moves the slope past 0.2%.
-MS1, MS2: sense switches, W/L 2/0.15: Ron about 570 Ohm at tt, 730 Ohm at ss -40 C (budget 1 kOhm); with
-stage 1's 0.7 pF a pole above 200 MHz. Off, with the gate at 0 V and the source at 0.35 V or more, a
-switch leaks pA.} -200 -820 0 0 0.3 0.3 {}
+T {MF1, MF2: force switches, W/L 6/0.15 (two fingers): Ron about 180 Ohm at tt, 340 Ohm at ss 85 C
+(one-device runs), under 500 Ohm: with 2 pF at IN a pole above 90 MHz. Minimum L: every fF at IN adds noise.
+MS1, MS2: sense switches, W/L 2/0.15: Ron about 570 Ohm at tt, 730 Ohm at ss -40 C (budget 1 kOhm): with
+stage 1's 0.7 pF a pole above 200 MHz. Off, gate at 0 V and source at 0.35 V or more, a switch leaks pA.} -200 -820 0 0 0.3 0.3 {}
 T {Rf2: forty units in series, R2U1 (on X2) to R2U40 (on FB), a dummy strip at each end} 0 300 0 0 0.5 0.5 {}
 T {R2U1..R2U40: Rf2 = 100 kOhm at tt 27 C, five times Rf1 in the same unit, W 2.85 um L 20.69 um: the ratio
 holds over process and temperature by construction. RD3, RD4: dummy strips at its ends.} 0 340 0 0 0.3 0.3 {}
 T {Cf2: seven units in parallel} 0 560 0 0 0.5 0.5 {}
-T {C2U1..C2U7: Cf2 = 2.1 pF, seven of Cf1's 0.300 pF units, top plate c0 on X2. Not Cf1 scaled by the
-resistor ratio (0.66 pF): the 2 pF of photodiode and about 0.4 pF of stage 1 stay while Rf is five
-times larger, so the feedback pole falls under the crossover. Sized in range 2 on the schematic
-(doc/sizing.md, doc/failures.md F19): 1.5 pF gave 56 deg on the outer loop at ff_hot, 1.22 us settling
-at ss_hot and 8% overshoot (58 mV past the range-2 level in a range change at 8 uA); 2.1 pF gives
-64 and 70 deg at ff_hot and ss_hot, 0.85 to 0.91 us settling (less ringing) and 34 mV} 0 600 0 0 0.3 0.3 {}
+T {C2U1..C2U7: Cf2 = 2.1 pF, seven of Cf1's 0.300 pF units, top plate c0 on X2; more than Cf1 scaled by
+the ratio, as the input's 2.4 pF stays while Rf is five times larger (1.5 pF: 56 deg at ff_hot, 8% overshoot).} 0 600 0 0 0.3 0.3 {}
 T {Cf1: eleven units in parallel} 300 -380 0 0 0.5 0.5 {}
 T {Rf1: eight units in series, folded, a dummy at each end} 160 160 0 0 0.5 0.5 {}
 T {CF1..CF11: Cf1 = 3.3 pF. Unit 9.85 x 14.85 um: the kit adds 0.15 um to each side, so a unit is 10 x 15 um,
 0.300 pF at tt, and Cf moves in 0.3 pF steps by the count alone. Top plate c0 on X1, metal3 bottom plate c1
 on FB, so the plate's stray capacitance to the substrate loads the driven output, not the summing node.} 300 -340 0 0 0.3 0.3 {}
-T {RF1..RF8: Rf1 = 20.0 kOhm at tt 27 C, heads included. Eight equal units: equal units match and fold, and an
-even count puts both ends of the folded array on one side. W 2.85 um, one of the kit's widths: the poly CD
-spread is a small part of it, and its area per square keeps mismatch and 1/f noise low. L 20.69 um sets
-the eight units, heads included, to 20.0 kOhm at tt 27 C.
-RD1, RD2: dummy strips, the units' W and L, every terminal on AVSS: the end units see the same neighbours
-in etch as the inner ones.} 160 220 0 0 0.3 0.3 {}
+T {RF1..RF8: Rf1 = 20.0 kOhm at tt 27 C, heads included: eight equal units match and fold, both ends on one
+side; W 2.85 um, a kit width, wide against the poly CD spread and for low mismatch and 1/f noise.
+RD1, RD2: dummy strips, every terminal on AVSS: the end units see inner neighbours in etch.
+Every res_high_po keeps its own format without m=: an instance m replaces the model's m=0.5 of its
+substrate capacitors.} 160 220 0 0 0.3 0.3 {}
 C {lab_pin.sym} -200 -260 0 0 {name=l18 sig_type=std_logic lab=X1}
 C {iopin.sym} 2040 -160 0 0 {name=p2 lab=FB}
 C {sky130_fd_pr/res_high_po.sym} 180 0 0 0 {name=RF8

@@ -5,58 +5,26 @@ V {}
 S {}
 E {}
 T {susmon_ready} -280 -620 0 0 0.8 0.8 {}
-T {Bias-ready detector of Susmon (Susmon architecture, section 11), in the AVDD domain beside susmon_bias.
-At the comparing node C a copy of the bias current, sourced by MPC from VBP, meets about half of it, sunk by
-MNH from VBN, and a small always-on pull-down MND, mirrored from the long PMOS MPL. With no bias (VBP near
-AVDD, VBN near AVSS) MND holds C low; once the bias runs, the copy's excess over the half copy lifts C to
-AVDD. Two inverters square the edge: RDY is high once the bias runs, low without it and while AVDD is off.} -280 -540 0 0 0.3 0.3 {}
+T {Bias-ready detector: RDY high once the bias current runs.} -280 -540 0 0 0.3 0.3 {}
 T {comparison} -200 -360 0 0 0.5 0.5 {}
 T {pull-down} 120 170 0 0 0.5 0.5 {}
 T {two inverters} 420 -360 0 0 0.5 0.5 {}
-T {MPC: the copy, W/L 2/1: 1/10 of the VBP
-diode MP1 of susmon_bias (20/1) by width, at
-its L; the narrow device carries 1.46 to
-1.58 uA at a 10 uA bias (run with the bias
-leaf, drain at AVDD/2, every corner).
-MNH: the half copy, W/L 1.2/1: 3/40 of the
-reference MB1 (16/1) at its L, sized to half
-of MPC's measured current at tt: 0.56 to
-0.88 uA there, 0.36 to 0.57 of MPC's.
-Switching point: C flips where MPC's excess
-over MNH, 0.065 to 0.10 of the bias current,
-equals MND's current: at 1.6 to 5.5 uA of
-the 10 uA (ready bench, four corners, AVDD
-1.62 and 1.98 V), lowest at ss -40 C and
-1.62 V, highest at ff 85 C and 1.98 V, as
-MND's current follows AVDD.} -280 600 0 0 0.3 0.3 {}
-T {MPL: W/L 0.5/20, gate on AVSS: 0.35 to
-1.0 uA into the diode MNL (0.5/1), the
-detector's whole current with no bias.
-MND: 0.5/4, sinks 0.16 to 0.36 uA from C
-at AVDD/2 (run with the bias leaf).
-L = 20 um is the longest the kit's bins
-cover; W = 0.5 um: at 0.42 um and L = 20 um
-the kit's model stops the ss run (negative
-Pclm). The pull-down is mirrored from a long
-PMOS, not drawn as long NMOS on C: a stack
-of eight NMOS 0.5/20 with gates on AVDD
-(the same current) took its channel charge
-from C while AVDD rose, and RDY went high
-in a 1 us ramp with no bias (Susmon design
-failures, F17).
-CC: MIM 5 x 5 um from C to AVSS, which holds
-C low while AVDD rises, before MPL conducts:
-without it RDY reached 1.3 V in that ramp
-(tt, ff 85 C); with it at most 0.23 V.} 60 600 0 0 0.3 0.3 {}
-T {MP3, MN3: W/L 0.42/1, long so that the
-crowbar current stays small while C moves
-slowly through the threshold.
-MP4, MN4: W/L 1/0.5 and 0.5/0.5, RDY into
-the controller's synchroniser (a standard
-cell on VCCD). L = 0.5 um: a PMOS at
-0.15 um leaks tens of nA at ff 85 C.
-Static current from AVDD: 0.35 to 1.0 uA
-with no bias, 1.1 to 2.3 uA with it.} 420 600 0 0 0.3 0.3 {}
+T {MPC: the copy, 2/1, a tenth of MP1 (20/1):
+1.46 to 1.58 uA at a 10 uA bias.
+MNH: the half copy, 1.2/1, 3/40 of MB1 (16/1):
+0.36 to 0.57 of MPC's current.
+C flips where MPC's excess equals MND's
+current: at 1.6 to 5.5 uA of the 10 uA.} -280 600 0 0 0.3 0.3 {}
+T {MPL: 0.5/20, gate on AVSS, 0.35 to 1.0 uA
+into MNL (0.5/1); 20 um is the longest bin.
+MND: 0.5/4, mirrored from MPL: long NMOS on
+C itself lifted RDY in a ramp with no bias.
+CC: MIM 5 x 5 um, holds C low while AVDD
+rises, before MPL conducts.} 60 600 0 0 0.3 0.3 {}
+T {MP3, MN3: 0.42/1, long: a small crowbar
+current while C moves slowly.
+MP4, MN4: 1/0.5, 0.5/0.5, RDY out; L 0.5 um,
+as a 0.15 um PMOS leaks tens of nA hot.} 420 600 0 0 0.3 0.3 {}
 C {iopin.sym} -280 -280 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -280 520 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -280 -100 0 0 {name=p3 lab=VBP}

@@ -5,30 +5,21 @@ V {}
 S {}
 E {}
 T {susmon_stage3} -240 -520 0 0 0.8 0.8 {}
-T {Output stage of the reversed-nested-Miller amplifier (class A, non-inverting): M5 turns N2
-into the current of the PMOS mirror M6:M7, which sources OUT; the cascoded NMOS sink M8c/M8,
-on VBNC and VBN from the bias cell, draws a fixed current from OUT.} -240 -440 0 0 0.3 0.3 {}
+T {Output stage, class A, non-inverting: N2 to OUT.} -240 -440 0 0 0.3 0.3 {}
 T {1:6 output mirror} 20 -340 0 0 0.5 0.5 {}
 T {transconductor} -200 20 0 0 0.5 0.5 {}
 T {cascoded sink} 380 80 0 0 0.5 0.5 {}
-T {M6: diode of the 1:6 output mirror; L = 0.5 um
-keeps the mirror pole far above the crossover.
-M7: output device, 6 x M6. Wide and short: its
-Vsd stays small, so OUT swings high at the lowest
-AVDD, and its gm puts the output pole above the
-crossover.} 620 -260 0 0 0.3 0.3 {}
-T {M5: transconductor from N2 into the mirror
-diode M6 (six times M5's current reaches OUT).
-Its W/L 4/1 sets the level at which N2 holds
-the stage's standing current, inside stage 2's
-output range.} 620 -60 0 0 0.3 0.3 {}
-T {M8c: cascode of the sink, nine units of the
-bias cell's MB1c (8/0.5): VBNC sets both at the
-same Vds.
-M8: output sink, nine units of the 16/1
-reference MB1: 90 uA. Wide for a low saturation
-voltage, so M8 and M8c stay saturated with OUT
-at 0.35 V.} 620 120 0 0 0.3 0.3 {}
+T {M6: mirror diode, 1/6 of M7; L = 0.5 um keeps
+the mirror pole far above the crossover.
+M7: output device, wide and short: small Vsd at
+the top of the swing, output pole above crossover.} 620 -260 0 0 0.3 0.3 {}
+T {M5: transconductor from N2 into M6; W/L 4/1
+sets N2's level for the standing current
+inside stage 2's output range.} 620 -60 0 0 0.3 0.3 {}
+T {M8c: sink cascode, nine of MB1c's units (8/0.5),
+so VBNC sets both at the same Vds.
+M8: sink, nine 16/1 reference units, 90 uA; wide,
+so M8 and M8c stay saturated with OUT at 0.35 V.} 620 120 0 0 0.3 0.3 {}
 C {iopin.sym} -240 -240 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -240 280 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -240 120 0 0 {name=p3 lab=N2}
