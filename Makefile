@@ -1,5 +1,4 @@
-# Susmon: `make` sets up the tools, netlists the leaf cells, draws the core and prints the typical-corner
-# table; `make test` runs the unit tests, signoff on every configuration in signoff/, and prints the pending list.
+# Susmon: `make` builds everything and prints the typical-corner table; `make test` tests and signs off.
 SHELL := bash
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -15,6 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLE_BENCHES := transfer settle loop psrr offset supply noise gain startup poweron rangestep ctrlstart dpi stability model logic reset
 
 .PHONY: all setup netlists layout model logic reset flow layout-png plots ripple table design-benches leaf-benches crossings sizing test pytest signoff pending clean
+# Set up the tools, netlist the leaf cells, draw the core, build the model and the controller, print the table.
 all: setup netlists layout model logic table
 
 setup: $(VENV)/.done
@@ -48,8 +48,8 @@ build/gds/susmon_core.gds: layout/susmon_core.tcl
 layout-png: build/gds/susmon_core.gds
 	$(PYTHON_EXE) layout/render.py build/gds/susmon_core.gds doc/layout.png
 
-# The behavioural model susmon_amp (Susmon specification, section 7), compiled by OpenVAF for ngspice's
-# OSDI; the model bench fits its parameters at each corner.
+# The behavioural model susmon_amp, compiled by OpenVAF for ngspice's OSDI; the model bench fits its
+# parameters at each corner.
 model: build/model/susmon_amp.osdi
 build/model/susmon_amp.osdi: model/susmon_amp.va
 	mkdir -p build/model
@@ -102,7 +102,7 @@ plots: setup netlists layout model
 ripple: setup netlists layout model
 	$(PY) -m model.ripple
 
-# The design benches of the Susmon architecture, section 3, each at the corner where its budget binds.
+# The design benches (no rows), each at the corner where its budget binds.
 design-benches: setup netlists layout
 	signoff sim signoff/susmon.toml tail --corner ss_cold --samples 0
 	signoff sim signoff/susmon.toml ceiling --corner ss_hot --at iph=40u --samples 0
@@ -110,10 +110,10 @@ design-benches: setup netlists layout
 	  signoff sim signoff/susmon.toml olpsrr --corner $$corner --at iph=40u --samples 0; done
 	$(MAKE) --no-print-directory leaf-benches
 
-# The second range's leaves (Susmon architecture, section 11) on their own: both at tt with 1.8 V
-# supplies, then the switch-gate driver at every corner with AVDD and VCCD of 1.62 and 1.98 V each, and
-# the bias-ready detector at every corner with AVDD of 1.62 and 1.98 V (the datasheet's section on the
-# driver and the ready detector quotes them).
+# The second range's leaves on their own: both at tt with 1.8 V supplies, then the switch-gate driver at
+# every corner with AVDD and VCCD of 1.62 and 1.98 V each, and the bias-ready detector at every corner
+# with AVDD of 1.62 and 1.98 V (the datasheet's section on the driver and the ready detector quotes
+# them).
 leaf-benches: setup netlists
 	signoff sim signoff/susmon.toml driver --corner tt --samples 0 --at vccd=1.8
 	signoff sim signoff/susmon.toml ready --corner tt --samples 0
@@ -122,14 +122,14 @@ leaf-benches: setup netlists
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/susmon.toml ready --corner $$corner --samples 0 --at vdd=1.62,1.98; done
 
-# Each block's shortest bench at the crossings of the specification's ranges (outside CI), recorded in
+# Each block's shortest bench at the crossings of the operating ranges (outside CI), recorded in
 # doc/crossings.md with the date.
 crossings: setup netlists layout logic
 	$(PY) crossings/record.py --jobs 3
 
-# The DPI tool's loop-gain tables (doc/sizing.md quotes them): Cm1, Cm2 and Cf at tt; Cm2 and Rz at
-# ff_hot, where the RNMC pole pair is least damped; in range 2, Cf2 at tt and ff_hot. The headers load
-# the models as signoff does, and the kit's standard cells that buffer the switch inputs.
+# The DPI tool's loop-gain tables: Cm1, Cm2 and Cf at tt; Cm2 and Rz at ff_hot, where the RNMC pole pair
+# is least damped; in range 2, Cf2 at tt and ff_hot. The headers load the models as signoff does, and the
+# kit's standard cells that buffer the switch inputs.
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 # ngspice's start-up lines as signoff sets them for sky130 (HSPICE-compatible parameters, no fatal model
@@ -155,6 +155,7 @@ sizing: setup netlists
 	  $(DPI_SIZE) --range 2 --iph 0,8u --header build/sizing/$$c/header.spice --dir build/sizing/$${c}_r2 \
 	    --vary 'Cf2=c.xdut.xfb.xc2u*:0.714,0.857,1,1.143' | tee build/sizing/$${c}_r2/table.md; done
 
+# The unit tests, signoff on every configuration in signoff/, and the pending list.
 test: pytest signoff pending
 
 pytest: setup netlists logic

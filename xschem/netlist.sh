@@ -1,24 +1,14 @@
 #!/usr/bin/env bash
-# Writes build/netlist/CELL.spice, a `.subckt CELL PORTS`, for each xschem leaf of Susmon, and
-# fails unless every netlist is whole (xschem/check_netlist.py reads each one; xschem's exit code
-# alone is trusted neither way: it was seen to exit 0 with open pins and 10 with a missing symbol).
-#
-#   xschem/netlist.sh                 the seven leaves, ports as in Susmon architecture, sections 2
-#                                     and 11
-#   xschem/netlist.sh CELL...         some of them
-#   xschem/netlist.sh NAME:P1,P2,...  any schematic in SCH_DIR, with the ports it must have
-#   xschem/netlist.sh CELL... DIR/    an argument with a slash in it is the netlists' folder
-#
-# SCH_DIR (default xschem/) and NETLIST_DIR (default build/netlist/) may be set. xschem runs with a
-# HOME of its own under build/ (an empty HOME, or none, leaves some runs without a netlist), with
-# the kit's xschemrc from $PDK_ROOT.
+# Writes build/netlist/CELL.spice, a `.subckt CELL PORTS`, for each xschem leaf of Susmon, checked whole.
 set -uo pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+# SCH_DIR (default xschem/) and NETLIST_DIR (default build/netlist/) may be set.
 SCH_DIR="${SCH_DIR:-$ROOT/xschem}"
 NETLIST_DIR="${NETLIST_DIR:-$ROOT/build/netlist}"
 PYTHON="${PYTHON:-python3}"
 
+# The seven leaves' ports (LEAVES below gives their order).
 declare -A PORTS=(
   [susmon_bias]="AVDD AVSS IBIAS VBP VBN VBNC"
   [susmon_stage1]="AVDD AVSS INP INN VBP N1"
@@ -41,6 +31,8 @@ mkdir -p "$ROOT/build/xschem_home/.xschem" || die "can't make $ROOT/build/xschem
 LOGDIR="$ROOT/build/netlist_logs"
 mkdir -p "$LOGDIR"
 
+# Arguments: none for the seven leaves; CELL... for some of them; NAME:P1,P2,... for any schematic in
+# SCH_DIR with the ports it must have; an argument with a slash in it is the netlists' folder.
 cells=()
 for arg in "$@"; do
   if [[ "$arg" == */* && "$arg" != *:* ]]; then
@@ -72,9 +64,12 @@ for arg in "${cells[@]}"; do
     failed+=("$cell")
     continue
   fi
+  # xschem with a HOME of its own (an empty HOME, or none, left some runs without a netlist).
   HOME="$ROOT/build/xschem_home" xschem -n -s -q -x --rcfile "$RCFILE" \
     --tcl 'set top_is_subckt 1; set undo_type memory' -o "$NETLIST_DIR" "$sch" >"$log" 2>&1
   rc=$?
+  # xschem's exit code is trusted neither way (seen: 0 with open pins, 10 with a missing symbol), so
+  # check_netlist.py reads each netlist.
   # shellcheck disable=SC2086
   if ! "$PYTHON" "$ROOT/xschem/check_netlist.py" "$cell" "$out" "$sch" "$rc" $ports; then
     [ -s "$log" ] && { echo "--- xschem log of $cell:" >&2; cat "$log" >&2; }
