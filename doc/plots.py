@@ -9,7 +9,7 @@ RUN_LABEL names the run in each plot's footnote, e.g. "signoff sim at tt on the 
     DIR/susmon.sim.BENCH/spec/BENCH/CORNER_iph_I    (one for each I of the bench's rows in signoff/)
 
 that `signoff sim signoff/susmon.toml BENCH --corner CORNER` leaves (DIR: build/signoff). The plots
-are of range 1 (20 kOhm, the benches' default range: Susmon architecture, section 11). The
+are of range 1 (20 kOhm, the benches' default range). The
 photocurrents expected are those of the `at = {iph = [...]}` rows of signoff/susmon.toml and the
 limits it includes that name no range; every one must have its folder. The rows of range 2
 (`at = {range = ["2"], ...}`) run in folders of their own, which are not read. Each folder's

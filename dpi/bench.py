@@ -1,7 +1,7 @@
 """The `dpi` bench of the sign-off configuration: the open-loop unity-gain frequency of
 susmon_core by the DPI tool against ngspice .ac, at the corner that signoff sets.
 
-Bench circuit (Susmon architecture, section 4, common bench): photodiode 2 pF and 50 MOhm from
+Bench circuit (as benches/common.inc): photodiode 2 pF and 50 MOhm from
 IN to AVSS with its junction (a bench diode, cathode IN), REF = 0.35 V through 1 kOhm, IBIAS =
 10 uA from AVDD into the IBIAS pin with 10 MOhm across it, AVDD = vdd through 1 Ohm, load 5 pF and
 100 kOhm on OUT. The core's CM pin (Cm1's top plate) is tied to OUT. The loop is closed at DC
@@ -45,7 +45,7 @@ KEEP = ("in", "out", "fb", "xdut.n1", "xdut.n2", "xdut.*g6")
 SIZE_KEEP = KEEP + ("avdd", "xdut.vbnc", "xdut.xs3.ns", "xdut.xfb.x1", "xdut.xfb.x2", "xdut.xfb.xrf1.rb",
                      "xdut.xfb.xr2u40.rb")
 
-# The common bench of the Susmon architecture, section 4, around the core: supply through 1 Ohm, the
+# The common bench (benches/common.inc) around the core: supply through 1 Ohm, the
 # photodiode (2 pF, 50 MOhm, its junction with cathode IN) and its photocurrent leaving IN, REF through
 # 1 kOhm, IBIAS 10 uA with 10 MOhm, 5 pF and 100 kOhm load. CM is tied to OUT, so that Cm1 closes
 # around the amplifier as in susmon; each circuit below says how it joins OUT and FB.

@@ -332,7 +332,7 @@ def main(argv=None) -> int:
     p.add_argument("--dir", required=True, help="run folder")
     p.add_argument("--iph", type=lambda t: [_si(x) for x in t.split(",")], default=[0.0, 20e-6, 40e-6])
     p.add_argument("--range", type=int, choices=(1, 2), default=1,
-                   help="the range whose switches are on (Susmon architecture, section 11)")
+                   help="the range whose switches are on")
     p.add_argument("--vary", type=_vary, action="append", default=[], metavar="LABEL=GLOB:F1,F2",
                    help="scale the matching elements (their evaluated values) by each factor")
     p.add_argument("--fmin", type=_si, default=1.0)

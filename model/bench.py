@@ -1,6 +1,5 @@
-"""The `model` bench of the sign-off configuration (Susmon specification, section 7; Susmon
-architecture, section 6): susmon_amp fitted to the transistors at the run's corner and compared with
-them in the same closed loop.
+"""The `model` bench of the sign-off configuration: susmon_amp fitted to the transistors at the run's
+corner and compared with them in the same closed loop.
 
 At Iph = 0, 20 and 40 uA, ngspice runs in $SIGNOFF_DIR, with signoff's model header and netlist (the
 drawn core's extraction, or its schematic with --schematic) and the common bench (benches/common.inc):
@@ -78,7 +77,7 @@ ravdd avdd_src avdd 1
 # and Cf (model/ripple.py runs the same two circuits)
 TRANSISTOR_LOOP = "xdut avdd 0 in ref ibias out out out f1 s1 f2 s2 rdy susmon_core"
 # the model's inverting input is INA, behind the sense switches of the two-range feedback leaf, whose
-# switch gates the kit-level drivers set from the buffered switch inputs (Susmon architecture, section 11)
+# switch gates the kit-level drivers set from the buffered switch inputs
 MODEL_LOOP = "\n".join([
     f"namp avdd 0 ref ina ibias out {CARD}",
     "xfb out in ina 0 g1f g1s g2f g2s susmon_feedback",

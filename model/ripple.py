@@ -1,5 +1,5 @@
-"""`make ripple`: the long records of serializer-like ripple on AVDD, run on the behavioural model
-(Susmon specification, section 7), and the model held against the extracted core on the same input.
+"""`make ripple`: the long records of serializer-like ripple on AVDD, run on the behavioural model,
+and the model held against the extracted core on the same input.
 
     .venv/bin/python -m model.ripple
 

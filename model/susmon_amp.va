@@ -1,7 +1,6 @@
-// susmon_amp: behavioural model of the Susmon amplifier, that is susmon_core less its feedback network
-// (Susmon specification, section 7; Susmon architecture, section 6). Continuous time only: every pole is
-// an internal node with ddt, every limit is smooth (tanh knees at the output, a quadratic knee on the
-// dominant pole's state).
+// susmon_amp: behavioural model of the Susmon amplifier, that is susmon_core less its feedback network.
+// Continuous time only: every pole is an internal node with ddt, every limit is smooth (tanh knees at
+// the output, a quadratic knee on the dominant pole's state).
 //
 // Pins as the core's: AVDD AVSS, INP (the core's REF pin), INN (the core's IN pin), IBIAS, OUT (the
 // stage-3 drains with Cm1's top plate on them, as susmon ties OUT and CM). The feedback network is not
@@ -175,7 +174,7 @@ module susmon_amp(avdd, avss, inp, inn, ibias, out);
         // Each state's equation is divided by its time constant, so that every ddt acts on a node
         // voltage alone: a ddt scaled by a parameter that moves with the operating level makes OpenVAF
         // add an implicit node that holds a derivative (volts per second), which ngspice's
-        // convergence test on node voltages rarely passes at small steps (doc/failures.md, F14).
+        // convergence test on node voltages rarely passes at small steps.
         I(n1, avss) <+ (V(n1, avss) - a0 * vd + lim1) / tp1 + ddt(V(n1, avss));
 
         // pole pair: tp2 x'' + tp x' + x = n1, with n2 = x and n3 = tsc x' (tsc = sqrt(tp2))

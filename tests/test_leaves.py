@@ -25,9 +25,9 @@ KIT_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 MOS_J = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
          "pd='2*int((nf+1)/2) * (W/nf + 0.29)'\n+ ps='2*int((nf+2)/2) * (W/nf + 0.29)'")
 
-# The feedback leaf as drawn (xschem/susmon_feedback.sch): two ranges (Susmon architecture, section 11),
-# each a series chain of equal res_high_po units from FB to its foot Xk with its MIM units across it, and
-# a force switch from Xk to IN and a sense switch from Xk to INA, each gate a port.
+# The feedback leaf as drawn (xschem/susmon_feedback.sch): two ranges, each a series chain of equal
+# res_high_po units from FB to its foot Xk with its MIM units across it, and a force switch from Xk to IN
+# and a sense switch from Xk to INA, each gate a port.
 RF_W, RF_L, RF_DUMMIES = 2.85, 20.69, 4
 RANGES = {  # range: (resistor unit prefix, units, Cf unit prefix, units, nominal Rf)
     1: ("XRF", 8, "XCF", 11, 20e3),

@@ -128,8 +128,7 @@ def test_small_steps_converge_in_few_iterations(osdi, tmp_path):
     # (0.4 ns edges, through 1 Ohm), integrated with a largest step of 0.1 ns: every ddt of the model acts
     # on a node voltage, so Newton's method needs about two iterations a time point and no point is
     # rejected (2.0 and 1 when this test was written). The model with a ddt scaled by a moving
-    # parameter (an implicit node holding a derivative) took 4.0 a point and rejected 67 points here
-    # (doc/failures.md, F14).
+    # parameter (an implicit node holding a derivative) took 4.0 a point and rejected 67 points here.
     # the fit at tt on the extracted core, rounded (the model bench's card, 2026-12-25), at each level
     fit = dict(a0=1.16e6, tp1=0.065, tp=2.6e-8, tp2=1.75e-16, tz=1.5e-8, tz2=-1.2e-16, rout=780.0,
                gsin=-1.7e-5, gs=0.026, tsz=3.2e-8, tsp=4.6e-9)
