@@ -93,9 +93,10 @@ damping of the RNMC pole pair, so a weak outer loop would pass it; the second al
 whose inner pair is underdamped (doc/failures.md, F1 and F5). susmon ties the three at the load, as an
 integrator does. Benches that open the loop for an open-loop figure tie CM to OUT.
 
-Inside the core: stage 1's inverting input is INA (behind the sense switches), its non-inverting input
-REF; N1, N2 and NZ are the stage outputs and Rz's node; VBP, VBN and VBNC the bias lines; G1F, G1S, G2F
-and G2S the switch gates; X1 and X2 the feet of the two feedback resistors.
+Inside the core: the amplifier's inverting input is INA (stage 1's INP, behind the sense switches), its
+non-inverting input REF (stage 1's INN); N1, N2 and NZ are the stage outputs and Rz's node; VBP, VBN and
+VBNC the bias lines; G1F, G1S, G2F and G2S the switch gates; X1 and X2 the feet of the two feedback
+resistors.
 
 | leaf | ports |
 |---|---|
@@ -148,11 +149,11 @@ row read 161.40 uA. At 40 uA M7 sources the photocurrent and the load's higher c
 
 ### Headroom
 
-- Input: REF is 0.35 V, so the pair's common source TAIL sits near 0.35 V plus the pair's Vsg (1.28 V at
-  tt in the operating point above). Weak inversion (W/L 200/1 a side) keeps Vsg small, each n-well on
-  TAIL removes the body effect, and the tail is one device without a cascode. Target: the tail MT keeps
-  Vsd >= 150 mV at ss_cold, 1.62 V. The tail design bench read 198 mV there (design-bench run); the
-  lowest at the crossings was 168.6 mV (process sf, 1.62 V, -40 C, resistors and capacitors high;
+- Input: the pair's gates sit near REF, 0.35 V, so its common source TAIL sits at 0.35 V plus the pair's
+  Vsg: 1.28 V at tt in the operating point above. Weak inversion (W/L 200/1 a side) keeps Vsg small, each
+  n-well on TAIL removes the body effect, and the tail is one device without a cascode. Target: the tail
+  MT keeps Vsd >= 150 mV at ss_cold, 1.62 V. The tail design bench read 198 mV there (design-bench run);
+  the lowest at the crossings was 168.6 mV (process sf, 1.62 V, -40 C, resistors and capacitors high;
   doc/crossings.md, 2026-12-25).
 - Output ceiling: at 40 uA OUT reaches 1.15 V at tt and more where the resistor is high and hot. The
   output device M7 (60/0.5) is wide and short so that its Vsd stays small at that current. Target: Vsd
