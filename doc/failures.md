@@ -274,7 +274,7 @@ exist yet).
 ## F19. Cf2 of 1.5 pF: 56 deg at ff_hot and 8% overshoot in range 2
 
 - Seen: `signoff sim signoff/susmon.toml loop --schematic --samples 0 --at range=2 --at iph=0,4u,8u`
-  with Cf2 of five units (1.5 pF, the low end of the Susmon architecture, section 11): outer_pm_deg 60.4
+  with Cf2 of five units (1.5 pF, the low end of the range first planned for Cf2): outer_pm_deg 60.4
   at tt and 56.1 at ff_hot; the settle bench in range 2 read 1.22 us at ss_hot (limit 1.5 us) and its
   1 to 7 uA step overshot by 8.3% (tt); the rangestep bench's 1 -> 2 change at 8 uA overshot the range-2
   level by 58 mV.
