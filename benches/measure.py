@@ -275,26 +275,44 @@ def settle_figures(t, iph, vout, band=0.01, min_step=1e-3):
     return {"rise_us": 1e6 * rise, "fall_us": 1e6 * fall}
 
 
-def range_change(t, vout, t0, t_end, band=0.01, min_step=1e-3, t_level=None):
+def range_change(t, vout, t0, t_end, t_stop, targets, band=0.01, min_step=1e-3, t_level=None,
+                 tol=8e-3, flat=1e-6):
     """Recovery (s) and excursion (V) of OUT after a range change that starts at t0, up to t_end.
 
     The two levels are OUT at t_level (default t0; settled in the old range) and at t_end (settled in
-    the new one).
-    The recovery is the time from t0 until OUT last enters +- band x the step between the levels
-    around the new level; the excursion is how far OUT goes beyond the two levels (0 if it stays
-    between them).
+    the new one). The recovery is the time from t0 until OUT last enters +- band x the step between
+    the levels around the new level; the excursion is how far OUT goes beyond the two levels (0 if it
+    stays between them).
+    The new level must be shown settled, else MeasureError: OUT within its band of it over the window's
+    last `flat` seconds (a ringing or creeping OUT leaves it there), and each level within tol of its
+    target, targets = (old, new), REF + Iph x Rf of its range (a creep too slow to leave the band in
+    `flat` still ends away from it). The record must reach the deck's stop time t_stop (the level
+    that the deck records for it: check_record_end).
     """
     t = _check_increasing(t, "time")
     vout = np.asarray(vout, dtype=float)
+    check_record_end(t, t_stop)
     if not t[0] <= t0 < t_end <= t[-1]:
         raise MeasureError(f"the change's window {t0:g} to {t_end:g} s is not inside the record "
                            f"({t[0]:g} to {t[-1]:g} s)")
+    if not 0 < flat < t_end - t0:
+        raise MeasureError(f"the change's window ({1e6 * (t_end - t0):g} us) is not longer than the "
+                           f"stretch over which OUT must be flat ({1e6 * flat:g} us)")
     v_from = value_at(t, vout, t0 if t_level is None else t_level)
     v_to = value_at(t, vout, t_end)
     step = v_to - v_from
     if abs(step) < min_step:
         raise MeasureError(f"the output moves {1e3 * step:g} mV in the range change: no change seen")
     recovery = last_entry(t, vout, t0, t_end, v_to, band * abs(step))
+    if t0 + recovery > t_end - flat:
+        raise MeasureError(f"OUT is outside +-{1e3 * band * abs(step):.3g} mV of its new level "
+                           f"{v_to:.4f} V until {1e6 * (t0 + recovery):.4f} us, less than "
+                           f"{1e6 * flat:g} us before the window's end at {1e6 * t_end:.4f} us: "
+                           "not seen settled")
+    for what, v, target in (("old", v_from, targets[0]), ("new", v_to, targets[1])):
+        if not abs(v - target) <= tol:
+            raise MeasureError(f"OUT's {what} level {v:.4f} V is {1e3 * (v - target):.2f} mV from its "
+                               f"target {target:.4f} V (at most {1e3 * tol:g} mV): not settled there")
     seg = (t >= t0) & (t <= t_end)
     hi, lo = max(v_from, v_to), min(v_from, v_to)
     excursion = max(0.0, float(vout[seg].max()) - hi, lo - float(vout[seg].min()))
@@ -349,7 +367,8 @@ def _switch_edges(t, x, level):
     return e
 
 
-def rangestep_figures(t, vout, vf1, vs1, vf2, vs2, vvalid, vccd, t_stop, band=0.01, hold=1e-6):
+def rangestep_figures(t, vout, vf1, vs1, vf2, vs2, vvalid, vccd, t_stop, target, band=0.01,
+                      hold=1e-6, tol=8e-3):
     """Figures of the rangestep bench, the range controller driving the switch inputs.
 
     The record: the controller's reset sequence (F2 falls: range 1), the change 1 -> 2 from F2's rise,
@@ -361,8 +380,12 @@ def rangestep_figures(t, vout, vf1, vs1, vf2, vs2, vvalid, vccd, t_stop, band=0.
     as range_change measures them from its first step; settle, from its last switch step (the latest edge
     of F1 S1 F2 S2 in the change) to OUT's last moment outside the band; valid_early, the time from
     valid's rise to that moment (positive when valid rises first). valid must rise exactly once in
-    each change, and OUT must stay inside its band for hold before the change's end (else the record
-    is too short to show that it settled). Thresholds at VCCD/2.
+    each change.
+    Each level must be shown settled (range_change): OUT inside its band for hold before the change's
+    end, and within tol of target(k, rng), OUT's settled level REF + Iph x Rf_rng at sample k in range
+    rng (post.py: Rf as measured there). hold is 1 us: a whole period of a 1 MHz ringing and five of
+    the closed loop's time constant (about 0.2 us); the bench's shortest window (4.2 us, at a 20 ns
+    clock) leaves it after the row's 3 us limit of recovery. Thresholds at VCCD/2.
     """
     t = _check_increasing(t, "time")
     check_record_end(t, t_stop)
@@ -383,13 +406,19 @@ def rangestep_figures(t, vout, vf1, vs1, vf2, vs2, vvalid, vccd, t_stop, band=0.
     def before(tc):
         return float(t[np.searchsorted(t, tc, side="left") - 1])
 
+    def index(tq):
+        return int(np.searchsorted(t, tq, side="left"))
+
     for name, t0, t_end in (("12", ta, before(tb)), ("21", tb, float(t[-1]))):
-        rec, exc = range_change(t, vout, t0, t_end, band=band, t_level=before(t0))
+        old, new = int(name[0]), int(name[1])
+        t_level = before(t0)
+        try:
+            rec, exc = range_change(t, vout, t0, t_end, t_stop,
+                                    (target(index(t_level), old), target(index(t_end), new)),
+                                    band=band, t_level=t_level, tol=tol, flat=hold)
+        except MeasureError as exc_:
+            raise MeasureError(f"change {old} -> {new}: {exc_}") from None
         t_out = t0 + rec
-        if t_out > t_end - hold:
-            raise MeasureError(f"change {name[0]} -> {name[1]}: OUT is outside its band until "
-                               f"{t_out:g} s, less than {hold:g} s before the change's end at "
-                               f"{t_end:g} s: not seen settled")
         t_last = max(tc for tc in steps if t0 <= tc < t_end)
         rises = [tc for tc in ups if t0 < tc <= t_end]
         if not rises:

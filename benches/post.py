@@ -144,19 +144,20 @@ def gain(folder):
     return [("dc_db", m.dc_gain_db(d["frequency"], _complex(d, "vout"), _complex(d, "vin")))], []
 
 
-def _start_target(d):
-    """The settled output of a start-up record, 0.35 V + Iph x Rf, and a remark on how it was had.
+def _start_target(d, k=-1, rng=1):
+    """The settled output at sample k (default: the record's end) in range rng, 0.35 V + Iph x Rf,
+    and a remark on how it was had.
 
-    Rf in the same circuit: (V(FB) - V(X1)) / I(FB) at the record's end, through the 0 V sense
-    source from OUT to FB, X1 the foot of range 1's resistor (not IN: the force switch between X1
-    and IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under
-    0.3 mV for Rf up to 30 kOhm, and the target is REF alone.
+    Rf in the same circuit: (V(FB) - V(Xk)) / I(FB) at that sample, through the 0 V sense source from
+    OUT to FB, Xk the foot of range k's resistor (vx1 or vx2; not IN: the force switch between Xk and
+    IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under 1 mV for Rf
+    up to 100 kOhm, and the target is REF alone.
     """
-    iph = float(d["iph"][-1])
+    iph = float(d["iph"][k])
     if abs(iph) > 10e-9:
-        rf = float((d["vfb"][-1] - d["vx1"][-1]) / d["ifb"][-1])
+        rf = float((d["vfb"][k] - d[f"vx{rng}"][k]) / d["ifb"][k])
         if not rf > 0:
-            raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
+            raise m.MeasureError(f"the feedback resistor of range {rng} measures {rf:g} Ohm")
         return REF + iph * rf, f"Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm as measured"
     return REF, f"Iph {1e6 * iph:.3f} uA: Rf is not needed and not measured"
 
@@ -175,12 +176,27 @@ def startup(folder):
 
 
 def rangestep(folder):
-    names = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop"]
+    names = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop",
+             "iph", "vfb", "vx1", "vx2", "ifb"]
     d = m.read_wrdata(folder / "rangestep.dat", names, min_rows=500)
+    used = []
+
+    def target(k, rng):
+        v, how = _start_target(d, k, rng)
+        line = (f"range {rng} at {1e6 * d['time'][k]:.4f} us: target {v:.4f} V, "
+                f"OUT {d['vout'][k]:.4f} V ({how})")
+        if line not in used:        # the end of 1 -> 2 is also 2 -> 1's old level
+            used.append(line)
+        return v
+
     fig = m.rangestep_figures(d["time"], d["vout"], d["vf1"], d["vs1"], d["vf2"], d["vs2"],
-                              d["vvalid"], d["vvccd"], d["tstop"])
+                              d["vvalid"], d["vvccd"], d["tstop"], target)
     notes = ["rangestep: valid_early_us is the worse change's valid_early_12_us or valid_early_21_us, "
-             "or 0 where valid rose after OUT had settled in both (valid_margin_us: by how much)"]
+             "or 0 where valid rose after OUT had settled in both (valid_margin_us: by how much)",
+             "rangestep: each level read within 8 mV of 0.35 V + Iph x Rf of its range (Rf measured "
+             "from FB to its foot there), each new level flat within its band over its change's "
+             "last 1 us"]
+    notes += [f"rangestep: {u}" for u in used]
     return list(fig.items()), notes
 
 

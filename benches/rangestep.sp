@@ -4,13 +4,16 @@
 * starts as soon as the controller is ready, and falls some time after that change's count has run, for
 * the change 2 -> 1. RDY comes from the core through an adc_bridge; f1 s1 f2 s2
 * leave the controller through a dac_bridge at VCCD levels into the kit's buffers (common.inc), and valid
-* and range_ack are bridged the same way and recorded.
+* and range_ack are bridged the same way and recorded. The loop is closed through a 0 V sense source
+* from OUT to FB, CM on OUT (as susmon ties them), so that each range's Rf is measured from FB to its foot.
 * post.py prints, for each change, the recovery from its first switch step until OUT stays within 1% of
 * the step between the two levels, the excursion of OUT beyond the two levels, the settling from the last
 * switch step, and the time from valid's rise to OUT's last moment outside that band (valid_early_us,
 * positive when valid rises first); recovery_us, excursion_mv and valid_early_us are the worse of the two.
+* It fails the run unless each level is settled: within 8 mV of 0.35 V + Iph x Rf of its range (Rf as
+* measured where the level is read), the new one flat within its band over the change's last 1 us.
 .param vdd=1.8 vccd=1.8 iph=4u tclk=100n
-.include ../netlist/susmon.spice
+.include ../netlist/susmon_core.spice
 .include common.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
@@ -51,14 +54,16 @@ actl [d_clk d_rst_n d_req d_rdy] [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] susmon_ctrl
 about [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] [f1_in s1_in f2_in s2_in valid ack] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vccd} t_rise=200p t_fall=200p)
 
-xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
+vsense out fb dc 0
 
 .tran 1n {tstop} 0 5n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in) v(valid) v(ack) v(vccd) v(tstop_rec)
+save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in) v(valid) v(ack) v(vccd) v(tstop_rec) i(vpd) v(fb)
+save v(xdut.xfb.x1) v(xdut.xfb.x2) i(vsense)
 run
 let vout = v(out)
 let vf1 = v(f1_in)
@@ -69,6 +74,11 @@ let vvalid = v(valid)
 let vack = v(ack)
 let vvccd = v(vccd)
 let tstop = v(tstop_rec)
-wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop
+let iph = i(vpd)
+let vfb = v(fb)
+let vx1 = v(xdut.xfb.x1)
+let vx2 = v(xdut.xfb.x2)
+let ifb = i(vsense)
+wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop iph vfb vx1 vx2 ifb
 .endc
 .end

@@ -187,7 +187,7 @@ def test_rangestep(tmp_path, tau_up, tau_dn, bump):
     both high, lies beyond the old level in one change only: below 0.43 V in 1 -> 2 where it is
     negative, above 0.75 V in 2 -> 1 where it is positive. The two cases swap which change is worse,
     and the worse recovery and the worse excursion come from different changes."""
-    figs, _ = run_bench(tmp_path, "rangestep", "standin_rangestep_top.spice", "susmon.spice",
+    figs, _ = run_bench(tmp_path, "rangestep", "standin_rangestep_core.spice", "susmon_core.spice",
                         subst=[(".param tau_up=300n tau_dn=100n bump=20m",
                                 f".param tau_up={tau_up} tau_dn={tau_dn} bump={bump}")])
     tck, wait, settle = 100e-9, ctrl_count("WAIT_COUNT"), ctrl_count("SETTLE_COUNT")

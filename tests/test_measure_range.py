@@ -80,11 +80,16 @@ def change(v_from, v_to, t0, delay, tau, t_end, spike=None):
     return t, v
 
 
+def measure_change(t, v, t0, t_end, v_from, v_to, **kw):
+    """range_change on a whole record that ends at the deck's stop time, its targets the two levels."""
+    return m.range_change(t, v, t0, t_end, np.full_like(t, t[-1]), (v_from, v_to), **kw)
+
+
 @pytest.mark.parametrize("v_from, v_to", [(V1, V2), (V2, V1)])
 def test_recovery_of_a_delayed_first_order_change(v_from, v_to):
     # from t0 = 1 us: 300 ns of wait, then tau ln 100 into 1% of the step, in either direction
     t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6)
-    rec, exc = m.range_change(t, v, 1e-6, 6e-6)
+    rec, exc = measure_change(t, v, 1e-6, 6e-6, v_from, v_to)
     assert rec == pytest.approx(300e-9 + 200e-9 * math.log(100), abs=2e-9)
     assert exc == 0.0
 
@@ -93,7 +98,7 @@ def test_recovery_of_a_delayed_first_order_change(v_from, v_to):
 def test_excursion_beyond_the_old_level(v_from, v_to):
     # 15 mV beyond the old level during the wait: the excursion, with the recovery unchanged
     t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6, spike=(1.1e-6, 15e-3))
-    rec, exc = m.range_change(t, v, 1e-6, 6e-6)
+    rec, exc = measure_change(t, v, 1e-6, 6e-6, v_from, v_to)
     assert exc == pytest.approx(15e-3, abs=1e-9)
     assert rec == pytest.approx(300e-9 + 200e-9 * math.log(100), abs=2e-9)
 
@@ -111,7 +116,7 @@ def test_overshoot_beyond_the_new_level(sign):
     v[ramp] = v_from + (v_to + sign * over - v_from) * x[ramp] / 100e-9
     tail = x >= 100e-9
     v[tail] = v_to + sign * over * np.exp(-(x[tail] - 100e-9) / tau)
-    rec, exc = m.range_change(t, v, t0, 6e-6)
+    rec, exc = measure_change(t, v, t0, 6e-6, v_from, v_to)
     assert exc == pytest.approx(over, abs=1e-9)
     assert rec == pytest.approx(100e-9 + tau * math.log(over / (0.01 * abs(V2 - V1))), abs=2e-9)
 
@@ -123,7 +128,7 @@ def test_old_level_read_before_the_first_step(v_from, v_to):
     t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6)
     away = math.copysign(20e-3, v_from - v_to)
     v[(t >= 1e-6 - DT / 2) & (t < 1.3e-6)] += away
-    rec, exc = m.range_change(t, v, 1e-6, 6e-6, t_level=1e-6 - DT)
+    rec, exc = measure_change(t, v, 1e-6, 6e-6, v_from, v_to, t_level=1e-6 - DT)
     assert exc == pytest.approx(20e-3, abs=1e-9)
     assert rec == pytest.approx(300e-9 + 200e-9 * math.log(100), abs=2e-9)
 
@@ -131,11 +136,65 @@ def test_old_level_read_before_the_first_step(v_from, v_to):
 def test_range_change_refuses_a_window_outside_the_record_or_no_change():
     t, v = change(V1, V2, 1e-6, 300e-9, 200e-9, 6e-6)
     with pytest.raises(m.MeasureError, match="window"):
-        m.range_change(t, v, 1e-6, 7e-6)
+        measure_change(t, v, 1e-6, 7e-6, V1, V2)
     with pytest.raises(m.MeasureError, match="window"):
-        m.range_change(t, v, 4e-6, 3e-6)
+        measure_change(t, v, 4e-6, 3e-6, V1, V2)
     with pytest.raises(m.MeasureError, match="no change"):
-        m.range_change(t, np.full_like(t, V1), 1e-6, 6e-6)
+        measure_change(t, np.full_like(t, V1), 1e-6, 6e-6, V1, V1)
+
+
+@pytest.mark.parametrize("v_from, v_to", [(V1, V2), (V2, V1)])
+def test_a_ringing_level_is_refused(v_from, v_to):
+    # OUT rings at 1 MHz, 5 mV about the new level, to the window's end: outside its band of +-3.2 mV
+    # (1% of the 320 mV step) within the last 1 us whatever the phase at which the window ends
+    t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6)
+    ring = 5e-3 * np.sin(2 * math.pi * 1e6 * t) * (t > 2e-6)
+    with pytest.raises(m.MeasureError, match="not seen settled"):
+        measure_change(t, v + ring, 1e-6, 6e-6, v_from, v_to)
+    # the same ringing, decaying with a 200 ns time constant, is settled and measured
+    decay = ring * np.exp(-np.clip(t - 2e-6, 0, None) / 200e-9)
+    rec, _ = measure_change(t, v + decay, 1e-6, 6e-6, v_from, v_to)
+    assert 1e-6 + rec < 5e-6
+
+
+@pytest.mark.parametrize("v_from, v_to", [(V1, V2), (V2, V1)])
+def test_a_creeping_level_is_refused(v_from, v_to):
+    # the whole step with a 20 us time constant: 16 mV/us at the window's end, beyond its band
+    t, v = change(v_from, v_to, 1e-6, 300e-9, 20e-6, 6e-6)
+    with pytest.raises(m.MeasureError, match="not seen settled"):
+        measure_change(t, v, 1e-6, 6e-6, v_from, v_to)
+    # a fast step to 20 mV short of the new level, the rest with 20 us: it moves 0.8 mV over the last
+    # 1 us, inside its band, but ends 15.6 mV short of its target, beyond the 8 mV allowed
+    t, v = change(v_from, v_to, 1e-6, 300e-9, 200e-9, 6e-6)
+    short = math.copysign(20e-3, v_from - v_to) * np.exp(-np.clip(t - 1.3e-6, 0, None) / 20e-6)
+    v = np.where(t >= 1.3e-6, v + short, v)
+    with pytest.raises(m.MeasureError, match="from its target"):
+        measure_change(t, v, 1e-6, 6e-6, v_from, v_to)
+
+
+@pytest.mark.parametrize("off, ok", [(7e-3, True), (-7e-3, True), (9e-3, False), (-9e-3, False)])
+@pytest.mark.parametrize("which", [0, 1])
+def test_each_level_within_8_mv_of_its_target(off, ok, which):
+    # a settled change whose old (which = 0) or new (1) target lies off its level by off
+    t, v = change(V1, V2, 1e-6, 300e-9, 200e-9, 6e-6)
+    targets = [V1, V2]
+    targets[which] += off
+    args = (t, v, 1e-6, 6e-6, np.full_like(t, 6e-6), tuple(targets))
+    if ok:
+        rec, _ = m.range_change(*args)
+        assert rec == pytest.approx(300e-9 + 200e-9 * math.log(100), abs=2e-9)
+    else:
+        with pytest.raises(m.MeasureError, match=("old" if which == 0 else "new") + " level"):
+            m.range_change(*args)
+
+
+def test_range_change_refuses_a_cut_record():
+    # the record ends at 6 us, the deck's stop time is 7 us: the window may lie inside it, still refused
+    t, v = change(V1, V2, 1e-6, 300e-9, 200e-9, 6e-6)
+    with pytest.raises(m.MeasureError, match="stop time"):
+        m.range_change(t, v, 1e-6, 6e-6, np.full_like(t, 7e-6), (V1, V2))
+    with pytest.raises(m.MeasureError, match="stop time"):
+        m.range_change(t, v, 1e-6, 6e-6, np.array([]), (V1, V2))
 
 
 # ---- rangestep_figures -------------------------------------------------------------------------
@@ -191,9 +250,14 @@ def rangestep_record(tau12=200e-9, tau21=200e-9, x12=0.0, x21=0.0, d12=350e-9, d
             "vccd": np.full_like(t, VCCD), "t_stop": np.full_like(t, T_END)}
 
 
-def figures(rec):
+def nominal(k, rng):
+    """OUT's settled level in range rng (4 uA through 20 or 100 kOhm), wherever it is read."""
+    return {1: V1, 2: V2}[rng]
+
+
+def figures(rec, target=nominal):
     return m.rangestep_figures(rec["t"], rec["vout"], rec["vf1"], rec["vs1"], rec["vf2"], rec["vs2"],
-                               rec["vvalid"], rec["vccd"], rec["t_stop"])
+                               rec["vvalid"], rec["vccd"], rec["t_stop"], target)
 
 
 def settled(d, tau):
@@ -286,6 +350,53 @@ def test_out_not_settled_before_the_record_ends_fails():
         figures(rangestep_record(tau21=1.2e-6))
 
 
+@pytest.mark.parametrize("ring12", [True, False])
+def test_a_ringing_record_is_refused(ring12):
+    # OUT rings at 1 MHz, 5 mV, from 1.5 us into one change to its end (1 -> 2 or 2 -> 1)
+    rec = rangestep_record()
+    t = rec["t"]
+    t0, t1 = (TA + 1.5e-6, TB) if ring12 else (TB + 1.5e-6, T_END + 1e-9)
+    ring = 5e-3 * np.sin(2 * math.pi * 1e6 * (t - t0)) * ((t >= t0) & (t < t1))
+    name = "1 -> 2" if ring12 else "2 -> 1"
+    with pytest.raises(m.MeasureError, match=f"change {name}: .*not seen settled"):
+        figures(dict(rec, vout=rec["vout"] + ring))
+
+
+@pytest.mark.parametrize("tau12, tau21", [(20e-6, 200e-9), (200e-9, 20e-6)])
+def test_a_creeping_record_is_refused(tau12, tau21):
+    # one change creeps to its new level with a 20 us time constant
+    with pytest.raises(m.MeasureError, match="not seen settled"):
+        figures(rangestep_record(tau12=tau12, tau21=tau21))
+
+
+@pytest.mark.parametrize("rng, off", [(1, 9e-3), (1, -9e-3), (2, 9e-3), (2, -9e-3)])
+def test_a_level_off_its_target_is_refused(rng, off):
+    # range rng's target 9 mV off OUT's settled level (7 mV off is still met)
+    rec = rangestep_record()
+    with pytest.raises(m.MeasureError, match="from its target"):
+        figures(rec, lambda k, r: nominal(k, r) + (off if r == rng else 0.0))
+    f = figures(rec, lambda k, r: nominal(k, r) + (off * 7 / 9 if r == rng else 0.0))
+    assert f["recovery_12_us"] == pytest.approx(1e6 * settled(350e-9, 200e-9), abs=2e-3)
+
+
+def test_targets_are_read_where_each_level_is():
+    # the old level of 1 -> 2 just before F2's rise, its new one just before F1's rise, 2 -> 1's at
+    # the record's end: each in its range
+    seen = []
+    rec = rangestep_record()
+
+    def target(k, rng):
+        seen.append((rec["t"][k], rng))
+        return nominal(k, rng)
+
+    figures(rec, target)
+    want = [(TA, 1), (TB, 2), (TB, 2), (T_END, 1)]
+    assert len(seen) == len(want)
+    for (tk, rk), (tw, rw) in zip(seen, want):
+        assert rk == rw
+        assert tw - 2 * DT <= tk <= tw + DT / 2
+
+
 def test_rangestep_refuses_inputs_out_of_order():
     rec = rangestep_record()
     bad = dict(rec, vf1=rec["vf2"], vf2=rec["vf1"])             # F1 and F2 swapped
@@ -311,12 +422,19 @@ def write_record(path, rec, names):
             fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-RS_NAMES = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop"]
+RS_NAMES = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop",
+            "iph", "vfb", "vx1", "vx2", "ifb"]
+IPH = 4e-6
 
 
-def rangestep_file(path):
-    rec = rangestep_record()
-    rec = dict(rec, time=rec["t"], vack=rec["vf2"], vvccd=rec["vccd"], tstop=rec["t_stop"])
+def rangestep_file(path, rec=None, **cols):
+    """The deck's record: Iph 4 uA, all of it through the feedback resistor (I(FB)), each foot where
+    OUT less Iph x its resistor puts it (20 and 100 kOhm), so that each Rf measures its value."""
+    rec = rangestep_record() if rec is None else rec
+    iph = np.full_like(rec["t"], IPH)
+    rec = dict(rec, time=rec["t"], vack=rec["vf2"], vvccd=rec["vccd"], tstop=rec["t_stop"], iph=iph,
+               vfb=rec["vout"], vx1=rec["vout"] - IPH * 20e3, vx2=rec["vout"] - IPH * 100e3, ifb=iph)
+    rec.update(cols)
     write_record(path / "rangestep.dat", rec, RS_NAMES)
 
 
@@ -333,16 +451,41 @@ def test_post_reads_the_record(tmp_path):
     assert float(figs["recovery_12_us"]) == pytest.approx(1e6 * settled(350e-9, 200e-9), abs=2e-3)
 
 
-@pytest.mark.parametrize("case", ["garbled", "missing_column", "missing_file"])
+@pytest.mark.parametrize("case", ["garbled", "missing_column", "missing_file", "no_rf"])
 def test_post_fails_on_a_garbled_or_missing_record(tmp_path, case):
     if case == "garbled":
         shutil.copy(CASES / "garbled.dat", tmp_path / "rangestep.dat")
-    elif case == "missing_column":
+    elif case in ("missing_column", "no_rf"):
         rangestep_file(tmp_path)
         lines = (tmp_path / "rangestep.dat").read_text().splitlines()
-        # the old bench's record: no valid, range_ack, VCCD or stop time
-        cut = [" ".join(ln.split()[:6]) for ln in lines]
+        # the old bench's records: no valid, range_ack, VCCD or stop time; no Iph, FB, feet or I(FB)
+        keep = 6 if case == "missing_column" else 10
+        cut = [" ".join(ln.split()[:keep]) for ln in lines]
         (tmp_path / "rangestep.dat").write_text("\n".join(cut) + "\n")
     res = run_post(tmp_path, "rangestep")
     assert res.returncode != 0
     assert "cannot measure" in res.stderr
+    if case == "no_rf":
+        assert "iph" in res.stderr
+
+
+def test_post_measures_rf_where_each_level_is_read(tmp_path):
+    # the feet swapped: range 1's Rf measures 100 kOhm, its target 0.75 V against OUT's 0.43 V
+    rec = rangestep_record()
+    rangestep_file(tmp_path, vx1=rec["vout"] - IPH * 100e3, vx2=rec["vout"] - IPH * 20e3)
+    res = run_post(tmp_path, "rangestep")
+    assert res.returncode != 0
+    assert "from its target 0.7500 V" in res.stderr
+    # range 2's foot 9 mV high: Rf2 measures 97.75 kOhm, the target 9 mV below OUT's 0.75 V
+    rangestep_file(tmp_path, vx2=rec["vout"] - IPH * 100e3 + 9e-3)
+    res = run_post(tmp_path, "rangestep")
+    assert res.returncode != 0
+    assert "change 1 -> 2: OUT's new level 0.7500 V is 9.00 mV from its target 0.7410 V" in res.stderr
+
+
+def test_post_refuses_a_record_cut_before_the_stop_time(tmp_path):
+    rec = rangestep_record(t_end=13e-6)
+    rangestep_file(tmp_path, rec, tstop=np.full_like(rec["t"], T_END))
+    res = run_post(tmp_path, "rangestep")
+    assert res.returncode != 0
+    assert "before the deck's stop time" in res.stderr
