@@ -5,10 +5,11 @@
 
 Each bench runs once at each crossing through `signoff sim`, at its rows' own photocurrents and ranges
 (the ceiling bench at 40 uA alone), and the offset bench's 30 mismatch samples run at ss_cold and
-ff_hot. The document's table has a line for each crossing and a column for each row that signoff judged: a cell is the figure that signoff
-printed on that row's line (the worst of the crossing's runs) and its verdict. Under the table, a plain
-code block keeps every line that signoff printed for each run, as it printed them: the bench's figures
-and its rows' verdicts. A run that prints no figures is recorded as failed. The date heads the file.
+ff_hot. The document's table has a line for each crossing and a column for each row that signoff judged,
+but the rows set at named corners only: a cell is the figure that signoff printed on that row's line
+(the worst of the crossing's runs), in bold where the row is missed. Under the table, a plain code
+block keeps every line that signoff printed for each run, as it printed them: the bench's figures and
+its rows' verdicts. A run that prints no figures is recorded as failed. The date heads the file.
 With --from-doc, nothing runs: the document is written again from the lines recorded in it (in this
 form or the earlier one, which had the lines in the table's cells), with the date of those runs.
 """
@@ -56,6 +57,11 @@ def corner_bound_rows() -> set[str]:
     return {row["name"] for row in spec_rows() if "corners" in row}
 
 
+def named_corners() -> dict[str, list[str]]:
+    """The named corners of each row that the specification sets at named corners only."""
+    return {row["name"]: list(row["corners"]) for row in spec_rows() if "corners" in row}
+
+
 def is_miss(line: str, bound: set) -> bool:
     """True for a row line of signoff's ("row NAME, missed...: ..." or "row NAME, not measured: ...")
     whose row is not one of the corner-bound rows in bound."""
@@ -91,9 +97,26 @@ def parse_row(line: str):
     return name, verdict, fig[1], fig[2].strip()
 
 
+def qualifiers(results) -> set[str]:
+    """The qualifiers of signoff's verdicts in the runs' row lines ("on the schematic"; "" for none)."""
+    out = set()
+    for _bench, _corner, _ok, lines, *_ in results:
+        for line in lines:
+            parsed = parse_row(line)
+            if parsed:
+                out.add(re.sub(r"^(met|missed|not measured)\s*", "", parsed[1]))
+    return out
+
+
 def row_table(results, bound: set, stretch: set) -> list[str]:
     """The markdown table of each row's figure at each crossing: a line for each crossing (in the
-    order run), a column for each row (in the order signoff printed them)."""
+    order run), a column for each row (in the order signoff printed them) but the rows in bound.
+
+    A cell is the figure alone (the unit is in the column's head), in bold where the row is missed or
+    not measured. A verdict's qualifier is left out where every row line carries the same one (the
+    document explains it once), and kept beside the figure otherwise."""
+    quals = qualifiers(results)
+    common = next(iter(quals)) if len(quals) == 1 else None
     cells: dict[str, dict[str, str]] = {}
     units: dict[str, str] = {}
     columns: list[str] = []
@@ -101,15 +124,19 @@ def row_table(results, bound: set, stretch: set) -> list[str]:
         at = cells.setdefault(corner, {})
         for line in lines:
             parsed = parse_row(line)
-            if parsed is None:
+            if parsed is None or parsed[0] in bound:
                 continue
             name, verdict, figure, unit = parsed
             if name not in columns:
                 columns.append(name)
             if unit:
                 units.setdefault(name, unit)
-            text = verdict if figure is None else f"{figure} {verdict}"
-            if not verdict.startswith("met") and name not in bound:
+            kind = re.match(r"met|missed|not measured", verdict)[0]
+            qual = verdict[len(kind):].strip()
+            text = kind if figure is None else figure
+            if qual and qual != common:
+                text = f"{text} ({qual})"
+            if kind != "met":
                 text = f"**{text}**"
             if name in at and at[name] != text:
                 # one row judged by two runs at one crossing: keep both
@@ -120,8 +147,6 @@ def row_table(results, bound: set, stretch: set) -> list[str]:
         marks = [units[name]] if units.get(name) else []
         if name in stretch:
             marks.append("stretch")
-        if name in bound:
-            marks.append("named corners only")
         return f"{name} ({', '.join(marks)})" if marks else name
 
     out = ["| crossing | " + " | ".join(head(c) for c in columns) + " |",
@@ -131,21 +156,34 @@ def row_table(results, bound: set, stretch: set) -> list[str]:
     return out
 
 
-def render(results, bound: set, stretch: set, date: str, rewritten: str = "") -> str:
+def rows_seen(results) -> list[str]:
+    """Every row that a line of the runs judges, in the order first printed."""
+    names = []
+    for _bench, _corner, _ok, lines, *_ in results:
+        for line in lines:
+            parsed = parse_row(line)
+            if parsed and parsed[0] not in names:
+                names.append(parsed[0])
+    return names
+
+
+def render(results, bound: set, stretch: set, date: str, rewritten: str = "",
+           corners: dict | None = None) -> str:
     """The whole document from the runs' results (bench, corner, ok, lines, ...); rewritten, the
-    date on which --from-doc wrote it again from its recorded lines, if it did."""
+    date on which --from-doc wrote it again from its recorded lines, if it did; corners, the named
+    corners of the rows in bound (named_corners()), where known."""
     failed = [r for r in results if not r[2]]
     missed = [r for r in results if any(is_miss(ln, bound) for ln in r[3])]
+    quals = qualifiers(results)
+    left_out = [name for name in rows_seen(results) if name in bound]
     out = [
         "# Susmon at the crossings",
         "",
         f"Generated by `crossings/record.py` (`make crossings`) from the runs of {date}, on the netlists",
-        "that `make` built then: the drawn core's extraction (signoff's lines say \"on the schematic\" where",
-        "a bench's kit cell, the standard-cell buffer of the switch inputs, has no layout). Each run is",
-        f"`signoff sim` of one bench at one crossing of `{CONFIG}` (mismatch samples",
-        "left out), or of the offset bench with its 30 samples at ss_cold and ff_hot in",
-        "`signoff/susmon.toml`."
-        + (f" Written again on {rewritten} by `crossings/record.py --from-doc` from the lines recorded"
+        "that `make` built then: the drawn core's extraction. Each run is `signoff sim` of one bench at",
+        f"one crossing of `{CONFIG}` (mismatch samples left out), or of the offset",
+        "bench with its 30 samples at ss_cold and ff_hot in `signoff/susmon.toml`."
+        + (f" Written again on {rewritten}\nby `crossings/record.py --from-doc` from the lines recorded"
            " here (nothing was run then)." if rewritten else ""),
         "",
         f"Runs: {len(results)}; runs that printed no figures: {len(failed)}; runs with a row missed or not "
@@ -156,11 +194,28 @@ def render(results, bound: set, stretch: set, date: str, rewritten: str = "") ->
         + ("; ".join(f"{corner} {bench}" for bench, corner, *_ in missed) or "none") + ".",
         "",
         "Each row's figure at each crossing, as signoff printed it on the row's line (the worst of the",
-        "crossing's runs, in the unit beside the row's name), and its verdict; a missed row that counts is",
-        "in bold. A blank cell: the row's bench does not run at that crossing.",
-        "",
+        "crossing's runs), in the unit beside the row's name; a row missed or not measured is in bold. A",
+        "blank cell: the row's bench does not run at that crossing.",
     ]
+    if "on the schematic" in quals:
+        which = ("every verdict here" if quals == {"on the schematic"}
+                 else "the verdicts whose cells carry no other words")
+        out += [
+            "",
+            f"signoff printed {which} with the words \"on the schematic\" (\"met on the",
+            "schematic\"): it says so wherever a cell of the run has no layout, and the benches drive the",
+            "switch inputs through the kit's standard-cell buffer (sky130_fd_sc_hd__buf_2), which is",
+            "simulated from its SPICE netlist. The core itself is its extraction in every run.",
+        ]
+    out += [""]
     out += row_table(results, bound, stretch)
+    if left_out:
+        named = [f"{name} ({', '.join(corners[name])})" if corners and name in corners else name
+                 for name in left_out]
+        out += ["", "Left out of the table: the rows that the specification sets at named corners only,",
+                ", ".join(named) + ".",
+                "`signoff sim` judges them at each crossing too, against the limits that the specification",
+                "holds them to at those corners alone; their lines are in the record below."]
     out += ["", "## The lines that signoff printed", "",
             "Each run's lines under its crossing and bench, as signoff printed them.", "", "```"]
     for bench, corner, _ok, lines, *_ in results:
@@ -237,7 +292,8 @@ def main(argv=None) -> int:
     bound = corner_bound_rows()
     failed = [r for r in results if not r[2]]
     missed = [r for r in results if any(is_miss(ln, bound) for ln in r[3])]
-    (ROOT / args.out).write_text(render(results, bound, stretch_rows(), date, rewritten))
+    (ROOT / args.out).write_text(render(results, bound, stretch_rows(), date, rewritten,
+                                        named_corners()))
     print(f"wrote {args.out}: {len(results)} runs, {len(failed)} without figures, {len(missed)} with a row "
           "missed or not measured")
     return 1 if failed else 0

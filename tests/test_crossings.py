@@ -61,40 +61,74 @@ RUNS = [
 
 
 def test_table_has_a_line_for_each_crossing_and_a_column_for_each_row():
-    table = record.row_table(RUNS, bound={"transfer_typical"}, stretch=set())
-    assert table[0] == ("| crossing | slope (%) | transfer_typical (mV, named corners only) | "
-                        "phase_margin (deg) |")
-    assert table[1] == "|---|---|---|---|"
-    # the loop's worst figure over its two runs is the one on the row's line; a missed row that
-    # counts is in bold, a corner-bound one is not; the failed run leaves its cell blank
-    assert table[2] == "| x_a | -0.000552 met | 92.74358 missed | 61.24344 met |"
-    assert table[3] == "| x_b | **0.31 missed** | 3.1 met |  |"
+    table = record.row_table(RUNS, bound={"transfer_typical"}, stretch={"slope"})
+    # the named-corner row transfer_typical has no column; the unit heads each column
+    assert table[0] == "| crossing | slope (%, stretch) | phase_margin (deg) |"
+    assert table[1] == "|---|---|---|"
+    # the loop's worst figure over its two runs is the one on the row's line, alone in its cell; a
+    # missed row is in bold; the failed run leaves its cell blank
+    assert table[2] == "| x_a | -0.000552 | 61.24344 |"
+    assert table[3] == "| x_b | **0.31** |  |"
     assert len(table) == 4
 
 
-def test_a_verdict_with_a_qualifier_is_bold_only_when_missed():
-    """signoff qualifies a verdict where a bench's cell has no layout ("met on the schematic"): a row
-    met with a qualifier is not a miss, one missed with it is."""
-    runs = [("transfer", "x_a", True, [
-        "row slope, met on the schematic: -0.00098 % (at least -0.2, at most 0.2) at x_a",
-        "row transfer, missed on the schematic: 9.1 mV (at most 8) at x_a"])]
+def test_named_corner_rows_are_left_out_however_they_fare():
+    # transfer_typical missed at x_a and met at x_b: neither shows; with no rows bound, it does
+    assert "transfer_typical" not in "\n".join(record.row_table(RUNS, {"transfer_typical"}, set()))
+    table = record.row_table(RUNS, bound=set(), stretch=set())
+    assert table[0] == "| crossing | slope (%) | transfer_typical (mV) | phase_margin (deg) |"
+    assert table[2] == "| x_a | -0.000552 | **92.74358** | 61.24344 |"
+    assert table[3] == "| x_b | **0.31** | 3.1 |  |"
+
+
+SCHEMATIC = [("transfer", "x_a", True, [
+    "row slope, met on the schematic: -0.00098 % (at least -0.2, at most 0.2) at x_a",
+    "row transfer, missed on the schematic: 9.1 mV (at most 8) at x_a",
+    "row startup, not measured on the schematic: 1 of 3 runs gave no value: at x_a"])]
+
+
+def test_a_qualifier_on_every_verdict_leaves_the_cells_and_is_explained_once():
+    """signoff qualifies a verdict where a bench's cell has no layout ("met on the schematic"): with
+    every verdict so qualified, the cells hold the figures alone, a miss in bold, and the document
+    explains the words once, above the table."""
+    table = record.row_table(SCHEMATIC, bound=set(), stretch=set())
+    assert table[2] == "| x_a | -0.00098 | **9.1** | **not measured** |"
+    text = record.render(SCHEMATIC, set(), set(), "2026-12-25")
+    above, rest = text.split("| crossing |")
+    table, block = rest.split("```")[:2]
+    assert "signoff printed every verdict here" in above and '"on the schematic"' in above
+    assert "on the schematic" not in table
+    assert block.count("on the schematic") == 3               # the lines, as signoff printed them
+
+
+def test_a_qualifier_on_some_verdicts_stays_in_their_cells():
+    runs = SCHEMATIC + [("loop", "x_a", True, ["row phase_margin, met: 61.2 deg (at least 55) at x_a"])]
     table = record.row_table(runs, bound=set(), stretch=set())
-    assert table[2] == "| x_a | -0.00098 met on the schematic | **9.1 missed on the schematic** |"
+    assert table[2] == ("| x_a | -0.00098 (on the schematic) | **9.1 (on the schematic)** | "
+                        "**not measured (on the schematic)** | 61.2 |")
 
 
 def test_document_keeps_the_lines_outside_the_table_and_reads_back(tmp_path):
     text = record.render(RUNS, bound={"transfer_typical"}, stretch=set(), date="2026-12-25")
     table = [ln for ln in text.splitlines() if ln.startswith("|")]
-    assert not any("row " in ln or "<br>" in ln for ln in table)
+    assert not any("row " in ln or "<br>" in ln or "met" in ln for ln in table)
     assert "runs with a row missed or not measured: 1" in text
     assert "runs that printed no figures: 1" in text
+    # under the table, the rows left out of it are named
+    under = text.split("## The lines")[0].split("| x_b |")[1]
+    assert ("Left out of the table: the rows that the specification sets at named corners only,\n"
+            "transfer_typical.\n") in under
     block = text.split("```")[1]
     assert "[x_b loop]\nno output (failed)" in block
     assert "row phase_margin, met: 61.24344 deg (at least 55) at x_a iph=0.0; 2 values" in block
+    assert "row transfer_typical, missed: 92.74358 mV (at most 8) at x_a" in block
     date, runs = record.read_doc(text)
     assert date == "2026-12-25"
     assert runs == [(b, c, ok, lines) for b, c, ok, lines in RUNS]
     assert record.render(runs, {"transfer_typical"}, set(), date) == text
+    # written again from itself on a later day: the runs' date stays, the day it was written is added
+    again = record.render(runs, {"transfer_typical"}, set(), date, rewritten="2026-12-26")
+    assert record.read_doc(again)[0] == "2026-12-25" and "Written again on 2026-12-26" in again
 
 
 def test_earlier_document_with_lines_in_cells_reads_back():
