@@ -9,6 +9,7 @@ a measurement that ran, never from a default.
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -658,46 +659,71 @@ def dc_gain_db(f, vout, vin, flat_db=0.05):
 # noise
 # ----------------------------------------------------------------------------------------------------
 
-def integrate_density(f, density, f1, f2):
-    """sqrt of the integral of density**2 from f1 to f2 (density in units/sqrt(Hz)).
+def band_power(f, power, f1, f2):
+    """The integral of a power density (units^2/Hz) from f1 to f2.
 
     Each interval between sweep points is taken as a power law (a straight line in log-log), which
-    is exact for white, 1/f and f-squared spectra; the band's ends are interpolated the same way.
+    is exact for white, 1/f and f-squared spectra; the band's ends are interpolated the same way. An
+    interval with a zero end (a device that makes no noise there) is taken as a straight line.
     """
     f = _check_increasing(f, "frequency")
-    p = np.asarray(density, dtype=float) ** 2
+    p = np.asarray(power, dtype=float)
+    if p.shape != f.shape:
+        raise MeasureError(f"{p.size} noise values for {f.size} frequencies")
     if f[0] <= 0:
         raise MeasureError("frequencies must be positive")
     if not (f[0] * (1 - 1e-9) <= f1 < f2 <= f[-1] * (1 + 1e-9)):
         raise MeasureError(f"band {f1:g} to {f2:g} Hz is outside the sweep ({f[0]:g} to {f[-1]:g} Hz)")
-    if np.any(p <= 0):
-        raise MeasureError("zero noise density in the sweep")
-    lf, lp = np.log(f), np.log(p)
+    if np.any(p < 0) or not np.all(np.isfinite(p)):
+        raise MeasureError("a negative or non-finite noise density in the sweep")
 
     def at(fq):
-        return float(np.exp(np.interp(np.log(fq), lf, lp)))
+        k = min(max(int(np.searchsorted(f, fq)), 1), f.size - 1)
+        fa, fb, pa, pb = f[k - 1], f[k], p[k - 1], p[k]
+        if pa > 0 and pb > 0:
+            return float(pa * (pb / pa) ** (math.log(fq / fa) / math.log(fb / fa)))
+        return float(pa + (pb - pa) * (fq - fa) / (fb - fa))
 
     inner = (f > f1) & (f < f2)
     ff = np.concatenate(([f1], f[inner], [f2]))
     pp = np.concatenate(([at(f1)], p[inner], [at(f2)]))
     total = 0.0
     for fa, fb, pa, pb in zip(ff[:-1], ff[1:], pp[:-1], pp[1:]):
+        if pa <= 0 or pb <= 0:
+            total += 0.5 * (pa + pb) * (fb - fa)
+            continue
         k = math.log(pb / pa) / math.log(fb / fa)
         if abs(k + 1.0) < 1e-9:
             total += pa * fa * math.log(fb / fa)
         else:
             total += pa * fa / (k + 1.0) * ((fb / fa) ** (k + 1.0) - 1.0)
-    return math.sqrt(total)
+    return total
+
+
+def integrate_density(f, density, f1, f2):
+    """sqrt of the integral of density**2 from f1 to f2 (density in units/sqrt(Hz)), as band_power
+    integrates it; a zero density anywhere in the sweep is refused (a noise figure of nothing)."""
+    p = np.asarray(density, dtype=float) ** 2
+    if np.any(p <= 0):
+        raise MeasureError("zero noise density in the sweep")
+    return math.sqrt(band_power(f, p, f1, f2))
 
 
 def device_totals(names):
-    """Of ngspice's per-device noise vectors (onoise_DEVICE, onoise_DEVICE_PART), the DEVICE ones.
+    """Of ngspice's per-device noise vectors, the devices' totals, without their parts.
 
-    A name is a part when the name with its last _suffix removed is also in the list.
+    ngspice names a device's total onoise_DEVICE (a resistor's, a diode's: onoise_r.PATH.rbody,
+    onoise_rload) or onoise.DEVICE (a MOS's: onoise.m.PATH.msky130_fd_pr__nfet_01v8), and each part
+    of it that name with _PART or .PART added (rbody_thermal, .id, .1overf). A name is a part when
+    the name with its last _suffix or .suffix removed is also in the list.
     """
-    dev = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    dev = [n for n in names if n.startswith(("onoise_", "onoise.")) and n != "onoise_spectrum"]
     have = set(dev)
-    return [n for n in dev if not ("_" in n[7:] and n.rsplit("_", 1)[0] in have)]
+
+    def part(n):
+        return any(sep in n[7:] and n.rsplit(sep, 1)[0] in have for sep in "_.")
+
+    return [n for n in dev if not part(n)]
 
 
 def share_density(f, parts, onoise, inoise, fq):
@@ -717,32 +743,348 @@ def share_density(f, parts, onoise, inoise, fq):
                  / np.exp(np.interp(math.log(fq), lf, np.log(gain))))
 
 
-def feedback_units(netlist):
-    """Instance names (lower case) of the feedback resistors' units in an extracted netlist.
+# The noise contributions by role. Each device of the netlist that a run simulated is classed by the
+# nets that its terminals touch, named as seen from the core: the core's own nets (vbp, n1, ina ...),
+# a leaf's inner nets with the leaf's instance before them (xs1_tail, xbias_ng: Magic's names in the
+# flat extraction, the hierarchy's in the schematic), and the bench's nets where a port of the core
+# meets them (avdd, 0, out, in, f1 ...; OUT, CM and FB are one net on the bench). A rule names nets
+# (a trailing * matches a prefix) that a device must touch: "channel", by a MOS's drain or source or
+# a resistor's or diode's ends; "gate"; "any", by any terminal; "none", by no terminal; with "kind"
+# ("mos", "res": a resistor) and "where" ("core", the default; "bench", outside the core; "any").
+# Exactly one rule must claim a device. A device whose terminals all sit on one net (a dummy) makes
+# no noise and is a dummy. One that no rule claims takes the role of the claimed devices that it
+# reaches through unnamed nets of the core (Magic's net_..., between a resistor's units), if they
+# agree; else the run fails. VBPF, the bias line filtered from VBP, is named with VBP throughout.
+NOISE_ROLES = (
+    ("bias", "the bias: reference, mirrors, VBP's diode and its filter to VBPF",
+     {"channel": ("ibias", "vbp", "vbpf", "vbn", "vbnc", "xbias_*")}),
+    ("pair", "stage 1's input pair and its tail", {"channel": ("xs1_tail",)}),
+    ("load1", "stage 1's mirror load", {"gate": ("xs1_d1",)}),
+    ("driver2", "stage 2's driver", {"gate": ("n1",)}),
+    ("load2", "stage 2's load", {"channel": ("n2",), "gate": ("vbp", "vbpf", "xbias_*")}),
+    ("stage3", "stage 3: transconductor, PMOS mirror, sink", {"any": ("xs3_*",)}),
+    ("rf", "the feedback resistors Rf1 and Rf2", {"kind": "res", "any": ("xfb_*",)}),
+    ("rz", "Rz", {"kind": "res", "any": ("nz",)}),
+    ("switches", "the range switches, their drivers and the bench's buffers of F1 S1 F2 S2",
+     {"where": "any", "any": ("f1", "s1", "f2", "s2", "g1f", "g1s", "g2f", "g2s",
+                              "xdf1_*", "xds1_*", "xdf2_*", "xds2_*")}),
+    ("ready", "the bias-ready detector", {"any": ("rdy", "xrdy_*")}),
+    ("bench", "the bench: the photodiode and its shunt, the source resistors, the load",
+     {"where": "bench", "none": ("f1", "s1", "f2", "s2")}),
+)
+DUMMY = ("dummy", "dummies: every terminal on one net")
+# The subcircuit whose nets the rules name: the core, or where a bench's stand-in replaces the whole
+# amplifier, that.
+CORE_CELLS = ("susmon_core", "susmon")
 
-    Magic's extraction flattens susmon_feedback, so its units lose the path through xfb; they are the
-    res_high_po devices of the 2.85 um width (sky130_fd_pr__res_high_po_2p85), which only the two
-    ranges' Rf units and their end dummies have, less the dummies (all three terminals on AVSS). Both
-    ranges' units are returned: the range not selected has its foot open (its switches off), so its
-    units add next to nothing at OUT. MeasureError on a missing netlist or one with no such unit.
-    """
-    path = Path(netlist)
+
+def _spice_cards(path, seen=None):
+    """The cards of a SPICE file and of the files that it includes by a relative path (the kit's, by
+    an absolute path, are left out: models and standard cells), lower case, continuation lines joined,
+    comments, quoted and braced expressions and .control blocks dropped."""
+    path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: the run's netlist is missing")
-    units = []
-    for line in path.read_text(errors="replace").splitlines():
-        f = line.split()
-        if len(f) >= 5 and f[0][:1] in "xX" and f[4].lower() == "sky130_fd_pr__res_high_po_2p85":
-            if not all(t.lower() == "avss" for t in f[1:4]):
-                units.append(f[0].lower())
-    if not units:
-        raise MeasureError(f"{path}: no res_high_po unit of 2.85 um width off AVSS (the feedback resistor)")
-    return units
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    cards, control = [], False
+    for line in lines:
+        line = line.strip()
+        low = line.lower()
+        if not line or line.startswith("*"):
+            continue
+        if low.startswith(".control"):
+            control = True
+        elif low.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif low.split()[0] in (".include", ".inc"):
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            if not Path(target).is_absolute():
+                cards += _spice_cards(path.parent / target, seen)
+        elif low.split()[0] == ".end":
+            break
+        else:
+            low = re.sub(r"'[^']*'", "''", low)
+            cards.append(re.sub(r"\{[^}]*\}", "{}", low).split())
+    return cards
 
 
-def in_path(name, instance):
-    """True when the device path of a noise vector name runs through instance (e.g. 'xfb')."""
-    return instance.lower() in name.lower()[7:].split(".")
+def _netlist(path):
+    """Subcircuits {name: (ports, cards)} and the top level's cards of a SPICE file and its includes."""
+    subckts, top, inside = {}, [], None
+    for card in _spice_cards(path):
+        if card[0] == ".subckt":
+            if inside is not None:
+                raise MeasureError(f"{path}: .subckt {inside[0]} has no .ends before the next")
+            if len(card) < 2:
+                raise MeasureError(f"{path}: a .subckt card without a name")
+            ports = []
+            for tok in card[2:]:
+                if "=" in tok or tok == "params:":
+                    break
+                ports.append(tok)
+            inside = (card[1], ports, [])
+        elif card[0] == ".ends":
+            if inside is None:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            subckts.setdefault(inside[0], (inside[1], inside[2]))
+            inside = None
+        elif not card[0].startswith("."):
+            (top if inside is None else inside[2]).append(card)
+    if inside is not None:
+        raise MeasureError(f"{path}: .subckt {inside[0]} has no .ends")
+    return subckts, top
+
+
+def _instance(card):
+    """Nodes and subcircuit of an X card (its parameters, name=value, left out)."""
+    toks = []
+    for tok in card[1:]:
+        if "=" in tok:
+            if tok.startswith("="):         # "w = 1": the parameter's name is no node
+                toks = toks[:-1]
+            break
+        toks.append(tok)
+    if len(toks) < 2:
+        raise MeasureError(f"instance {card[0]}: no nodes or no subcircuit")
+    return toks[:-1], toks[-1]
+
+
+def _leaf(kind_of, nets):
+    """Terminal names of a leaf device by its kind."""
+    if kind_of == "mos":
+        return dict(zip(("d", "g", "s", "b"), nets))
+    if kind_of == "res":
+        return dict(zip(("a", "b", "sub"), nets))
+    return {f"t{k}": n for k, n in enumerate(nets)}
+
+
+def netlist_devices(path):
+    """Every device of the netlist that can make noise (MOS, resistors, diodes and cells of the kit),
+    flattened: a dict {path: device} where path is the instance path as ngspice's noise vectors
+    carry it (xdut.xcore.x116, rload) and device a dict of kind ("mos", "res", "d", "cell"), terms
+    {terminal: net}, where ("core" or "bench") and label (the path inside the core). Nets are named
+    as the role rules name them. MeasureError on a missing netlist, or one that holds none of
+    CORE_CELLS."""
+    subckts, top = _netlist(path)
+    core = next((c for c in CORE_CELLS if c in subckts), None)
+    if core is None:
+        raise MeasureError(f"{path}: no subcircuit {' or '.join(CORE_CELLS)} in the run's netlist")
+
+    def holds_core(name, depth=0):
+        if name == core:
+            return True
+        if name not in subckts or depth > 20:
+            return False
+        return any(card[0][0] == "x" and holds_core(_instance(card)[1], depth + 1)
+                   for card in subckts[name][1])
+
+    devices, inner = {}, set()
+
+    def walk(cards, prefix, netmap, scope, where, label):
+        # prefix: the instance path ("xdut.xcore."); scope: how this level's own nets are named
+        # ("xs1_"); label: the instance path inside the core ("xs1.")
+        def net(n):
+            if n in netmap or n == "0":
+                return netmap.get(n, n)
+            if where == "core":
+                inner.add(scope + n)
+            return scope + n
+
+        for card in cards:
+            name, letter = card[0], card[0][0]
+            if letter == "x":
+                nodes, sub = _instance(card)
+                nets = [net(n) for n in nodes]
+                if sub in subckts and (where == "core" or holds_core(sub)):
+                    ports = subckts[sub][0]
+                    if len(ports) != len(nets):
+                        raise MeasureError(f"instance {prefix}{name}: {len(nets)} nodes, "
+                                           f"subcircuit {sub} has {len(ports)} ports")
+                    child = dict(zip(ports, nets))
+                    if where == "core":
+                        walk(subckts[sub][1], f"{prefix}{name}.", child, f"{scope}{name}_", "core",
+                             f"{label}{name}.")
+                    elif sub == core:
+                        walk(subckts[sub][1], f"{prefix}{name}.", child, "", "core", "")
+                    else:
+                        walk(subckts[sub][1], f"{prefix}{name}.", child, f"{scope}{name}_", where,
+                             f"{label}{name}.")
+                    continue
+                kind = ("mos" if re.search(r"[np]fet", sub) else "res" if "res_" in sub
+                        else "cap" if "cap_" in sub else "cell")
+                if kind == "cap":
+                    continue
+            elif letter in "rdm":
+                count = {"r": 2, "d": 2, "m": 4}[letter]
+                if len(card) < count + 1:
+                    raise MeasureError(f"device {prefix}{name}: fewer than {count} nodes")
+                kind = {"r": "res", "d": "d", "m": "mos"}[letter]
+                nets = [net(n) for n in card[1:count + 1]]
+            else:
+                continue
+            devices[prefix + name] = {"kind": kind, "terms": _leaf(kind, nets), "where": where,
+                                      "label": label + name,
+                                      "inner": sorted(set(nets) & inner)}
+
+    walk(top, "", {}, "", "bench", "")
+    if not any(d["where"] == "core" for d in devices.values()):
+        raise MeasureError(f"{path}: no device inside {core}")
+    return devices
+
+
+def _match(net, patterns):
+    return any(net == p or (p.endswith("*") and net.startswith(p[:-1])) for p in patterns)
+
+
+def _claims(rule, dev):
+    terms = dev["terms"]
+    nets = list(terms.values())
+    if dev["kind"] == "mos":
+        channel, gate = [terms.get("d"), terms.get("s")], terms.get("g")
+    elif dev["kind"] == "res":
+        channel, gate = nets[:2], None
+    else:
+        channel, gate = nets, None
+    where = rule.get("where", "core")
+    if where != "any" and dev["where"] != where:
+        return False
+    if "kind" in rule and dev["kind"] != rule["kind"]:
+        return False
+    if "channel" in rule and not any(_match(n, rule["channel"]) for n in channel if n):
+        return False
+    if "gate" in rule and not (gate and _match(gate, rule["gate"])):
+        return False
+    if "any" in rule and not any(_match(n, rule["any"]) for n in nets):
+        return False
+    if "none" in rule and any(_match(n, rule["none"]) for n in nets):
+        return False
+    return True
+
+
+def device_roles(devices, roles=NOISE_ROLES):
+    """{path: role} for the devices of netlist_devices by the rules of roles (see NOISE_ROLES).
+    MeasureError for a device that two rules claim, or that none claims and that reaches no claimed
+    device, or devices of two roles, through the core's unnamed nets."""
+    out, unclaimed = {}, []
+    for path, dev in devices.items():
+        if len(set(dev["terms"].values())) == 1:
+            out[path] = DUMMY[0]
+            continue
+        hits = [name for name, _, rule in roles if _claims(rule, dev)]
+        if len(hits) > 1:
+            raise MeasureError(f"device {dev['label']} ({_nets(dev)}) is claimed by the roles "
+                               f"{' and '.join(hits)}")
+        if hits:
+            out[path] = hits[0]
+        else:
+            unclaimed.append(path)
+    if unclaimed:
+        named = [pat for _, _, rule in roles for key in ("channel", "gate", "any", "none")
+                 for pat in rule.get(key, ())]
+
+        def unnamed(net, dev):
+            return net in dev["inner"] and not _match(net, named)
+
+        by_net = {}
+        for path, dev in devices.items():
+            for n in set(dev["terms"].values()):
+                by_net.setdefault(n, []).append(path)
+        found = {}
+        for path in unclaimed:
+            reached, todo, seen = set(), [path], {path}
+            while todo:
+                here = todo.pop()
+                dev = devices[here]
+                for n in set(dev["terms"].values()):
+                    if not unnamed(n, dev):
+                        continue
+                    for other in by_net[n]:
+                        if other in seen:
+                            continue
+                        seen.add(other)
+                        if other in out and out[other] != DUMMY[0]:
+                            reached.add(out[other])
+                        elif other not in out:
+                            todo.append(other)
+            dev = devices[path]
+            if len(reached) != 1:
+                what = (f"it reaches the roles {' and '.join(sorted(reached))}" if reached
+                        else "no role claims it")
+                raise MeasureError(f"device {dev['label']} ({_nets(dev)}): {what}")
+            found[path] = reached.pop()
+        out.update(found)
+    return out
+
+
+def _nets(dev):
+    return ", ".join(f"{t} {n}" for t, n in dev["terms"].items())
+
+
+def vector_device(name, devices):
+    """The device path of a noise vector's name: the longest leading part of the path that the name
+    carries (onoise.m.xdut.xcore.x116.msky130_fd_pr__nfet_01v8: xdut.xcore.x116) that is a device;
+    None if none is."""
+    rest = name[7:]
+    toks = rest.split(".")[1:] if "." in rest else [rest]
+    for k in range(len(toks), 0, -1):
+        path = ".".join(toks[:k])
+        if path in devices:
+            return path
+    return None
+
+
+def noise_by_role(f, vectors, onoise, devices, role_of, band, roles=NOISE_ROLES, rel=1e-3):
+    """Each role's share (%) of the output noise power integrated over band, and each device's.
+
+    vectors: {name: output noise density} of every device total (device_totals); onoise, the output
+    noise density; devices, netlist_devices; role_of, device_roles. The devices' powers must add to
+    the output's within rel at every point of the sweep (else a part was counted as a total, or a
+    device missed); the shares are of their sum over the band, so that they add to 100. Returns
+    ({role: %} in the order of roles, dummies last; {path: %}). MeasureError if there are no device
+    vectors, a vector names no device, a MOS, resistor or diode has none, or a dummy makes noise.
+    """
+    if not vectors:
+        raise MeasureError("no per-device noise vectors (the .noise line's last argument, 1, asks "
+                           "for them)")
+    power = {}
+    for name, dens in vectors.items():
+        path = vector_device(name, devices)
+        if path is None:
+            raise MeasureError(f"noise vector {name} names no device of the run's netlist")
+        power[path] = power.get(path, 0.0) + band_power(f, np.asarray(dens, dtype=float) ** 2, *band)
+    # every MOS, resistor and diode makes noise, and .noise writes a vector of each; a cell of the kit
+    # that is not one of them (a standard cell) may be a stand-in of ideal elements, which make none
+    silent = [d["label"] for p, d in devices.items() if p not in power and d["kind"] != "cell"]
+    if silent:
+        raise MeasureError(f"no noise vector of the device(s) {', '.join(silent[:8])}")
+    out = np.asarray(onoise, dtype=float) ** 2
+    dev = np.sum([np.asarray(v, dtype=float) ** 2 for v in vectors.values()], axis=0)
+    if not np.all(out > 0) or np.max(np.abs(dev / out - 1.0)) > rel:
+        worst = int(np.argmax(np.abs(dev / np.where(out > 0, out, np.inf) - 1.0)))
+        raise MeasureError(f"the devices' noise adds to {100 * dev[worst] / out[worst]:.3f}% of the "
+                           f"output's at {f[worst]:g} Hz")
+    summed = sum(power.values())
+    if not summed > 0:
+        raise MeasureError(f"no noise power from {band[0]:g} to {band[1]:g} Hz")
+    shares = {name: 0.0 for name, _, _ in roles}
+    shares[DUMMY[0]] = 0.0
+    for path, pw in power.items():
+        shares[role_of[path]] += 100.0 * pw / summed
+        if role_of[path] == DUMMY[0] and pw > 1e-12 * summed:
+            raise MeasureError(f"device {devices[path]['label']}, every terminal on one net, makes "
+                               f"{100 * pw / summed:.3g}% of the noise")
+    return shares, {path: 100.0 * pw / summed for path, pw in power.items()}
 
 
 # ----------------------------------------------------------------------------------------------------

@@ -1,8 +1,12 @@
 * Susmon noise bench: .noise at V(OUT) with the photocurrent source as the input.
 * post.py prints in_rms_na, the input-referred current noise integrated from 1 kHz to 2 MHz (row
-* noise, Susmon specification, section 5), and rf_noise_pa, the feedback resistor's (instance xfb)
+* noise, Susmon specification, section 5), and rf_noise_pa, the feedback resistors' (role rf below)
 * share at 10 kHz referred to the input (4kT/R of 20 kOhm is about 0.91 pA/rtHz), which shows that
-* the poly resistor makes noise. The sweep runs past 2 MHz; post.py integrates the band alone.
+* the poly resistor makes noise, and noise_share_ROLE_pct, each role's share of the output noise power
+* over the same band (the bias, the pair, stage 1's load, stage 2's driver and load, stage 3, Rf, Rz,
+* the switches and their drivers, the bias-ready detector, the bench, the dummies), its devices
+* classed by their nets in the netlist that the run simulated (run.sp in the run's folder), with a
+* table of them. The sweep runs past 2 MHz; post.py integrates the band alone.
 * Sparse is forced: KLU breaks .noise in ngspice. The photocurrent source carries AC 1, which
 * .noise needs of its input source.
 .param vdd=1.8 vccd=1.8 range=1 iph=0

@@ -114,28 +114,59 @@ def supply(folder):
     return [("idd_ua", 1e6 * idd)], []
 
 
+NOISE_BAND = (1e3, 2e6)     # Hz, the band of in_rms_na (the row noise)
+
+
 def noise(folder):
     path = folder / "noise.dat"
-    header = m.wrdata_names(path)
-    totals = m.device_totals(header)
-    rf_names = [n for n in totals if m.in_path(n, "xfb")]
-    if not rf_names:
-        # the extraction is flat: the feedback resistor's units are found in the run's netlist
-        units = m.feedback_units(folder / "cells.spice")
-        rf_names = [n for n in totals if any(m.in_path(n, u) for u in units)]
-    d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + rf_names,
-                      min_rows=20)
+    totals = m.device_totals(m.wrdata_names(path))
+    # the devices by role, classed by their nets in the netlist that the run simulated (signoff
+    # writes it into the run's folder)
+    devices = m.netlist_devices(folder / "run.sp")
+    role_of = m.device_roles(devices)
+    rf_names = [n for n in totals if role_of.get(m.vector_device(n, devices)) == "rf"]
+    d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + totals, min_rows=20)
     f = d["frequency"]
-    figs = [("in_rms_na", 1e9 * m.integrate_density(f, d["inoise_spectrum"], 1e3, 2e6))]
+    figs = [("in_rms_na", 1e9 * m.integrate_density(f, d["inoise_spectrum"], *NOISE_BAND))]
     notes = []
     if rf_names:
         rf = m.share_density(f, [d[n] for n in rf_names], d["onoise_spectrum"],
                              d["inoise_spectrum"], 1e4)
         figs.append(("rf_noise_pa", 1e12 * rf))
     else:
-        notes.append("noise: no noise vector of the feedback resistor (instance xfb, or its extracted "
-                     "units) in the output; rf_noise_pa is not printed")
+        notes.append("noise: no noise vector of the feedback resistors (role rf) in the output; "
+                     "rf_noise_pa is not printed")
+    # each role's share of the output noise power over the row's band
+    out = {n: d[n] for n in totals}
+    shares, by_device = m.noise_by_role(f, out, d["onoise_spectrum"], devices, role_of, NOISE_BAND)
+    # the same referred to the input (each density over the gain onoise/inoise), as the row counts
+    gain = d["onoise_spectrum"] / d["inoise_spectrum"]
+    shares_in, _ = m.noise_by_role(f, {n: v / gain for n, v in out.items()}, d["inoise_spectrum"],
+                                   devices, role_of, NOISE_BAND)
+    figs += [(f"noise_share_{role}_pct", pct) for role, pct in shares.items()]
+    notes += _noise_table(shares, shares_in, by_device, devices, role_of)
     return figs, notes
+
+
+def _noise_table(shares, shares_in, by_device, devices, role_of, top=5):
+    """The remark lines of the noise bench's table by role: each role's share of the output noise
+    power and of the input-referred, its devices' count, and its largest devices (by the output's)
+    with their nets (in the extraction, Magic's names say nothing alone)."""
+    what = {name: text for name, text, _ in m.NOISE_ROLES}
+    what[m.DUMMY[0]] = m.DUMMY[1]
+    lines = [f"noise: each role's share of the noise power from {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} "
+             "Hz at the output (the figures noise_share_ROLE_pct) and referred to the input; each "
+             "role's largest devices at the output",
+             "noise: role        out %    in %"]
+    for role, pct in shares.items():
+        mine = sorted((p for p in by_device if role_of[p] == role), key=lambda p: -by_device[p])
+        count = f"{len(mine)} device" + ("s" if len(mine) != 1 else "")
+        lines.append(f"noise: {role:9s} {pct:7.2f} {shares_in[role]:7.2f}  {what[role]}; {count}")
+        for p in mine[:top if role != m.DUMMY[0] else 0]:
+            dev = devices[p]
+            nets = ", ".join(f"{t} {n}" for t, n in dev["terms"].items())
+            lines.append(f"noise:           {by_device[p]:7.2f}          {dev['label']} ({nets})")
+    return lines
 
 
 def gain(folder):

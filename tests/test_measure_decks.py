@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +28,8 @@ def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
     """Run benches/BENCH.sp with a stand-in in place of netlist/NETLIST (the text of CASES/STANDIN with
     each (old, new) of subst replaced), the stand-in of the kit's buffer (standin_buf.spice) and the
     .param lines in params included at the deck's end; return post.py's figures as a dict and its
-    remark lines."""
+    remark lines. The run's folder holds run.sp, which includes the deck, as signoff's holds the
+    netlist that it simulated."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH: these tests need it"
     (tmp_path / "benches").mkdir()
@@ -52,6 +54,7 @@ def run_bench(tmp_path, bench, standin, netlist, subst=(), params=""):
         assert old in text
         text = text.replace(old, new)
     (tmp_path / "netlist" / netlist).write_text(text)
+    (run / "run.sp").write_text(f".include ../benches/{bench}.sp\n")
     sim = subprocess.run([ngspice, "-b", f"../benches/{bench}.sp"], cwd=run, capture_output=True,
                          text=True, timeout=300)
     assert sim.returncode == 0, sim.stdout[-2000:] + sim.stderr[-2000:]
@@ -424,6 +427,23 @@ def test_noise(tmp_path):
     # the feedback's share at 10 kHz: Rf's alone (the switches are noiseless, range 2's foot is open)
     share = math.sqrt(KT4 / rf * ((1 + RON / RSH) ** 2 + (w * 1e4 * RON) ** 2))
     assert figs["rf_noise_pa"] == pytest.approx(1e12 * share, rel=1e-3)
+    # the shares of the output noise power by role: each source above reaches OUT through the
+    # transimpedance Rf / (1 + ron Y), Rf's own as 4kT Rf, the shunt's as 4kT/Rsh |Rf / (1 + ron Y)|^2,
+    # REF's 1 kOhm as 4kT Rref |1 + Rf Y / (1 + ron Y)|^2; the stand-in's bias and RDY resistors,
+    # range 2's Rf, the supply's and the bias source's resistors and the load do not reach it
+
+    def y(f):
+        return 1 / RSH + 1j * f * w
+
+    p_rf = KT4 * rf * (f2 - f1)
+    p_sh = quad(lambda f: KT4 / RSH * abs(rf / (1 + RON * y(f))) ** 2, f1, f2)[0]
+    p_ref = quad(lambda f: KT4 * rref * abs(1 + rf * y(f) / (1 + RON * y(f))) ** 2, f1, f2)[0]
+    total = p_rf + p_sh + p_ref
+    assert figs["noise_share_rf_pct"] == pytest.approx(100 * p_rf / total, abs=1e-3)
+    assert figs["noise_share_bench_pct"] == pytest.approx(100 * (p_sh + p_ref) / total, abs=1e-3)
+    assert 100 * p_ref / total > 5                   # REF's resistor is not lost among the rest
+    for role in ("bias", "ready", "switches", "pair", "stage3"):
+        assert figs[f"noise_share_{role}_pct"] < 1e-6
 
 
 def test_gain(tmp_path):
