@@ -114,28 +114,59 @@ def supply(folder):
     return [("idd_ua", 1e6 * idd)], []
 
 
+NOISE_BAND = (1e3, 2e6)     # Hz, the band of in_rms_na (the row noise)
+
+
 def noise(folder):
     path = folder / "noise.dat"
-    header = m.wrdata_names(path)
-    totals = m.device_totals(header)
-    rf_names = [n for n in totals if m.in_path(n, "xfb")]
-    if not rf_names:
-        # the extraction is flat: the feedback resistor's units are found in the run's netlist
-        units = m.feedback_units(folder / "cells.spice")
-        rf_names = [n for n in totals if any(m.in_path(n, u) for u in units)]
-    d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + rf_names,
-                      min_rows=20)
+    totals = m.device_totals(m.wrdata_names(path))
+    # the devices by role, classed by their nets in the netlist that the run simulated (signoff
+    # writes it into the run's folder)
+    devices = m.netlist_devices(folder / "run.sp")
+    role_of = m.device_roles(devices)
+    rf_names = [n for n in totals if role_of.get(m.vector_device(n, devices)) == "rf"]
+    d = m.read_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"] + totals, min_rows=20)
     f = d["frequency"]
-    figs = [("in_rms_na", 1e9 * m.integrate_density(f, d["inoise_spectrum"], 1e3, 2e6))]
+    figs = [("in_rms_na", 1e9 * m.integrate_density(f, d["inoise_spectrum"], *NOISE_BAND))]
     notes = []
     if rf_names:
         rf = m.share_density(f, [d[n] for n in rf_names], d["onoise_spectrum"],
                              d["inoise_spectrum"], 1e4)
         figs.append(("rf_noise_pa", 1e12 * rf))
     else:
-        notes.append("noise: no noise vector of the feedback resistor (instance xfb, or its extracted "
-                     "units) in the output; rf_noise_pa is not printed")
+        notes.append("noise: no noise vector of the feedback resistors (role rf) in the output; "
+                     "rf_noise_pa is not printed")
+    # each role's share of the output noise power over the row's band
+    out = {n: d[n] for n in totals}
+    shares, by_device = m.noise_by_role(f, out, d["onoise_spectrum"], devices, role_of, NOISE_BAND)
+    # the same referred to the input (each density over the gain onoise/inoise), as the row counts
+    gain = d["onoise_spectrum"] / d["inoise_spectrum"]
+    shares_in, _ = m.noise_by_role(f, {n: v / gain for n, v in out.items()}, d["inoise_spectrum"],
+                                   devices, role_of, NOISE_BAND)
+    figs += [(f"noise_share_{role}_pct", pct) for role, pct in shares.items()]
+    notes += _noise_table(shares, shares_in, by_device, devices, role_of)
     return figs, notes
+
+
+def _noise_table(shares, shares_in, by_device, devices, role_of, top=5):
+    """The remark lines of the noise bench's table by role: each role's share of the output noise
+    power and of the input-referred, its devices' count, and its largest devices (by the output's)
+    with their nets (in the extraction, Magic's names say nothing alone)."""
+    what = {name: text for name, text, _ in m.NOISE_ROLES}
+    what[m.DUMMY[0]] = m.DUMMY[1]
+    lines = [f"noise: each role's share of the noise power from {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} "
+             "Hz at the output (the figures noise_share_ROLE_pct) and referred to the input; each "
+             "role's largest devices at the output",
+             "noise: role        out %    in %"]
+    for role, pct in shares.items():
+        mine = sorted((p for p in by_device if role_of[p] == role), key=lambda p: -by_device[p])
+        count = f"{len(mine)} device" + ("s" if len(mine) != 1 else "")
+        lines.append(f"noise: {role:9s} {pct:7.2f} {shares_in[role]:7.2f}  {what[role]}; {count}")
+        for p in mine[:top if role != m.DUMMY[0] else 0]:
+            dev = devices[p]
+            nets = ", ".join(f"{t} {n}" for t, n in dev["terms"].items())
+            lines.append(f"noise:           {by_device[p]:7.2f}          {dev['label']} ({nets})")
+    return lines
 
 
 def gain(folder):
@@ -144,19 +175,20 @@ def gain(folder):
     return [("dc_db", m.dc_gain_db(d["frequency"], _complex(d, "vout"), _complex(d, "vin")))], []
 
 
-def _start_target(d):
-    """The settled output of a start-up record, 0.35 V + Iph x Rf, and a remark on how it was had.
+def _start_target(d, k=-1, rng=1):
+    """The settled output at sample k (default: the record's end) in range rng, 0.35 V + Iph x Rf,
+    and a remark on how it was had.
 
-    Rf in the same circuit: (V(FB) - V(X1)) / I(FB) at the record's end, through the 0 V sense
-    source from OUT to FB, X1 the foot of range 1's resistor (not IN: the force switch between X1
-    and IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under
-    0.3 mV for Rf up to 30 kOhm, and the target is REF alone.
+    Rf in the same circuit: (V(FB) - V(Xk)) / I(FB) at that sample, through the 0 V sense source from
+    OUT to FB, Xk the foot of range k's resistor (vx1 or vx2; not IN: the force switch between Xk and
+    IN is no part of the transimpedance). Below 10 nA of photocurrent, Iph x Rf is under 1 mV for Rf
+    up to 100 kOhm, and the target is REF alone.
     """
-    iph = float(d["iph"][-1])
+    iph = float(d["iph"][k])
     if abs(iph) > 10e-9:
-        rf = float((d["vfb"][-1] - d["vx1"][-1]) / d["ifb"][-1])
+        rf = float((d["vfb"][k] - d[f"vx{rng}"][k]) / d["ifb"][k])
         if not rf > 0:
-            raise m.MeasureError(f"the feedback resistor measures {rf:g} Ohm at the record's end")
+            raise m.MeasureError(f"the feedback resistor of range {rng} measures {rf:g} Ohm")
         return REF + iph * rf, f"Iph {1e6 * iph:.3f} uA, Rf {rf / 1e3:.4f} kOhm as measured"
     return REF, f"Iph {1e6 * iph:.3f} uA: Rf is not needed and not measured"
 
@@ -175,12 +207,27 @@ def startup(folder):
 
 
 def rangestep(folder):
-    names = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop"]
+    names = ["time", "vout", "vf1", "vs1", "vf2", "vs2", "vvalid", "vack", "vvccd", "tstop",
+             "iph", "vfb", "vx1", "vx2", "ifb"]
     d = m.read_wrdata(folder / "rangestep.dat", names, min_rows=500)
+    used = []
+
+    def target(k, rng):
+        v, how = _start_target(d, k, rng)
+        line = (f"range {rng} at {1e6 * d['time'][k]:.4f} us: target {v:.4f} V, "
+                f"OUT {d['vout'][k]:.4f} V ({how})")
+        if line not in used:        # the end of 1 -> 2 is also 2 -> 1's old level
+            used.append(line)
+        return v
+
     fig = m.rangestep_figures(d["time"], d["vout"], d["vf1"], d["vs1"], d["vf2"], d["vs2"],
-                              d["vvalid"], d["vvccd"], d["tstop"])
+                              d["vvalid"], d["vvccd"], d["tstop"], target)
     notes = ["rangestep: valid_early_us is the worse change's valid_early_12_us or valid_early_21_us, "
-             "or 0 where valid rose after OUT had settled in both (valid_margin_us: by how much)"]
+             "or 0 where valid rose after OUT had settled in both (valid_margin_us: by how much)",
+             "rangestep: each level read within 8 mV of 0.35 V + Iph x Rf of its range (Rf measured "
+             "from FB to its foot there), each new level flat within its band over its change's "
+             "last 1 us"]
+    notes += [f"rangestep: {u}" for u in used]
     return list(fig.items()), notes
 
 

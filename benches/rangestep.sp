@@ -2,7 +2,7 @@
 
 * Iph steady (4 or 8 uA); clock period tclk, 100 or 20 ns (10 and 50 MHz), 1 ns edges.
 .param vdd=1.8 vccd=1.8 iph=4u tclk=100n
-.include ../netlist/susmon.spice
+.include ../netlist/susmon_core.spice
 .include common.inc
 
 * AVDD from {vdd} through 1 Ohm; REF = 0.35 V through 1 kOhm.
@@ -43,14 +43,17 @@ actl [d_clk d_rst_n d_req d_rdy] [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] susmon_ctrl
 about [d_f1 d_s1 d_f2 d_s2 d_valid d_ack] [f1_in s1_in f2_in s2_in valid ack] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vccd} t_rise=200p t_fall=200p)
 
-xdut avdd 0 in ref ibias out f1 s1 f2 s2 rdy susmon
+* CM on OUT and FB through a 0 V sense source, as susmon ties them: each range's Rf read from FB to its foot.
+xdut avdd 0 in ref ibias out out fb f1 s1 f2 s2 rdy susmon_core
+vsense out fb dc 0
 
 .tran 1n {tstop} 0 5n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in) v(valid) v(ack) v(vccd) v(tstop_rec)
+save v(out) v(f1_in) v(s1_in) v(f2_in) v(s2_in) v(valid) v(ack) v(vccd) v(tstop_rec) i(vpd) v(fb)
+save v(xdut.xfb.x1) v(xdut.xfb.x2) i(vsense)
 run
 let vout = v(out)
 let vf1 = v(f1_in)
@@ -63,7 +66,14 @@ let vvccd = v(vccd)
 let tstop = v(tstop_rec)
 * post.py prints, for each change and as the worse of the two: recovery_us (first switch step until OUT
 * stays within 1% of the step), excursion_mv (beyond the two levels), the settling from the last switch
-* step, and valid_early_us (valid's rise before OUT's last moment outside that band, positive if early).
-wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop
+* step, and valid_early_us (valid's rise before OUT's last moment outside that band, positive if early);
+* it fails the run unless each level sits within 8 mV of 0.35 V + Iph x Rf (Rf measured from FB to the
+* foot), the new one flat within its band over the change's last 1 us.
+let iph = i(vpd)
+let vfb = v(fb)
+let vx1 = v(xdut.xfb.x1)
+let vx2 = v(xdut.xfb.x2)
+let ifb = i(vsense)
+wrdata rangestep.dat vout vf1 vs1 vf2 vs2 vvalid vack vvccd tstop iph vfb vx1 vx2 ifb
 .endc
 .end
