@@ -1,4 +1,4 @@
-"""Measurements of the Susmon benches (Susmon architecture, section 4), numpy only.
+"""Measurements of the Susmon benches, numpy only.
 
 Each function takes plain arrays written by an ngspice deck and returns numbers in SI units unless its
 name says otherwise. Anything that cannot be measured (a missing or garbled file, a sweep that does not

@@ -21,10 +21,10 @@ import numpy as np  # noqa: E402
 
 import measure as m  # noqa: E402
 
-REF = 0.35          # V, the bench reference (Susmon specification, section 2)
-R_NOMINAL = 20e3    # Ohm, the nominal transimpedance (Susmon specification, section 1)
+REF = 0.35          # V, the bench reference
+R_NOMINAL = 20e3    # Ohm, the nominal transimpedance of range 1
 PSRR_HF_BAND = (1e6, 200e6)   # Hz, the band of worst_db (the project's row psrr_hf)
-# The two ranges (Susmon architecture, section 11): nominal Rf, the slope's span and the full sweep.
+# The two ranges: nominal Rf, the slope's span and the full sweep.
 RANGES = {
     1: {"rf": 20e3, "span": (5e-6, 35e-6), "full": (0.0, 40e-6)},
     2: {"rf": 100e3, "span": (1e-6, 7e-6), "full": (0.0, 8e-6)},
@@ -297,7 +297,7 @@ def main(argv=None):
 
 
 # ----------------------------------------------------------------------------------------------------
-# The second range's leaves (Susmon architecture, section 11): design benches, no rows.
+# The second range's leaves: design benches, no rows.
 # ----------------------------------------------------------------------------------------------------
 
 def _crossing(t, y, level, rising, t_from, t_to):

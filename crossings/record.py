@@ -32,7 +32,7 @@ CONFIG = "crossings/susmon_crossings.toml"
 # gain), the switch driver's static current at the crossing's AVDD and VCCD (driver) and the
 # bias-ready detector (ready).
 # Each bench runs its rows' own photocurrents and ranges (0, 20 and 40 uA in range 1; 0, 4 and 8 uA in
-# range 2, Susmon architecture, section 11), and the range change its own 4 and 8 uA at 10 and 50 MHz.
+# range 2), and the range change its own 4 and 8 uA at 10 and 50 MHz.
 BENCHES = {"transfer": None, "settle": None, "loop": None, "psrr": None, "startup": None,
            "poweron": None, "gain": None, "supply": None, "tail": None, "ceiling": "40u", "driver": None,
            "ready": None, "rangestep": None}

@@ -1,4 +1,4 @@
-"""The two ranges' measurements (Susmon architecture, section 11) on synthetic records with known
+"""The two ranges' measurements on synthetic records with known
 answers: the range that a run's switch inputs selected, and the recovery and excursion of OUT in a
 range change, each change's and the worse of the two."""
 
