@@ -3,7 +3,8 @@ Susmon design review: the project's table
 
 Every finding of the Susmon design review (R1 to R10, held on the plan before any circuit existed;
 D1 to D11, its second round on the first cut; E1 to E7, its third round on the signed-off core and the
-second range) and of the project's own second reading of the plan (S1, S2),
+second range; Q1 to Q6, its fourth round on the two-range core and the plan for the quiet bias and
+power-down) and of the project's own second reading of the plan (S1, S2),
 with its severity, the fix or the reason for none, and the test or run that covers it. Row names are the
 rows of ``signoff/susmon.toml`` (the locked ones and the project's own) and ``signoff/susmon_core.toml``;
 bench names are ``benches/NAME.sp`` or the command benches named there. Where a part is not built yet the
@@ -243,3 +244,48 @@ measure; *low*, a document or build defect.
        F16); the startup row stays as it is
      - bench ``poweron``, the project's row poweron (at most 20 us) at every corner and 0, 20 and 40 uA in
        ``signoff run``
+   * - Q1
+     - power-down with NG pulled to AVSS alone: through RC and RBC the IBIAS pin sits near 70 mV and the
+       bench's 10 uA flows on
+     - high
+     - waits for power-down, which is not built yet (``signoff/pending``, power_down): RC opened at its NG
+       end by a series NMOS, NG pulled to AVSS, VBNC left alone
+     - the power-down bench and its supply-current row at every corner, with power-down
+   * - Q2
+     - stage 3 stays on in power-down: N2 floats on Cm2 and M5 draws up to 15 uA, seven times over in the
+       output mirror
+     - high
+     - waits for power-down (not built yet): N2 pulled to AVSS and G6 to AVDD in power-down
+     - the power-down bench from normal operation at 0 and 40 uA, printing N2, with power-down
+   * - Q3
+     - the ready detector's always-on branch MPL draws 0.3 to 1.1 uA, alone over a 1 uA power-down budget
+     - high
+     - waits for power-down (not built yet): MPL's gate on PD, PD pulls the comparing node low
+     - the power-down supply-current row at ff_hot, with power-down
+   * - Q4
+     - a two-clock PD pulse: RDY never falls, the filter's bypass never closes, the IN clamp opens at once
+       and VALID rises while OUT is wrong
+     - high
+     - waits for power-down (not built yet): PD pulls RDY's node low, the bypass closes on PD, the
+       controller holds pd until it has seen rdy low; a logic check that valid never rises after pd
+       unless rdy was low in between
+     - the power-down benches with a two-clock pulse and logic_failures, with power-down
+   * - Q5
+     - the noise budget cannot close by filtering the bias alone: with no bias noise range 1 would still
+       read about 3.7 nA
+     - medium
+     - the noise bench prints each role's share of the output noise power over the band at every run
+       (noise_share_ROLE_pct: on the extracted core at tt, range 1, the bias 62.2%, stage 1's load 13.2%,
+       stage 2's driver 6.1%, the pair 5.0%, Rf 4.6%, stage 2's load 4.1%, stage 3 3.3%); the filtered
+       bias line and the cut of the other terms are not built yet (``signoff/pending``, quiet_bias)
+     - bench ``noise`` (its role table, tests/test_measure_noise.py with two sources of known density, a
+       missing vector, a garbled file and an unclaimed device); the stretch rows noise and noise_r2
+   * - Q6
+     - the range change's settled level was OUT at the end of its window: a record that never settles or
+       stops early was measured as if complete
+     - high
+     - each level must be settled: the new one flat within its band over the change's last 1 us, both
+       within 8 mV of REF + Iph x Rf of their range (Rf measured from FB to the foot in the same record),
+       and the record must reach the deck's stop time; else the measurement fails
+     - tests/test_measure_range.py (ringing, creeping, off-target and cut records, each refused, beside
+       the records that pass); bench ``rangestep``
