@@ -275,7 +275,8 @@ measure; *low*, a document or build defect.
        read about 3.7 nA
      - medium
      - the noise bench prints each role's share of the output noise power over the band at every run
-       (noise_share_ROLE_pct: on the extracted core at tt, range 1, the bias 62.2%, stage 1's load 13.2%,
+       (noise_share_ROLE_pct; ``signoff sim signoff/susmon.toml noise --corner tt --samples 0`` on the
+       extracted core, 2026-12-26, range 1: the bias 62.2%, stage 1's load 13.2%,
        stage 2's driver 6.1%, the pair 5.0%, Rf 4.6%, stage 2's load 4.1%, stage 3 3.3%); the filtered
        bias line and the cut of the other terms are not built yet (``signoff/pending``, quiet_bias)
      - bench ``noise`` (its role table, tests/test_measure_noise.py with two sources of known density, a
