@@ -196,6 +196,31 @@ model_psrr_error (within 3 dB of the transistors'); all met at every corner. The
 vbp_decoupling_to_avss (VBP's decoupling capacitor on AVSS) moves the model's 1 MHz rejection to 11.6 to
 18.5 dB in that run and is caught by model_psrr_1m.
 
+## Noise by role
+
+The noise bench prints, at every run, each role's share of the noise power from 1 kHz to 2 MHz at the
+output (its figures noise_share_ROLE_pct) and referred to the input, its devices classed by the nets
+their terminals touch in the netlist the run simulated. On the extracted core at tt
+(`signoff sim signoff/susmon.toml noise --corner tt --samples 0`, 2026-12-26, on the merge of the
+measurement repairs into main; input-referred noise 6.25 nA rms in range 1 and 3.81 nA rms in range 2):
+
+| role | range 1, output (%) | range 1, input-referred (%) | range 2, output (%) | range 2, input-referred (%) |
+|---|---|---|---|---|
+| the bias (reference, mirrors, VBP's diode) | 62.22 | 64.17 | 61.33 | 70.47 |
+| stage 1's mirror load | 13.22 | 11.75 | 12.58 | 7.48 |
+| stage 2's driver | 6.15 | 6.35 | 5.83 | 6.71 |
+| the input pair and its tail | 4.95 | 4.59 | 5.18 | 3.70 |
+| Rf1 and Rf2 | 4.64 | 4.10 | 6.70 | 2.23 |
+| stage 2's load | 4.14 | 4.30 | 3.87 | 4.60 |
+| stage 3 | 3.31 | 3.38 | 3.20 | 3.51 |
+| Rz | 0.82 | 0.86 | 0.77 | 0.92 |
+| the bench (REF's source resistor, the photodiode's shunt, the load) | 0.37 | 0.35 | 0.37 | 0.26 |
+| the switches, their drivers and the bench's buffers | 0.17 | 0.16 | 0.17 | 0.12 |
+| the bias-ready detector | 0.00 | 0.00 | 0.00 | 0.00 |
+
+The bias's share comes through VBP, which moves the stage-1 tail and the stage-2 load: its largest
+devices are MB3 (30.6% of the output noise power in range 1), the reference MB1 (14.6%) and RB (9.8%).
+
 ## Crossings and mismatch
 
 The corners above are the signed-off ones. Outside CI, each block's shortest bench ran once at the
