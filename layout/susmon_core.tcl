@@ -1,9 +1,12 @@
-# susmon_core drawn flat in Magic (Susmon architecture, section 7): every device from the kit's own
-# generators (the ones Magic's device menu calls), placed and wired by explicit paint in this script.
-# Run by `make layout` in build/gds; writes susmon_core.gds. Units: um; origin at the amplifier's lower
-# left: the second range's band (the feedback resistors' ring, Cf2, the switch drivers) lies below it,
-# at negative y (Susmon architecture, section 11).
-#
+# susmon_core drawn flat in Magic: run by `make layout` in build/gds, writes susmon_core.gds (units um).
+
+drc off
+cellname rename (UNNAMED) susmon_core
+load susmon_core
+
+# Every device comes from the kit's own generators, placed and wired by explicit paint below. Origin at
+# the amplifier's lower left; the second range's band (the feedback resistors' ring, Cf2, the switch
+# drivers) lies below it, at negative y.
 # Wiring levels: metal1 for the device strips and gate stubs, metal2 for each row's tracks (one a net),
 # metal3 for vertical drops, metal4 for the horizontal spines (one a net) in the channel between the
 # devices (below) and the Miller capacitors (above). A drop ends on its track with via2 and on its
@@ -12,10 +15,6 @@
 # N2, G6, VBP and NS have no spine: each is a short local net (stage 2 and 3's cluster), and VBP runs
 # between AVDD tracks and drops, over AVDD n-well or metal2. Nor have the input's nets IN, INA, X1 and
 # X2, nor the drivers' nets: they run on local lines, metal2 across and metal3 up and down, kept apart.
-
-drc off
-cellname rename (UNNAMED) susmon_core
-load susmon_core
 
 # ---- procedures ------------------------------------------------------------------------------------
 

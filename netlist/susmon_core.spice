@@ -1,21 +1,11 @@
 * susmon_core: the Susmon amplifier with its feedback network (hand-written SPICE top level).
-* Three-stage reversed-nested-Miller (RNMC) amplifier (Susmon specification, section 3):
-*   stage 1 (PMOS pair) IN/REF -> N1, stage 2 (NMOS common source, inverting) N1 -> N2,
-*   stage 3 (non-inverting: NMOS transconductor, PMOS mirror 1:6, NMOS sink) N2 -> OUT.
-*   Inner capacitor Cm2 (with Rz) spans stage 2 (N2 to N1); outer capacitor Cm1 runs from CM to N1.
-* Three pins where the loops meet (Susmon architecture, section 2): OUT, the stage-3 drains alone
-* (force); CM, the top plate of Cm1; FB, the top of Rf and Cf (sense). susmon ties all three; a bench
-* that opens a loop at the output breaks between them.
-* Two ranges (Susmon architecture, section 11): range 1, Rf1 = 20 kOhm for 0 to 40 uA; range 2,
-* Rf2 = 100 kOhm for 0 to 8 uA. Each range's feedback foot Xk reaches the photodiode pin IN through a
-* force switch and stage 1's inverting input INA through a sense switch (Kelvin switching, in
-* susmon_feedback). F1 S1 F2 S2 are the switch inputs from the range controller (its supply VCCD); each
-* drives one switch gate through a susmon_driver in AVDD, so no VCCD node reaches a switch gate. RDY,
-* from susmon_ready, is high once the bias runs.
-* The leaf cells are xschem schematics (xschem/); the core is drawn flat in Magic (layout/).
+
+* Pins: OUT (stage-3 drains, force), CM (Cm1's top plate) and FB (the top of Rf and Cf, sense) apart, so
+* that a bench can open a loop between them; F1 S1 F2 S2 the switch inputs (VCCD logic), RDY high once
+* the bias runs.
 .subckt susmon_core AVDD AVSS IN REF IBIAS OUT CM FB F1 S1 F2 S2 RDY
 xbias AVDD AVSS IBIAS VBP VBN VBNC susmon_bias
-* INA on the pair's mirror-diode side: INA up raises N1 (Susmon architecture, section 1)
+* INA on the pair's mirror-diode side: INA up raises N1; stage 2 inverts, stage 3 does not.
 xs1 AVDD AVSS INA REF VBP N1 susmon_stage1
 xs2 AVDD AVSS N1 VBP N2 susmon_stage2
 xs3 AVDD AVSS N2 VBN VBNC OUT susmon_stage3

@@ -5,14 +5,11 @@ V {}
 S {}
 E {}
 T {susmon_bias} -300 -700 0 0 0.8 0.8 {}
-T {Bias of Susmon from the bench's 10 uA into IBIAS. A self-biased low-voltage cascode (RC, MB1c, MB1)
-makes the NMOS gate voltages, filtered into VBN and VBNC for the sinks and their cascodes; a cascoded
-1:1 copy (MB3c, MB3) feeds the PMOS diode MP1, which makes VBP, decoupled to AVDD.
-The res_high_po instances keep their own format without m= (in ngspice an m on the instance
-replaces the m=0.5 of the kit's substrate capacitors inside the model).} -300 -620 0 0 0.3 0.3 {}
+T {Bias from 10 uA into IBIAS: self-biased cascode reference, VBN and VBNC filtered, VBP from a cascoded copy.} -300 -620 0 0 0.3 0.3 {}
 T {reference branch} -260 -320 0 0 0.5 0.5 {}
 T {cascoded copy, VBP diode} 240 -460 0 0 0.5 0.5 {}
 T {gate filters} 620 -230 0 0 0.5 0.5 {}
+T {res_high_po: no m= (an instance m replaces the kit's inner m=0.5)} -300 -580 0 0 0.3 0.3 {}
 T {RC: self-biased low-voltage cascode. The 10 uA
 through RC holds the cascode gate (IBIAS, which is
 VBNC before its filter) above VBN, so that MB1 and

@@ -5,9 +5,7 @@ V {}
 S {}
 E {}
 T {susmon_stage1} -240 -480 0 0 0.8 0.8 {}
-T {First stage of the reversed-nested-Miller amplifier: PMOS input pair in weak inversion,
-its n-wells on the common source TAIL, one PMOS tail device, NMOS mirror load.
-N1 rises with INP (the mirror diode's side).} -240 -400 0 0 0.3 0.3 {}
+T {Stage 1: PMOS pair (n-wells on TAIL), PMOS tail, NMOS mirror load; N1 rises with INP.} -240 -400 0 0 0.3 0.3 {}
 T {tail} 110 -320 0 0 0.5 0.5 {}
 T {input pair} -200 -90 0 0 0.5 0.5 {}
 T {mirror load} -200 100 0 0 0.5 0.5 {}

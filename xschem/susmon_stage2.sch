@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {susmon_stage2} -240 -420 0 0 0.8 0.8 {}
-T {Second stage of the reversed-nested-Miller amplifier: NMOS common source from N1,
-PMOS current-source load on VBP. Inverting; N2 drives stage 3 and Cm2.} -240 -340 0 0 0.3 0.3 {}
+T {Stage 2: NMOS common source from N1, PMOS load on VBP; inverting, N2 drives stage 3 and Cm2.} -240 -340 0 0 0.3 0.3 {}
 T {common source, current-source load} -120 -280 0 0 0.5 0.5 {}
 T {M10: current-source load, 20 uA,
 2 x the VBP diode MP1 at its L and current
