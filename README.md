@@ -71,7 +71,7 @@ are the hand-written top levels; `layout/susmon_core.tcl` draws the core (pictur
 
 Every figure below is from ngspice at the corner it is printed for, on the extraction of the drawn core
 (Magic, capacitance only), as `signoff run` simulated it in the CI run on a clean clone of commit
-51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 18 min 31 s); the tables are typed out from that
+208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 19 min 7 s); the tables are typed out from that
 run's reports by `doc/results.py`. signoff's own lines say "on the schematic" for these rows because the
 benches' standard-cell buffer of the switch inputs (the kit's sky130_fd_sc_hd__buf_2) is simulated from
 its SPICE netlist with no layout; the core is the extraction. The rows named `..._r2` are range 2's
@@ -85,7 +85,7 @@ model bench's rows (model_bw, model_psrr_1m,
 model_psrr_error) compare the behavioural model's closed loop with the extracted core's in the same run,
 in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and photocurrent.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and 
 | noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
 | supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
 | range_recovery (project's own row) | <= 3 us | 1.3587 (Iph 4u, clock 100n), 1.05616 (Iph 4u, clock 20n), 1.45781 (Iph 8u, clock 100n), 1.15337 (Iph 8u, clock 20n) | 1.457813 us at tt iph=8u tclk=100n; 16 values from 0.94712 to 1.4578 | extracted | met |
-| range_excursion (project's own row) | <= 50 mV | 31.1127 (Iph 4u, clock 100n), 30.7858 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58431 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.584, 8 outside | extracted | not met (pending) |
+| range_excursion (project's own row) | <= 50 mV | 31.1129 (Iph 4u, clock 100n), 30.786 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58454 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.585, 8 outside | extracted | not met (pending) |
 | range_valid_early (project's own row) | <= 0 us | 0 (Iph 4u, clock 100n), 0 (Iph 4u, clock 20n), 0 (Iph 8u, clock 100n), 0 (Iph 8u, clock 20n) | 0 us at tt iph=4u tclk=100n; 16 values from 0 to 0 | extracted | met |
 | start_valid_bad_cycles (project's own row) | <= 0 cycles | 0 (Iph 0, AVDD ramp 10u), 0 (Iph 0, AVDD ramp 1u), 0 (Iph 40u, AVDD ramp 10u), 0 (Iph 40u, AVDD ramp 1u) | 0 cycles at tt iph=0 tramp=1u; 16 values from 0 to 0 | extracted | met |
 | model_psrr_1m (project's own row) | >= 20 dB | 37.12 | 29.11 dB at ss_hot; 4 values from 29.11 to 39.5 | model, against the extracted core | met |
@@ -138,7 +138,7 @@ in range 1; the datasheet (doc/datasheet.md) has its figures at each corner and 
 | model_bw_r2 (project's own row) | -10 to 10 % | 6.274 | 7.319 % at ss_cold; 4 values from 5.54 to 7.319 | model, against the extracted core | met |
 | logic_checks (project's own row) | >= 200 checks | 15543 | 15543 checks at tt | controller (Icarus) around the model fitted at tt | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|

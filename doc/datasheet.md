@@ -86,7 +86,7 @@ equals AVDD at each corner, and the crossings set them apart (doc/crossings.md).
 ## Characteristics
 
 Every row of the specification and the project's own rows, as `signoff run` judged them in the CI run
-on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 18 min 31 s)
+on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`, 19 min 7 s)
 (signoff/susmon.toml ended SIGNOFF OPEN, its one open item the project's row range_excursion;
 signoff/susmon_core.toml ended SIGNOFF PASS). Every planted fault was caught: Rz cut to a sixth, on rows
 phase_margin and rhp_poles; Cm2 across stage 3, on phase_margin; VBP's decoupling on AVSS, on
@@ -105,7 +105,7 @@ their one run "at tt". The specification
 names the offset row on the schematic with mismatch and the dc_gain row on the schematic; here both run
 on the extraction.
 
-`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ on the extraction.
 | noise_r2 (stretch) | <= 4 nA rms | 3.80801 | 3.808008 nA rms at tt range=2 | extracted | met |
 | supply_current_r2 (project's own row) | <= 220 uA | 161.409 | 161.4089 uA at tt range=2 | extracted | met |
 | range_recovery (project's own row) | <= 3 us | 1.3587 (Iph 4u, clock 100n), 1.05616 (Iph 4u, clock 20n), 1.45781 (Iph 8u, clock 100n), 1.15337 (Iph 8u, clock 20n) | 1.457813 us at tt iph=8u tclk=100n; 16 values from 0.94712 to 1.4578 | extracted | met |
-| range_excursion (project's own row) | <= 50 mV | 31.1127 (Iph 4u, clock 100n), 30.7858 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58431 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.584, 8 outside | extracted | not met (pending) |
+| range_excursion (project's own row) | <= 50 mV | 31.1129 (Iph 4u, clock 100n), 30.786 (Iph 4u, clock 20n), 73.6455 (Iph 8u, clock 100n), 65.7706 (Iph 8u, clock 20n) | 74.58454 mV (at most 50) at ff_hot iph=8u tclk=100n; 16 values from 30.773 to 74.585, 8 outside | extracted | not met (pending) |
 | range_valid_early (project's own row) | <= 0 us | 0 (Iph 4u, clock 100n), 0 (Iph 4u, clock 20n), 0 (Iph 8u, clock 100n), 0 (Iph 8u, clock 20n) | 0 us at tt iph=4u tclk=100n; 16 values from 0 to 0 | extracted | met |
 | start_valid_bad_cycles (project's own row) | <= 0 cycles | 0 (Iph 0, AVDD ramp 10u), 0 (Iph 0, AVDD ramp 1u), 0 (Iph 40u, AVDD ramp 10u), 0 (Iph 40u, AVDD ramp 1u) | 0 cycles at tt iph=0 tramp=1u; 16 values from 0 to 0 | extracted | met |
 | model_psrr_1m (project's own row) | >= 20 dB | 37.12 | 29.11 dB at ss_hot; 4 values from 29.11 to 39.5 | model, against the extracted core | met |
@@ -158,7 +158,7 @@ on the extraction.
 | model_bw_r2 (project's own row) | -10 to 10 % | 6.274 | 7.319 % at ss_cold; 4 values from 5.54 to 7.319 | model, against the extracted core | met |
 | logic_checks (project's own row) | >= 200 checks | 15543 | 15543 checks at tt | controller (Icarus) around the model fitted at tt | met |
 
-`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+`signoff run signoff/susmon_core.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | row | limit | figure at tt | worst over the corners (as signoff prints it) | netlist | verdict |
 |---|---|---|---|---|---|
@@ -447,7 +447,7 @@ released at 0.2 us, clock at 50 MHz, AVDD ramped from 10 us over 1 or 10 us, Iph
 the row start_valid_bad_cycles (cycles of valid high with OUT outside 8 mV of its level, at most 0).
 Typed out by `doc/results.py --controller` from that run:
 
-rangestep, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+rangestep, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | corner | Iph | clock period | recovery 1 -> 2 (us) | recovery 2 -> 1 (us) | excursion (mV) | settling after the last step (us) | valid after OUT settled (us) | valid early (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -468,7 +468,7 @@ rangestep, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of 
 | ff_hot | 8u | 100n | 1.362 | 0.5659 | 74.58 | 0.9617 | 7.238 | 0 |
 | ff_hot | 8u | 20n | 1.05 | 0.5232 | 68.88 | 0.9698 | 0.6702 | 0 |
 
-ctrlstart, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 51cba33, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
+ctrlstart, in `signoff run signoff/susmon.toml`, the CI run on a clean clone of commit 208e51e, 2026-12-26 (`HOME=$(mktemp -d) bash .ci/run`):
 
 | corner | Iph | AVDD ramp | OUT settled after RDY (us) | valid after RDY (us) | valid after OUT settled (us) | cycles with valid | cycles with valid, OUT out of band |
 |---|---|---|---|---|---|---|---|

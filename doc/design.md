@@ -5,7 +5,7 @@ budgets that the sizes serve, the two ranges and their switching, and the bias. 
 in the leaves (`xschem/`) and the top level (`netlist/susmon_core.spice`), each with its reason beside
 it; the limits are those of `signoff/susmon.limits.toml`. Every figure below names the run or the
 document that it comes from. "CI run" is the run that the datasheet's Characteristics name: `signoff
-run` on a clean clone of commit 51cba33, 2026-12-26, on the extracted core. "Design-bench runs" are
+run` on a clean clone of commit 208e51e, 2026-12-26, on the extracted core. "Design-bench runs" are
 `signoff sim signoff/susmon.toml BENCH --corner C --samples 0` (the commands of `make design-benches`)
 on commit 6a3e0f1, 2026-12-26, on the extracted core.
 
