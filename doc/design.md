@@ -331,5 +331,27 @@ start-up count then covers the amplifier's own settling.
 
 ## Bias filter
 
-A filtered bias line, VBPF, to feed the PMOS gates of the stage-1 tail and the stage-2 load, is being
-designed; it is not built yet.
+Not built yet: the leaves and netlists here are still the core without it. A first cut was simulated on
+the schematic (`signoff sim signoff/susmon.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic
+--samples 0`, 2026-12-26, on a work commit that has not landed; its failures are doc/failures.md, F28 to
+F32). What it showed, for the drawing and the model still to come:
+
+- VBPF, for the stage-1 tail and the stage-2 load: ten nfet 0.5/20 in series from VBP, gates on AVDD
+  (4.4 MOhm at tt, 2.7 to 6.8 MOhm over the corners), four 20 x 20 MIM units to AVDD (about 3.9 pF with
+  the gates), a corner of 5.5 to 13.5 kHz; its own noise 2 to 2.5 nV/rtHz at 1 MHz.
+- VBNF, for the stage-3 sink: two such units from VBN (0.6 to 1.6 MOhm) and two MIM units to AVSS; more
+  units coupled AVDD into the sink's gate (F28).
+- Both bypassed (nfet 0.5/0.5) while RDY is low and for 4.5 to 8 us after it rises (a starved delay on a
+  10 x 10 MIM and two inverters), the bypass fed from an always-on replica of the VBP branch, so that its
+  charge never reaches VBP, which the ready detector reads (F29, F30); the VBP branch and its replica 5 uA
+  each.
+- Stage 2's load cascoded (pfet 8/0.5 in its own n-well, gate on a diode VBPC), stage 1's mirror 2/5,
+  M9 16/4, Rz 22 um.
+- On the schematic: noise 3.28 nA rms in range 1 and 1.75 nA in range 2 (the bias 2.9% and 3.4% of the
+  power), supply rejection from 1 to 200 MHz at least 28.9 dB (range 2: 29.2 dB), 161.9 uA at tt, every
+  phase margin and settling row met at the four corners, power-on within 2.02 us; the headroom at
+  ss_hot, 1.62 V, 40 uA: N2 at most 0.82 V, the cascode's Vsd 452 mV, the load's 347 mV, 211 mV left
+  (101 mV at ss_cold).
+- Open: the behavioural model's supply path is one first-order section fitted from about 10 kHz, inside
+  the filters' corners, and finds no stable fit (F32); the model needs a section for each filtered line
+  before the model and logic benches run on this circuit.

@@ -398,3 +398,102 @@ exist yet).
   stable" (its open-loop phase passes -180 deg near 30 MHz, the top of the fitted band, and the
   two-by-two rational fit returns a negative damping term); on the extraction, which CI runs, the fit
   holds at every corner. Not mended yet.
+
+## The quiet bias's first cut on the schematic (F28 to F32: not in the netlists yet)
+
+The filtered bias lines and the cascoded stage-2 load were designed on the schematic as a first cut
+(its sizes in doc/design.md, "Bias filter") and have not landed: the core's layout is not redrawn and
+the behavioural model cannot yet follow the filtered lines (F32), so the leaves and the netlists of this
+repository are still the core before it. The failures met on the way:
+
+## F28. The stage-3 sink's filter coupled AVDD into its gate
+
+- Seen: with VBPF built, the noise bench's per-device vectors still gave the bias 8 to 10% of the power
+  at tt (range 1 and 2), MB1 and RB through VBN into the stage-3 sink M8 (an ideal noiseless copy of VBN
+  on M8 alone took the bias to 1%). VBNF, VBN through eight nfet 0.5/20 with their gates on AVDD and three
+  20 x 20 MIM units to AVSS, cut that to 1.7%, but psrr_1m at ff_hot, 0 uA fell from 42.4 to 32.9 dB
+  (range 2: 37.1 to 27.3 dB) (`signoff sim signoff/susmon.toml psrr --schematic --samples 0`, scratch
+  netlists, 2026-12-26).
+- Cause: the series element's channel lies under gates on AVDD. Its 680 fF of gate capacitance,
+  distributed along the line, couples AVDD into VBNF, whose shunt goes to AVSS: about 10% of the supply's
+  ripple on M8's gate, carried to OUT by M8's gm. VBPF has no such path: its shunt goes to AVDD as well.
+- Fix: two units only (0.76 MOhm at tt, 0.6 to 1.6 MOhm over the corners) and two MIM units: the bias
+  then gives 2.9% of the noise power at tt, and the coupling that is left moved psrr_1m up, to 37.5 dB
+  at worst over the four corners (both ranges, 0 to 40 uA); one unit read the same within 1 dB.
+
+## F29. The filtered line stayed near AVDD after a fast start at ss_cold
+
+- Seen: the bypass switch, an nfet 0.5/0.5 gated by RDY inverted, at first opened when RDY rose. The
+  power-on bench at ss_hot, 40 uA then read 6.1 us (0.8 us before the filter): RDY rises while the bias
+  current is still 16 to 55% of its final value, and VBPF, left 0.1 V above VBP, relaxed with the
+  filter's 24 us. With a starved delay on the inverter's output, the same bench at ss_cold found no end
+  at all: OUT was 0.35 to 1.1 V from its target at 60 us, VBPF 1.17 V above VBP (`signoff sim
+  signoff/susmon.toml poweron --schematic --samples 0`, scratch netlists, 2026-12-26).
+- Cause: at -40 C the inverter's PMOS (|Vt| about 1.1 V) lifted the switch's gate only to 1.07 V by the
+  time RDY rose, 0.82 us into the 1 us ramp, so the switch never conducted; VBPF, dragged up with AVDD by
+  its MIM, sat within a threshold of AVDD, where the series element (gates on AVDD) is off as well, and
+  only leakage could bring it down.
+- Fix: the delay node DB (a 10 x 10 MIM, charged by MDP while RDY is low, discharged by MDS, 0.5/20 on
+  VBN, about 16 nA, once RDY is high) drives the switches through two inverters, so BYP is at AVDD until
+  the delay ends and falls sharply 4.5 to 8 us after RDY. Power-on then read at most 2.02 us, start-up
+  9.81 us, at the four corners and 0 to 40 uA.
+
+## F30. RDY toggled on a slow fall of the bias once the bypass worked on VBP
+
+- Seen: the ready bench (bias current ramped down over 100 us) could not measure: RDY crossed AVDD/2
+  three times where it fell (tt, 1.8 V, and every corner but ss_cold, 1.62 V); VBP dipped 12 mV as RDY
+  fell. In the start-up benches RDY rose 1.5 to 1.7 us into the AVDD ramp (0.6 to 0.8 us before), and
+  ctrlstart's record at ss_hot, 0 uA ended 1.97 us after valid's rise, where the bench needs 2 us
+  (`signoff sim signoff/susmon.toml ready` and `ctrlstart`, scratch netlists, 2026-12-26).
+- Cause: the bypass switch joined VBPF to VBP itself. On a falling bias VBPF lags VBP by 20 to 30 mV
+  (the filter's 17 us); closing the switch as RDY fell put that charge (about 0.1 pC) on VBP, which the
+  ready detector reads, in the direction that turns its copy MPC on: with no hysteresis, C crossed back.
+  At start-up VBPF's 3.25 pF hung on the 10 uA generator.
+- Attempts: (1) a longer switch (L of 2, 4 and 8 um): still three crossings at most corners; (2) a
+  gradual close through a pull-up starved from VBP: the starved device's channel charge kicked VBP by
+  hundreds of mV, three crossings at ff_hot; (3) a replica of the VBP branch as the switch's other side,
+  its current switched by BYP: its turn-on kicked VBN by 4.6 mV, three crossings at ff_hot, 1.98 V.
+- Fix: the replica always on (MPR, MBRc, MBR: one finger each of MP1, MB3c, MB3, 5 uA), and the VBP
+  branch halved to one finger each (5 uA; MT and M10 now copy two and four fingers), so the AVDD current
+  stays 161.9 uA at tt; the delay's starved MDS below MDN. The ready bench then measured at every corner
+  and supply (one crossing each way, switching points within 0.2 uA of the datasheet's), RDY rose 0.57
+  to 0.82 us into the ramp, and ctrlstart measured every run (0 bad cycles; valid at least 3.2 us
+  after OUT settled, 2.2 us before). About
+  1 mV of kick on VBP and VBN remains at RDY's edges; the detector still has no hysteresis.
+
+## F31. Cutting the non-bias noise ran into the outer margin and range 2's settling
+
+- Seen, on the schematic with the quiet bias (range 1, tt, noise bench; loop and settle benches at the
+  four corners; scratch netlists, 2026-12-26): the stage-1 mirror at W/L 2/8 read 3.30 nA rms but
+  outer_phase_margin 55.6 deg at ff_hot, 0 uA (58.7 at 2/4); 2/6 with M9 at 16/4 and Rz 22 um read
+  3.16 nA and 57.8 deg; seven Cm1 units brought the outer margin back (60.1 deg at 3.23 nA) but range 2's
+  settling at ss_hot reached 1.36 to 1.46 us against the 1.5 us row (0.85 us before); M5 at 6/1.5 or
+  8/2 (less flicker noise) took the drain margin at ss_cold, 40 uA to 58.8 and 51.8 deg.
+- Cause: the mirror's pole, with the input pair's drains on it, falls with its length toward the outer
+  crossover (about 2.3 MHz); Cm1 trades the same margin against bandwidth; M5's gate loads N2, whose
+  impedance sets the inner loop's margin (F8, F10).
+- Kept: mirror 2/5, M9 16/4 (nf 4), Rz 22 um, six Cm1 units, M5 as it was: 3.28 nA rms (range 2:
+  1.75 nA), outer margin 58.5 deg and drain margin 65.2 deg at worst, range 2's settling 1.10 us.
+
+## F32. The behavioural model's supply path cannot follow the filtered bias lines (open)
+
+- Seen: on the schematic with the quiet bias, the model bench stops at every corner before its closed
+  loop: "the supply path's pole is not in the left half-plane (tsp = -4.23e-09 s)" at tt, -1.8 to
+  -2.7e-09 s at the other corners; the logic bench, which fits the model at tt first, stops the same way
+  (`signoff sim signoff/susmon.toml dpi model --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0`
+  and `... logic --corner tt --schematic --samples 0`, 2026-12-26). The first cut's schematic fitted at
+  tt with a supply-fit error of 1.6 dB.
+- Cause: the model's supply path is the input-referred supply gain read below fu/10000 plus one gain,
+  one zero and one pole fitted from fu/300 (about 10 kHz) to ten times fu. The filters' corners (VBPF
+  5.5 to 14 kHz, VBNF near 90 kHz at tt) lie in that band, and the PMOS sources and the sink see AVDD
+  differently on either side of them: what is left after the input-referred part (flat at -34.8 dB with
+  one zero near 3 MHz before) now rises to -27.6 dB near 30 kHz and turns through about 330 deg of phase
+  by 10 MHz (tt, 0 uA). No first-order section fits it.
+- Attempts: (1) the supply band started at fu/100, fu/30 or fu/10 (the block simulations of the
+  failing runs, refitted offline): a stable pole from fu/30 up, but fit errors of 2 to 18 dB over the
+  corners; (2) VBNF's bypass held on (no sink filter): still a right-half-plane pole at tt; (3) VBPF's
+  bypass held on: the fit runs, but model_psrr_error reads 12.2 dB at tt (limit 3 dB).
+- Not mended here: the model needs the filtered lines in its supply path (a first-order section for
+  each filter, fitted with the filters' corners), in model/susmon_amp.va and model/fit.py. Until then the
+  rows model_bw, model_psrr_1m, model_psrr_error, model_bw_r2, logic_failures and logic_checks are not
+  measured on this schematic.
