@@ -514,8 +514,11 @@ In the same run (figures from the benches' own lines):
 
 ## Not built, and not met
 
-- Power-down, the filtered bias line VBPF (doc/design.md, "Bias filter"), a supply-quiet stage 2 and the
-  core's LEF view are not built yet.
+- Power-down, the filtered bias lines VBPF and VBNF, the cascoded stage-2 load and the core's LEF view
+  are not built yet. A first cut of the filtered lines and the cascode on the schematic (doc/design.md,
+  "Bias filter") read 3.28 nA rms of noise and at least 28.9 dB of supply rejection from 1 to 200 MHz;
+  it waits for the core's layout and for a model supply path that follows the filtered lines
+  (doc/failures.md, F32).
 - The project's row range_excursion (at most 50 mV beyond the two ranges' levels in a range change):
   64 to 75 mV at 8 uA at every corner (worst 74.6 mV at ff_hot with 10 MHz steps, extracted), 31 to 33 mV
   at 4 uA. While both force switches are on, OUT reads Iph x (Rf1 || Rf2), 27 mV under range 1's level
@@ -529,7 +532,9 @@ In the same run (figures from the benches' own lines):
   the stage-2 load and N2's wiring (doc/failures.md, F8 and F10).
 - The behavioural model has no noise, and its supply path is one gain, one zero and one pole, fitted up
   to ten times the open-loop unity-gain frequency: above about 30 MHz its supply rejection is not the
-  transistors' (the ripple records compare the two on the same input). It is fitted and compared in
-  range 1 only.
+  transistors' (the ripple records compare the two on the same input). Its bandwidth reads up to 4.8%
+  (range 1) and 7.3% (range 2) above the extracted core's, the drawn feedback network's capacitance that
+  its loop does not carry (doc/failures.md, F27); on the schematic at ss_cold its fit finds no stable
+  pole pair (the extraction, which CI runs, fits at every corner).
 
 signoff/pending lists each of these; `make test` prints it.
