@@ -64,6 +64,11 @@ LOGIC_MARKS = {"logic": "controller (Icarus) around the model fitted at tt",
                "flow": "controller through the stock OpenROAD flow"}
 
 
+def log_values(log):
+    """The `name = number` lines of a bench's log, as {name: the number's text}."""
+    return {m[1]: m[2] for line in log.read_text().splitlines() if (m := VALUE.match(line))}
+
+
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
@@ -129,11 +134,7 @@ def model_table(config="susmon"):
         log = folder / corner / "command.log"
         if not log.is_file():
             sys.exit(f"{log} is missing: the run has no model bench at {corner}")
-        values = {}
-        for line in log.read_text().splitlines():
-            match = VALUE.match(line)
-            if match:
-                values[match[1]] = match[2]
+        values = log_values(log)
         for iph in ("0u", "20u", "40u"):
             names = [f"{name}_{iph}" for name, _ in MODEL_COLUMNS]
             missing = [n for n in names if n not in values]
@@ -171,11 +172,7 @@ def controller_table(bench, config="susmon"):
             sys.exit(f"{folder}: no run at {corner}")
         for run in mine:
             log = run / "post.log"
-            values = {}
-            for line in log.read_text().splitlines() if log.is_file() else []:
-                match = VALUE.match(line)
-                if match:
-                    values[match[1]] = float(match[2])
+            values = {k: float(v) for k, v in log_values(log).items()} if log.is_file() else {}
             missing = [n for n, _ in columns if n not in values]
             if missing:
                 sys.exit(f"{log}: {', '.join(missing)} not printed")
