@@ -21,7 +21,7 @@ xbias avdd 0 ibias vbp vbn vbnc susmon_bias
 * The ready leaf's own 0 V source from AVDD, for its current.
 vrdy avdd avdd_rdy dc 0
 xrdy avdd_rdy 0 vbp vbn rdy susmon_ready
-* RDY into a standard-cell buffer on VCCD, as into the controller's synchroniser.
+* RDY into a standard-cell buffer's input on VCCD, a lighter load than the synchroniser's flip-flop.
 xsync rdy 0 0 vccd vccd rdy_sync sky130_fd_sc_hd__buf_2
 
 .control

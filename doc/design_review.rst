@@ -4,7 +4,7 @@ Susmon design review: the project's table
 Every finding of the Susmon design review (R1 to R10, held on the plan before any circuit existed;
 D1 to D11, its second round on the first cut; E1 to E7, its third round on the signed-off core and the
 second range; Q1 to Q6, its fourth round on the two-range core and the plan for the quiet bias and
-power-down) and of the project's own second reading of the plan (S1, S2),
+power-down) and of the project's own readings of the plan (S1, S2) and the datasheet (S3),
 with its severity, the fix or the reason for none, and the test or run that covers it. Row names are the
 rows of ``signoff/susmon.toml`` (the locked ones and the project's own) and ``signoff/susmon_core.toml``;
 bench names are ``benches/NAME.sp`` or the command benches named there. Where a part is not built yet the
@@ -99,6 +99,12 @@ measure; *low*, a document or build defect.
      - rows model_bw, model_psrr_1m and model_psrr_error at every corner; planted fault
        tests/faults/vbp_decoupling_to_avss.patch, caught by row model_psrr_1m (its note in the patch gives
        the figure's move at each corner); tests/test_model_fit.py, tests/test_model_va.py
+   * - S3
+     - the datasheet bounded RDY's peak in a no-bias supply ramp at 0.23 V, read with a buf_2 input and a
+       100 ns step
+     - low
+     - bound and column removed; the peak depends on RDY's load
+     - none: a document fix
    * - D1
      - ``make``, the README's first command, stopped on a clean clone: its table grepped for
        "name = value" lines, and ``signoff sim`` prints "BENCH tt: name=value, ..."

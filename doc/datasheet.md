@@ -372,25 +372,28 @@ bench ramps the IBIAS pin's current from 0 to 10 uA and back over 100 us each wa
 current (the 10 MOhm across the source included) where RDY crosses AVDD/2; the detector has no
 hysteresis of its own, and the two directions differ by 0.12 to 0.27 uA, the lag of C's capacitance
 charged by the small net current near the switching point on that ramp. In the supply ramps AVDD rises
-from 0 in 1 us, first with no bias current (the 10 MOhm alone), then with the full 10 uA.
+from 0 in 1 us, first with no bias current (the 10 MOhm alone), then with the full 10 uA. Throughout,
+RDY drives the input of a sky130_fd_sc_hd__buf_2 on VCCD.
 
-| corner | AVDD (V) | RDY rises at (uA) | RDY falls at (uA) | RDY highest in the ramp with no bias (mV) | AVDD current, no bias (uA) | AVDD current, bias on (uA) | RDY high after the ramp's start, with bias (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 3.25 | 3.08 | 156 | 0.66 | 1.72 | 0.70 |
-| tt | 1.62 | 2.52 | 2.32 | 166 | 0.43 | 1.39 | 0.75 |
-| tt | 1.98 | 4.15 | 4.00 | 166 | 0.95 | 2.11 | 0.65 |
-| ss_cold | 1.62 | 1.63 | 1.37 | 226 | 0.35 | 1.14 | 0.83 |
-| ss_cold | 1.98 | 2.95 | 2.75 | 224 | 0.91 | 1.91 | 0.71 |
-| ss_hot | 1.62 | 2.48 | 2.23 | 140 | 0.40 | 1.30 | 0.76 |
-| ss_hot | 1.98 | 3.89 | 3.69 | 140 | 0.82 | 1.89 | 0.66 |
-| ff_hot | 1.62 | 3.56 | 3.42 | 109 | 0.51 | 1.62 | 0.69 |
-| ff_hot | 1.98 | 5.50 | 5.38 | 109 | 1.02 | 2.33 | 0.60 |
+| corner | AVDD (V) | RDY rises at (uA) | RDY falls at (uA) | AVDD current, no bias (uA) | AVDD current, bias on (uA) | RDY high after the ramp's start, with bias (us) |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | 3.25 | 3.08 | 0.66 | 1.72 | 0.70 |
+| tt | 1.62 | 2.52 | 2.32 | 0.43 | 1.39 | 0.75 |
+| tt | 1.98 | 4.15 | 4.00 | 0.95 | 2.11 | 0.65 |
+| ss_cold | 1.62 | 1.63 | 1.37 | 0.35 | 1.14 | 0.83 |
+| ss_cold | 1.98 | 2.95 | 2.75 | 0.91 | 1.91 | 0.71 |
+| ss_hot | 1.62 | 2.48 | 2.23 | 0.40 | 1.30 | 0.76 |
+| ss_hot | 1.98 | 3.89 | 3.69 | 0.82 | 1.89 | 0.66 |
+| ff_hot | 1.62 | 3.56 | 3.42 | 0.51 | 1.62 | 0.69 |
+| ff_hot | 1.98 | 5.50 | 5.38 | 1.02 | 2.33 | 0.60 |
 
-RDY stays under 0.23 V through the supply ramp with no bias and the 19 us after it, and sits within
-0.1 uV of AVDD with the bias on. The detector draws at most 1.0 uA from AVDD with no bias and 2.3 uA with
-it, against the amplifier's 220 uA limit (about 160 uA drawn now). With the bias present from the start,
-RDY rises 0.60 to 0.83 us into the 1 us ramp, as the bias's current passes the switching point; the
-controller's start-up count after RDY then covers the amplifier's own start-up.
+With no bias, RDY stays low to the controller through the supply ramp and the 19 us after it. Its peak
+during the ramp depends on RDY's load, and it exceeds 0.23 V with the synchroniser's flip-flop as load
+or with nothing on RDY. With the bias on, RDY sits within 0.1 uV of AVDD. The detector draws at most
+1.0 uA from AVDD with no bias and 2.3 uA with it, against the amplifier's 220 uA limit (about 160 uA
+drawn now). With the bias present from the start, RDY rises 0.60 to 0.83 us into the 1 us ramp, as the bias's
+current passes the switching point; the controller's start-up count after RDY then covers the
+amplifier's own start-up.
 
 ## Range controller
 

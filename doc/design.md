@@ -325,9 +325,9 @@ settle, so a copy taken from it reports the whole chain. CC (5 x 5 um MIM) holds
 before MPL conducts; long always-on devices on C itself lifted RDY in a ramp with no bias (F17).
 
 C flips where the copy's excess equals MND's current: at 1.6 to 5.5 uA of the 10 uA over the corners and
-AVDD; RDY stays under 0.23 V through a supply ramp with no bias, and with the bias rises 0.60 to 0.83 us
-into a 1 us ramp (datasheet, susmon_ready; `make leaf-benches`, 2026-12-25, schematic). The controller's
-start-up count then covers the amplifier's own settling.
+AVDD; with no bias RDY stays low to the controller through a supply ramp, and with the bias it rises 0.60
+to 0.83 us into a 1 us ramp (datasheet, susmon_ready; `make leaf-benches`, 2026-12-25, schematic). The
+controller's start-up count then covers the amplifier's own settling.
 
 ## Bias filter
 

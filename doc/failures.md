@@ -255,10 +255,12 @@ exist yet).
   stack's own resistance could restore them; the inverters after C already work at about 1 V.
 - Fix: the pull-down is MND (W/L 0.5/4) on C, mirrored from a diode MNL fed by one long PMOS MPL
   (W/L 0.5/20, gate on AVSS) that pulls only the diode's node, and a MIM of 5 x 5 um (CC) from C to
-  AVSS holds C low until MPL conducts. RDY's highest voltage during the ramp with no bias is 109 to
-  226 mV at the four corners and AVDD of 1.62 and 1.98 V (`make leaf-benches`); with CC taken out of
-  the netlist it was 1.2 to 1.3 V at tt and ff_hot. A plain ngspice run of the two leaves with ramps of
-  0.1, 10 and 100 us (tt, ss -40 C, ff 85 C) kept RDY under 0.27 V.
+  AVSS holds C low until MPL conducts. On the ready bench (RDY into a sky130_fd_sc_hd__buf_2 input,
+  time step at most 100 ns) RDY's highest voltage during the ramp with no bias was 109 to 226 mV at the
+  four corners and AVDD of 1.62 and 1.98 V (`make leaf-benches`); that load and step understate the
+  peak (datasheet, susmon_ready). With CC taken out of the netlist it was 1.2 to 1.3 V at tt and
+  ff_hot. A plain ngspice run of the two leaves with ramps of 0.1, 10 and 100 us (tt, ss -40 C, ff
+  85 C) kept RDY under 0.27 V.
 
 ## F18. The kit's model stopped the slow corner's run at W = 0.42 um, L = 20 um
 
