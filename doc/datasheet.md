@@ -391,8 +391,8 @@ With no bias, RDY stays low to the controller through the supply ramp and the 19
 during the ramp depends on RDY's load, and it exceeds 0.23 V with the synchroniser's flip-flop as load
 or with nothing on RDY. With the bias on, RDY sits within 0.1 uV of AVDD. The detector draws at most
 1.0 uA from AVDD with no bias and 2.3 uA with it, against the amplifier's 220 uA limit (about 160 uA
-drawn now). With the bias present from the start, RDY rises 0.60 to 0.83 us into the 1 us ramp, as the bias's
-current passes the switching point; the controller's start-up count after RDY then covers the
+drawn now). With the bias present from the start, RDY rises 0.60 to 0.83 us into the 1 us ramp, as the
+bias's current passes the switching point; the controller's start-up count after RDY then covers the
 amplifier's own start-up.
 
 ## Range controller
